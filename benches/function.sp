@@ -1,0 +1,54 @@
+* Element function, codes 0 and 8
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.param vdd=1.2
+.include ../spice/beam_divider.spice
+.include ../spice/beam_phases.spice
+.include ../spice/beam_mixer.spice
+.include ../spice/beam_slice.spice
+.include ../spice/beam_sum.spice
+.include ../spice/beam_idle.spice
+.include ../spice/beam_element.spice
+.include element_rig.inc
+.include beam_codemap.inc
+
+* bank code of step 0, trim 4, quadrant 0 then 1
+.param b0={floor(bank0/1)-2*floor(bank0/2)} b1={floor(bank0/2)-2*floor(bank0/4)}
+.param b2={floor(bank0/4)-2*floor(bank0/8)} b3={floor(bank0/8)-2*floor(bank0/16)}
+.param b4={floor(bank0/16)-2*floor(bank0/32)}
+.param t_code8=21.333n
+Va4 a4_source 0 {vdd*b4}
+Va3 a3_source 0 {vdd*b3}
+Va2 a2_source 0 {vdd*b2}
+Va1 a1_source 0 {vdd*b1}
+Va0 a0_source 0 {vdd*b0}
+Vab4 ab4_source 0 {vdd*(1-b4)}
+Vab3 ab3_source 0 {vdd*(1-b3)}
+Vab2 ab2_source 0 {vdd*(1-b2)}
+Vab1 ab1_source 0 {vdd*(1-b1)}
+Vab0 ab0_source 0 {vdd*(1-b0)}
+Vt2 t2_source 0 {vdd}
+Vt1 t1_source 0 0
+Vt0 t0_source 0 0
+Vtb2 tb2_source 0 0
+Vtb1 tb1_source 0 {vdd}
+Vtb0 tb0_source 0 {vdd}
+Vquad3 quad3_source 0 0
+Vquad2 quad2_source 0 0
+Vquad1 quad1_source 0 pwl(0 0 {t_code8} 0 {t_code8+20p} {vdd})
+Vquad0 quad0_source 0 pwl(0 {vdd} {t_code8} {vdd} {t_code8+20p} 0)
+
+* supply power over 72 LO periods
+.meas tran vdd_current avg i(vdd) from=10n to=40n
+.meas tran power_mw param='-vdd_current*vdd*1e3'
+
+.control
+set wr_singlescale
+save v(bbip) v(bbin) i(vdd)
+tran 1p 40n
+let bb_i = v(bbip) - v(bbin)
+wrdata function_i.txt bb_i
+.endc
+.end

@@ -1,0 +1,20 @@
+# Quadrant step from the function run
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl measure.tcl]
+
+# windows of one IF period after each code settles, as in benches/function.sp
+set f_if 75e6
+set period [expr {1.0 / $f_if}]
+set windows [list 8e-9 [expr {21.333e-9 + 5.333e-9}]]
+
+set folder $::env(SIGNOFF_DIR)
+set rows [measure::read_table [file join $folder function_i.txt] 2]
+set times [measure::column $rows 0]
+set values [measure::column $rows 1]
+set phases {}
+foreach start $windows code {0 8} {
+    set bin [measure::dft_bin $times $values $f_if $start [expr {$start + $period}]]
+    lappend phases [measure::angle_deg $bin]
+    puts [format "function: code %d amplitude %.3f mV phase %.2f deg" $code [expr {1e3 * [measure::magnitude $bin]}] [lindex $phases end]]
+}
+puts [format "quad_step_deg = %.3f" [measure::quad_step {*}$phases]]

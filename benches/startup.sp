@@ -1,0 +1,47 @@
+* Element start-up from a supply ramp
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.param vdd=1.2
+.include ../spice/beam_divider.spice
+.include ../spice/beam_phases.spice
+.include ../spice/beam_mixer.spice
+.include ../spice/beam_slice.spice
+.include ../spice/beam_sum.spice
+.include ../spice/beam_idle.spice
+.include ../spice/beam_element.spice
+.include element_rig.inc
+
+* supply ramp of 2 ns, reset released 3 ns later
+.param vdd_start=0 vdd_ramp=2n lorst_off=5n rf_amp=0
+
+* bank code 16, trim 4, quadrant 0, rising with the supply
+Va4 a4_source 0 pwl(0 0 2n {vdd})
+Va3 a3_source 0 0
+Va2 a2_source 0 0
+Va1 a1_source 0 0
+Va0 a0_source 0 0
+Vab4 ab4_source 0 0
+Vab3 ab3_source 0 pwl(0 0 2n {vdd})
+Vab2 ab2_source 0 pwl(0 0 2n {vdd})
+Vab1 ab1_source 0 pwl(0 0 2n {vdd})
+Vab0 ab0_source 0 pwl(0 0 2n {vdd})
+Vt2 t2_source 0 pwl(0 0 2n {vdd})
+Vt1 t1_source 0 0
+Vt0 t0_source 0 0
+Vtb2 tb2_source 0 0
+Vtb1 tb1_source 0 pwl(0 0 2n {vdd})
+Vtb0 tb0_source 0 pwl(0 0 2n {vdd})
+Vquad3 quad3_source 0 0
+Vquad2 quad2_source 0 0
+Vquad1 quad1_source 0 0
+Vquad0 quad0_source 0 pwl(0 0 2n {vdd})
+
+.control
+set wr_singlescale
+save v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
+tran 1p 30n
+wrdata startup_phases.txt v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
+.endc
+.end

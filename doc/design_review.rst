@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan of the element was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and ran no simulation. The table keeps every finding, the fix that the plan and the circuits carry, and the test or run in this project that covers it. A second review of the plan added the last three rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - S11 and the trim compare read 75 MHz away from the LO see the baseband pole, so Z_in is near 35 - j19 ohm, S11 fails at tt and the compare never reads 1.
+     - high
+     - Z_in is read at exactly f_LO with the baseband at DC, from the difference of two runs with the RF source at 0 and 180 degrees, which cancels the LO kickback.
+     - ``match`` bench at every corner (``element::s11_pair``); the measurement test "impedance real part with kickback".
+   * - 2
+     - The kit's bondpad subcircuit holds no device, so a bench that uses it adds no pad load.
+     - medium
+     - Every element bench puts an explicit 150 fF estimate of pad and ESD capacitance at the RF pin.
+     - ``benches/element_rig.inc``, included by every element bench.
+   * - 3
+     - Phase referenced to the RF source carries clock-path delay, pipeline delay and the baseband pole, tens of degrees that are the same for every code, and an unfixed sideband can read the quadrant step as -90 degrees.
+     - high
+     - Every phase is taken relative to the mean over the codes of the same run, and the RF tone is always above the LO.
+     - ``phase`` and ``function`` benches; the measurement tests "a known clock-path offset gives no phase error" and "quad step of the upper sideband".
+   * - 4
+     - Without the N-path harmonic shunt in Z_in, the planned sampling capacitance gives 42 to 45 ohm and the search returns code 0 at every corner.
+     - high
+     - C_s of about 0.82 pF at mid trim, trim units of 2, 4 and 8 spanning -19% to +14%.
+     - ``match`` bench prints the trim code at every corner, which must move away from 0 and 7 with the capacitor corners.
+   * - 5
+     - Each phase drives 24 slice switches and one mixer switch, not 20.
+     - medium
+     - 25 switch gates per phase in the power budget.
+     - ``benches/phases.sp`` reports the per-phase gate capacitance; ``function`` bench power at tt.
+   * - 6
+     - Switches sized for 5 tau at ss_hot give 1.2 to 2.6 pF of gate per phase and 44 to 57 mW for the phases alone.
+     - high
+     - C_s lowered to 0.82 pF; the gate width per phase is held near 500 um and measured before anything is drawn.
+     - ``function`` bench power at tt; the per-phase gate capacitance in the datasheet.
+   * - 7
+     - Node capacitance on the alpha and 1-alpha nodes acts as more offset, and with 2 units of junction on top of 2-unit offsets the best map leaves 3.7 degrees RMS.
+     - high
+     - The fixed part of each side, offset and node together, is held at 2 units or less, with the offset drawn net of the node capacitance.
+     - ``phase`` bench prints both end phases of the characterised slice at every corner (``slice_phase_min_deg``, ``slice_phase_max_deg``).
+   * - 8
+     - A fixed capacitor or one slow switch as the idle load leaves idle charge behind, so the single-element gain reads 0.3 to 0.8 dB high.
+     - high
+     - pre0 to pre3 leave the element; the idle load has three 3/4 capacitors per bus and phase, each with its own slice-sized switches, driven by a copy of the final driver stage on vddidle.
+     - ``spice/beam_idle.spice`` in every element bench; the comparison with four live elements is on the pending list.
+   * - 9
+     - R_on of about 17 ohm at ss_hot and the baseband pole at 75 MHz were not booked, which leaves -9.7 dB coherent gain at ss_hot.
+     - high
+     - Mixer switches sized for 10 ohm at ss_hot; gain read in band at f_LO/64 on the weakest code.
+     - ``phase`` bench gain at every corner.
+   * - 10
+     - Null depth normalised to one element reads 6 dB low for the same vector error.
+     - medium
+     - Null depth is the sum at 0 and 0 degrees over the sum at 0 and 180 degrees.
+     - The null bench and its measurement test come with the model; both are on the pending list.
+   * - 11
+     - About 160 element transients approach the run-time limit and were never added up.
+     - high
+     - Eight codes stepped in one transient, a per-bench CPU table measured on the first element, faults aimed at short benches.
+     - The CPU table in the README.
+   * - 12
+     - The trim search cannot tell a compare of 0 from one that is not ready, so a search that samples early ends at code 0.
+     - high
+     - A trim_valid pin, synchronised like trim_cmp; the compare is read only on a rising edge of trim_valid, which must fall before the next step starts.
+     - ``benches/trim_tester.sv`` answers many clocks late and holds the opposite, stale level between answers, in the ``match`` and ``phase`` benches.
+   * - 13
+     - lorst reaches the divider unretimed, so a release near a latch's decision point starts two elements one input period apart and the array sum becomes a null.
+     - high
+     - The divider retimes lorst on the 4.8 GHz input before it releases the latches.
+     - ``startup`` bench; the release at both ends of the window is on the pending list.
+   * - 14
+     - Switches sized for 5 tau at code 31 put about 3 units of junction on the alpha node, so no offset capacitor fits and the end phases miss 5.6 and 84.4 degrees.
+     - high
+     - Switches are sized for a fixed part of 2 units including wiring, and settling is judged by the phase and gain rows across corners.
+     - ``phase`` bench at every corner; the slice's fixed part is reported in its characterisation.

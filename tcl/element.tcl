@@ -1,0 +1,206 @@
+# Element runs
+
+package require Tcl 8.6
+
+namespace eval element {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable edge 20e-12
+}
+source [file join $element::root tcl measure.tcl]
+
+# read the sign-off environment
+proc element::setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "element: SIGNOFF_$name is not set; run this bench through signoff"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+# levels of the static lines for one setting
+proc element::levels {bank quad trim vdd} {
+    set levels [dict create]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set on [expr {($bank >> $bit) & 1}]
+        dict set levels a$bit [expr {$on ? $vdd : 0.0}]
+        dict set levels ab$bit [expr {$on ? 0.0 : $vdd}]
+    }
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set on [expr {($trim >> $bit) & 1}]
+        dict set levels t$bit [expr {$on ? $vdd : 0.0}]
+        dict set levels tb$bit [expr {$on ? 0.0 : $vdd}]
+    }
+    for {set bit 0} {$bit < 4} {incr bit} {
+        dict set levels quad$bit [expr {(($quad >> $bit) & 1) ? $vdd : 0.0}]
+    }
+    return $levels
+}
+
+# PWL sources for a schedule of {time bank quad trim}
+proc element::control_sources {schedule vdd} {
+    variable edge
+    set points [dict create]
+    foreach entry $schedule {
+        lassign $entry time bank quad trim
+        dict for {line level} [levels $bank $quad $trim $vdd] {
+            if {![dict exists $points $line]} {
+                dict set points $line [list 0 $level]
+                continue
+            }
+            set last [lindex [dict get $points $line] end]
+            if {$last != $level} {
+                dict lappend points $line $time $last [expr {$time + $edge}] $level
+            }
+        }
+    }
+    set lines {}
+    dict for {line values} $points {
+        lappend lines "V$line ${line}_source 0 pwl([join $values { }])"
+    }
+    return $lines
+}
+
+# write one element deck
+# settings: params (dict), schedule, stop, start (first saved time), vectors
+# (expressions written to the table in this order).
+proc element::deck {folder name settings} {
+    variable root
+    set vdd [setting VDD]
+    set lines [list "* element run $name" \
+        ".include [setting HEADER]" \
+        ".include [setting NETLIST]" \
+        ".include [file join $root spice beam_element.spice]" \
+        ".include [file join $root benches element_rig.inc]"]
+    set params {}
+    dict for {key value} [dict get $settings params] {
+        lappend params "$key=$value"
+    }
+    if {[llength $params] > 0} {
+        lappend lines ".param [join $params { }]"
+    }
+    lappend lines {*}[control_sources [dict get $settings schedule] $vdd]
+    set vectors [dict get $settings vectors]
+    set saves {}
+    foreach vector $vectors {
+        foreach node [regexp -all -inline {[vi]\([^)]*\)} $vector] {
+            lappend saves $node
+        }
+    }
+    lappend lines ".control" "set wr_singlescale" \
+        "save [join [lsort -unique $saves] { }]" \
+        "tran 1p [dict get $settings stop] [dict get $settings start]" \
+        "wrdata $name.txt [join $vectors { }]" \
+        ".endc" ".end"
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# run decks side by side, one ngspice each
+proc element::run {folder decks} {
+    set pipes {}
+    foreach deck $decks {
+        lappend pipes [open "|ngspice -b [list $deck] 2>@1" r]
+    }
+    set failures {}
+    foreach pipe $pipes deck $decks {
+        set log [read $pipe]
+        set status [catch {close $pipe} message]
+        set channel [open [file rootname $deck].log w]
+        puts -nonewline $channel $log
+        close $channel
+        if {$status != 0} {
+            lappend failures "[file tail $deck]: ngspice exited with '$message'"
+        }
+        foreach line [split $log \n] {
+            if {[regexp {^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|Unable to open} $line]} {
+                lappend failures "[file tail $deck]: $line"
+                break
+            }
+        }
+    }
+    if {[llength $failures] > 0} {
+        error "element: [join $failures {; }]"
+    }
+}
+
+# read a run's table
+proc element::table {folder name columns} {
+    return [measure::read_table [file join $folder $name.txt] $columns]
+}
+
+# build the control logic and its tester once
+proc element::build_ctrl {folder} {
+    variable root
+    set binary [file join $folder ctrl.vvp]
+    exec iverilog -g2012 -I [file join $root rtl] -o $binary \
+        [file join $root rtl beam_ctrl.sv] [file join $root benches trim_tester.sv]
+    return $binary
+}
+
+# run the control logic with the answers given so far
+# Returns a dict with map (phase code to {bank quad}) and either request or code.
+proc element::ctrl {binary answers} {
+    set output [exec vvp -n $binary +answers=$answers]
+    set result [dict create map [dict create]]
+    foreach line [split $output \n] {
+        if {[regexp {^map_(\d+) = (\d+) (\d+)$} $line -> code bank quad]} {
+            dict set result map $code [list $bank $quad]
+        } elseif {[regexp {^trim_request = (\d+)$} $line -> code]} {
+            dict set result request $code
+        } elseif {[regexp {^trim_code = (\d+)$} $line -> code]} {
+            dict set result code $code
+        }
+    }
+    if {[dict size [dict get $result map]] != 32} {
+        error "element: the control logic printed [dict size [dict get $result map]] map entries, not 32"
+    }
+    if {![dict exists $result request] && ![dict exists $result code]} {
+        error "element: the control logic gave neither a request nor a code:\n$output"
+    }
+    return $result
+}
+
+# one S11 pair at exactly f_LO
+# The RF source runs at 0 and 180 degrees; whole LO periods after 5 ns.
+proc element::s11_pair {folder tag bank quad trim} {
+    set decks {}
+    foreach phase {0 180} {
+        set settings [dict create \
+            params [dict create f_rf 2.4g rf_amp 0.02 rf_phase $phase] \
+            schedule [list [list 0 $bank $quad $trim]] \
+            stop 10n start 4n \
+            vectors {v(rf) i(vrfsense)}]
+        lappend decks [deck $folder ${tag}_$phase $settings]
+    }
+    run $folder $decks
+    set bins {}
+    foreach phase {0 180} {
+        set rows [table $folder ${tag}_$phase 3]
+        set times [measure::column $rows 0]
+        foreach index {1 2} {
+            lappend bins [measure::dft_bin $times [measure::column $rows $index] 2.4e9 5e-9 [expr {5e-9 + 12 / 2.4e9}]]
+        }
+    }
+    set impedance [measure::input_impedance {*}$bins]
+    return [list $impedance [measure::s11_db $impedance]]
+}
+
+# trim search on transistors, through the control logic
+proc element::trim_search {folder binary bank quad} {
+    set answers ""
+    for {set step 0} {$step < 4} {incr step} {
+        set result [ctrl $binary $answers]
+        if {[dict exists $result code]} {
+            return [dict get $result code]
+        }
+        set trim [dict get $result request]
+        lassign [s11_pair $folder search$step $bank $quad $trim] impedance s11
+        set compare [expr {[lindex $impedance 0] > 50.0 ? 1 : 0}]
+        puts [format "trim search: step %d code %d Re(Zin) %.1f ohm Im(Zin) %.1f ohm compare %d" \
+            [expr {$step + 1}] $trim {*}$impedance $compare]
+        append answers $compare
+    }
+    error "element: the trim search did not end after three answers"
+}

@@ -1,0 +1,320 @@
+# Element measurements
+
+package require Tcl 8.6
+
+namespace eval measure {
+    variable pi [expr {acos(-1.0)}]
+}
+
+# read a whitespace table of numbers
+# Lines starting with # are skipped. Every other line must hold exactly the
+# expected number of columns of finite numbers, so a cut or garbled file fails.
+proc measure::read_table {path columns} {
+    if {![file readable $path]} {
+        error "measure: no table at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $columns} {
+            error "measure: $path line $number has [llength $fields] columns, not $columns"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field] || [string match -nocase *inf* $field]} {
+                error "measure: $path line $number holds '$field', not a number"
+            }
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] < 2} {
+        error "measure: $path holds [llength $rows] rows"
+    }
+    return $rows
+}
+
+# take one column of a table
+proc measure::column {rows index} {
+    set values {}
+    foreach row $rows {
+        lappend values [lindex $row $index]
+    }
+    return $values
+}
+
+# single-bin DFT over a window
+# Returns {re im} of the complex amplitude X, so that A cos(w t + p) gives
+# X = A exp(j p). The window must hold whole periods; samples may be unequally
+# spaced, so the integral is trapezoidal on the samples inside the window.
+proc measure::dft_bin {times values frequency start stop} {
+    variable pi
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times against [llength $values] values"
+    }
+    if {$stop <= $start} {
+        error "measure: empty window $start to $stop"
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$start < $first - 1e-15 || $stop > $last + 1e-15} {
+        error "measure: window $start to $stop lies outside the samples $first to $last"
+    }
+    set omega [expr {2.0 * $pi * $frequency}]
+    set re 0.0
+    set im 0.0
+    set previous_time {}
+    set covered 0.0
+    foreach time $times value $values {
+        if {$previous_time ne ""} {
+            set left [expr {max($previous_time, $start)}]
+            set right [expr {min($time, $stop)}]
+            if {$right > $left} {
+                # interpolate both ends of the piece inside the window
+                set span [expr {$time - $previous_time}]
+                set value_left [expr {$previous_value + ($value - $previous_value) * ($left - $previous_time) / $span}]
+                set value_right [expr {$previous_value + ($value - $previous_value) * ($right - $previous_time) / $span}]
+                set width [expr {$right - $left}]
+                set re [expr {$re + 0.5 * $width * ($value_left * cos($omega * $left) + $value_right * cos($omega * $right))}]
+                set im [expr {$im - 0.5 * $width * ($value_left * sin($omega * $left) + $value_right * sin($omega * $right))}]
+                set covered [expr {$covered + $width}]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    set length [expr {$stop - $start}]
+    if {abs($covered - $length) > 1e-6 * $length} {
+        error "measure: samples cover $covered of the window $length"
+    }
+    return [list [expr {2.0 * $re / $length}] [expr {2.0 * $im / $length}]]
+}
+
+# complex helpers
+proc measure::magnitude {value} {
+    lassign $value re im
+    return [expr {hypot($re, $im)}]
+}
+
+proc measure::angle_deg {value} {
+    variable pi
+    lassign $value re im
+    if {$re == 0.0 && $im == 0.0} {
+        error "measure: the phase of zero is undefined"
+    }
+    return [expr {atan2($im, $re) * 180.0 / $pi}]
+}
+
+proc measure::subtract {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
+}
+
+proc measure::divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0.0} {
+        error "measure: division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+# wrap an angle into (-180, 180]
+proc measure::wrap_deg {angle} {
+    set wrapped [expr {fmod($angle, 360.0)}]
+    if {$wrapped > 180.0} {
+        set wrapped [expr {$wrapped - 360.0}]
+    } elseif {$wrapped <= -180.0} {
+        set wrapped [expr {$wrapped + 360.0}]
+    }
+    return $wrapped
+}
+
+# phases relative to their circular mean
+proc measure::relative_phases {phases} {
+    variable pi
+    if {[llength $phases] < 2} {
+        error "measure: a relative phase needs two or more codes"
+    }
+    set x 0.0
+    set y 0.0
+    foreach phase $phases {
+        set x [expr {$x + cos($phase * $pi / 180.0)}]
+        set y [expr {$y + sin($phase * $pi / 180.0)}]
+    }
+    if {hypot($x, $y) < 1e-9 * [llength $phases]} {
+        error "measure: the phases have no mean direction"
+    }
+    set mean [expr {atan2($y, $x) * 180.0 / $pi}]
+    set relative {}
+    foreach phase $phases {
+        lappend relative [wrap_deg [expr {$phase - $mean}]]
+    }
+    return $relative
+}
+
+# amplitudes in dB relative to their mean in dB
+proc measure::relative_db {amplitudes} {
+    set levels {}
+    foreach amplitude $amplitudes {
+        if {$amplitude <= 0.0} {
+            error "measure: amplitude $amplitude has no level"
+        }
+        lappend levels [expr {20.0 * log10($amplitude)}]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$levels] / [llength $levels]}]
+    set relative {}
+    foreach level $levels {
+        lappend relative [expr {$level - $mean}]
+    }
+    return $relative
+}
+
+# RMS of the relative phase against the relative ideal phase
+proc measure::rms_phase_error {phases ideal} {
+    if {[llength $phases] != [llength $ideal]} {
+        error "measure: [llength $phases] phases against [llength $ideal] ideal points"
+    }
+    set sum 0.0
+    foreach measured [relative_phases $phases] wanted [relative_phases $ideal] {
+        set error [wrap_deg [expr {$measured - $wanted}]]
+        set sum [expr {$sum + $error * $error}]
+    }
+    return [expr {sqrt($sum / [llength $phases])}]
+}
+
+# RMS of the relative amplitude in dB
+proc measure::rms_amplitude_error {amplitudes} {
+    set sum 0.0
+    foreach level [relative_db $amplitudes] {
+        set sum [expr {$sum + $level * $level}]
+    }
+    return [expr {sqrt($sum / [llength $amplitudes])}]
+}
+
+# input impedance from two runs at opposite RF phase
+# The LO kickback is the same in both runs, so the difference holds the
+# response to the RF source alone.
+proc measure::input_impedance {voltage_0 current_0 voltage_180 current_180} {
+    return [divide [subtract $voltage_0 $voltage_180] [subtract $current_0 $current_180]]
+}
+
+proc measure::s11_db {impedance {reference 50.0}} {
+    lassign $impedance re im
+    set reflection [divide [list [expr {$re - $reference}] $im] [list [expr {$re + $reference}] $im]]
+    set size [magnitude $reflection]
+    if {$size == 0.0} {
+        error "measure: a perfect match has no finite S11 in dB"
+    }
+    return [expr {20.0 * log10($size)}]
+}
+
+# quadrant step, phase of code 8 minus phase of code 0
+proc measure::quad_step {phase_code0 phase_code8} {
+    return [wrap_deg [expr {$phase_code8 - $phase_code0}]]
+}
+
+# lowest of a list, with its position
+proc measure::lowest {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values"
+    }
+    set best 0
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        if {[lindex $values $index] < [lindex $values $best]} {
+            set best $index
+        }
+    }
+    return [list $best [lindex $values $best]]
+}
+
+# dB of a ratio of amplitudes
+proc measure::ratio_db {output input} {
+    if {$output <= 0.0 || $input <= 0.0} {
+        error "measure: a gain needs two positive amplitudes"
+    }
+    return [expr {20.0 * log10($output / $input)}]
+}
+
+# rising and falling crossings of a threshold
+proc measure::crossings {times values threshold} {
+    set rises {}
+    set falls {}
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne ""} {
+            if {$previous_value < $threshold && $value >= $threshold} {
+                lappend rises [expr {$previous_time + ($threshold - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+            } elseif {$previous_value >= $threshold && $value < $threshold} {
+                lappend falls [expr {$previous_time + ($threshold - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return [list $rises $falls]
+}
+
+# time from which four phases run in order for good
+# phases is a list of four {rises falls} pairs. From the returned time to the
+# end, every rise of ph_k is followed by a rise of ph_(k+1) after 15 to 35% of
+# the period, and every pulse is 15 to 35% of the period wide. At least
+# min_periods whole periods must follow, or the phases never settled.
+proc measure::ordered_from {phases period {min_periods 8}} {
+    if {[llength $phases] != 4} {
+        error "measure: ordering needs four phases, not [llength $phases]"
+    }
+    set events {}
+    foreach pair $phases index {0 1 2 3} {
+        lassign $pair rises falls
+        foreach rise $rises {
+            set width {}
+            foreach fall $falls {
+                if {$fall > $rise} {
+                    set width [expr {$fall - $rise}]
+                    break
+                }
+            }
+            lappend events [list $rise $index $width]
+        }
+    }
+    set events [lsort -real -index 0 $events]
+    if {[llength $events] < 4 * $min_periods} {
+        error "measure: only [llength $events] phase edges"
+    }
+    # walk back from the end while the pattern holds
+    set low [expr {0.15 * $period}]
+    set high [expr {0.35 * $period}]
+    set good [expr {[llength $events] - 1}]
+    for {set index [expr {[llength $events] - 1}]} {$index >= 0} {incr index -1} {
+        lassign [lindex $events $index] time phase width
+        set ok [expr {$width ne "" && $width >= $low && $width <= $high}]
+        if {$ok && $index < [llength $events] - 1} {
+            lassign [lindex $events [expr {$index + 1}]] next_time next_phase
+            set gap [expr {$next_time - $time}]
+            set ok [expr {$next_phase == ($phase + 1) % 4 && $gap >= $low && $gap <= $high}]
+        }
+        # the last pulse may be cut by the end of the run
+        if {!$ok && !($index == [llength $events] - 1 && $width eq "")} {
+            break
+        }
+        set good $index
+    }
+    # start at a rise of ph0
+    while {$good < [llength $events] && [lindex $events $good 1] != 0} {
+        incr good
+    }
+    if {[llength $events] - $good < 4 * $min_periods} {
+        error "measure: the phases run in order for fewer than $min_periods periods at the end"
+    }
+    return [lindex $events $good 0]
+}
