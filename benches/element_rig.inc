@@ -1,7 +1,13 @@
 * Element rig
 
+* solver
+* The sparse solver spends most of an element run factoring; KLU cuts the
+* transient time by more than half. The noise deck does not use this rig,
+* because KLU breaks .noise.
+.options klu
+
 * defaults, overridden by the deck that includes the rig
-.param f_lo=2.4g f_if=75meg rf_amp=0.02 rf_phase=0 lorst_off=1n vdd_start={vdd} vdd_ramp=1p
+.param f_lo=2.4g f_if=75meg rf_amp=0.02 rf_phase=0 lorst_off=0.98n vdd_start={vdd} vdd_ramp=1p
 .param f_rf={f_lo+f_if}
 
 * supplies

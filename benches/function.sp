@@ -41,13 +41,13 @@ Vquad1 quad1_source 0 pwl(0 0 {t_code8} 0 {t_code8+20p} {vdd})
 Vquad0 quad0_source 0 pwl(0 {vdd} {t_code8} {vdd} {t_code8+20p} 0)
 
 * supply power over 72 LO periods
-.meas tran vdd_current avg i(vdd) from=10n to=40n
-.meas tran power_mw param='-vdd_current*vdd*1e3'
+Bpower power_mw 0 v=-i(Vdd)*v(vdd)*1e3
+.meas tran power_mw avg v(power_mw) from=10n to=40n
 
 .control
 set wr_singlescale
-save v(bbip) v(bbin) i(vdd)
-tran 1p 40n
+save v(bbip) v(bbin) v(power_mw)
+tran 5p 40n
 let bb_i = v(bbip) - v(bbin)
 wrdata function_i.txt bb_i
 .endc

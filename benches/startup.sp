@@ -13,8 +13,8 @@
 .include ../spice/beam_element.spice
 .include element_rig.inc
 
-* supply ramp of 2 ns, reset released 3 ns later
-.param vdd_start=0 vdd_ramp=2n lorst_off=5n rf_amp=0
+* supply ramp of 2 ns, reset released 50 ps before a rising LO edge
+.param vdd_start=0 vdd_ramp=2n lorst_off=5.148n rf_amp=0
 
 * bank code 16, trim 4, quadrant 0, rising with the supply
 Va4 a4_source 0 pwl(0 0 2n {vdd})
@@ -41,7 +41,7 @@ Vquad0 quad0_source 0 pwl(0 0 2n {vdd})
 .control
 set wr_singlescale
 save v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
-tran 1p 30n
+tran 5p 30n
 wrdata startup_phases.txt v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
 .endc
 .end

@@ -60,8 +60,10 @@ proc element::control_sources {schedule vdd} {
 }
 
 # write one element deck
-# settings: params (dict), schedule, stop, start (first saved time), vectors
-# (expressions written to the table in this order).
+# settings: params (dict), schedule, stop, start (first time that a
+# measurement reads), vectors (expressions written to the table in this order).
+# Saving begins half a nanosecond early, because ngspice's first saved point
+# lies a little after the start that it is given.
 proc element::deck {folder name settings} {
     variable root
     set vdd [setting VDD]
@@ -87,7 +89,7 @@ proc element::deck {folder name settings} {
     }
     lappend lines ".control" "set wr_singlescale" \
         "save [join [lsort -unique $saves] { }]" \
-        "tran 1p [dict get $settings stop] [dict get $settings start]" \
+        "tran 5p [dict get $settings stop] [expr {[dict get $settings start] - 0.5e-9}]" \
         "wrdata $name.txt [join $vectors { }]" \
         ".endc" ".end"
     set path [file join $folder $name.sp]
@@ -100,9 +102,12 @@ proc element::deck {folder name settings} {
 # run decks side by side, one ngspice each
 proc element::run {folder decks} {
     set pipes {}
+    set here [pwd]
+    cd $folder
     foreach deck $decks {
         lappend pipes [open "|ngspice -b [list $deck] 2>@1" r]
     }
+    cd $here
     set failures {}
     foreach pipe $pipes deck $decks {
         set log [read $pipe]

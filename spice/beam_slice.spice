@@ -1,0 +1,206 @@
+* Beam slice
+
+.subckt beam_slice bb s r o z a4 a3 a2 a1 a0 ab4 ab3 ab2 ab1 ab0 t2 t1 t0 tb2 tb1 tb0
++ qs3 qs2 qs1 qs0 out0 out1 out2 out3 vdd vss
+
+* sample bb onto the alpha, 1-alpha and trim nodes
+* The alpha-side switches are held small on purpose. Every micron on na or nb
+* adds 0.7 fF to the fixed part, which sets the end phases of the quadrant,
+* so settling of s, r and z is traded away there.
+xmsa na s bb vss sg13_lv_nmos w=20u l=0.13u ng=4           $ 48 ohm at ss_hot, held down for the end phases
+xmsb nb s bb vss sg13_lv_nmos w=20u l=0.13u ng=4           $ as xmsa
+xmst nt s bb vss sg13_lv_nmos w=48u l=0.13u ng=12          $ 5 tau at ss_hot on 26 trim units
+
+* redistribute onto the 3/4 capacitors
+xmra na r ca vss sg13_lv_nmos w=10u l=0.13u ng=2           $ 95 ohm at ss_hot, held down for the end phases
+xmrb nb r cb vss sg13_lv_nmos w=10u l=0.13u ng=2           $ as xmra
+
+* dump onto the buses
+xmoa ca o xa vss sg13_lv_nmos w=30u l=0.13u ng=6           $ with its quadrant switch, 3 tau at ss_hot into a 2 pF bus
+xmob cb o xb vss sg13_lv_nmos w=30u l=0.13u ng=6           $ as xmoa
+
+* empty every node
+xmza na z vss vss sg13_lv_nmos w=2u l=0.13u ng=2           $ empties the fixed part only, for the end phases
+xmzb nb z vss vss sg13_lv_nmos w=2u l=0.13u ng=2           $ as xmza
+xmzt nt z vss vss sg13_lv_nmos w=24u l=0.13u ng=6          $ 4 tau at ss_hot on 26 trim units
+xmzca ca z vss vss sg13_lv_nmos w=24u l=0.13u ng=6         $ 4 tau at ss_hot on the 3/4 capacitor
+xmzcb cb z vss vss sg13_lv_nmos w=24u l=0.13u ng=6         $ as xmzca
+
+* route by quadrant, 1-alpha side to out_n and alpha side to out_(n+3)
+xmqb0 out0 qs0 xb vss sg13_lv_nmos w=24u l=0.13u ng=6      $ with xmob, 3 tau at ss_hot into a 2 pF bus
+xmqb1 out1 qs1 xb vss sg13_lv_nmos w=24u l=0.13u ng=6      $ as xmqb0
+xmqb2 out2 qs2 xb vss sg13_lv_nmos w=24u l=0.13u ng=6      $ as xmqb0
+xmqb3 out3 qs3 xb vss sg13_lv_nmos w=24u l=0.13u ng=6      $ as xmqb0
+xmqa3 out3 qs0 xa vss sg13_lv_nmos w=24u l=0.13u ng=6      $ as xmqb0
+xmqa0 out0 qs1 xa vss sg13_lv_nmos w=24u l=0.13u ng=6      $ as xmqb0
+xmqa1 out1 qs2 xa vss sg13_lv_nmos w=24u l=0.13u ng=6      $ as xmqb0
+xmqa2 out2 qs3 xa vss sg13_lv_nmos w=24u l=0.13u ng=6      $ as xmqb0
+
+* bank bit 0, 1 unit
+xmba0 na a0 bit0 vss sg13_lv_nmos w=0.6u l=0.13u ng=2      $ 0.6 um per unit, so 31 drains add 13 fF to na
+xmbb0 nb ab0 bit0 vss sg13_lv_nmos w=0.6u l=0.13u ng=2     $ as xmba0
+xcbank0_0 bit0 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xwbit0 bit0 vss cparasitic c=0.3f                          $ 0.3 fF of wire per unit
+
+* bank bit 1, 2 units
+xmba1 na a1 bit1 vss sg13_lv_nmos w=1.2u l=0.13u ng=2      $ scaled with the bit, equal tau per unit
+xmbb1 nb ab1 bit1 vss sg13_lv_nmos w=1.2u l=0.13u ng=2     $ as xmba1
+xcbank1_0 bit1 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank1_1 bit1 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xwbit1 bit1 vss cparasitic c=0.6f                          $ 0.3 fF of wire per unit
+
+* bank bit 2, 4 units
+xmba2 na a2 bit2 vss sg13_lv_nmos w=2.4u l=0.13u ng=2      $ scaled with the bit, equal tau per unit
+xmbb2 nb ab2 bit2 vss sg13_lv_nmos w=2.4u l=0.13u ng=2     $ as xmba2
+xcbank2_0 bit2 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank2_1 bit2 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank2_2 bit2 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank2_3 bit2 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xwbit2 bit2 vss cparasitic c=1.2f                          $ 0.3 fF of wire per unit
+
+* bank bit 3, 8 units
+xmba3 na a3 bit3 vss sg13_lv_nmos w=4.8u l=0.13u ng=2      $ scaled with the bit, equal tau per unit
+xmbb3 nb ab3 bit3 vss sg13_lv_nmos w=4.8u l=0.13u ng=2     $ as xmba3
+xcbank3_0 bit3 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank3_1 bit3 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank3_2 bit3 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank3_3 bit3 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank3_4 bit3 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank3_5 bit3 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank3_6 bit3 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank3_7 bit3 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xwbit3 bit3 vss cparasitic c=2.4f                          $ 0.3 fF of wire per unit
+
+* bank bit 4, 16 units
+xmba4 na a4 bit4 vss sg13_lv_nmos w=9.6u l=0.13u ng=2      $ scaled with the bit, equal tau per unit
+xmbb4 nb ab4 bit4 vss sg13_lv_nmos w=9.6u l=0.13u ng=2     $ as xmba4
+xcbank4_0 bit4 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank4_1 bit4 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank4_2 bit4 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank4_3 bit4 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank4_4 bit4 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank4_5 bit4 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank4_6 bit4 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank4_7 bit4 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank4_8 bit4 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank4_9 bit4 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xcbank4_10 bit4 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xcbank4_11 bit4 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xcbank4_12 bit4 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xcbank4_13 bit4 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xcbank4_14 bit4 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xcbank4_15 bit4 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xwbit4 bit4 vss cparasitic c=4.8f                          $ 0.3 fF of wire per unit
+
+* trim base, 12 units
+* The alpha and 1-alpha nodes settle to about 1.5 tau, so they draw less charge
+* than their capacitance holds. The fully settled trim node makes up the rest
+* of the sampled capacitance, which moves R_BB and never alpha.
+xctbase_0 nt vss cap_cmim w=3.6u l=3.6u                  $ matched unit
+xctbase_1 nt vss cap_cmim w=3.6u l=3.6u
+xctbase_2 nt vss cap_cmim w=3.6u l=3.6u
+xctbase_3 nt vss cap_cmim w=3.6u l=3.6u
+xctbase_4 nt vss cap_cmim w=3.6u l=3.6u
+xctbase_5 nt vss cap_cmim w=3.6u l=3.6u
+xctbase_6 nt vss cap_cmim w=3.6u l=3.6u
+xctbase_7 nt vss cap_cmim w=3.6u l=3.6u
+xctbase_8 nt vss cap_cmim w=3.6u l=3.6u
+xctbase_9 nt vss cap_cmim w=3.6u l=3.6u
+xctbase_10 nt vss cap_cmim w=3.6u l=3.6u
+xctbase_11 nt vss cap_cmim w=3.6u l=3.6u
+
+* trim bit 0, 2 units
+xmtrim0 nt t0 trim0 vss sg13_lv_nmos w=6u l=0.13u ng=2     $ 3 um per unit, 7 ps into its bit at ss_hot
+xmtrimoff0 trim0 tb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 $ 1 um holds an unused bit at vss
+xctrim0_0 trim0 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xctrim0_1 trim0 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xwtrim0 trim0 vss cparasitic c=0.6f                        $ 0.3 fF of wire per unit
+
+* trim bit 1, 4 units
+xmtrim1 nt t1 trim1 vss sg13_lv_nmos w=12u l=0.13u ng=4    $ as xmtrim0
+xmtrimoff1 trim1 tb1 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 $ 1 um holds an unused bit at vss
+xctrim1_0 trim1 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xctrim1_1 trim1 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xctrim1_2 trim1 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xctrim1_3 trim1 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xwtrim1 trim1 vss cparasitic c=1.2f                        $ 0.3 fF of wire per unit
+
+* trim bit 2, 8 units
+xmtrim2 nt t2 trim2 vss sg13_lv_nmos w=24u l=0.13u ng=6    $ as xmtrim0
+xmtrimoff2 trim2 tb2 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 $ 1 um holds an unused bit at vss
+xctrim2_0 trim2 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xctrim2_1 trim2 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xctrim2_2 trim2 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xctrim2_3 trim2 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xctrim2_4 trim2 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xctrim2_5 trim2 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xctrim2_6 trim2 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xctrim2_7 trim2 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
+xwtrim2 trim2 vss cparasitic c=2.4f                        $ 0.3 fF of wire per unit
+
+* 3/4 capacitors
+* The 26 units and the node make 3/4 of both sides, fixed parts included.
+xcca0 ca vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xcca1 ca vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xcca2 ca vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xcca3 ca vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xcca4 ca vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xcca5 ca vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xcca6 ca vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xcca7 ca vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xcca8 ca vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xcca9 ca vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xcca10 ca vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xcca11 ca vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xcca12 ca vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xcca13 ca vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xcca14 ca vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xcca15 ca vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xcca16 ca vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xcca17 ca vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xcca18 ca vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xcca19 ca vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xcca20 ca vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xcca21 ca vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xcca22 ca vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xcca23 ca vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xcca24 ca vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xcca25 ca vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xccb0 cb vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xccb1 cb vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xccb2 cb vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xccb3 cb vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xccb4 cb vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xccb5 cb vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xccb6 cb vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xccb7 cb vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xccb8 cb vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xccb9 cb vss cap_cmim w=3.6u l=3.6u                        $ matched unit
+xccb10 cb vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xccb11 cb vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xccb12 cb vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xccb13 cb vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xccb14 cb vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xccb15 cb vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xccb16 cb vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xccb17 cb vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xccb18 cb vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xccb19 cb vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xccb20 cb vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xccb21 cb vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xccb22 cb vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xccb23 cb vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xccb24 cb vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+xccb25 cb vss cap_cmim w=3.6u l=3.6u                       $ matched unit
+
+* wiring estimates
+* No offset capacitor is drawn, because the junctions and wire of na and nb
+* already fill the 2-unit fixed part.
+xwna na vss cparasitic c=3f                                $ 30 um to the bank switches
+xwnb nb vss cparasitic c=3f                                $ as na
+xwnt nt vss cparasitic c=3f                                $ 30 um to the trim switches
+xwca ca vss cparasitic c=5f                                $ across 26 units
+xwcb cb vss cparasitic c=5f                                $ as ca
+xwxa xa vss cparasitic c=2f                                $ to the quadrant switches
+xwxb xb vss cparasitic c=2f                                $ as xa
+.ends beam_slice

@@ -1,0 +1,89 @@
+# madrona-beam
+
+madrona-beam is a hard IP macro on IHP SG13G2: one element of an all-passive switched-capacitor beamforming receiver at 2.4 GHz, with 32 phase steps of 11.25 degrees. The RF pin is matched by a 4-path 25% passive mixer whose baseband resistors are replaced by charge-redistribution slices. The slices weight each baseband path by an approximate sine and cosine, and their charge packets are averaged on four summing buses (I+, Q+, I-, Q-) that the other elements of the array share. No biased gm-stage sits ahead of the buses, so strong interferers reach the point where the beam cancels them without being compressed first.
+
+```
+ lo_p/lo_n 4.8 GHz        +-----------+  i,ib,q,qb   +-----------+  ph0..ph3 (25%, rail to rail)
+ ---------------------->  | divider   | ------------> | phases    | ------------------------------+
+ lorst -----------------> | CML /2 +  |   2.4 GHz     | AND gates |--> pre0..pre3 (idle load)     |
+                          | CML->CMOS |               | + drivers |                               |
+                          +-----------+               +-----------+                               |
+                                                            | ph0..ph3                            |
+ rf ----+----------------------------+                      v                                     v
+        |   +-----------------+   bb0..bb3 (C_BB each)   +----------------+  16 charge packets  +----------+
+        +-->| mixer, 4 paths  |------------------------->| 8 slices       |-------------------->| summing  |--> bbip bbin
+            | ph_k on path k  |                          | 2 per path     |  routed by quadrant | buses    |--> bbqp bbqn
+            +-----------------+                          +----------------+                     +----------+
+                                                           ^ alpha[4:0]  ^ trim[2:0]
+ clk rst_n phase[4:0] trim_in[2:0] trim_load  +-----------+|             |
+ trim_start trim_cmp trim_valid  ------------> | beam_ctrl |+-------------+ quad[3:0]
+                                  trim_done <- | SAR, map  |
+                                               +-----------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Icarus Verilog, tclsh 8.6 and `signoff`, the sign-off command of this machine. `signoff` judges every row of the specification. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+```
+make sim      # the element at tt: trim search, then the phase and amplitude of each code
+make check    # the measurement tests, then signoff run on every configuration in signoff/
+```
+
+`.ci/run` installs what is missing, runs with an empty HOME and calls `make check`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| rf | in | RF input, matched to 50 ohm after trim |
+| lop, lon | in | differential LO at 2 f_LO (4.8 GHz), AC coupled inside the divider |
+| lorst | in | divider reset, active high, retimed on the LO input inside the divider |
+| a4..a0, ab4..ab0 | in | bank code and its complement, static |
+| t2..t0, tb2..tb0 | in | trim code and its complement, static |
+| quad3..quad0 | in | quadrant, one-hot, static |
+| pre0..pre3 | out | input of each final phase driver, for the idle load of a single-element test |
+| bbip, bbin, bbqp, bbqn | inout | summing buses I+, I-, Q+, Q-, shared with the other elements |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+The static lines come from `rtl/beam_ctrl.sv` on a 50 MHz control clock:
+
+| Port | Direction | Function |
+|---|---|---|
+| phase[4:0] | in | phase code; phase[4:3] selects the quadrant, phase[2:0] one of eight bank codes through the code map |
+| trim_in[2:0], trim_load | in | writes the trim shadow register directly |
+| trim_start | in | starts the 3-step trim search from the MSB |
+| trim_cmp | in | tester compare, 1 when Re(Z_in) at f_LO is above 50 ohm |
+| trim_valid | in | trim_cmp is read on the rising edge of trim_valid, which must fall before the next step |
+| trim_done | out | the search has ended and the shadow register holds its code |
+| alpha[4:0], alpha_n[4:0], quad[3:0], trim[2:0], trim_n[2:0] | out | static switch lines |
+
+## Operation
+
+Each 25% phase lasts 104.2 ps. Path k of the mixer is on during ph_k and leaves bb_k held on C_BB. Slice a of path k samples bb_k at ph(k+1), redistributes at ph(k+2), dumps onto the buses at ph(k+3) and is emptied at ph(k); slice b runs half a period later. For quadrant q the 1-alpha side of path k goes to bus (k - q) mod 4 and the alpha side to bus (k - q - 1) mod 4, in the order I+, Q+, I-, Q-.
+
+The sampled capacitance sets the baseband resistance R_BB = 1/(2 f_LO C_s), and with it the input match. A trim search adjusts C_s at test. The tester sets trim_start, then for each of three steps measures Re(Z_in) at exactly f_LO, drives trim_cmp, raises trim_valid and drops it again. The search keeps a bit when the compare is 1. The phase code is mapped to a bank code by `rtl/beam_codemap.svh`, which `rtl/gen_codemap.tcl` generates from the slice characterisation in `rtl/slice_char_tt.csv` (`make codemap`).
+
+## Changes from the 65 nm original
+
+DIFFERENCES
+
+## Verification
+
+BENCHES
+
+## Files
+
+| Path | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit per block, and the element |
+| rtl/ | control logic, the generated code map and its generator |
+| benches/ | ngspice decks and Tcl command benches |
+| tcl/ | measurements and element runs used by the benches |
+| tests/ | tests of the measurements and the code map, test inputs in tests/cases, planted faults in tests/faults |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review and design failures |
