@@ -92,22 +92,12 @@ xcbank4_14 bit4 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 xcbank4_15 bit4 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 xwbit4 bit4 vss cparasitic c=4.8f                          $ 0.3 fF of wire per unit
 
-* trim base, 12 units
+* trim base, 2 units
 * The alpha and 1-alpha nodes settle to about 1.5 tau, so they draw less charge
 * than their capacitance holds. The fully settled trim node makes up the rest
 * of the sampled capacitance, which moves R_BB and never alpha.
 xctbase_0 nt vss cap_cmim w=3.6u l=3.6u                  $ matched unit
 xctbase_1 nt vss cap_cmim w=3.6u l=3.6u
-xctbase_2 nt vss cap_cmim w=3.6u l=3.6u
-xctbase_3 nt vss cap_cmim w=3.6u l=3.6u
-xctbase_4 nt vss cap_cmim w=3.6u l=3.6u
-xctbase_5 nt vss cap_cmim w=3.6u l=3.6u
-xctbase_6 nt vss cap_cmim w=3.6u l=3.6u
-xctbase_7 nt vss cap_cmim w=3.6u l=3.6u
-xctbase_8 nt vss cap_cmim w=3.6u l=3.6u
-xctbase_9 nt vss cap_cmim w=3.6u l=3.6u
-xctbase_10 nt vss cap_cmim w=3.6u l=3.6u
-xctbase_11 nt vss cap_cmim w=3.6u l=3.6u
 
 * trim bit 0, 2 units
 xmtrim0 nt t0 trim0 vss sg13_lv_nmos w=6u l=0.13u ng=2     $ 3 um per unit, 7 ps into its bit at ss_hot

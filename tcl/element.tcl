@@ -175,7 +175,7 @@ proc element::s11_pair {folder tag bank quad trim} {
         set settings [dict create \
             params [dict create f_rf 2.4g rf_amp 0.02 rf_phase $phase] \
             schedule [list [list 0 $bank $quad $trim]] \
-            stop 10n start 4n \
+            stop 10e-9 start 5e-9 \
             vectors {v(rf) i(vrfsense)}]
         lappend decks [deck $folder ${tag}_$phase $settings]
     }
