@@ -101,3 +101,6 @@ Sparse solver on the whole element
 
 Relative tolerance of 1e-4
    The kit's models were first run at reltol=1e-4. On the whole element it doubled the time points for a power figure that moved by 0.1%, so the benches run at the default 1e-3 with the gear method.
+
+Operating point at ss_cold
+   With the supply up from the start, the operating point of the element failed at ss_cold ("timestep too small" at the LO input), with reltol of 1e-3 or 1e-4 alike. Every element run now ramps the supply from zero over 0.3 ns, which starts from a trivial operating point.

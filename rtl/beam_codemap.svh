@@ -9,8 +9,8 @@ function automatic logic [4:0] bank_code(input logic [2:0] step);
         3'd2: bank_code = 5'd7;  // 27.90 deg
         3'd3: bank_code = 5'd12;  // 38.50 deg
         3'd4: bank_code = 5'd18;  // 49.76 deg
-        3'd5: bank_code = 5'd24;  // 62.10 deg
-        3'd6: bank_code = 5'd28;  // 72.73 deg
+        3'd5: bank_code = 5'd24;  // 62.09 deg
+        3'd6: bank_code = 5'd28;  // 72.72 deg
         3'd7: bank_code = 5'd31;  // 83.04 deg
         default: bank_code = 5'd0;
     endcase

@@ -70,11 +70,38 @@ The sampled capacitance sets the baseband resistance R_BB = 1/(2 f_LO C_s), and 
 
 ## Changes from the 65 nm original
 
-DIFFERENCES
+The element follows the resistor-to-slice transformation of the 65 nm receiver of Soer, Klumperink, Nauta and van Vliet (ISSCC, "A 1.5-to-5.0GHz Input-Matched +2dBm P1dB All-Passive Switched-Capacitor Beamforming Receiver Front-End in 65nm CMOS"). These parts differ, and why:
+
+| Part | 65 nm original | This element | Reason |
+|---|---|---|---|
+| Process | 65 nm LP CMOS | SG13G2 lv NMOS at 1.2 V | the target chip's process; R_on times W is about 655 ohm um at tt and 950 at ss_hot, so every switch and driver is larger |
+| Band | 1.5 to 5.0 GHz | 2.4 GHz, divider working from 3.0 to 6.0 GHz input | one industrial band, which lets the mixer and slice be sized for one f_LO |
+| Capacitors | 5-metal fringe capacitors | cap_cmim, one instance per unit of about 20 fF | density and ratio matching in this kit |
+| Input match | set by the capacitor values | 3-bit trim of the sampled capacitance on its own node, set by a search at test | the MIM capacitance spreads by +-10% and the switch resistance with process, and the trim node moves R_BB without moving alpha |
+| Phase code | uniform steps of alpha | a code map from the characterised slice, eight of 32 bank codes per quadrant | uniform alpha leaves 3 degrees RMS before any parasitic |
+| Offset capacitors | 1/16 offset capacitors | the fixed part of each side held at 2 units, node capacitance included | the switch junctions on the alpha nodes already fill the 2 units, so no offset capacitor is drawn |
+| Divider reset | none described | lorst retimed on the LO input | every element of an array must start on the same 4.8 GHz edge, or two LOs can run 180 degrees apart |
 
 ## Verification
 
-BENCHES
+Every row of the specification is judged by `signoff run signoff/beam.toml` at tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C), and the mismatch rows on three fixed seeds at tt. Each bench drives the element through 50 ohm sources with real edges: the LO as two 0.3 V sines at 4.8 GHz, the RF with 150 fF of pad and ESD capacitance at the pin, the static lines through 1 kohm. Each bus carries the idle load of three elements (`spice/beam_idle.spice`, on its own supply) and 300 fF for the next stage. The RF tone is always above the LO. Every element run ramps the supply from zero and releases lorst 50 ps before a rising edge of lop.
+
+| Bench | Kind | What it runs | Prints |
+|---|---|---|---|
+| function | deck | 40 ns, codes 0 and 8 at trim 4, IF 75 MHz | quad_step_deg, power_mw |
+| startup | deck | 30 ns from a 2 ns supply ramp, lorst released at 5.15 ns | phases_ns |
+| match | command | trim search through `rtl/beam_ctrl.sv` in Icarus, three S11 pairs of 10 ns, then the final pair | trim_code, s11_db |
+| phase | command | trim search, eight codes stepped in one 136 ns transient, gain run of 32 ns at f_LO/64 on the weakest code, slice characterisation | rms_phase_err_deg, rms_amp_err_db, gain_db, slice end phases |
+| compress | command | five RF levels from -20 to +5 dBm of 18 ns each at trim 4 | gain and compression at each level |
+| noise | deck | .noise with mixer path 0 and one slice held in the sample phase | nf_db, an estimate |
+
+S11 is read at exactly f_LO with the baseband at DC, from the difference of two runs with the RF source at 0 and 180 degrees, which cancels the LO kickback. Phase and amplitude are single-bin DFTs of the differential I output over one IF period after 3 ns of settling, taken relative to the mean over the eight codes of the same run. The trim search runs the control logic in Icarus (`benches/trim_tester.sv`), which answers each step many clocks late and holds the opposite level of trim_cmp between answers, so the trim code always comes from the transistors' compare.
+
+The noise figure is an estimate. The network is held still in one phase, so the estimate covers the thermal noise of the switches and the source and leaves out harmonic folding, sampled kT/C noise and the charge sharing onto the buses. It reads well below the noise figure of the clocked element.
+
+The measurements in `tcl/measure.tcl` and the code map in `tcl/codemap.tcl` have their own tests (`make test`), with known signals, both orders of unequal values and broken inputs. `tests/faults/swapped_iq.patch` is a planted fault, applied by sign-off to a copy, which exchanges i and q at the phase generator and must fail the function row.
+
+CPU_TABLE
 
 ## Files
 
