@@ -7,12 +7,14 @@
 .options klu
 
 * defaults, overridden by the deck that includes the rig
-.param f_lo=2.4g f_if=75meg rf_amp=0.02 rf_phase=0 lorst_off=0.98n vdd_start=0 vdd_ramp=0.3n
+.param f_lo=2.4g f_if=75meg rf_amp=0.02 rf_phase=0 lorst_off=0.98n vdd_start={0.7*vdd} vdd_ramp=0.3n
 .param f_rf={f_lo+f_if}
 
-* supplies, ramped from zero
-* At ss_cold the operating point with the supply already up does not converge,
-* so every run starts from a supply of zero.
+* supplies, ramped from 70%
+* At ss_cold the operating point at the full supply does not converge, and a
+* start from zero leaves the AC-coupled clock path settling for over 10 ns.
+* The operating point at 70% converges at every corner and is close enough
+* that the clock path settles within the first nanoseconds.
 Vdd vdd 0 pwl(0 {vdd_start} {vdd_ramp} {vdd})
 Vddidle vddidle 0 pwl(0 {vdd_start} {vdd_ramp} {vdd})
 
