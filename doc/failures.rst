@@ -103,4 +103,4 @@ Relative tolerance of 1e-4
    The kit's models were first run at reltol=1e-4. On the whole element it doubled the time points for a power figure that moved by 0.1%, so the benches run at the default 1e-3 with the gear method.
 
 Operating point at ss_cold
-   With the supply up from the start, the operating point of the element failed at ss_cold ("timestep too small" at the LO input), with reltol of 1e-3 or 1e-4 alike. Every element run now ramps the supply from zero over 0.3 ns, which starts from a trivial operating point.
+   With the supply up from the start, the operating point of the element failed at ss_cold ("timestep too small" at the LO input), with reltol of 1e-3 or 1e-4, more gmin and source steps, or a shunt resistance. Ramping every run from zero made it converge, but then the AC-coupled clock path was still settling when the measurement windows opened: S11 at tt read 38.6 - j22.4 ohm instead of about 51 - j30 ohm, every trim search ended at code 0, and the quadrant step at ss_hot read 45.7 degrees (signoff run of the ramp from zero). The operating point converges at ss_cold up to about 80% of the supply, so every element run now starts at 70% and ramps to the full supply in 0.3 ns.

@@ -23,7 +23,22 @@ madrona-beam is a hard IP macro on IHP SG13G2: one element of an all-passive swi
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (transistors of the kit, estimated wire loads, no layout) in `signoff run signoff/beam.toml` at this landing, except where a line says model. Rows not met are listed with their cause in `signoff/pending`.
+
+| Row | Limit | tt | Worst corner | Met |
+|---|---|---|---|---|
+| Quadrant step, codes 0 to 8 (function_tt, function) | 80 to 100 deg | 89.7 deg | 159.0 deg at ss_cold | at tt, ss_hot and ff_hot |
+| Start-up to four ordered phases | 20 ns or less | 8.4 ns | no 25% phases at ss_hot | at tt, ss_cold and ff_hot |
+| S11 at 2.4 GHz after trim | -8 dB or less | -10.9 dB (trim code 3) | -5.4 dB at ss_hot (code 7) | at tt, ss_cold and ff_hot |
+| RMS phase error, eight codes | 3.0 deg or less | 1.09 deg | 10.9 deg at ss_hot | at tt and ff_hot |
+| RMS phase error with mismatch, three seeds at tt | 3.0 deg or less | 0.94 to 2.13 deg | | yes |
+| RMS amplitude error | 0.5 dB or less | 0.07 dB | 0.68 dB at ss_hot | at tt, ss_cold and ff_hot |
+| Conversion gain, coherent | -9 dB or more | -8.6 dB | -17.0 dB at ss_hot | at tt and ff_hot |
+| Supply power | 40 mW or less at tt | 102.2 mW | | no |
+| Noise figure (stretch, estimate from .noise) | 20 dB or less | 1.7 dB | 1.9 dB at ss_hot | see below |
+| Model rows, P1dB, null depth | | | | the model is not built yet |
+
+The phase generator takes about 99 mW of the power (its own bench at tt), the divider 3.9 mW. The per-phase gate capacitance is 0.96 pF at tt, from the charge per edge in `benches/phases.sp` with 500 um of slice switch gates and one mixer switch per phase; the slices as drawn put 488 um of clocked gate on each phase.
 
 ## Getting started
 
@@ -101,7 +116,18 @@ The noise figure is an estimate. The network is held still in one phase, so the 
 
 The measurements in `tcl/measure.tcl` and the code map in `tcl/codemap.tcl` have their own tests (`make test`), with known signals, both orders of unequal values and broken inputs. `tests/faults/swapped_iq.patch` is a planted fault, applied by sign-off to a copy, which exchanges i and q at the phase generator and must fail the function row.
 
-CPU_TABLE
+The cost of each bench, as wall time of one run while the whole sign-off shared the 8 cores (`signoff run` at this landing):
+
+| Bench | tt | ss_cold | ss_hot | ff_hot | Mismatch samples |
+|---|---|---|---|---|---|
+| function | 225 s | 161 s | 143 s | 260 s | |
+| startup | 120 s | 88 s | 76 s | 152 s | |
+| match | 378 s | 314 s | 290 s | 417 s | |
+| phase | 1174 s | 1021 s | 900 s | 1229 s | 1026 to 1080 s |
+| compress | 360 s | 217 s | 193 s | 273 s | |
+| noise | 1 s | 1 s | 1 s | 1 s | |
+
+The whole run took 27 minutes of wall time and 190 CPU minutes on 8 cores, the planted fault included (131 s). One element transient costs about 4 s of CPU per ns at tt (40 ns of the function deck in 198 s, run alone).
 
 ## Files
 
