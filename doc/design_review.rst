@@ -81,4 +81,4 @@ The plan of the element was reviewed before design work by reviewers who had no 
      - Switches sized for 5 tau at code 31 put about 3 units of junction on the alpha node, so no offset capacitor fits and the end phases miss 5.6 and 84.4 degrees.
      - high
      - Switches are sized for a fixed part of 2 units including wiring, and settling is judged by the phase and gain rows across corners.
-     - ``phase`` bench at every corner; the slice's fixed part is reported in its characterisation.
+     - ``phase`` bench at every corner, which prints the end phases of the characterised slice (6.96 and 83.04 degrees at tt, so the 5.6 and 84.4 degree condition is not met and the RMS phase row binds).
