@@ -13,8 +13,9 @@
 * supplies, ramped from 70%
 * At ss_cold the operating point at the full supply does not converge, and a
 * start from zero leaves the AC-coupled clock path settling for over 10 ns.
-* The operating point at 70% converges at every corner and is close enough
-* that the clock path settles within the first nanoseconds.
+* The operating point at 70% converges at every corner. From there the clock
+* path settles before the first measurement window at tt, ss_hot and ff_hot,
+* but not at ss_cold, which stays on the pending list.
 Vdd vdd 0 pwl(0 {vdd_start} {vdd_ramp} {vdd})
 Vddidle vddidle 0 pwl(0 {vdd_start} {vdd_ramp} {vdd})
 
