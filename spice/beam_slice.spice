@@ -9,7 +9,7 @@
 * so settling of s, r and z is traded away there.
 xmsa na s bb vss sg13_lv_nmos w=20u l=0.13u ng=4           $ 48 ohm at ss_hot, held down for the end phases
 xmsb nb s bb vss sg13_lv_nmos w=20u l=0.13u ng=4           $ as xmsa
-xmst nt s bb vss sg13_lv_nmos w=48u l=0.13u ng=12          $ 5 tau at ss_hot on 26 trim units
+xmst nt s bb vss sg13_lv_nmos w=24u l=0.13u ng=6           $ 3.5 tau at ss_hot on 16 trim units, the search absorbs the rest
 
 * redistribute onto the 3/4 capacitors
 xmra na r ca vss sg13_lv_nmos w=10u l=0.13u ng=2           $ 95 ohm at ss_hot, held down for the end phases
@@ -22,7 +22,7 @@ xmob cb o xb vss sg13_lv_nmos w=30u l=0.13u ng=6           $ as xmoa
 * empty every node
 xmza na z vss vss sg13_lv_nmos w=2u l=0.13u ng=2           $ empties the fixed part only, for the end phases
 xmzb nb z vss vss sg13_lv_nmos w=2u l=0.13u ng=2           $ as xmza
-xmzt nt z vss vss sg13_lv_nmos w=24u l=0.13u ng=6          $ 4 tau at ss_hot on 26 trim units
+xmzt nt z vss vss sg13_lv_nmos w=12u l=0.13u ng=4          $ 3 tau at ss_hot, half the clocked gate of full emptying
 xmzca ca z vss vss sg13_lv_nmos w=24u l=0.13u ng=6         $ 4 tau at ss_hot on the 3/4 capacitor
 xmzcb cb z vss vss sg13_lv_nmos w=24u l=0.13u ng=6         $ as xmzca
 
