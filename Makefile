@@ -1,13 +1,14 @@
 # Beam element
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt,ss_cold,ss_hot,ff_hot
 TCLSH ?= tclsh
 
-.PHONY: sim check test codemap lock
+.PHONY: sim check test codemap codemap-char idle-check mismatch-slow lock
 
-# the element at tt, with the phase of each code
+# the element at tt: trim search, then the phase and amplitude of each code
 sim:
-	signoff sim signoff/beam.toml phase --corner tt
+	signoff sim signoff/beam.toml phase --corner tt --samples 0
 
 # measurement tests, then the sign-off of every configuration
 check: test
@@ -21,9 +22,23 @@ test:
 	$(TCLSH) tests/test_slice_char.tcl
 	$(TCLSH) tests/test_codemap.tcl
 
-# code map from the committed slice characterisation
+# slice characterised at every corner, then the code map chosen from all four
+codemap-char:
+	signoff sim signoff/beam.toml slicechar --corner $(CORNERS) --out build/codemap
+	$(TCLSH) tcl/collect_char.tcl build/codemap/spec/slicechar
+	$(TCLSH) rtl/gen_codemap.tcl
+
+# code map from the committed characterisations
 codemap:
 	$(TCLSH) rtl/gen_codemap.tcl
+
+# four live elements against one element with the idle load, at tt
+idle-check:
+	signoff sim benches/records.toml idle_check --corner tt --out build/idle_check
+
+# three mismatch samples of the phase bench at the slow hot corner
+mismatch-slow:
+	signoff sim signoff/beam.toml phase --corner ss_hot --samples 3 --out build/mismatch_slow
 
 # copy of the locked limits
 lock:

@@ -3,28 +3,29 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] tcl element.tcl]
 
 set folder [element::setting DIR]
-puts "compress: [element::setting CORNER], building the control logic"
+puts "compress: [element::setting CORNER], control logic for the map of phase code 0"
 set binary [element::build_ctrl $folder]
 lassign [dict get [element::ctrl $binary ""] map 0] bank quad
 
 # five available powers at mid trim, two runs at a time
-set f_if 75e6
+set f_if 150e6
 set period [expr {1.0 / $f_if}]
-set start 4.667e-9
+set start 4.5e-9
 set levels {-20 -10 -5 0 5}
 set decks {}
 foreach level $levels {
     set amplitude [expr {sqrt(8.0 * 50.0 * 1e-3 * pow(10.0, $level / 10.0))}]
     set name [string map {- m} level$level]
     lappend decks [element::deck $folder $name [dict create \
-        params [dict create f_if 75meg rf_amp $amplitude] \
+        params [dict create f_if $f_if rf_amp $amplitude] \
         schedule [list [list 0 $bank $quad 4]] \
         stop [expr {$start + $period}] start $start \
         vectors {v(bbip)-v(bbin) v(rf)}]]
 }
-foreach {first second} $decks {
-    puts "compress: running [file tail $first] [file tail $second]"
-    element::run $folder [lsearch -all -inline -not [list $first $second] {}]
+for {set index 0} {$index < [llength $decks]} {incr index 2} {
+    set pair [lrange $decks $index [expr {$index + 1}]]
+    puts "compress: running [join [lmap deck $pair {file tail $deck}] { }]"
+    element::run $folder $pair
 }
 
 # gain at each level

@@ -59,10 +59,10 @@ Rquad0 quad0_source quad0 1k
 
 * element under test
 xdut rf lop lon lorst a4 a3 a2 a1 a0 ab4 ab3 ab2 ab1 ab0 t2 t1 t0 tb2 tb1 tb0
-+ quad3 quad2 quad1 quad0 pre0 pre1 pre2 pre3 bbip bbin bbqp bbqn vdd 0 beam_element
++ quad3 quad2 quad1 quad0 bbip bbin bbqp bbqn vdd 0 beam_element
 
 * three idle elements and the next stage on each bus
-xidle bbip bbqp bbin bbqn pre0 pre1 pre2 pre3 vddidle 0 beam_idle
+xidle bbip bbqp bbin bbqn lop lon lorst vddidle 0 beam_idle
 xnext0 bbip 0 cap_cmim w=14.1u l=14.1u  $ 300 fF of the next stage
 xnext1 bbqp 0 cap_cmim w=14.1u l=14.1u
 xnext2 bbin 0 cap_cmim w=14.1u l=14.1u

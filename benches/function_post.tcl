@@ -2,10 +2,10 @@
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] tcl measure.tcl]
 
-# windows of one IF period after each code settles, as in benches/function.sp
+# windows of one IF period, as benches/function.sp sets f_if and t_code8
 set f_if 75e6
 set period [expr {1.0 / $f_if}]
-set windows [list 8e-9 [expr {21.333e-9 + 5.333e-9}]]
+set windows [list 4.5e-9 [expr {17.833e-9 + 2e-9}]]
 
 set folder $::env(SIGNOFF_DIR)
 set rows [measure::read_table [file join $folder function_i.txt] 2]
@@ -18,3 +18,11 @@ foreach start $windows code {0 8} {
     puts [format "function: code %d amplitude %.3f mV phase %.2f deg" $code [expr {1e3 * [measure::magnitude $bin]}] [lindex $phases end]]
 }
 puts [format "quad_step_deg = %.3f" [measure::quad_step {*}$phases]]
+
+# ph0 of the idle elements against the element's
+set rows [measure::read_table [file join $folder function_ph0.txt] 3]
+set times [measure::column $rows 0]
+set threshold [expr {$::env(SIGNOFF_VDD) / 2.0}]
+set element [lindex [measure::crossings $times [measure::column $rows 1] $threshold] 0]
+set idle [lindex [measure::crossings $times [measure::column $rows 2] $threshold] 0]
+puts [format "idle_skew_ps = %.1f" [expr {1e12 * [measure::edge_offset $element $idle 30e-9]}]]

@@ -3,14 +3,12 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] tcl element.tcl]
 
 set folder [element::setting DIR]
-puts "match: [element::setting CORNER], building the control logic"
-set binary [element::build_ctrl $folder]
-set map [dict get [element::ctrl $binary ""] map]
-lassign [dict get $map 0] bank quad
+puts "match: [element::setting CORNER], trim search at phase code 0"
+set setting [element::trimmed $folder]
+set trim [dict get $setting trim]
 
-# search, then measure at the code that it keeps
-set trim [element::trim_search $folder $binary $bank $quad]
-lassign [element::s11_pair $folder final $bank $quad $trim] impedance s11
+# measure at the code that the search keeps
+lassign [element::s11_pair $folder final [dict get $setting bank] [dict get $setting quad] $trim] impedance s11
 puts [format "match: code %d Zin %.1f %+.1fj ohm" $trim {*}$impedance]
 puts "trim_code = $trim"
 puts [format "zin_re_ohm = %.2f" [lindex $impedance 0]]

@@ -277,6 +277,10 @@ proc slicechar::main {arguments} {
     variable codes
     variable input
     variable trim
+    # take the sign-off run's files when called as a bench
+    if {[llength $arguments] == 0 && [info exists ::env(SIGNOFF_DIR)]} {
+        set arguments [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_DIR)]
+    }
     if {[llength $arguments] != 3} {
         puts stderr "usage: slice_char.tcl HEADER NETLIST OUTDIR"
         return 2

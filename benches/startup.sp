@@ -13,35 +13,46 @@
 .include ../spice/beam_element.spice
 .include element_rig.inc
 
-* supply ramp of 2 ns, reset released 50 ps before a rising LO edge
-.param vdd_start=0 vdd_ramp=2n lorst_off=5.148n rf_amp=0
+* supply ramp of 1.5 ns, reset released around the rising LO edge at 3.125 ns
+* lorst falls in 20 ps from lorst_off. The three releases put its midpoint
+* 50 ps before that edge and at the two ends of the allowed span, 100 ps
+* before it and 4 ps before the forbidden span of the next edge.
+.param vdd_start=0 vdd_ramp=1.5n lorst_off=3.065n rf_amp=0
 
 * bank code 16, trim 4, quadrant 0, rising with the supply
-Va4 a4_source 0 pwl(0 0 2n {vdd})
+Va4 a4_source 0 pwl(0 0 1.5n {vdd})
 Va3 a3_source 0 0
 Va2 a2_source 0 0
 Va1 a1_source 0 0
 Va0 a0_source 0 0
 Vab4 ab4_source 0 0
-Vab3 ab3_source 0 pwl(0 0 2n {vdd})
-Vab2 ab2_source 0 pwl(0 0 2n {vdd})
-Vab1 ab1_source 0 pwl(0 0 2n {vdd})
-Vab0 ab0_source 0 pwl(0 0 2n {vdd})
-Vt2 t2_source 0 pwl(0 0 2n {vdd})
+Vab3 ab3_source 0 pwl(0 0 1.5n {vdd})
+Vab2 ab2_source 0 pwl(0 0 1.5n {vdd})
+Vab1 ab1_source 0 pwl(0 0 1.5n {vdd})
+Vab0 ab0_source 0 pwl(0 0 1.5n {vdd})
+Vt2 t2_source 0 pwl(0 0 1.5n {vdd})
 Vt1 t1_source 0 0
 Vt0 t0_source 0 0
 Vtb2 tb2_source 0 0
-Vtb1 tb1_source 0 pwl(0 0 2n {vdd})
-Vtb0 tb0_source 0 pwl(0 0 2n {vdd})
+Vtb1 tb1_source 0 pwl(0 0 1.5n {vdd})
+Vtb0 tb0_source 0 pwl(0 0 1.5n {vdd})
 Vquad3 quad3_source 0 0
 Vquad2 quad2_source 0 0
 Vquad1 quad1_source 0 0
-Vquad0 quad0_source 0 pwl(0 0 2n {vdd})
+Vquad0 quad0_source 0 pwl(0 0 1.5n {vdd})
 
 .control
 set wr_singlescale
 save v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
-tran 5p 30n
+tran 5p 8n
 wrdata startup_phases.txt v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
+alterparam lorst_off=3.015n
+reset
+tran 5p 8n
+wrdata startup_early.txt v(xdut.ph0)
+alterparam lorst_off=3.114n
+reset
+tran 5p 8n
+wrdata startup_late.txt v(xdut.ph0)
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the element was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and ran no simulation. The table keeps every finding, the fix that the plan and the circuits carry, and the test or run in this project that covers it. A second review of the plan added the last three rows.
+The plan of the element was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and ran no simulation. The table keeps every finding, the fix that the plan and the circuits carry, and the test or run in this project that covers it. A second review of the plan added rows 12 to 14, and a review of the first element, made by reading its netlists and running its benches at four corners, added rows 15 to 26.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,63 @@ The plan of the element was reviewed before design work by reviewers who had no 
      - high
      - Switches are sized for a fixed part of 2 units including wiring, and settling is judged by the phase and gain rows across corners.
      - ``phase`` bench at every corner, which prints the end phases of the characterised slice (6.96 and 83.04 degrees at tt, so the 5.6 and 84.4 degree condition is not met and the RMS phase row binds).
+   * - 15
+     - The phase generator was judged in a bench with ideal 25 ps source edges and a lumped gate load, which showed 85 ps and 96% of vdd at ss_hot while the element's phases there were 51 ps wide and peaked at 0.78 V.
+     - high
+     - The block bench drives the generator from sources with the divider's measured edges and loads it with the mixer, the eight slices and the wiring of the element; widths, gaps and peaks are judged at the switch gates at every corner.
+     - ``phases`` bench at every corner; ``startup`` and ``function`` benches on the whole element.
+   * - 16
+     - The element paid for the idle load's gates through pre0 to pre3, about a third of its phase-generator power.
+     - high
+     - The idle load runs its own copy of the divider and phase generator on vddidle, fed by the same LO and lorst; pre0 to pre3 left the element.
+     - ``function`` bench power at tt, and ``idle_skew_ps``, the time between the element's and the idle load's ph0 edges.
+   * - 17
+     - Stages tapered by 1.5 to 2.5 took 99 mW for 14 mW of C V^2 f on the phase lines.
+     - high
+     - The generator is budgeted from its final stage up with tapers near 3 to 4.
+     - ``phases`` bench power at tt.
+   * - 18
+     - The AC-coupled converters settled 10 ns after the release at ss_cold, so the function run read 159 degrees there.
+     - high
+     - Converters whose levels are set while lorst is high.
+     - ``divider`` bench at every corner (``settle_ns``); ``function`` at ss_cold.
+   * - 19
+     - A code map chosen from tt alone ignores how partial settling moves the weights at the other corners.
+     - medium
+     - The map is chosen from the slice characterised at all four corners, for the least worst-corner RMS error (``make codemap-char``).
+     - ``slicechar`` bench at every corner; ``phase`` bench at every corner.
+   * - 20
+     - The noise estimate was read at bb0, ahead of the weights and the averaging, and gave 1.7 dB against 18 dB on the 65 nm original.
+     - medium
+     - Not fixed yet: noise held in each phase and referred to the bus output through the measured gain, with sampled kT/C added, comes with the model.
+     - ``noise`` bench, a stretch row; still the old estimate.
+   * - 21
+     - A fixed part made of junctions alone does not follow the MIM corner, so code 0 read 7.73 degrees at ff_hot against 6.84 at tt.
+     - medium
+     - The extracted fixed part of each side is reported, and an offset cap_cmim is drawn for what the node leaves short of 2 units.
+     - ``slice`` bench of the drawn slice at every corner.
+   * - 22
+     - A generator that reaches 95% at ss_hot within 30 mW is tight, because the phase lines alone take 14.1 mW.
+     - high
+     - The trim node's s and z switches were halved (48 to 24 um and 24 to 12 um), since the trim search absorbs their partial settling; the generator is budgeted from the final stage up.
+     - ``phases`` bench power and gate capacitance at tt.
+   * - 23
+     - The quarter's timing had no budget, and a divider at 48% duty and 2 degrees late leaves 60 to 70 ps after the gap and erosion.
+     - high
+     - The divider is held to 50 +- 1% duty and 90 +- 1 degrees, and the quarter is budgeted from the divider to the gates.
+     - ``divider`` and ``phases`` benches at every corner.
+   * - 24
+     - Gain at ss_hot misses the partial settling of the sampled charge.
+     - high
+     - Full-width phases at ss_hot first, then the characterised amplitude in the budget.
+     - ``phase`` bench gain at every corner.
+   * - 25
+     - 5 tau on s and 3 tau on z contradict a 2-unit fixed part, and the built z switch empties only part of the bank in one phase.
+     - medium
+     - The slice is designed to partial settling and characterised at every corner; the residual charge of the bank is a parameter of the model.
+     - ``slicechar`` bench at every corner.
+   * - 26
+     - The mismatch share of the phase budget was half of what three seeds showed at tt.
+     - medium
+     - 1.0 degree for mismatch in the budget; three seeds at ss_hot as a recorded make target.
+     - ``make mismatch-slow``, recorded in the README.

@@ -1,11 +1,11 @@
 * Beam element
 
 .subckt beam_element rf lop lon lorst a4 a3 a2 a1 a0 ab4 ab3 ab2 ab1 ab0 t2 t1 t0 tb2 tb1 tb0
-+ quad3 quad2 quad1 quad0 pre0 pre1 pre2 pre3 bbip bbin bbqp bbqn vdd vss
++ quad3 quad2 quad1 quad0 bbip bbin bbqp bbqn vdd vss
 
 * clock path
 xdivider lop lon lorst i ib q qb vdd vss beam_divider
-xphases i ib q qb ph0 ph1 ph2 ph3 pre0 pre1 pre2 pre3 vdd vss beam_phases
+xphases i ib q qb ph0 ph1 ph2 ph3 vdd vss beam_phases
 xcwi i vss cparasitic c=10f     $ 100 um from divider to AND gates
 xcwib ib vss cparasitic c=10f   $ as i
 xcwq q vss cparasitic c=10f     $ as i

@@ -1,18 +1,21 @@
 * Idle elements
 
-.subckt beam_idle bbip bbqp bbin bbqn pre0 pre1 pre2 pre3 vddidle vss
+.subckt beam_idle bbip bbqp bbin bbqn lop lon lorst vddidle vss
 
-* copies of the final phase drivers
-* Each copy drives the idle switches of one phase, as the element's own final
-* stage drives its slices, so idle charge moves with the same edges.
-xdn0 iph0 pre0 vss vss sg13_lv_nmos w=160u l=0.13u ng=40 $ same as beam_phases_final
-xdp0 iph0 pre0 vddidle vddidle sg13_lv_pmos w=230u l=0.13u ng=58 $ same as beam_phases_final
-xdn1 iph1 pre1 vss vss sg13_lv_nmos w=160u l=0.13u ng=40 $ as iph0
-xdp1 iph1 pre1 vddidle vddidle sg13_lv_pmos w=230u l=0.13u ng=58 $ as iph0
-xdn2 iph2 pre2 vss vss sg13_lv_nmos w=160u l=0.13u ng=40 $ as iph0
-xdp2 iph2 pre2 vddidle vddidle sg13_lv_pmos w=230u l=0.13u ng=58 $ as iph0
-xdn3 iph3 pre3 vss vss sg13_lv_nmos w=160u l=0.13u ng=40 $ as iph0
-xdp3 iph3 pre3 vddidle vddidle sg13_lv_pmos w=230u l=0.13u ng=58 $ as iph0
+* own clock path
+* The idle elements run a copy of the element's divider and phase generator
+* from the same LO and lorst, so their packets meet the element's on the same
+* edges and none of their gate drive reaches the element's supply.
+xdivider lop lon lorst i ib q qb vddidle vss beam_divider
+xphases i ib q qb iph0 iph1 iph2 iph3 vddidle vss beam_phases
+xcwi i vss cparasitic c=10f     $ as in the element
+xcwib ib vss cparasitic c=10f   $ as i
+xcwq q vss cparasitic c=10f     $ as i
+xcwqb qb vss cparasitic c=10f   $ as i
+xcwph0 iph0 vss cparasitic c=60f $ as in the element
+xcwph1 iph1 vss cparasitic c=60f $ as iph0
+xcwph2 iph2 vss cparasitic c=60f $ as iph0
+xcwph3 iph3 vss cparasitic c=60f $ as iph0
 
 * one 3/4 capacitor of each of three idle elements, per bus and phase
 * The three are identical and idle, so each branch is drawn once with m=3

@@ -33,7 +33,7 @@ xgp2 nand fall vdd vdd sg13_lv_pmos w=140u l=0.13u ng=35 $ pull-up as fast as th
 xan and nand vss vss sg13_lv_nmos w=100u l=0.13u ng=25 $ fanout of 2 into the pre driver
 xap and nand vdd vdd sg13_lv_pmos w=200u l=0.13u ng=50 $ fanout of 2 into the pre driver
 xbn pre and vss vss sg13_lv_nmos w=130u l=0.13u ng=33 $ weak pull-down delays the phase rise and sets most of the gap
-xbp pre and vdd vdd sg13_lv_pmos w=360u l=0.13u ng=90 $ drives two final stages (own and idle copy), 1.4 pF
+xbp pre and vdd vdd sg13_lv_pmos w=360u l=0.13u ng=90 $ drives the final stage
 xfinal pre ph vdd vss beam_phases_final
 
 * add estimated wiring
@@ -44,7 +44,7 @@ xwph ph vss cparasitic c=20f
 .ends beam_phases_path
 
 * Generate four 25% phases
-.subckt beam_phases i ib q qb ph0 ph1 ph2 ph3 pre0 pre1 pre2 pre3 vdd vss
+.subckt beam_phases i ib q qb ph0 ph1 ph2 ph3 vdd vss
 
 * buffer the clock lines
 xbufi i i_buf vdd vss beam_phases_buffer

@@ -79,3 +79,69 @@ proc choose_map {phases} {
     }
     return [list $best_codes $best_error]
 }
+
+# phases of a list of codes at one corner
+proc map_phases {phases codes} {
+    set measured {}
+    foreach code $codes {
+        lappend measured [dict get $phases $code]
+    }
+    return $measured
+}
+
+# worst RMS error of a map over the corners, and the corner where it lies
+proc worst_error {corners codes} {
+    set ideal {}
+    for {set n 0} {$n < 8} {incr n} {
+        lappend ideal [expr {5.625 + 11.25 * $n}]
+    }
+    set worst -1.0
+    set where ""
+    dict for {corner phases} $corners {
+        set error [measure::rms_phase_error [map_phases $phases $codes] $ideal]
+        if {$error > $worst} {
+            set worst $error
+            set where $corner
+        }
+    }
+    return [list $worst $where]
+}
+
+# choose the map with the least worst-corner error
+# Candidates are the best map of each corner, improved by moving one code at a
+# time to a neighbour while the worst corner gets better.
+proc choose_map_corners {corners} {
+    if {[dict size $corners] == 0} {
+        error "gen_codemap: no corner to choose a map from"
+    }
+    set best_codes {}
+    set best_error 1e9
+    dict for {corner phases} $corners {
+        set codes [lindex [choose_map $phases] 0]
+        set error [lindex [worst_error $corners $codes] 0]
+        set improved 1
+        while {$improved} {
+            set improved 0
+            for {set n 0} {$n < 8} {incr n} {
+                foreach move {-1 1} {
+                    set trial [lreplace $codes $n $n [expr {[lindex $codes $n] + $move}]]
+                    set code [lindex $trial $n]
+                    if {$code < 0 || $code > 31 || [llength [lsort -unique -integer $trial]] != 8} {
+                        continue
+                    }
+                    set trial_error [lindex [worst_error $corners $trial] 0]
+                    if {$trial_error < $error - 1e-12} {
+                        set codes $trial
+                        set error $trial_error
+                        set improved 1
+                    }
+                }
+            }
+        }
+        if {$error < $best_error - 1e-12} {
+            set best_codes $codes
+            set best_error $error
+        }
+    }
+    return [list $best_codes $best_error]
+}

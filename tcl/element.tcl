@@ -5,6 +5,9 @@ package require Tcl 8.6
 namespace eval element {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable edge 20e-12
+    variable f_lo 2.4e9
+    variable s11_start 4.5e-9
+    variable s11_periods 6
 }
 source [file join $element::root tcl measure.tcl]
 
@@ -62,16 +65,17 @@ proc element::control_sources {schedule vdd} {
 # write one element deck
 # settings: params (dict), schedule, stop, start (first time that a
 # measurement reads), vectors (expressions written to the table in this order).
+# The rig holds the sources and loads around the element.
 # Saving begins half a nanosecond early, because ngspice's first saved point
 # lies a little after the start that it is given.
-proc element::deck {folder name settings} {
+proc element::deck {folder name settings {rig element_rig.inc}} {
     variable root
     set vdd [setting VDD]
     set lines [list "* element run $name" \
         ".include [setting HEADER]" \
         ".include [setting NETLIST]" \
         ".include [file join $root spice beam_element.spice]" \
-        ".include [file join $root benches element_rig.inc]"]
+        ".include [file join $root benches $rig]"]
     set params {}
     dict for {key value} [dict get $settings params] {
         lappend params "$key=$value"
@@ -168,14 +172,19 @@ proc element::ctrl {binary answers} {
 }
 
 # one S11 pair at exactly f_LO
-# The RF source runs at 0 and 180 degrees; whole LO periods after 5 ns.
+# The RF source runs at 0 and 180 degrees; whole LO periods once the
+# baseband nodes have settled.
 proc element::s11_pair {folder tag bank quad trim} {
+    variable f_lo
+    variable s11_start
+    variable s11_periods
+    set stop [expr {$s11_start + $s11_periods / $f_lo}]
     set decks {}
     foreach phase {0 180} {
         set settings [dict create \
             params [dict create f_rf 2.4g rf_amp 0.02 rf_phase $phase] \
             schedule [list [list 0 $bank $quad $trim]] \
-            stop 10e-9 start 5e-9 \
+            stop $stop start $s11_start \
             vectors {v(rf) i(vrfsense)}]
         lappend decks [deck $folder ${tag}_$phase $settings]
     }
@@ -185,7 +194,7 @@ proc element::s11_pair {folder tag bank quad trim} {
         set rows [table $folder ${tag}_$phase 3]
         set times [measure::column $rows 0]
         foreach index {1 2} {
-            lappend bins [measure::dft_bin $times [measure::column $rows $index] 2.4e9 5e-9 [expr {5e-9 + 12 / 2.4e9}]]
+            lappend bins [measure::dft_bin $times [measure::column $rows $index] $f_lo $s11_start $stop]
         }
     }
     set impedance [measure::input_impedance {*}$bins]
@@ -208,4 +217,18 @@ proc element::trim_search {folder binary bank quad} {
         append answers $compare
     }
     error "element: the trim search did not end after three answers"
+}
+
+# control logic, its map and the trim code that the search keeps at phase code 0
+proc element::trimmed {folder} {
+    set binary [build_ctrl $folder]
+    set map [dict get [ctrl $binary ""] map]
+    lassign [dict get $map 0] bank quad
+    set trim [trim_search $folder $binary $bank $quad]
+    return [dict create binary $binary map $map trim $trim bank $bank quad $quad]
+}
+
+# true in a mismatch sample, false in the nominal run of a corner
+proc element::sample_run {} {
+    return [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
 }

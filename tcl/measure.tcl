@@ -318,3 +318,30 @@ proc measure::ordered_from {phases period {min_periods 8}} {
     }
     return [lindex $events $good 0]
 }
+
+# offset of an edge train against a reference, at the first reference edge after a time
+# Returns the signed time from that reference edge to the nearest edge of the
+# other train, so a train that starts one LO period late reads about +208 ps.
+proc measure::edge_offset {reference others after} {
+    set anchor ""
+    foreach edge $reference {
+        if {$edge >= $after} {
+            set anchor $edge
+            break
+        }
+    }
+    if {$anchor eq ""} {
+        error "measure: no reference edge after [format %.3g $after] s"
+    }
+    if {[llength $others] == 0} {
+        error "measure: the other train holds no edge"
+    }
+    set best ""
+    foreach edge $others {
+        set offset [expr {$edge - $anchor}]
+        if {$best eq "" || abs($offset) < abs($best)} {
+            set best $offset
+        }
+    }
+    return $best
+}

@@ -21,6 +21,29 @@ dict for {code phase} $phases {
 lassign [choose_map $falling] codes
 expect_equal "map of a reversed bank" [lsort -integer -decreasing $codes] $codes
 
+# two corners that want different codes: the map serves the worse one
+# The second corner is the first with every phase pulled 1.5 deg toward the
+# middle of the quadrant, so its ends run short; the map must spread to the
+# outer codes and its worst error must be no more than each corner's own map
+# allows on that corner.
+set squeezed [dict create]
+dict for {code phase} $phases {
+    dict set squeezed $code [expr {$phase + ($phase < 45.0 ? 1.5 : -1.5)}]
+}
+foreach order {{first second} {second first}} {
+    set corners [dict create]
+    foreach name $order {
+        dict set corners $name [expr {$name eq "first" ? $phases : $squeezed}]
+    }
+    lassign [choose_map_corners $corners] codes error
+    lassign [worst_error $corners $codes] worst where
+    expect_near "worst-corner error is the one returned ($order)" $worst $error 1e-9
+    expect_equal "worst corner is the squeezed slice ($order)" $where second
+    lassign [worst_error $corners [lindex [choose_map $phases] 0]] plain
+    report [expr {$error <= $plain + 1e-9}] "map no worse than the first corner's own map ($order)" "$error against $plain"
+}
+expect_error "no corner to choose from" {choose_map_corners [dict create]}
+
 expect_error "characterisation with 20 codes" {read_characterisation [file join $cases slice_cut.csv]}
 expect_error "missing characterisation" {read_characterisation [file join $cases no_such_slice.csv]}
 

@@ -156,4 +156,17 @@ expect_error "table with a garbled number" {measure::read_table [file join $case
 expect_error "table with a cut line" {measure::read_table [file join $cases table_cut.txt] 3}
 expect_error "table with nan" {measure::read_table [file join $cases table_nan.txt] 3}
 
+# offset of an edge train against a reference
+# A slip of one LO input period is half a phase period, so only its size is
+# defined; a smaller shift keeps its sign.
+set reference {1.0e-9 1.4167e-9 1.8333e-9 2.25e-9}
+set slipped {1.2083e-9 1.625e-9 2.0417e-9 2.4583e-9}
+set later {1.03e-9 1.4467e-9 1.8633e-9 2.28e-9}
+expect_near "edge offset of a train one LO period off" [expr {abs([measure::edge_offset $reference $slipped 1.5e-9])}] 208.3e-12 0.5e-12
+expect_near "edge offset of a train 30 ps late" [measure::edge_offset $reference $later 1.5e-9] 30e-12 0.5e-12
+expect_near "edge offset of a train 30 ps early" [measure::edge_offset $later $reference 1.5e-9] -30e-12 0.5e-12
+expect_near "edge offset of the same train" [measure::edge_offset $reference $reference 1.5e-9] 0.0 1e-15
+expect_error "edge offset with no reference edge after the time" {measure::edge_offset $reference $late 3e-9}
+expect_error "edge offset against an empty train" {measure::edge_offset $reference {} 1.5e-9}
+
 finish
