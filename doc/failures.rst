@@ -24,6 +24,9 @@ Switches sized for 5 tau at ss_hot
 Fast corner worse than typical at the quadrant ends
    cap_bcs shrinks the units but not the junctions, so the fixed part is relatively larger at ff_hot (7.73 degrees at code 0 against 6.84 at tt). No fix yet; the end phases stay on the pending list.
 
+Capacitor nets of the drawn slice at minimum pitch
+   The first drawing ran every capacitor net on 0.3 um tracks at 0.6 um pitch, in the array channels and in the bus, and took na and nb up to a bus track. The extracted fixed part of each side came to 58 fF (3.0 units) against 36 fF in the schematic, neighbouring bank bits coupled by up to 23 fF, code 0 read 13.8 degrees and the slice bench gave 5.2 degrees RMS at tt. The capacitor nets now run on 0.2 um tracks at 1.5 um pitch, bank and trim nets alternate in the bus, and na and nb stay on one metal1 bar under their own switches. That gave 47.5 fF and 2.0 degrees.
+
 Divider
 -------
 

@@ -40,14 +40,12 @@ xmqa2 out2 qs3 xa vss sg13_lv_nmos w=24u l=0.13u ng=6      $ as xmqb0
 xmba0 na a0 bit0 vss sg13_lv_nmos w=0.6u l=0.13u ng=2      $ 0.6 um per unit, so 31 drains add 13 fF to na
 xmbb0 nb ab0 bit0 vss sg13_lv_nmos w=0.6u l=0.13u ng=2     $ as xmba0
 xcbank0_0 bit0 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
-xwbit0 bit0 vss cparasitic c=0.3f                          $ 0.3 fF of wire per unit
 
 * bank bit 1, 2 units
 xmba1 na a1 bit1 vss sg13_lv_nmos w=1.2u l=0.13u ng=2      $ scaled with the bit, equal tau per unit
 xmbb1 nb ab1 bit1 vss sg13_lv_nmos w=1.2u l=0.13u ng=2     $ as xmba1
 xcbank1_0 bit1 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
 xcbank1_1 bit1 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
-xwbit1 bit1 vss cparasitic c=0.6f                          $ 0.3 fF of wire per unit
 
 * bank bit 2, 4 units
 xmba2 na a2 bit2 vss sg13_lv_nmos w=2.4u l=0.13u ng=2      $ scaled with the bit, equal tau per unit
@@ -56,7 +54,6 @@ xcbank2_0 bit2 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
 xcbank2_1 bit2 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
 xcbank2_2 bit2 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
 xcbank2_3 bit2 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
-xwbit2 bit2 vss cparasitic c=1.2f                          $ 0.3 fF of wire per unit
 
 * bank bit 3, 8 units
 xmba3 na a3 bit3 vss sg13_lv_nmos w=4.8u l=0.13u ng=2      $ scaled with the bit, equal tau per unit
@@ -69,7 +66,6 @@ xcbank3_4 bit3 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
 xcbank3_5 bit3 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
 xcbank3_6 bit3 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
 xcbank3_7 bit3 vss cap_cmim w=3.6u l=3.6u                  $ matched unit
-xwbit3 bit3 vss cparasitic c=2.4f                          $ 0.3 fF of wire per unit
 
 * bank bit 4, 16 units
 xmba4 na a4 bit4 vss sg13_lv_nmos w=9.6u l=0.13u ng=2      $ scaled with the bit, equal tau per unit
@@ -90,7 +86,6 @@ xcbank4_12 bit4 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 xcbank4_13 bit4 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 xcbank4_14 bit4 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 xcbank4_15 bit4 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
-xwbit4 bit4 vss cparasitic c=4.8f                          $ 0.3 fF of wire per unit
 
 * trim base, 2 units
 * The alpha and 1-alpha nodes settle to about 1.5 tau, so they draw less charge
@@ -104,7 +99,6 @@ xmtrim0 nt t0 trim0 vss sg13_lv_nmos w=6u l=0.13u ng=2     $ 3 um per unit, 7 ps
 xmtrimoff0 trim0 tb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 $ 1 um holds an unused bit at vss
 xctrim0_0 trim0 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 xctrim0_1 trim0 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
-xwtrim0 trim0 vss cparasitic c=0.6f                        $ 0.3 fF of wire per unit
 
 * trim bit 1, 4 units
 xmtrim1 nt t1 trim1 vss sg13_lv_nmos w=12u l=0.13u ng=4    $ as xmtrim0
@@ -113,7 +107,6 @@ xctrim1_0 trim1 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 xctrim1_1 trim1 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 xctrim1_2 trim1 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 xctrim1_3 trim1 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
-xwtrim1 trim1 vss cparasitic c=1.2f                        $ 0.3 fF of wire per unit
 
 * trim bit 2, 8 units
 xmtrim2 nt t2 trim2 vss sg13_lv_nmos w=24u l=0.13u ng=6    $ as xmtrim0
@@ -126,7 +119,6 @@ xctrim2_4 trim2 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 xctrim2_5 trim2 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 xctrim2_6 trim2 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 xctrim2_7 trim2 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
-xwtrim2 trim2 vss cparasitic c=2.4f                        $ 0.3 fF of wire per unit
 
 * 3/4 capacitors
 * The 26 units and the node make 3/4 of both sides, fixed parts included.
@@ -183,14 +175,4 @@ xccb23 cb vss cap_cmim w=3.6u l=3.6u                       $ matched unit
 xccb24 cb vss cap_cmim w=3.6u l=3.6u                       $ matched unit
 xccb25 cb vss cap_cmim w=3.6u l=3.6u                       $ matched unit
 
-* wiring estimates
-* No offset capacitor is drawn, because the junctions and wire of na and nb
-* already fill the 2-unit fixed part.
-xwna na vss cparasitic c=3f                                $ 30 um to the bank switches
-xwnb nb vss cparasitic c=3f                                $ as na
-xwnt nt vss cparasitic c=3f                                $ 30 um to the trim switches
-xwca ca vss cparasitic c=5f                                $ across 26 units
-xwcb cb vss cparasitic c=5f                                $ as ca
-xwxa xa vss cparasitic c=2f                                $ to the quadrant switches
-xwxb xb vss cparasitic c=2f                                $ as xa
 .ends beam_slice
