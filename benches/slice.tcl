@@ -171,7 +171,7 @@ proc slicebench::deck {header netlist banks own vdd} {
     lappend lines "" \
         ".options reltol=1e-4" \
         ".save v(xslice.ca) v(xslice.cb) v(bb) i(vcharge) v(xzero.ca) v(xzero.cb) v(bbzero) i(vzerocharge) v(o)" \
-        ".tran 0.5p [slicechar::at [slicechar::phase_start $count 0]]" \
+        ".tran 2p [slicechar::at [slicechar::phase_start $count 0]]" \
         ".end"
     return [join $lines \n]
 }
@@ -186,9 +186,9 @@ proc slicebench::fixed_deck {header netlist} {
         "vsupply vdd 0 {vdd}" \
         "xslice na nb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 beam_slice_probe" \
         ".control" \
-        "ac lin 1 1meg 1meg" \
-        "let fixed_na = abs(imag(i(vna))) / (2 * pi * 1e6) * 1e15" \
-        "let fixed_nb = abs(imag(i(vnb))) / (2 * pi * 1e6) * 1e15" \
+        "ac lin 1 1g 1g" \
+        "let fixed_na = abs(imag(i(vna))) / (2 * pi * 1e9) * 1e15" \
+        "let fixed_nb = abs(imag(i(vnb))) / (2 * pi * 1e9) * 1e15" \
         "print fixed_na fixed_nb" \
         ".endc" \
         ".end"]

@@ -357,7 +357,7 @@ foreach side {-1 1} {
 foreach net [concat $ports $labels] {
     if {[dict exists $reaches $net]} {
         set places [dict get $reaches $net]
-        set lx [expr {([tcl::mathfunc::min {*}$places] + [tcl::mathfunc::max {*}$places]) / 2.0}]
+        set lx [expr {[tcl::mathfunc::min {*}$places] - 0.125}]
         box [grid $lx]um [grid [track_y $net]]um [grid $lx]um [grid [track_y $net]]um
         label $net c m3
     }
