@@ -137,6 +137,7 @@ proc track_y {net} {
 }
 
 # start the cell afresh in the build folder
+# Magic would otherwise load the previous drawing and paint over it.
 file mkdir build/layout
 cd build/layout
 foreach old [glob -nocomplain *.mag] {

@@ -94,8 +94,26 @@ The element follows the resistor-to-slice transformation of the 65 nm receiver o
 | Capacitors | 5-metal fringe capacitors | cap_cmim, one instance per unit of about 20 fF | density and ratio matching in this kit |
 | Input match | set by the capacitor values | 3-bit trim of the sampled capacitance on its own node, set by a search at test | the MIM capacitance spreads by +-10% and the switch resistance with process, and the trim node moves R_BB without moving alpha |
 | Phase code | uniform steps of alpha | a code map from the characterised slice, eight of 32 bank codes per quadrant | uniform alpha leaves 3 degrees RMS before any parasitic |
-| Offset capacitors | 1/16 offset capacitors | the fixed part of each side held at 2 units, node capacitance included | the switch junctions on the alpha nodes already fill the 2 units, so no offset capacitor is drawn |
+| Offset capacitors | 1/16 offset capacitors | the fixed part of each side held near 2 units, node capacitance included | the switch junctions on the alpha nodes already fill the 2 units, and the drawn slice reaches 47.5 fF (2.4 units) per side at tt, so no offset capacitor is drawn |
 | Divider reset | none described | lorst retimed on the LO input | every element of an array must start on the same 4.8 GHz edge, or two LOs can run 180 degrees apart |
+
+## Slice layout
+
+`layout/beam_slice.tcl` draws the slice in Magic from the kit's device generators, and `make layout` writes it to `build/layout/beam_slice.mag`. Its sizes and the unit map are variables at the top of the script, so a change of a switch in `spice/beam_slice.spice` is followed by a one-line edit.
+
+![Drawn slice](doc/beam_slice.png)
+
+The 99 unit capacitors sit in an array of 9 by 11 cells inside a ring of dummies, whose two plates are both on vss. Every net of the array is symmetric about the centre cell, and ca and cb are mirror images of each other. Each unit has its own track in the channel beside its column, and the capacitor nets run to the switches on 0.2 um tracks at 1.5 um pitch, with bank and trim nets alternating to keep the bank bits apart. The switches form one row under the array: alpha-side switches on the left, their mirror images on the right and the trim switches in the middle. na and nb stay on one metal1 bar under their own switches, because every micron of track adds to the fixed part.
+
+`signoff run signoff/slice.toml` judges the drawn slice alone: DRC, LVS, the extracted netlist and the RMS phase error of its own weights. Its bench (`benches/slice.tcl`) runs the extracted slice beside a 0 V twin, fed through 50 ohm onto a held capacitance, and clocks s, r, o and z through copies of `beam_phases_final`, each line loaded with 516 um of switch gate and 60 fF of wire. The eight bank codes of one quadrant come from `benches/beam_codemap.inc`, three periods each in one transient of 11.3 ns. The bench also prints the fixed part of each side, the capacitance of na and nb with every switch open, from a small-signal run at 1 GHz.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| RMS phase error (3.0 deg or less) | 2.01 deg | 2.74 deg | 3.59 deg | 2.32 deg |
+| Phase of code 0 | 8.4 deg | 10.1 deg | 11.4 deg | 8.8 deg |
+| Fixed part of each side | 47.5 fF | 47.7 fF | 48.5 fF | 47.5 fF |
+
+The schematic reads 0.49 deg at tt and 1.67 deg at ss_hot on the same bench, with a fixed part of 36 fF. The drawn slice covers 135 by 103 um. `make picture` redraws the picture from the GDS that the extraction writes.
 
 ## Verification
 
@@ -139,4 +157,5 @@ The whole run took 27 minutes of wall time and 190 CPU minutes on 8 cores, the p
 | tcl/ | measurements and element runs used by the benches |
 | tests/ | tests of the measurements and the code map, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| layout/ | the Magic script of the drawn slice |
+| doc/ | design review, design failures and the picture of the slice with its script |
