@@ -4,14 +4,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 TCLSH ?= tclsh
 
-.PHONY: sim check test codemap codemap-char idle-check mismatch-slow lock
+.PHONY: sim check test codemap codemap-char idle-check mismatch-slow lock layout picture
 
 # the element at tt: trim search, then the phase and amplitude of each code
 sim:
 	signoff sim signoff/beam.toml phase --corner tt --samples 0
 
-# measurement tests, then the sign-off of every configuration
-check: test
+# measurement tests, the drawn slice, then the sign-off of every configuration
+check: test layout
 	@for config in $(CONFIGS); do \
 	    echo "make: signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -39,6 +39,15 @@ idle-check:
 # three mismatch samples of the phase bench at the slow hot corner
 mismatch-slow:
 	signoff sim signoff/beam.toml phase --corner ss_hot --samples 3 --out build/mismatch_slow
+
+# drawn slice from the kit's device generators
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/beam_slice.tcl
+
+# picture of the slice from the GDS that the extraction writes
+picture: layout
+	signoff extract signoff/slice.toml beam_slice
+	$(PYTHON_EXE) doc/render_slice.py build/extracted/beam_slice.gds doc/beam_slice.png
 
 # copy of the locked limits
 lock:
