@@ -1,69 +1,55 @@
 Divider testbench
+
+* corner
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
+.param vdd=1.2
+
 .include ../spice/beam_divider.spice
 
-.param vdd=1.2
 .param fin=4.8g
-.param tlorst=3.06n
 
-* Supply the divider and its load
+* supply at its full value from the start
+* The operating point is taken with the supply up, so its log shows whether it
+* converged without falling back to a transient start.
 vdd vdd 0 {vdd}
-vss vss 0 0
 vload vload 0 {vdd}
 
-* Drive the clock from 50 ohm
-vlop lop_source 0 sin(0 0.3 {fin})
+* LO from two 50 ohm sources in antiphase
+vlop lop_source 0 sin(0 0.3 {fin} 0 0 0)
 rlop lop_source lop 50
-vlon lon_source 0 sin(0 -0.3 {fin})
+vlon lon_source 0 sin(0 0.3 {fin} 0 0 180)
 rlon lon_source lon 50
 
-* Release the reset
-* Release lorst 50 ps before a lop rising edge, in the middle of the safe span. Releases from
-* 205 to 105 ps before an edge start late or on either edge at some corner.
-vlorst lorst_source 0 pwl(0 {vdd} {tlorst} {vdd} {tlorst+30p} 0)
-rlorst lorst_source lorst 100
+* release lorst once, as in the element rig
+* It crosses half supply about 50 ps before the lop rising edge at 1.042 ns, inside
+* the allowed span at every corner.
+vlorst lorst_source 0 pwl(0 {vdd} 0.98n {vdd} 1n 0)
+rlorst lorst_source lorst 1k
 
-xdivider lop lon lorst i ib q qb vdd vss beam_divider
+xdivider lop lon lorst i ib q qb vdd 0 beam_divider
 
-* Load each output with 20 fF of gates
-.subckt gate_load a vdd vss
-xn1 y1 a vss vss sg13_lv_nmos w=2u l=0.13u
-xp1 y1 a vdd vdd sg13_lv_pmos w=4u l=0.13u
-xn2 y2 a vss vss sg13_lv_nmos w=2u l=0.13u
-xp2 y2 a vdd vdd sg13_lv_pmos w=4u l=0.13u
-.ends gate_load
-xload_i i vload vss gate_load
-xload_ib ib vload vss gate_load
-xload_q q vload vss gate_load
-xload_qb qb vload vss gate_load
+* load each output with the first stage of the phase generator
+* The load inverters run from their own source, so power_mw holds the divider alone.
+.subckt phase_input a vdd vss
+xn y a vss vss sg13_lv_nmos w=7.5u l=0.13u ng=4
+xp y a vdd vdd sg13_lv_pmos w=17u l=0.13u ng=8
+xwire a vss cparasitic c=10f
+.ends phase_input
+xload_i i vload 0 phase_input
+xload_ib ib vload 0 phase_input
+xload_q q vload 0 phase_input
+xload_qb qb vload 0 phase_input
 
-.options method=gear reltol=1e-4
-.save v(i) v(q) v(lop) v(lorst) i(vdd)
-.tran 1p 20n
+* supply power over the last 24 LO periods
+Bpower power_mw 0 v=-i(vdd)*v(vdd)*1e3
+.meas tran power_mw avg v(power_mw) from=1.5n to=6.5n
 
-* Measure period, duty and phase over ten periods after settling
-.meas tran i_rise when v(i)={vdd/2} rise=1 td=10n
-.meas tran i_rise_last when v(i)={vdd/2} rise=11 td=10n
-.meas tran i_fall_1 when v(i)={vdd/2} fall=1 td=10n
-.meas tran i_fall_2 when v(i)={vdd/2} fall=2 td=10n
-.meas tran q_rise_1 when v(q)={vdd/2} rise=1 td=10n
-.meas tran q_rise_2 when v(q)={vdd/2} rise=2 td=10n
-.meas tran period_ps param='(i_rise_last-i_rise)/10*1e12'
-.meas tran fout_ghz param='10/(i_rise_last-i_rise)*1e-9'
-.meas tran duty_i_pct param='((i_fall_1>i_rise ? i_fall_1 : i_fall_2)-i_rise)/(period_ps*1e-12)*100'
-.meas tran iq_delay_ps param='((q_rise_1>i_rise ? q_rise_1 : q_rise_2)-i_rise)*1e12'
-
-* Measure supply power over ten output periods
-.meas tran supply_current avg i(vdd) from=10n to={10n+20/fin}
-.meas tran power_mw param='-supply_current*vdd*1e3'
-
-* Place the release against the next lop rising edge
-.meas tran lorst_fall when v(lorst)={vdd/2} fall=1
-.meas tran lop_edge when v(lop)=0 rise=1 td={tlorst}
-.meas tran lorst_lead_ps param='(lop_edge-lorst_fall)*1e12'
-.meas tran i_start when v(i)={vdd/2} rise=1 td={tlorst}
-.meas tran start_ps param='(i_start-lop_edge)*1e12'
-
+.control
+set wr_singlescale
+save v(i) v(ib) v(q) v(qb) v(lorst) v(power_mw)
+tran 1p 6.5n
+wrdata divider_out.txt v(i) v(ib) v(q) v(qb) v(lorst)
+.endc
 .end

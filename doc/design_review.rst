@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the element was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and ran no simulation. The table keeps every finding, the fix that the plan and the circuits carry, and the test or run in this project that covers it. A second review of the plan added the last three rows.
+The plan of the element was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and ran no simulation. The table keeps every finding, the fix that the plan and the circuits carry, and the test or run in this project that covers it. A second review of the plan added rows 12 to 14, and the review of the first element added the rows from 15 on.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,13 @@ The plan of the element was reviewed before design work by reviewers who had no 
      - high
      - Switches are sized for a fixed part of 2 units including wiring, and settling is judged by the phase and gain rows across corners.
      - ``phase`` bench at every corner, which prints the end phases of the characterised slice (6.96 and 83.04 degrees at tt, so the 5.6 and 84.4 degree condition is not met and the RMS phase row binds).
+   * - 18
+     - The AC-coupled converters lose their static level in reset and settle for up to 10 ns after the release (ss_cold), so the function run reads 159 degrees there.
+     - high
+     - DC-coupled converters hold the ring's state in reset and leave nothing to settle after the release.
+     - ``divider`` bench at every corner (settle_ns, 1.41 ns or less); the ``function`` bench at ss_cold.
+   * - 23
+     - A divider at 48% duty and 2 degrees late leaves 93.6 ps of the quarter, and the gap and erosion then leave 60 to 70 ps.
+     - high
+     - The divider is held to 50 +- 1% duty and 90 +- 1 degrees at every corner, into the load of the phase generator's first stage.
+     - ``divider`` bench at every corner (duty_i_pct, duty_q_pct, iq_deg); the timing budget from the divider to the switch gates stays with the phase generator.

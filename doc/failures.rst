@@ -55,10 +55,22 @@ Reset leaking at ff_hot
    qn bottomed out, the clock pair kept switching and qb glitched during reset. A second device now feeds the tail from vdd and turns the clock pair off.
 
 Release on the decision point
-   A bench released lorst at the ff_hot decision point and the ring started half a period early. lorst must not fall between 205 and 105 ps before a rising edge of lop at any corner, so the benches release it 50 ps before one.
+   A bench released lorst at the ff_hot decision point and the ring started half a period early. The benches now release it 50 ps before a rising edge of lop, outside the forbidden span of every corner (see the README).
 
-Settling after release, not fixed
-   When the held latch outputs start to toggle, the AC-coupled converter inputs move by half a swing and need 2.5 to 5 ns to settle. A reset short across the buffer outputs barely helped, and smaller self-bias resistors killed the gain at ss_cold with 6 GHz.
+Settling after release
+   When the held latch outputs start to toggle, the AC-coupled converter inputs move by half a swing and need 2.5 to 10 ns to settle (10 ns at ss_cold). A reset short across the buffer outputs barely helped, and smaller self-bias resistors killed the gain at ss_cold with 6 GHz. The converters are now DC coupled, so their levels follow the held state in reset and nothing is left to settle after the release.
+
+Converter with a tail and a three-mirror output
+   An NMOS pair with a tail, PMOS diode loads and a mirrored push-pull output read 48.5% duty at tt, 43% at ss_hot and 50.1% at ff_hot, and did not toggle at ss_cold. With the latch outputs at the supply, the PMOS diode leaves the pair's drain at 0.33 V at ss_cold, the tail falls into triode and the output node slews as a 200 ps triangle that the next inverters cannot follow. The comparator now has no tail: each input device has its source at vss, and one current is mirrored against the other.
+
+Equalised buffer ahead of the AC-coupled converters
+   A CML buffer whose tail was steered to two equal devices in reset held the converter inputs at their running mean while lorst was high. Its reset level still sat 24 mV below the running mean at ss_cold, and each self-biased stage rests at a level other than its running mean, so the duty went from 40% to 49% over 2 ns at ss_cold. Settled, the old converters also held 48.8% duty at tt. The buffer was dropped with the AC coupling.
+
+Cascode voltage switch from the latch outputs
+   NMOS inputs with cross-coupled PMOS loads read 60% duty at tt. Each node rose only once its own input device had turned off, 78 ps after the other node fell, so the edges were too far apart to average.
+
+Merge from the inverse of a slow edge
+   The tailless comparator with the merge alone read 51.5% duty at ff_hot, 52.6% at tt and 55.4% at ss_cold. The mirrored rise of each comparator output is slower than its direct fall, and the inverter that forms the inverse moves the slow edge with its trip point. A weak latch across the two comparator outputs, a cross pair on the merge nodes and an output PMOS of 1.5 times the NMOS brought every corner within 49.7 to 50.6%. A larger output PMOS (1.75 times) put ss_cold at 51.5%.
 
 Phases
 ------

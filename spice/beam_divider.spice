@@ -7,11 +7,6 @@ xrref vdd bias vss rppd w=0.5u l=15u $ 8 kohm sets 70 uA at tt
 xmref bias bias vss vss sg13_lv_nmos w=2u l=0.13u $ unit device of every nmos tail
 xcbias bias vss cap_cmim w=10u l=10u $ 150 fF holds bias against the clock kick
 
-* Bias the converter pmos
-xmpb pbias bias vss vss sg13_lv_nmos w=2u l=0.13u $ copies the reference current
-xppb pbias pbias vdd vdd sg13_lv_pmos w=2u l=0.13u $ unit device of the converter pmos
-xcpb pbias vdd cap_cmim w=6u l=6u $ 55 fF holds pbias against the converter kick
-
 * Couple the clock in
 xcinp lop ckp cap_cmim w=14u l=14u $ 300 fF, six times the clock gates it drives
 xcinn lon ckn cap_cmim w=14u l=14u $ matches xcinp
@@ -60,90 +55,80 @@ xpr1 lorstb lorst vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the nmos
 xnr2 rst lorstb vss vss sg13_lv_nmos w=3u l=0.13u $ drives 22 um of reset gate
 xpr2 rst lorstb vdd vdd sg13_lv_pmos w=6u l=0.13u $ twice the nmos
 
-* Convert ip to i
-xcni ip gni cap_cmim w=6u l=6u $ 55 fF, passes 87 percent of the latch swing
-xcpi ip gpi cap_cmim w=6u l=6u $ matches xcni
-xrni yi gni vss rppd w=0.5u l=38u $ 20 kohm self-bias of the nmos
-xrpi pbias gpi vss rppd w=0.5u l=38u $ 20 kohm bias of the pmos
-xmni yi gni vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ push-pull stage biased by current, keeps its gain at ss_cold
-xmpi yi gpi vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ three units, 200 uA at tt
-xcsi yi si cap_cmim w=5u l=5u $ 38 fF, three times the inverter gate
-xrsi ai si vss rppd w=0.5u l=38u $ 20 kohm self-bias
-xnai ai si vss vss sg13_lv_nmos w=3u l=0.13u $ self-biased inverter, fanout of one to the stage
-xpai ai si vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ twice the nmos
-xnei ei ai vss vss sg13_lv_nmos w=3u l=0.13u $ drives the output stage and the cross pair
-xpei ei ai vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ twice the nmos, centres the duty cycle over the corners
-xnoi i ei vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ drives the 20 fF gate load
-xpoi i ei vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the nmos
+* Convert ip, in to i, ib
+* Compare the two latch outputs without a tail, so the comparator keeps its headroom at
+* ss_cold with inputs at the supply. Its output edges differ (mirror up, direct down), so each
+* merge node below is driven by one comparator output and by the inverse of the other, which
+* puts both output edges at the same point of the input crossing.
+xnri ri in vss vss sg13_lv_nmos w=2u l=0.13u $ pulls r low while the other output is high, off at the latch low level in every corner
+xnmi mi ip vss vss sg13_lv_nmos w=2u l=0.13u $ same as xnri, its current is mirrored onto ri
+xpmi mi mi vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ mirror input, two 2 um fingers
+xpri ri mi vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ copies the current of xnmi one to one onto ri
+xnrbi rib ip vss vss sg13_lv_nmos w=2u l=0.13u $ matches xnri
+xnmbi mib in vss vss sg13_lv_nmos w=2u l=0.13u $ matches xnmi
+xpmbi mib mib vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ matches xpmi
+xprbi rib mib vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ matches xpri
+xnyri ri rib vss vss sg13_lv_nmos w=0.5u l=0.13u $ weak latch, snaps r and rb together where they cross
+xpyri ri rib vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos
+xnyrbi rib ri vss vss sg13_lv_nmos w=0.5u l=0.13u $ matches xnyri
+xpyrbi rib ri vdd vdd sg13_lv_pmos w=1u l=0.13u $ matches xpyri
+xnai ai ri vss vss sg13_lv_nmos w=1u l=0.13u $ inverse of r for the merge of the other polarity
+xpai ai ri vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the nmos
+xnabi aib rib vss vss sg13_lv_nmos w=1u l=0.13u $ matches xnai
+xpabi aib rib vdd vdd sg13_lv_pmos w=2u l=0.13u $ matches xpai
+xneai ei ri vss vss sg13_lv_nmos w=2u l=0.13u $ merge, half of the drive of e comes from r
+xpeai ei ri vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ twice the nmos
+xnebi ei aib vss vss sg13_lv_nmos w=2u l=0.13u $ merge, the other half from the inverse of rb
+xpebi ei aib vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ matches xpeai
+xneci eib rib vss vss sg13_lv_nmos w=2u l=0.13u $ matches xneai
+xpeci eib rib vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ matches xpeai
+xnedi eib ai vss vss sg13_lv_nmos w=2u l=0.13u $ matches xneai
+xpedi eib ai vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ matches xpeai
+xnyei ei eib vss vss sg13_lv_nmos w=2u l=0.13u $ cross pair as strong as one merge half, pulls e and eb to complementary levels
+xpyei ei eib vdd vdd sg13_lv_pmos w=4u l=0.13u $ twice the nmos
+xnyebi eib ei vss vss sg13_lv_nmos w=2u l=0.13u $ matches xnyei
+xpyebi eib ei vdd vdd sg13_lv_pmos w=4u l=0.13u $ matches xpyei
+xnoi i ei vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ drives about 50 fF of phase generator input and wire
+xpoi i ei vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ 1.5 times the nmos, centres the duty cycle at the output over the corners
+xnobi ib eib vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ matches xnoi
+xpobi ib eib vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ matches xpoi
 xwi i vss cparasitic c=5f $ route to the phases block
-
-* Convert in to ib
-xcnib in gnib cap_cmim w=6u l=6u $ matches xcni
-xcpib in gpib cap_cmim w=6u l=6u $ matches xcni
-xrnib yib gnib vss rppd w=0.5u l=38u $ matches xrni
-xrpib pbias gpib vss rppd w=0.5u l=38u $ matches xrpi
-xmnib yib gnib vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ matches xmni
-xmpib yib gpib vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ matches xmpi
-xcsib yib sib cap_cmim w=5u l=5u $ matches xcsi
-xrsib aib sib vss rppd w=0.5u l=38u $ matches xrsi
-xnaib aib sib vss vss sg13_lv_nmos w=3u l=0.13u $ matches xnai
-xpaib aib sib vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ matches xpai
-xneib eib aib vss vss sg13_lv_nmos w=3u l=0.13u $ matches xnei
-xpeib eib aib vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ matches xpei
-xnoib ib eib vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ matches xnoi
-xpoib ib eib vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ matches xpoi
 xwib ib vss cparasitic c=5f $ matches xwi
 
-* Convert qp to q
-xcnq qp gnq cap_cmim w=6u l=6u $ matches xcni
-xcpq qp gpq cap_cmim w=6u l=6u $ matches xcni
-xrnq yq gnq vss rppd w=0.5u l=38u $ matches xrni
-xrpq pbias gpq vss rppd w=0.5u l=38u $ matches xrpi
-xmnq yq gnq vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ matches xmni
-xmpq yq gpq vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ matches xmpi
-xcsq yq sq cap_cmim w=5u l=5u $ matches xcsi
-xrsq aq sq vss rppd w=0.5u l=38u $ matches xrsi
-xnaq aq sq vss vss sg13_lv_nmos w=3u l=0.13u $ matches xnai
-xpaq aq sq vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ matches xpai
-xneq eq aq vss vss sg13_lv_nmos w=3u l=0.13u $ matches xnei
-xpeq eq aq vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ matches xpei
-xnoq q eq vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ matches xnoi
-xpoq q eq vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ matches xpoi
+* Convert qp, qn to q, qb
+xnrq rq qn vss vss sg13_lv_nmos w=2u l=0.13u $ matches xnri
+xnmq mq qp vss vss sg13_lv_nmos w=2u l=0.13u $ matches xnmi
+xpmq mq mq vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ matches xpmi
+xprq rq mq vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ matches xpri
+xnrbq rqb qp vss vss sg13_lv_nmos w=2u l=0.13u $ matches xnrq
+xnmbq mqb qn vss vss sg13_lv_nmos w=2u l=0.13u $ matches xnmq
+xpmbq mqb mqb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ matches xpmq
+xprbq rqb mqb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ matches xprq
+xnyrq rq rqb vss vss sg13_lv_nmos w=0.5u l=0.13u $ matches xnyri
+xpyrq rq rqb vdd vdd sg13_lv_pmos w=1u l=0.13u $ matches xpyri
+xnyrbq rqb rq vss vss sg13_lv_nmos w=0.5u l=0.13u $ matches xnyrq
+xpyrbq rqb rq vdd vdd sg13_lv_pmos w=1u l=0.13u $ matches xpyrq
+xnaq aq rq vss vss sg13_lv_nmos w=1u l=0.13u $ matches xnai
+xpaq aq rq vdd vdd sg13_lv_pmos w=2u l=0.13u $ matches xpai
+xnabq aqb rqb vss vss sg13_lv_nmos w=1u l=0.13u $ matches xnaq
+xpabq aqb rqb vdd vdd sg13_lv_pmos w=2u l=0.13u $ matches xpaq
+xneaq eq rq vss vss sg13_lv_nmos w=2u l=0.13u $ matches xneai
+xpeaq eq rq vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ matches xpeai
+xnebq eq aqb vss vss sg13_lv_nmos w=2u l=0.13u $ matches xnebi
+xpebq eq aqb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ matches xpeaq
+xnecq eqb rqb vss vss sg13_lv_nmos w=2u l=0.13u $ matches xneaq
+xpecq eqb rqb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ matches xpeaq
+xnedq eqb aq vss vss sg13_lv_nmos w=2u l=0.13u $ matches xneaq
+xpedq eqb aq vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ matches xpeaq
+xnyeq eq eqb vss vss sg13_lv_nmos w=2u l=0.13u $ matches xnyei
+xpyeq eq eqb vdd vdd sg13_lv_pmos w=4u l=0.13u $ matches xpyei
+xnyebq eqb eq vss vss sg13_lv_nmos w=2u l=0.13u $ matches xnyeq
+xpyebq eqb eq vdd vdd sg13_lv_pmos w=4u l=0.13u $ matches xpyeq
+xnoq q eq vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ matches xnoi
+xpoq q eq vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ matches xpoi
+xnobq qb eqb vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ matches xnoq
+xpobq qb eqb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6 $ matches xpoq
 xwq q vss cparasitic c=5f $ matches xwi
-
-* Convert qn to qb
-xcnqb qn gnqb cap_cmim w=6u l=6u $ matches xcni
-xcpqb qn gpqb cap_cmim w=6u l=6u $ matches xcni
-xrnqb yqb gnqb vss rppd w=0.5u l=38u $ matches xrni
-xrpqb pbias gpqb vss rppd w=0.5u l=38u $ matches xrpi
-xmnqb yqb gnqb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ matches xmni
-xmpqb yqb gpqb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 $ matches xmpi
-xcsqb yqb sqb cap_cmim w=5u l=5u $ matches xcsi
-xrsqb aqb sqb vss rppd w=0.5u l=38u $ matches xrsi
-xnaqb aqb sqb vss vss sg13_lv_nmos w=3u l=0.13u $ matches xnai
-xpaqb aqb sqb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ matches xpai
-xneqb eqb aqb vss vss sg13_lv_nmos w=3u l=0.13u $ matches xnei
-xpeqb eqb aqb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ matches xpei
-xnoqb qb eqb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ matches xnoi
-xpoqb qb eqb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ matches xpoi
-xwqb qb vss cparasitic c=5f $ matches xwi
-
-* Pair the outputs
-xnxi ei eib vss vss sg13_lv_nmos w=0.5u l=0.13u $ a sixth of the stage, pulls the pair toward 50 percent duty
-xpxi ei eib vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos
-xnxib eib ei vss vss sg13_lv_nmos w=0.5u l=0.13u $ matches xnxi
-xpxib eib ei vdd vdd sg13_lv_pmos w=1u l=0.13u $ matches xpxi
-xnxq eq eqb vss vss sg13_lv_nmos w=0.5u l=0.13u $ matches xnxi
-xpxq eq eqb vdd vdd sg13_lv_pmos w=1u l=0.13u $ matches xpxi
-xnxqb eqb eq vss vss sg13_lv_nmos w=0.5u l=0.13u $ matches xnxi
-xpxqb eqb eq vdd vdd sg13_lv_pmos w=1u l=0.13u $ matches xpxi
-
-* Show the held state in reset
-* Set the output pairs to the state that the ring holds (i low, q high), because the ac-coupled
-* converters lose a static level.
-xnsib eib rst vss vss sg13_lv_nmos w=3u l=0.13u $ outbids the cross pair and the stage
-xnsq eq rst vss vss sg13_lv_nmos w=3u l=0.13u $ matches xnsib
-xnsi ei vss vss vss sg13_lv_nmos w=3u l=0.13u $ dummy, balances the load of xnsib
-xnsqb eqb vss vss vss sg13_lv_nmos w=3u l=0.13u $ dummy
+xwqb qb vss cparasitic c=5f $ matches xwq
 
 .ends beam_divider

@@ -38,7 +38,7 @@ All figures below come from the schematic (transistors of the kit, estimated wir
 | Noise figure (stretch, estimate from .noise) | 20 dB or less | 1.7 dB | 1.9 dB at ss_hot | see below |
 | Model rows, P1dB, null depth | | | | the model is not built yet |
 
-The phase generator takes about 99 mW of the power (its own bench at tt), the divider 3.9 mW. The per-phase gate capacitance is 0.96 pF at tt, from the charge per edge in `benches/phases.sp` with 500 um of slice switch gates and one mixer switch per phase; the slices as drawn put 488 um of clocked gate on each phase.
+The phase generator takes about 99 mW of the power (its own bench at tt), the divider 5.8 mW (its own bench at tt). The per-phase gate capacitance is 0.96 pF at tt, from the charge per edge in `benches/phases.sp` with 500 um of slice switch gates and one mixer switch per phase; the slices as drawn put 488 um of clocked gate on each phase.
 
 ## Getting started
 
@@ -83,6 +83,17 @@ Each 25% phase lasts 104.2 ps. Path k of the mixer is on during ph_k and leaves 
 
 The sampled capacitance sets the baseband resistance R_BB = 1/(2 f_LO C_s), and with it the input match. A trim search adjusts C_s at test. The tester sets trim_start, then for each of three steps measures Re(Z_in) at exactly f_LO, drives trim_cmp, raises trim_valid and drops it again. The search keeps a bit when the compare is 1. The phase code is mapped to a bank code by `rtl/beam_codemap.svh`, which `rtl/gen_codemap.tcl` generates from the slice characterisation in `rtl/slice_char_tt.csv` (`make codemap`).
 
+The divider splits the 4.8 GHz input into i, ib, q and qb at 2.4 GHz. Its converters are DC coupled to the ring, so while lorst is high they hold the state of the ring (i and qb low, ib and q high), and duty and quadrature are within 50 +- 1% and 90 +- 1 degrees 0.9 ns after the release at tt and 1.4 ns after it at the slow corners, with nothing left to settle. The ring takes its phase from a rising edge of lop, and you must not let lorst fall between 180 and 85 ps before a rising edge of lop. The span covers the decision point of every corner, measured in steps of 10.4 ps, and at the ss corners the releases from 157 to 178 ps before an edge, which start one output period late in the same phase:
+
+| Corner | Decision point before the rising edge of lop | Start when lorst falls 0 to 85 ps before edge E | Start when lorst falls 180 to 208 ps before edge E |
+|---|---|---|---|
+| tt | 115 to 126 ps | on E + 1 | on E |
+| ss_cold | 147 to 157 ps | on E + 1 | on E |
+| ss_hot | 147 to 157 ps | on E + 1 | on E |
+| ff_hot | 94 to 105 ps | on E + 1 | on E |
+
+Every element bench releases lorst 50 ps before a rising edge, so the ring starts on the next edge but one.
+
 ## Changes from the 65 nm original
 
 The element follows the resistor-to-slice transformation of the 65 nm receiver of Soer, Klumperink, Nauta and van Vliet (ISSCC, "A 1.5-to-5.0GHz Input-Matched +2dBm P1dB All-Passive Switched-Capacitor Beamforming Receiver Front-End in 65nm CMOS"). These parts differ, and why:
@@ -109,6 +120,7 @@ Every row of the specification is judged by `signoff run signoff/beam.toml` at t
 | phase | command | trim search, eight codes stepped in one 136 ns transient, gain run of 32 ns at f_LO/64 on the weakest code, slice characterisation | rms_phase_err_deg, rms_amp_err_db, gain_db, slice end phases |
 | compress | command | five RF levels from -20 to +5 dBm of 18 ns each at trim 4 | gain and compression at each level |
 | noise | deck | .noise with mixer path 0 and one slice held in the sample phase | nf_db, an estimate |
+| divider | deck | 6.5 ns of the divider alone with the full supply from the start, lorst released at 1 ns, each output loaded by the phase generator's input inverter and 10 fF | duty_i_pct, duty_q_pct, iq_deg, settle_ns, edge_ps, power_mw |
 
 S11 is read at exactly f_LO with the baseband at DC, from the difference of two runs with the RF source at 0 and 180 degrees, which cancels the LO kickback. Phase and amplitude are single-bin DFTs of the differential I output over one IF period after 3 ns of settling, taken relative to the mean over the eight codes of the same run. The trim search runs the control logic in Icarus (`benches/trim_tester.sv`), which answers each step many clocks late and holds the opposite level of trim_cmp between answers, so the trim code always comes from the transistors' compare.
 
@@ -126,8 +138,9 @@ The cost of each bench, as wall time of one run while the whole sign-off shared 
 | phase | 1174 s | 1021 s | 900 s | 1229 s | 1026 to 1080 s |
 | compress | 360 s | 217 s | 193 s | 273 s | |
 | noise | 1 s | 1 s | 1 s | 1 s | |
+| divider | 17 s | 18 s | 18 s | 17 s | |
 
-The whole run took 27 minutes of wall time and 190 CPU minutes on 8 cores, the planted fault included (131 s). One element transient costs about 4 s of CPU per ns at tt (40 ns of the function deck in 198 s, run alone).
+The divider row is the CPU time of `signoff sim` for that bench alone. The whole run took 27 minutes of wall time and 190 CPU minutes on 8 cores, the planted fault included (131 s). One element transient costs about 4 s of CPU per ns at tt (40 ns of the function deck in 198 s, run alone).
 
 ## Files
 
