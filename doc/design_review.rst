@@ -98,10 +98,10 @@ The plan of the element was reviewed before design work by reviewers who had no 
      - The generator is budgeted from its final stage up with tapers near 3 to 4.
      - ``phases`` bench power at tt.
    * - 18
-     - The AC-coupled converters settled 10 ns after the release at ss_cold, so the function run read 159 degrees there.
+     - The AC-coupled converters lose their static level in reset and settle for up to 10 ns after the release (ss_cold), so the function run reads 159 degrees there.
      - high
-     - Converters whose levels are set while lorst is high.
-     - ``divider`` bench at every corner (``settle_ns``); ``function`` at ss_cold.
+     - DC-coupled converters hold the ring's state in reset and leave nothing to settle after the release.
+     - ``divider`` bench at every corner (settle_ns, 1.41 ns or less); the ``function`` bench at ss_cold.
    * - 19
      - A code map chosen from tt alone ignores how partial settling moves the weights at the other corners.
      - medium
@@ -123,10 +123,10 @@ The plan of the element was reviewed before design work by reviewers who had no 
      - The trim node's s and z switches were halved (48 to 24 um and 24 to 12 um), since the trim search absorbs their partial settling; the generator is budgeted from the final stage up.
      - ``phases`` bench power and gate capacitance at tt.
    * - 23
-     - The quarter's timing had no budget, and a divider at 48% duty and 2 degrees late leaves 60 to 70 ps after the gap and erosion.
+     - A divider at 48% duty and 2 degrees late leaves 93.6 ps of the quarter, and the gap and erosion then leave 60 to 70 ps.
      - high
-     - The divider is held to 50 +- 1% duty and 90 +- 1 degrees, and the quarter is budgeted from the divider to the gates.
-     - ``divider`` and ``phases`` benches at every corner.
+     - The divider is held to 50 +- 1% duty and 90 +- 1 degrees at every corner, into the load of the phase generator's first stage.
+     - ``divider`` bench at every corner (duty_i_pct, duty_q_pct, iq_deg); the timing budget from the divider to the switch gates stays with the phase generator.
    * - 24
      - Gain at ss_hot misses the partial settling of the sampled charge.
      - high
