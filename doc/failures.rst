@@ -72,6 +72,9 @@ Cascode voltage switch from the latch outputs
 Merge from the inverse of a slow edge
    The tailless comparator with the merge alone read 51.5% duty at ff_hot, 52.6% at tt and 55.4% at ss_cold. The mirrored rise of each comparator output is slower than its direct fall, and the inverter that forms the inverse moves the slow edge with its trip point. A weak latch across the two comparator outputs, a cross pair on the merge nodes and an output PMOS of 1.5 times the NMOS brought every corner within 49.7 to 50.6%. A larger output PMOS (1.75 times) put ss_cold at 51.5%.
 
+Comparator offset with mismatch, not fixed
+   Three mismatch seeds at tt read 86.5 to 90.7 degrees between i and q and 49.2 to 50.9% duty. The tailless comparator has no common source, so the threshold mismatch of its 2 um input devices moves its crossing directly. Doubling the comparator and latch devices brought the quadrature to 89.2 to 90.2 degrees but raised the divider to 7.2 mW at tt.
+
 Phases
 ------
 
