@@ -24,7 +24,7 @@ test:
 
 # slice characterised at every corner, then the code map chosen from all four
 codemap-char:
-	signoff sim signoff/beam.toml slicechar --corner $(CORNERS) --out build/codemap
+	signoff sim benches/records.toml slicechar --corner $(CORNERS) --out build/codemap
 	$(TCLSH) tcl/collect_char.tcl build/codemap/spec/slicechar
 	$(TCLSH) rtl/gen_codemap.tcl
 

@@ -268,7 +268,7 @@ proc slicechar::deck {header netlist} {
     lappend lines "" \
         ".options method=gear reltol=1e-4" \
         ".save v(xslice.ca) v(xslice.cb) v(bb) i(vcharge) v(xzero.ca) v(xzero.cb) v(bbzero) i(vzerocharge)" \
-        ".tran 0.5p [at [phase_start $count 0]]" \
+        ".tran 2p [at [phase_start $count 0]]" \
         ".end"
     return [join $lines \n]
 }

@@ -14,9 +14,10 @@
 .include element_rig.inc
 
 * supply ramp of 1.5 ns, reset released around the rising LO edge at 3.125 ns
-* lorst falls in 20 ps from lorst_off. The three releases put its midpoint
-* 50 ps before that edge and at the two ends of the allowed span, 100 ps
-* before it and 4 ps before the forbidden span of the next edge.
+* lorst falls in 20 ps from lorst_off. A release from 180 to 85 ps before a
+* rising edge is forbidden. The three releases put the midpoint 50 ps before
+* the edge and 5 ps inside both ends of the allowed span, 80 ps before it and
+* 23 ps after it.
 .param vdd_start=0 vdd_ramp=1.5n lorst_off=3.065n rf_amp=0
 
 * bank code 16, trim 4, quadrant 0, rising with the supply
@@ -46,11 +47,11 @@ set wr_singlescale
 save v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
 tran 5p 8n
 wrdata startup_phases.txt v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
-alterparam lorst_off=3.015n
+alterparam lorst_off=3.035n
 reset
 tran 5p 8n
 wrdata startup_early.txt v(xdut.ph0)
-alterparam lorst_off=3.114n
+alterparam lorst_off=3.138n
 reset
 tran 5p 8n
 wrdata startup_late.txt v(xdut.ph0)
