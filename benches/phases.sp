@@ -1,118 +1,126 @@
-Phase generator testbench
+Phase generator at the switch gates
 
-* corner
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .param vdd=1.2
-
-.param period={1/2.4g} edge=25p start={4*period}
-
 .include ../spice/beam_phases.spice
 .include ../spice/beam_mixer.spice
+.include ../spice/beam_slice.spice
 
-* supplies
-vdd vdd 0 {vdd}
-vidle vidle 0 {vdd}
+* timing
+* The divider's edges are 56 ps from 20 to 80% at ss_hot. A linear ramp of
+* 93 ps has the same 20 to 80% time, and it is used at every corner.
+.param period={1/2.4g} ramp=93.3p lead=100p start={lead+4*period}
 
-* quadrature clock from 50 ohm
-vi src_i 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
-vq src_q 0 pulse(0 {vdd} {period/4} {edge} {edge} {period/2-edge} {period})
-vib src_ib 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
-vqb src_qb 0 pulse(0 {vdd} {3*period/4} {edge} {edge} {period/2-edge} {period})
-ri src_i i 50
-rq src_q q 50
-rib src_ib ib 50
-rqb src_qb qb 50
+* supplies, the block's own and the static lines
+* The operating point fails at ss_cold with the full supply, as it does for
+* the element, so the block supply starts at 70% and ramps up in 0.3 ns.
+Vdd vdd 0 pwl(0 {0.7*vdd} 0.3n {vdd})
+Vhigh high 0 {vdd}
 
-* device under test
-xphases i ib q qb ph0 ph1 ph2 ph3 pre0 pre1 pre2 pre3 vdd 0 beam_phases
+* quadrature clock from 50 ohm, ib and qb starting high
+Vi i_source 0 pulse(0 {vdd} {lead} {ramp} {ramp} {period/2-ramp} {period})
+Vib ib_source 0 pulse({vdd} 0 {lead} {ramp} {ramp} {period/2-ramp} {period})
+Vq q_source 0 pulse(0 {vdd} {lead+period/4} {ramp} {ramp} {period/2-ramp} {period})
+Vqb qb_source 0 pulse({vdd} 0 {lead+period/4} {ramp} {ramp} {period/2-ramp} {period})
+Ri i_source i 50
+Rib ib_source ib 50
+Rq q_source q 50
+Rqb qb_source qb 50
+xwirei i 0 cparasitic c=10f
+xwireib ib 0 cparasitic c=10f
+xwireq q 0 cparasitic c=10f
+xwireqb qb 0 cparasitic c=10f
 
-* sense the charge drawn by each gate load
-vsense0 ph0 gate0 0
-vsense1 ph1 gate1 0
-vsense2 ph2 gate2 0
-vsense3 ph3 gate3 0
+* block under test with the wire of each phase line
+xphases i ib q qb ph0 ph1 ph2 ph3 vdd 0 beam_phases
+xwire0 ph0 0 cparasitic c=60f
+xwire1 ph1 0 cparasitic c=60f
+xwire2 ph2 0 cparasitic c=60f
+xwire3 ph3 0 cparasitic c=60f
 
-* mixer with its pad
+* sense the gate current of each phase
+Vsense0 ph0 gate0 0
+Vsense1 ph1 gate1 0
+Vsense2 ph2 gate2 0
+Vsense3 ph3 gate3 0
+
+* mixer with the RF pin at 0 V through 50 ohm
+Vrf rf_source 0 0
+Rrf rf_source rf 50
+xpad rf 0 cparasitic c=150f
 xmixer rf bb0 bb1 bb2 bb3 gate0 gate1 gate2 gate3 0 beam_mixer
-vrf src_rf 0 0
-rrf src_rf rf 50
-cpad rf 0 150f
 
-* slice switch gates, 500 um per phase
-.subckt slice_gates gate vss
-xswitch vss gate vss vss sg13_lv_nmos w={500u/24} l=0.13u ng=2 m=24
-.ends slice_gates
-xslice0 gate0 0 slice_gates
-xslice1 gate1 0 slice_gates
-xslice2 gate2 0 slice_gates
-xslice3 gate3 0 slice_gates
+* slices as in the element, bank code 16, trim code 4, quadrant 0
+xslice0a bb0 gate1 gate2 gate3 gate0 high 0 0 0 0 0 high high high high high 0 0 0 high high
++ 0 0 0 high out0 out1 out2 out3 high 0 beam_slice
+xslice0b bb0 gate3 gate0 gate1 gate2 high 0 0 0 0 0 high high high high high 0 0 0 high high
++ 0 0 0 high out0 out1 out2 out3 high 0 beam_slice
+xslice1a bb1 gate2 gate3 gate0 gate1 high 0 0 0 0 0 high high high high high 0 0 0 high high
++ 0 0 high 0 out0 out1 out2 out3 high 0 beam_slice
+xslice1b bb1 gate0 gate1 gate2 gate3 high 0 0 0 0 0 high high high high high 0 0 0 high high
++ 0 0 high 0 out0 out1 out2 out3 high 0 beam_slice
+xslice2a bb2 gate3 gate0 gate1 gate2 high 0 0 0 0 0 high high high high high 0 0 0 high high
++ 0 high 0 0 out0 out1 out2 out3 high 0 beam_slice
+xslice2b bb2 gate1 gate2 gate3 gate0 high 0 0 0 0 0 high high high high high 0 0 0 high high
++ 0 high 0 0 out0 out1 out2 out3 high 0 beam_slice
+xslice3a bb3 gate0 gate1 gate2 gate3 high 0 0 0 0 0 high high high high high 0 0 0 high high
++ high 0 0 0 out0 out1 out2 out3 high 0 beam_slice
+xslice3b bb3 gate2 gate3 gate0 gate1 high 0 0 0 0 0 high high high high high 0 0 0 high high
++ high 0 0 0 out0 out1 out2 out3 high 0 beam_slice
 
-* idle copies of the final stage with their own switch load
-xidle0 pre0 idle0 vidle 0 beam_phases_final
-xidle1 pre1 idle1 vidle 0 beam_phases_final
-xidle2 pre2 idle2 vidle 0 beam_phases_final
-xidle3 pre3 idle3 vidle 0 beam_phases_final
-xidleload0 idle0 0 slice_gates
-xidleload1 idle1 0 slice_gates
-xidleload2 idle2 0 slice_gates
-xidleload3 idle3 0 slice_gates
+* next stage on each bus
+xnext0 out0 0 cap_cmim w=14.1u l=14.1u
+xnext1 out1 0 cap_cmim w=14.1u l=14.1u
+xnext2 out2 0 cap_cmim w=14.1u l=14.1u
+xnext3 out3 0 cap_cmim w=14.1u l=14.1u
 
-.options method=gear reltol=1e-4
-.tran 0.5p {start+4*period}
+* block supply power and the overlap of neighbouring phases
+Bpower power 0 v=-i(Vdd)*v(vdd)*1e3
+Boverlap overlap 0 v=max(max(min(v(gate0),v(gate1)),min(v(gate1),v(gate2))),max(min(v(gate2),v(gate3)),min(v(gate3),v(gate0))))
 
-* edge times at half supply, first after start
-.meas tran rise_at0 when v(gate0)={vdd/2} rise=1 td={start}
-.meas tran rise_at1 when v(gate1)={vdd/2} rise=1 td={start}
-.meas tran rise_at2 when v(gate2)={vdd/2} rise=1 td={start}
-.meas tran rise_at3 when v(gate3)={vdd/2} rise=1 td={start}
-.meas tran fall_at0 when v(gate0)={vdd/2} fall=1 td={start}
-.meas tran fall_at1 when v(gate1)={vdd/2} fall=1 td={start}
-.meas tran fall_at2 when v(gate2)={vdd/2} fall=1 td={start}
-.meas tran fall_at3 when v(gate3)={vdd/2} fall=1 td={start}
+.options klu
+.tran 1p {start+2*period}
 
-* gaps and widths, folded into one period because the first edges after start
-* can belong to different cycles
-.meas tran gap01_ps param='((rise_at1-fall_at0)-period*floor((rise_at1-fall_at0)/period+0.5))*1e12'
-.meas tran gap12_ps param='((rise_at2-fall_at1)-period*floor((rise_at2-fall_at1)/period+0.5))*1e12'
-.meas tran gap23_ps param='((rise_at3-fall_at2)-period*floor((rise_at3-fall_at2)/period+0.5))*1e12'
-.meas tran gap30_ps param='((rise_at0-fall_at3)-period*floor((rise_at0-fall_at3)/period+0.5))*1e12'
-.meas tran width0_ps param='((fall_at0-rise_at0)-period*floor((fall_at0-rise_at0)/period))*1e12'
-.meas tran width1_ps param='((fall_at1-rise_at1)-period*floor((fall_at1-rise_at1)/period))*1e12'
-.meas tran width2_ps param='((fall_at2-rise_at2)-period*floor((fall_at2-rise_at2)/period))*1e12'
-.meas tran width3_ps param='((fall_at3-rise_at3)-period*floor((fall_at3-rise_at3)/period))*1e12'
+* find the edges at half supply in the last two periods
+.meas tran rise0 when v(gate0)={vdd/2} rise=1 td={start}
+.meas tran rise1 when v(gate1)={vdd/2} rise=1 td={start}
+.meas tran rise2 when v(gate2)={vdd/2} rise=1 td={start}
+.meas tran rise3 when v(gate3)={vdd/2} rise=1 td={start}
+.meas tran fall0 when v(gate0)={vdd/2} fall=1 td={start}
+.meas tran fall1 when v(gate1)={vdd/2} fall=1 td={start}
+.meas tran fall2 when v(gate2)={vdd/2} fall=1 td={start}
+.meas tran fall3 when v(gate3)={vdd/2} fall=1 td={start}
 
-* rise and fall times at the gates, 10 to 90 percent
-.meas tran rise_span0 trig v(gate0) val={0.1*vdd} rise=1 td={start} targ v(gate0) val={0.9*vdd} rise=1 td={start}
-.meas tran rise_span1 trig v(gate1) val={0.1*vdd} rise=1 td={start} targ v(gate1) val={0.9*vdd} rise=1 td={start}
-.meas tran rise_span2 trig v(gate2) val={0.1*vdd} rise=1 td={start} targ v(gate2) val={0.9*vdd} rise=1 td={start}
-.meas tran rise_span3 trig v(gate3) val={0.1*vdd} rise=1 td={start} targ v(gate3) val={0.9*vdd} rise=1 td={start}
-.meas tran fall_span0 trig v(gate0) val={0.9*vdd} fall=1 td={start} targ v(gate0) val={0.1*vdd} fall=1 td={start}
-.meas tran fall_span1 trig v(gate1) val={0.9*vdd} fall=1 td={start} targ v(gate1) val={0.1*vdd} fall=1 td={start}
-.meas tran fall_span2 trig v(gate2) val={0.9*vdd} fall=1 td={start} targ v(gate2) val={0.1*vdd} fall=1 td={start}
-.meas tran fall_span3 trig v(gate3) val={0.9*vdd} fall=1 td={start} targ v(gate3) val={0.1*vdd} fall=1 td={start}
-.meas tran rise0_ps param='(rise_span0-period*floor(rise_span0/period))*1e12'
-.meas tran rise1_ps param='(rise_span1-period*floor(rise_span1/period))*1e12'
-.meas tran rise2_ps param='(rise_span2-period*floor(rise_span2/period))*1e12'
-.meas tran rise3_ps param='(rise_span3-period*floor(rise_span3/period))*1e12'
-.meas tran fall0_ps param='(fall_span0-period*floor(fall_span0/period))*1e12'
-.meas tran fall1_ps param='(fall_span1-period*floor(fall_span1/period))*1e12'
-.meas tran fall2_ps param='(fall_span2-period*floor(fall_span2/period))*1e12'
-.meas tran fall3_ps param='(fall_span3-period*floor(fall_span3/period))*1e12'
+* fold widths and gaps into one period
+* The first edges after the start can belong to different cycles.
+.meas tran width0 param='(fall0-rise0)-period*floor((fall0-rise0)/period)'
+.meas tran width1 param='(fall1-rise1)-period*floor((fall1-rise1)/period)'
+.meas tran width2 param='(fall2-rise2)-period*floor((fall2-rise2)/period)'
+.meas tran width3 param='(fall3-rise3)-period*floor((fall3-rise3)/period)'
+.meas tran gap01 param='(rise1-fall0)-period*floor((rise1-fall0)/period+0.5)'
+.meas tran gap12 param='(rise2-fall1)-period*floor((rise2-fall1)/period+0.5)'
+.meas tran gap23 param='(rise3-fall2)-period*floor((rise3-fall2)/period+0.5)'
+.meas tran gap30 param='(rise0-fall3)-period*floor((rise0-fall3)/period+0.5)'
+.meas tran width_min_ps param='min(min(width0,width1),min(width2,width3))*1e12'
+.meas tran gap_min_ps param='min(min(gap01,gap12),min(gap23,gap30))*1e12'
+.meas tran gap_max_ps param='max(max(gap01,gap12),max(gap23,gap30))*1e12'
 
-* peak and trough at the gates
-.meas tran high0 max v(gate0) from={start} to={start+period}
-.meas tran low0 min v(gate0) from={start} to={start+period}
-.meas tran high0_pct param='high0/vdd*100'
-.meas tran low0_pct param='low0/vdd*100'
+* peak of each phase
+.meas tran peak0 max v(gate0) from={start} to={start+period}
+.meas tran peak1 max v(gate1) from={start} to={start+period}
+.meas tran peak2 max v(gate2) from={start} to={start+period}
+.meas tran peak3 max v(gate3) from={start} to={start+period}
+.meas tran peak_min_pct param='min(min(peak0,peak1),min(peak2,peak3))/vdd*100'
+.meas tran overlap_max max v(overlap) from={start} to={start+period}
+.meas tran overlap_max_pct param='overlap_max/vdd*100'
 
-* gate capacitance per phase from the charge of one rising edge
-.meas tran charge0 integ par('max(i(vsense0),0)') from={start} to={start+period}
-.meas tran gate0_ff param='charge0/vdd*1e15'
+* gate capacitance of one phase from the charge of its rising edge
+.meas tran charge0 integ par('max(i(Vsense0),0)') from={start} to={start+period}
+.meas tran gate_ff param='charge0/vdd*1e15'
 
-* supply power over whole periods
-.meas tran supply_a avg i(vdd) from={start} to={start+4*period}
-.meas tran power_mw param='-supply_a*vdd*1e3'
+* power over whole periods
+.meas tran power_mw avg v(power) from={start} to={start+2*period}
 
 .end

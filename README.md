@@ -38,7 +38,7 @@ All figures below come from the schematic (transistors of the kit, estimated wir
 | Noise figure (stretch, estimate from .noise) | 20 dB or less | 1.7 dB | 1.9 dB at ss_hot | see below |
 | Model rows, P1dB, null depth | | | | the model is not built yet |
 
-The phase generator takes about 99 mW of the power (its own bench at tt), the divider 3.9 mW. The per-phase gate capacitance is 0.96 pF at tt, from the charge per edge in `benches/phases.sp` with 500 um of slice switch gates and one mixer switch per phase; the slices as drawn put 488 um of clocked gate on each phase.
+The phase generator takes about 99 mW of the power at this landing, the divider 3.9 mW. Its redesign is judged in its own block bench, `benches/phases.sp`, which drives it with 56 ps edges through 50 ohm and loads it with the element's mixer and eight slices. Each phase line there carries 516 um of clocked gate, 0.75 pF at tt from the charge of one edge, plus 60 fF of wire.
 
 ## Getting started
 
