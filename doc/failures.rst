@@ -85,13 +85,13 @@ Overlapping phases
    A first phase driver without gap control, tried on the whole element, overlapped adjacent phases. The baseband nodes of neighbouring paths were then shorted through two mixer switches, which pulled them out of quadrature and compressed the eight phase steps of a quadrant into 46 degrees. The phase driver with its 5 to 19 ps gap gave a quadrant step of 89.9 degrees.
 
 Drivers sized to the 30 mW budget
-   A NAND with 60 um stacks into a 150/170 um final stage, behind two-stage clock buffers, took 30 mW at tt in the new block bench and reached only 63% of vdd at ss_hot. The pulse at pre was 90 ps wide with 72 ps edges and never bottomed out. Every sizing found that reaches 95% at ss_hot takes about 40 mW at tt with the present switch load.
+   A NAND with 60 um stacks into a 150/170 um final stage, behind two-stage clock buffers, took 30 mW at tt in the new block bench and reached only 63% of vdd at ss_hot. The pulse at pre was 90 ps wide with 72 ps edges and never bottomed out. Every sizing found that reaches 95% at ss_hot with a gap of 3 ps at tt and ff_hot takes 42 to 45 mW at tt with the present switch load.
 
 Clock buffers too small for the NAND inputs
    A two-stage clock buffer ending in 24/54 um drove two NAND inputs with 120 um stacks. Its edges took about 200 ps at ss_hot and pre never fell. The buffers now have three stages ending in 60/135 um, and the rise input of each NAND drives only a 4 um keeper PMOS, because that PMOS never ends a phase.
 
 Pulse width that moved with the corner
-   In the block bench with the element's switches and 56 ps input edges, NAND-plus-inverter sizes that gave a 7 ps gap at tt gave widths of 117 ps at tt and 99 ps at ss_hot. The NAND stack and the final PMOS slow down more at 1.08 V than the NAND PMOS and the final NMOS, so every phase starts late at the slow corners, and a runt pulse at ss_hot narrows further. The duty of the clock buffers now offsets part of this (a weak second-stage PMOS), which brought the spread between corners to about 6 ps.
+   In the block bench with the element's switches and 56 ps input edges, NAND-plus-inverter sizes that gave a 7 ps gap at tt gave widths of 117 ps at tt and 99 ps at ss_hot. The NAND stack and the final PMOS slow down more at 1.08 V than the NAND PMOS and the final NMOS, so every phase starts late at the slow corners, and a runt pulse at ss_hot narrows further. The duty of the clock buffers now offsets part of this (a weak second-stage PMOS), and the widths stay between 90 and 100 ps over the four corners.
 
 Buffer duty set by the input threshold
    With 56 ps input edges, 2 um less PMOS in the first buffer stage moved the pulse width by 33 ps at ss_cold and 10 ps at tt. Cross-coupled inverters between complementary buffer nodes cut the duty error to about 4 ps across corners, but they slowed the edges into the NAND and cost 2 mW, and the pulse then collapsed at ss_hot. They were removed.

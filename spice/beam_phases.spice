@@ -5,7 +5,7 @@
 * to the next phase is the margin by which this edge beats the rising one.
 .subckt beam_phases_final in out vdd vss
 xfn out in vss vss sg13_lv_nmos w=230u l=0.13u ng=58 $ ends the phase ahead of the next one at every corner
-xfp out in vdd vdd sg13_lv_pmos w=170u l=0.13u ng=43 $ 95% of vdd at ss_hot into 0.73 pF of switch gates and 60 fF of wire
+xfp out in vdd vdd sg13_lv_pmos w=200u l=0.13u ng=50 $ 96% of vdd at ss_hot into 0.75 pF of switch gates and 60 fF of wire
 .ends beam_phases_final
 
 * Buffer one clock line
@@ -18,7 +18,7 @@ xp1 mid1 in vdd vdd sg13_lv_pmos w=17u l=0.13u ng=5 $ input load under 40 fF
 xn2 mid2 mid1 vss vss sg13_lv_nmos w=22u l=0.13u ng=6 $ taper of 2.6
 xp2 mid2 mid1 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 $ weak on purpose, evens the pulse width of tt and ss
 xn3 out mid2 vss vss sg13_lv_nmos w=60u l=0.13u ng=15 $ taper of 3.1
-xp3 out mid2 vdd vdd sg13_lv_pmos w=135u l=0.13u ng=34 $ drives two gate inputs (0.33 pF) with 26 ps edges at tt
+xp3 out mid2 vdd vdd sg13_lv_pmos w=135u l=0.13u ng=34 $ drives a rise and a fall input, 330 um of gate
 .ends beam_phases_buffer
 
 * Form and drive one phase
@@ -26,10 +26,10 @@ xp3 out mid2 vdd vdd sg13_lv_pmos w=135u l=0.13u ng=34 $ drives two gate inputs 
 * Its PMOS only holds pre high while both inputs are low, because the fall
 * input's PMOS always ends the phase first.
 .subckt beam_phases_gate rise fall ph vdd vss
-xgn1 pre rise stack vss sg13_lv_nmos w=80u l=0.13u ng=20 $ pulls pre down in 30 ps at tt through the stack
-xgn2 stack fall vss vss sg13_lv_nmos w=80u l=0.13u ng=20 $ as xgn1
+xgn1 pre rise stack vss sg13_lv_nmos w=87u l=0.13u ng=22 $ pre bottoms out at ss_hot, so the final PMOS gets a full pulse
+xgn2 stack fall vss vss sg13_lv_nmos w=87u l=0.13u ng=22 $ as xgn1
 xgpr pre rise vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ keeper only
-xgpf pre fall vdd vdd sg13_lv_pmos w=110u l=0.13u ng=28 $ ends the pulse at pre, sets most of the gap
+xgpf pre fall vdd vdd sg13_lv_pmos w=150u l=0.13u ng=38 $ ends the pulse at pre ahead of the next stack, sets most of the gap
 xwpre pre vss cparasitic c=5f
 xfinal pre ph vdd vss beam_phases_final
 .ends beam_phases_gate

@@ -109,6 +109,7 @@ Every row of the specification is judged by `signoff run signoff/beam.toml` at t
 | phase | command | trim search, eight codes stepped in one 136 ns transient, gain run of 32 ns at f_LO/64 on the weakest code, slice characterisation | rms_phase_err_deg, rms_amp_err_db, gain_db, slice end phases |
 | compress | command | five RF levels from -20 to +5 dBm of 18 ns each at trim 4 | gain and compression at each level |
 | noise | deck | .noise with mixer path 0 and one slice held in the sample phase | nf_db, an estimate |
+| phases | deck | the phase generator alone, 2.6 ns from 56 ps clock edges, loaded with the element's mixer, eight slices and wiring | width_min_ps, gap_min_ps, peak_min_pct, power_mw, gate_ff |
 
 S11 is read at exactly f_LO with the baseband at DC, from the difference of two runs with the RF source at 0 and 180 degrees, which cancels the LO kickback. Phase and amplitude are single-bin DFTs of the differential I output over one IF period after 3 ns of settling, taken relative to the mean over the eight codes of the same run. The trim search runs the control logic in Icarus (`benches/trim_tester.sv`), which answers each step many clocks late and holds the opposite level of trim_cmp between answers, so the trim code always comes from the transistors' compare.
 
