@@ -38,7 +38,7 @@ All figures below come from the schematic (transistors of the kit, estimated wir
 | Noise figure (stretch, estimate from .noise) | 20 dB or less | 1.7 dB | 1.9 dB at ss_hot | see below |
 | Model rows, P1dB, null depth | | | | the model is not built yet |
 
-The phase generator takes about 99 mW of the power (its own bench at tt), the divider 5.8 mW (its own bench at tt). The per-phase gate capacitance is 0.96 pF at tt, from the charge per edge in `benches/phases.sp` with 500 um of slice switch gates and one mixer switch per phase; the slices as drawn put 488 um of clocked gate on each phase.
+The phase generator takes about 99 mW of the power at this landing, the divider 3.9 mW. Its redesign is judged in its own block bench, `benches/phases.sp`, which drives it with 56 ps edges through 50 ohm and loads it with the element's mixer and eight slices. Each phase line there carries 516 um of clocked gate, 0.75 pF at tt from the charge of one edge, plus 60 fF of wire.
 
 ## Getting started
 
@@ -139,6 +139,7 @@ Every row of the specification is judged by `signoff run signoff/beam.toml` at t
 | compress | command | five RF levels from -20 to +5 dBm of 18 ns each at trim 4 | gain and compression at each level |
 | noise | deck | .noise with mixer path 0 and one slice held in the sample phase | nf_db, an estimate |
 | divider | deck | 6.5 ns of the divider alone with the full supply from the start, lorst released at 1 ns, each output loaded by the phase generator's input inverter and 10 fF | duty_i_pct, duty_q_pct, iq_deg, settle_ns, edge_ps, power_mw |
+| phases | deck | the phase generator alone, 2.6 ns from 56 ps clock edges, loaded with the element's mixer, eight slices and wiring | width_min_ps, gap_min_ps, peak_min_pct, power_mw, gate_ff |
 
 S11 is read at exactly f_LO with the baseband at DC, from the difference of two runs with the RF source at 0 and 180 degrees, which cancels the LO kickback. Phase and amplitude are single-bin DFTs of the differential I output over one IF period after 3 ns of settling, taken relative to the mean over the eight codes of the same run. The trim search runs the control logic in Icarus (`benches/trim_tester.sv`), which answers each step many clocks late and holds the opposite level of trim_cmp between answers, so the trim code always comes from the transistors' compare.
 
