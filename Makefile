@@ -21,6 +21,7 @@ test:
 	$(TCLSH) tests/test_measure.tcl
 	$(TCLSH) tests/test_slice_char.tcl
 	$(TCLSH) tests/test_codemap.tcl
+	$(TCLSH) tests/test_merge_fingers.tcl
 
 # slice characterised at every corner, then the code map chosen from all four
 codemap-char:
@@ -40,13 +41,14 @@ idle-check:
 mismatch-slow:
 	signoff sim signoff/beam.toml phase --corner ss_hot --samples 3 --out build/mismatch_slow
 
-# drawn slice from the kit's device generators
+# drawn slice from the kit's device generators, extracted, fingers merged
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/beam_slice.tcl
+	signoff extract layout/extract.toml beam_slice
+	$(TCLSH) tcl/merge_fingers.tcl build/extracted/beam_slice.spice build/extracted/beam_slice_merged.spice
 
 # picture of the slice from the GDS that the extraction writes
 picture: layout
-	signoff extract signoff/slice.toml beam_slice
 	$(PYTHON_EXE) doc/render_slice.py build/extracted/beam_slice.gds doc/beam_slice.png
 
 # copy of the locked limits

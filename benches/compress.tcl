@@ -10,7 +10,7 @@ lassign [dict get [element::ctrl $binary ""] map 0] bank quad
 # five available powers at mid trim, two runs at a time
 set f_if 150e6
 set period [expr {1.0 / $f_if}]
-set start 4.5e-9
+set start 5e-9
 set levels {-20 -10 -5 0 5}
 set decks {}
 foreach level $levels {

@@ -18,7 +18,7 @@
 .param b0={floor(bank0/1)-2*floor(bank0/2)} b1={floor(bank0/2)-2*floor(bank0/4)}
 .param b2={floor(bank0/4)-2*floor(bank0/8)} b3={floor(bank0/8)-2*floor(bank0/16)}
 .param b4={floor(bank0/16)-2*floor(bank0/32)}
-.param t_code8=17.833n
+.param t_code8=18.833n
 Va4 a4_source 0 {vdd*b4}
 Va3 a3_source 0 {vdd*b3}
 Va2 a2_source 0 {vdd*b2}
@@ -42,12 +42,12 @@ Vquad0 quad0_source 0 pwl(0 {vdd} {t_code8} {vdd} {t_code8+20p} 0)
 
 * supply power over 68 LO periods
 Bpower power_mw 0 v=-i(Vdd)*v(vdd)*1e3
-.meas tran power_mw avg v(power_mw) from=4.5n to=32.833n
+.meas tran power_mw avg v(power_mw) from=5.5n to=33.833n
 
 .control
 set wr_singlescale
 save v(bbip) v(bbin) v(power_mw) v(xdut.ph0) v(xidle.iph0)
-tran 5p 33.2n 4n
+tran 5p 34.2n 5n
 let bb_i = v(bbip) - v(bbin)
 wrdata function_i.txt bb_i
 wrdata function_ph0.txt v(xdut.ph0) v(xidle.iph0)

@@ -5,7 +5,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] t
 # windows of one IF period, as benches/function.sp sets f_if and t_code8
 set f_if 75e6
 set period [expr {1.0 / $f_if}]
-set windows [list 4.5e-9 [expr {17.833e-9 + 2e-9}]]
+set windows [list 5.5e-9 [expr {18.833e-9 + 2e-9}]]
 
 set folder $::env(SIGNOFF_DIR)
 set rows [measure::read_table [file join $folder function_i.txt] 2]

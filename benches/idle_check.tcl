@@ -10,7 +10,7 @@ lassign [dict get [element::ctrl $binary ""] map 0] bank quad
 # one IF period at f_LO/64 on phase code 0, trim 4
 set f_if [expr {$element::f_lo / 64.0}]
 set period [expr {1.0 / $f_if}]
-set start 4.5e-9
+set start 5e-9
 set decks {}
 foreach {name rig} {single element_rig.inc four element_four.inc} {
     lappend decks [element::deck $folder $name [dict create \

@@ -75,6 +75,9 @@ Cascode voltage switch from the latch outputs
 Merge from the inverse of a slow edge
    The tailless comparator with the merge alone read 51.5% duty at ff_hot, 52.6% at tt and 55.4% at ss_cold. The mirrored rise of each comparator output is slower than its direct fall, and the inverter that forms the inverse moves the slow edge with its trip point. A weak latch across the two comparator outputs, a cross pair on the merge nodes and an output PMOS of 1.5 times the NMOS brought every corner within 49.7 to 50.6%. A larger output PMOS (1.75 times) put ss_cold at 51.5%.
 
+Clock-input bias on the tail reference
+   Started from a supply ramp, the divider did not toggle for more than 5 ns after the release at ss_cold and ss_hot. The two 300 fF coupling capacitors of the LO input were biased from the tail reference, whose 8 kohm feed charged them with a time constant of about 6 ns. A copy of the reference at five times the current now biases the clock inputs through 1 kohm, and the phases run in order 1.3 ns after the release at every corner, for 0.4 mW more at tt.
+
 Comparator offset with mismatch, not fixed
    Three mismatch seeds at tt read 86.5 to 90.7 degrees between i and q and 49.2 to 50.9% duty. The tailless comparator has no common source, so the threshold mismatch of its 2 um input devices moves its crossing directly. Doubling the comparator and latch devices brought the quadrature to 89.2 to 90.2 degrees but raised the divider to 7.2 mW at tt.
 
@@ -134,3 +137,14 @@ Relative tolerance of 1e-4
 
 Operating point at ss_cold
    With the supply up from the start, the operating point of the element failed at ss_cold ("timestep too small" at the LO input), with reltol of 1e-3 or 1e-4, more gmin and source steps, or a shunt resistance. Ramping every run from zero made it converge, but then the AC-coupled clock path was still settling when the measurement windows opened: S11 at tt read 38.6 - j22.4 ohm instead of about 51 - j30 ohm, every trim search ended at code 0, and the quadrant step at ss_hot read 45.7 degrees (signoff run of the ramp from zero). The operating point converges at ss_cold up to about 80% of the supply, so every element run now starts at 70% and ramps to the full supply in 0.3 ns.
+
+   The DC-coupled converters left nothing else to settle, but the ss_cold operating point at 70% of the supply then fell back to a transient start, and the bus output of the function run carried a 5 mV offset that decayed over 10 ns (quadrant step 143 degrees). Every element run now ramps from zero in 0.5 ns, where the operating point is trivial, and releases lorst at 2.02 ns (see the divider entry on the clock-input bias).
+
+Quadrant step at a higher IF
+   The function run at f_LO/16 read 83.8 degrees at tt against 90.3 degrees at f_LO/32. Moving to the next quadrant hands each bus to the path one quarter of an LO period later, which adds 5.6 degrees at 150 MHz. The function and phase runs stay at f_LO/32; only the compression sweep, which reads gain alone, runs at f_LO/16.
+
+Extracted slice with one device a finger
+   Magic writes every gate stripe of the drawn slice as its own transistor, 136 of them against 36 in the schematic, and an element run with the eight extracted slices took more than twice as long as with the schematic. The simulated netlist is Magic's extraction with the fingers of each switch merged back into one device of the summed width and junction areas (``tcl/merge_fingers.tcl``, run by ``make layout``); every coupling capacitance stays as extracted.
+
+Idle load with its own clock path
+   The second divider and phase generator of the idle load doubled the CPU of an element run, from about 5 to 10.5 s per ns at tt with the first phase generator. The bench lengths were cut to match: S11 pairs of 2.5 ns after 4.5 ns, 2 ns of settling per code in the sweep, and the compression levels at f_LO/16.

@@ -10,8 +10,16 @@ xcbias bias vss cap_cmim w=10u l=10u $ 150 fF holds bias against the clock kick
 * Couple the clock in
 xcinp lop ckp cap_cmim w=14u l=14u $ 300 fF, six times the clock gates it drives
 xcinn lon ckn cap_cmim w=14u l=14u $ matches xcinp
-xrinp bias ckp vss rppd w=0.5u l=10u $ 5 kohm, corner near 110 MHz
-xrinn bias ckn vss rppd w=0.5u l=10u $ matches xrinp
+xrinp ckbias ckp vss rppd w=1u l=4u $ 1 kohm, corner near 530 MHz
+xrinn ckbias ckn vss rppd w=1u l=4u $ matches xrinp
+
+* Bias the clock inputs
+* The two coupling capacitors load the common mode of the clock inputs with
+* 0.6 pF. Hung on the tail reference, they took 6 ns to charge after a supply
+* ramp at ss_cold, so a copy of the reference at five times the current
+* holds them.
+xrck vdd ckbias vss rppd w=1u l=6u $ 1.6 kohm, a fifth of xrref, same current density in xmck
+xmck ckbias ckbias vss vss sg13_lv_nmos w=10u l=0.13u ng=5 $ five units of xmref, same gate voltage as bias
 xwckp ckp vss cparasitic c=5f $ route to four clock gates
 xwckn ckn vss cparasitic c=5f $ matches xwckp
 

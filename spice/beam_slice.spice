@@ -23,8 +23,8 @@ xmob cb o xb vss sg13_lv_nmos w=30u l=0.13u ng=6           $ as xmoa
 xmza na z vss vss sg13_lv_nmos w=2u l=0.13u ng=2           $ empties the fixed part only, for the end phases
 xmzb nb z vss vss sg13_lv_nmos w=2u l=0.13u ng=2           $ as xmza
 xmzt nt z vss vss sg13_lv_nmos w=12u l=0.13u ng=4          $ 3 tau at ss_hot, half the clocked gate of full emptying
-xmzca ca z vss vss sg13_lv_nmos w=24u l=0.13u ng=6         $ 4 tau at ss_hot on the 3/4 capacitor
-xmzcb cb z vss vss sg13_lv_nmos w=24u l=0.13u ng=6         $ as xmzca
+xmzca ca z vss vss sg13_lv_nmos w=12u l=0.13u ng=4         $ 2 tau at ss_hot; the residual scales both sides alike and is characterised
+xmzcb cb z vss vss sg13_lv_nmos w=12u l=0.13u ng=4         $ as xmzca
 
 * route by quadrant, 1-alpha side to out_n and alpha side to out_(n+3)
 xmqb0 out0 qs0 xb vss sg13_lv_nmos w=24u l=0.13u ng=6      $ with xmob, 3 tau at ss_hot into a 2 pF bus
