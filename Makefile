@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 TCLSH ?= tclsh
 
-.PHONY: sim check test codemap codemap-char idle-check mismatch-slow lock layout picture
+.PHONY: sim check test codemap codemap-char idle-check mismatch-slow lock layout layout-draw picture
 
 # the element at tt: trim search, then the phase and amplitude of each code
 sim:
@@ -41,9 +41,12 @@ idle-check:
 mismatch-slow:
 	signoff sim signoff/beam.toml phase --corner ss_hot --samples 3 --out build/mismatch_slow
 
-# drawn slice from the kit's device generators, extracted, fingers merged
-layout:
+# drawn slice from the kit's device generators
+layout-draw:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/beam_slice.tcl
+
+# the drawn slice extracted by Magic, with the fingers of each switch merged
+layout: layout-draw
 	signoff extract layout/extract.toml beam_slice
 	$(TCLSH) tcl/merge_fingers.tcl build/extracted/beam_slice.spice build/extracted/beam_slice_merged.spice
 

@@ -30,6 +30,34 @@ proc read_characterisation {path} {
     return $phases
 }
 
+# phase of every bank code at the output, from the redistributed voltages
+# The alpha side of path k is summed with the 1-alpha side of path k+1, which
+# the mixer samples a quarter of an LO period later. At the IF of the phase
+# measurement that delay turns the alpha-side vector back by skew degrees,
+# so a code that is all alpha reads 90 - skew.
+proc output_phases {path skew} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set radians [expr {$skew * acos(-1.0) / 180.0}]
+    set phases [dict create]
+    foreach line $lines {
+        set fields [split [string trim $line] ,]
+        if {![string is integer -strict [lindex $fields 0]]} {
+            continue
+        }
+        lassign $fields code v_ca v_cb
+        if {![string is double -strict $v_ca] || ![string is double -strict $v_cb]} {
+            error "gen_codemap: $path: code $code has no voltages"
+        }
+        dict set phases $code [expr {atan2($v_ca * cos($radians), $v_cb + $v_ca * sin($radians)) * 180.0 / acos(-1.0)}]
+    }
+    if {[dict size $phases] != 32} {
+        error "gen_codemap: $path holds [dict size $phases] codes, not 32"
+    }
+    return $phases
+}
+
 # pick the code nearest each target
 proc nearest_codes {phases targets} {
     set codes {}

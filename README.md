@@ -5,7 +5,7 @@ madrona-beam is a hard IP macro on IHP SG13G2: one element of an all-passive swi
 ```
  lo_p/lo_n 4.8 GHz        +-----------+  i,ib,q,qb   +-----------+  ph0..ph3 (25%, rail to rail)
  ---------------------->  | divider   | ------------> | phases    | ------------------------------+
- lorst -----------------> | CML /2 +  |   2.4 GHz     | AND gates |--> pre0..pre3 (idle load)     |
+ lorst -----------------> | CML /2 +  |   2.4 GHz     | AND gates |                               |
                           | CML->CMOS |               | + drivers |                               |
                           +-----------+               +-----------+                               |
                                                             | ph0..ph3                            |
@@ -56,12 +56,11 @@ make check    # the measurement tests, then signoff run on every configuration i
 | Pin | Direction | Function |
 |---|---|---|
 | rf | in | RF input, matched to 50 ohm after trim |
-| lop, lon | in | differential LO at 2 f_LO (4.8 GHz), AC coupled inside the divider |
-| lorst | in | divider reset, active high, retimed on the LO input inside the divider |
+| lop, lon | in | differential LO at 2 f_LO (4.8 GHz), AC coupled inside the divider, 3.0 to 6.0 GHz |
+| lorst | in | divider reset, active high, retimed on the LO input inside the divider; it must not fall between 180 and 85 ps before a rising edge of lop |
 | a4..a0, ab4..ab0 | in | bank code and its complement, static |
 | t2..t0, tb2..tb0 | in | trim code and its complement, static |
 | quad3..quad0 | in | quadrant, one-hot, static |
-| pre0..pre3 | out | input of each final phase driver, for the idle load of a single-element test |
 | bbip, bbin, bbqp, bbqn | inout | summing buses I+, I-, Q+, Q-, shared with the other elements |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -81,7 +80,7 @@ The static lines come from `rtl/beam_ctrl.sv` on a 50 MHz control clock:
 
 Each 25% phase lasts 104.2 ps. Path k of the mixer is on during ph_k and leaves bb_k held on C_BB. Slice a of path k samples bb_k at ph(k+1), redistributes at ph(k+2), dumps onto the buses at ph(k+3) and is emptied at ph(k); slice b runs half a period later. For quadrant q the 1-alpha side of path k goes to bus (k - q) mod 4 and the alpha side to bus (k - q - 1) mod 4, in the order I+, Q+, I-, Q-.
 
-The sampled capacitance sets the baseband resistance R_BB = 1/(2 f_LO C_s), and with it the input match. A trim search adjusts C_s at test. The tester sets trim_start, then for each of three steps measures Re(Z_in) at exactly f_LO, drives trim_cmp, raises trim_valid and drops it again. The search keeps a bit when the compare is 1. The phase code is mapped to a bank code by `rtl/beam_codemap.svh`, which `rtl/gen_codemap.tcl` generates from the slice characterisation in `rtl/slice_char_tt.csv` (`make codemap`).
+The sampled capacitance sets the baseband resistance R_BB = 1/(2 f_LO C_s), and with it the input match. A trim search adjusts C_s at test. The tester sets trim_start, then for each of three steps measures Re(Z_in) at exactly f_LO, drives trim_cmp, raises trim_valid and drops it again. The search keeps a bit when the compare is 1. The phase code is mapped to a bank code by `rtl/beam_codemap.svh`, which `rtl/gen_codemap.tcl` generates from the extracted slice characterised at all four corners (`rtl/slice_char_*.csv`), choosing the eight codes with the least RMS error at the worst corner. `make codemap-char` characterises the slice again and regenerates the map, and `make codemap` regenerates it from the committed tables.
 
 The divider splits the 4.8 GHz input into i, ib, q and qb at 2.4 GHz. Its converters are DC coupled to the ring, so while lorst is high they hold the state of the ring (i and qb low, ib and q high), and duty and quadrature are within 50 +- 1% and 90 +- 1 degrees 0.9 ns after the release at tt and 1.4 ns after it at the slow corners, with nothing left to settle. The ring takes its phase from a rising edge of lop, and you must not let lorst fall between 180 and 85 ps before a rising edge of lop. The span covers the decision point of every corner, measured in steps of 10.4 ps, and at the ss corners the releases from 157 to 178 ps before an edge, which start one output period late in the same phase:
 
