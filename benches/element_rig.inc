@@ -6,6 +6,12 @@
 * because KLU breaks .noise.
 .options klu
 
+* tolerance
+* At reltol 2e-3 an element run takes 21% fewer time points than at the
+* default, and the bus voltage over one window moves by 0.6%; method=trap saved
+* as much but moved it by 1.4%.
+.options reltol=2e-3
+
 * defaults, overridden by the deck that includes the rig
 .param f_lo=2.4g f_if=75meg rf_amp=0.02 rf_phase=0 lorst_off=2.023n vdd_start=0 vdd_ramp=0.5n
 .param f_rf={f_lo+f_if}

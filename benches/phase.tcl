@@ -11,8 +11,8 @@ puts "phase: trim code $trim"
 
 # eight codes of one quadrant in one transient
 set f_if 75e6
-set settle 2e-9
-set first 5.5e-9
+set settle 1e-9
+set first 5e-9
 set period [expr {1.0 / $f_if}]
 set step [expr {$settle + $period}]
 set schedule {}

@@ -6,8 +6,8 @@ namespace eval element {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable edge 20e-12
     variable f_lo 2.4e9
-    variable s11_start 5e-9
-    variable s11_periods 6
+    variable s11_start 4.5e-9
+    variable s11_periods 4
 }
 source [file join $element::root tcl measure.tcl]
 
