@@ -46,12 +46,12 @@ The plan of the element was reviewed before design work by reviewers who had no 
      - Node capacitance on the alpha and 1-alpha nodes acts as more offset, and with 2 units of junction on top of 2-unit offsets the best map leaves 3.7 degrees RMS.
      - high
      - The fixed part of each side, offset and node together, is held at 2 units or less, with the offset drawn net of the node capacitance.
-     - ``phase`` bench prints both end phases of the characterised slice at every corner (``slice_phase_min_deg``, ``slice_phase_max_deg``).
+     - ``slice`` bench of the drawn slice at every corner, which prints the phase of every mapped code and the extracted fixed part of each side; ``make codemap-char`` prints both end phases of the characterised slice (``slice_phase_min_deg``, ``slice_phase_max_deg``).
    * - 8
      - A fixed capacitor or one slow switch as the idle load leaves idle charge behind, so the single-element gain reads 0.3 to 0.8 dB high.
      - high
      - pre0 to pre3 leave the element; the idle load has three 3/4 capacitors per bus and phase, each with its own slice-sized switches, driven by a copy of the final driver stage on vddidle.
-     - ``spice/beam_idle.spice`` in every element bench; the comparison with four live elements is on the pending list.
+     - ``spice/beam_idle.spice`` in every element bench; ``make idle-check`` compares four live elements with one element and the idle load at tt and read 11.89 dB, inside 12.0 +- 0.2 dB (extracted slices, recorded in the README).
    * - 9
      - R_on of about 17 ohm at ss_hot and the baseband pole at 75 MHz were not booked, which leaves -9.7 dB coherent gain at ss_hot.
      - high
@@ -76,12 +76,12 @@ The plan of the element was reviewed before design work by reviewers who had no 
      - lorst reaches the divider unretimed, so a release near a latch's decision point starts two elements one input period apart and the array sum becomes a null.
      - high
      - The divider retimes lorst on the 4.8 GHz input before it releases the latches.
-     - ``startup`` bench; the release at both ends of the window is on the pending list.
+     - ``startup`` bench, which releases lorst 50 ps before a rising edge and 5 ps inside both ends of the allowed span at every corner, and compares the ph0 edges (``window_shift_ps``, 0.0 ps at every corner).
    * - 14
      - Switches sized for 5 tau at code 31 put about 3 units of junction on the alpha node, so no offset capacitor fits and the end phases miss 5.6 and 84.4 degrees.
      - high
      - Switches are sized for a fixed part of 2 units including wiring, and settling is judged by the phase and gain rows across corners.
-     - ``phase`` bench at every corner, which prints the end phases of the characterised slice (6.96 and 83.04 degrees at tt, so the 5.6 and 84.4 degree condition is not met and the RMS phase row binds).
+     - ``slice`` bench at every corner and ``make codemap-char``, which print the end phases of the drawn slice (8.0 and 81.8 degrees at tt with ideal clock edges, so the 5.6 and 84.4 degree condition is not met and the RMS phase rows bind).
    * - 15
      - The phase generator was judged in a bench with ideal 25 ps source edges and a lumped gate load, which showed 85 ps and 96% of vdd at ss_hot while the element's phases there were 51 ps wide and peaked at 0.78 V.
      - high

@@ -147,4 +147,10 @@ Extracted slice with one device a finger
    Magic writes every gate stripe of the drawn slice as its own transistor, 136 of them against 36 in the schematic, and an element run with the eight extracted slices took more than twice as long as with the schematic. The simulated netlist is Magic's extraction with the fingers of each switch merged back into one device of the summed width and junction areas (``tcl/merge_fingers.tcl``, run by ``make layout``); every coupling capacitance stays as extracted.
 
 Idle load with its own clock path
-   The second divider and phase generator of the idle load doubled the CPU of an element run, from about 5 to 10.5 s per ns at tt with the first phase generator. The bench lengths were cut to match: S11 pairs of 2.5 ns after 4.5 ns, 2 ns of settling per code in the sweep, and the compression levels at f_LO/16.
+   The second divider and phase generator of the idle load doubled the CPU of an element run, from about 5 to 10.5 s per ns at tt with the first phase generator, and the first full sign-off with the extracted slices took 276 CPU minutes. The runs were cut: S11 pairs over four LO periods from 4.5 ns, 1 ns of settling per code in the sweep, reltol 2e-3 in the element rig, and the compression sweep moved to the recorded runs until the model needs it.
+
+Trim search at code 0
+   With the new phase generator and the drawn slice, Re(Z_in) at f_LO reads 37 to 42 ohm at trim code 4 and 40 to 44 ohm at code 1, so every compare is 0 and the search keeps code 0 at every corner. The wider phases settle more of the sampled charge, and the extracted bit nets carry 14 to 42 fF of wiring each, so the sampled capacitance is larger than the trim range was centred for. Not fixed: S11 meets its row at code 0, and the trim range is on the pending list.
+
+Code map from the slice alone
+   A map chosen from the slice's own weights left 3.10 degrees RMS at ss_hot in the element, with the alpha end of the quadrant 2.6 degrees shorter than the slice alone predicted. The alpha side of a bus comes from the path that the mixer samples a quarter of an LO period later, which turns it back by 2.8 degrees at f_LO/32. The generator now includes that delay, and the element reads 2.96 degrees at ss_hot.
