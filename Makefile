@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 TCLSH ?= tclsh
 
-.PHONY: sim check test codemap codemap-char idle-check compress mismatch-slow lock layout layout-draw picture
+.PHONY: sim check test blocks codemap codemap-char idle-check compress mismatch-slow lock layout layout-draw picture
 
 # the element at tt: trim search, then the phase and amplitude of each code
 sim:
@@ -36,6 +36,10 @@ codemap:
 # four live elements against one element with the idle load, at tt
 idle-check:
 	signoff sim benches/records.toml idle_check --corner tt --out build/idle_check
+
+# block benches of the clock path at every corner, which no locked row reads
+blocks:
+	signoff sim signoff/beam.toml divider phases --corner $(CORNERS) --out build/blocks
 
 # transistor power sweep for the compression fit, at every corner
 compress:

@@ -23,7 +23,7 @@ madrona-beam is a hard IP macro on IHP SG13G2: one element of an all-passive swi
 
 ## Results
 
-Every figure below comes from transistors: the schematic of the divider, phase generator, mixer, buses and idle load, with estimated wire loads, and the eight slices as extracted from their layout. They were printed by `signoff sim signoff/beam.toml` on the code of this landing (function, match and phase benches in one run, the other benches in another), which runs the same benches as `signoff run`. Rows not met are listed with their cause in `signoff/pending`.
+Every figure below comes from transistors: the schematic of the divider, phase generator, mixer, buses and idle load, with estimated wire loads, and the eight slices as extracted from their layout. They were printed by `signoff run signoff/beam.toml` and `signoff run signoff/slice.toml` in `bash .ci/run` on a clean clone of this landing. Rows not met are listed with their cause in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Met |
 |---|---|---|---|---|---|---|
@@ -111,14 +111,14 @@ The element follows the resistor-to-slice transformation of the 65 nm receiver o
 
 ## Clock path
 
-The divider's converters are DC coupled to the CML ring, so while lorst is high they hold the state of the ring, and nothing is left to settle after the release. The LO inputs are biased through 1 kohm from a copy of the tail reference, which charges the coupling capacitors within about 1 ns of a supply ramp. The phase generator buffers each clock line in three stages and forms each 25% phase in a NAND placed directly ahead of the final inverter, so only the last two nodes of each path carry the narrow pulse. Both blocks are judged in their own benches, the divider into the phase generator's input inverter and the phase generator into the element's mixer, eight extracted slices and wiring (schematic blocks, `signoff sim` at this landing):
+The divider's converters are DC coupled to the CML ring, so while lorst is high they hold the state of the ring, and nothing is left to settle after the release. The LO inputs are biased through 1 kohm from a copy of the tail reference, which charges the coupling capacitors within about 1 ns of a supply ramp. The phase generator buffers each clock line in three stages and forms each 25% phase in a NAND placed directly ahead of the final inverter, so only the last two nodes of each path carry the narrow pulse. Both blocks are judged in their own benches, the divider into the phase generator's input inverter and the phase generator into the element's mixer, eight extracted slices and wiring. No locked row reads them, so `signoff run` leaves them out and `make blocks` runs them (schematic blocks, `signoff sim` at this landing):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | i, q duty (50 +- 1%) | 50.1% | 50.5% | 49.9% | 49.7% |
-| i to q (90 +- 1 deg) | 89.98 deg | 89.95 deg | 89.95 deg | 90.03 deg |
+| i to q (90 +- 1 deg) | 89.98 deg | 89.95 deg | 89.95 deg | 89.99 deg |
 | settled after the release | 0.90 ns | 1.40 ns | 1.41 ns | 0.44 ns |
-| divider power | 6.22 mW | 4.06 mW | 4.23 mW | 8.36 mW |
+| divider power | 6.22 mW | 4.06 mW | 4.23 mW | 9.00 mW |
 | phase width at half supply (80 ps or more) | 96.0 ps | 90.5 ps | 86.8 ps | 98.4 ps |
 | gap between phases (3 ps or more) | 8.2 ps | 13.6 ps | 17.4 ps | 5.8 ps |
 | phase peak (95% of vdd or more) | 104.5% | 99.5% | 95.2% | 103.5% |
@@ -158,6 +158,21 @@ The noise figure is an estimate. The network is held still in one phase, so the 
 
 The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl` and the finger merge in `tcl/merge_fingers.tcl` have their own tests (`make test`), with known inputs, both orders of unequal values and broken inputs. Two planted faults are applied by sign-off to a copy: `tests/faults/swapped_iq.patch` exchanges i and q at the phase generator and must fail the function row, and `tests/faults/slice_unit_wrong_bit.patch` gives one unit of bank bit 4 to trim bit 2 in the layout script and must fail LVS.
 
+### Cost
+
+`bash .ci/run` on a clean clone of this landing took 38 minutes of wall time and 210 CPU minutes (user plus system, `time`) on 8 cores, while `make mismatch-slow` shared the machine for its first 18 minutes, against the 150 CPU minutes that a 2-core CI machine allows; that is on the pending list as `cpu_budget`. One element transient costs 7 to 11 s of CPU per ns with the idle load's own clock path. Wall time of each run in that sign-off, all runs side by side on 8 cores:
+
+| Bench | Element time per run | tt | ss_cold | ss_hot | ff_hot | Mismatch samples at tt |
+|---|---|---|---|---|---|---|
+| function | 34.2 ns | 397 s | 394 s | 362 s | 419 s | |
+| startup | 3 x 8 ns | 288 s | 259 s | 241 s | 287 s | |
+| match | 8 x 6.2 ns | 501 s | 567 s | 432 s | 509 s | |
+| phase | 6 x 6.2 + 118.7 + 31.7 ns (samples without the gain run) | 1480 s | 1431 s | 1288 s | 1537 s | 1156 to 1198 s |
+| noise | .noise | 1 s | 1 s | 1 s | 1 s | |
+| slice (signoff/slice.toml) | slice alone, 11.3 ns | 52 s | 59 s | 51 s | 46 s | |
+
+The planted element fault reran the function row at tt in 198 s, and the layout fault took 10 s.
+
 ### Recorded runs
 
 These runs are too long for sign-off and are started by make targets from `benches/records.toml`, which includes `signoff/beam.toml`:
@@ -165,7 +180,7 @@ These runs are too long for sign-off and are started by make targets from `bench
 | Target | What it runs | Result at this landing |
 |---|---|---|
 | make idle-check | four live elements on shared buses against one element with the idle load, at tt, code 0, trim 4, f_LO/64 | 11.89 dB (4.239 mV against 1.078 mV), inside 12.0 +- 0.2 dB, extracted slices, 19 CPU minutes |
-| make mismatch-slow | the phase bench at ss_hot on three mismatch seeds | not run at this landing |
+| make mismatch-slow | the phase bench at ss_hot on three mismatch seeds | 3.07, 3.28 and 3.06 deg RMS (2.96 deg without mismatch), so all three seeds miss 3.0 deg at ss_hot; amplitude 0.21 to 0.30 dB; 69.5 CPU minutes with the nominal run, beside another sign-off |
 | make codemap-char | the extracted slice at all four corners, all 32 bank codes, then the code map | end phases 8.0 and 81.8 deg at tt, 10.0 and 80.0 deg at ss_hot, 6.5 CPU minutes |
 | make compress | five RF levels from -20 to +5 dBm at every corner, the sweep for the compression fit | at tt: -19.36 dB small-signal gain, 1.80 dB compression at +5 dBm (the run before the last change of tolerance) |
 
