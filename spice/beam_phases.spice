@@ -5,7 +5,7 @@
 * to the next phase is the margin by which this edge beats the rising one.
 .subckt beam_phases_final in out vdd vss
 xfn out in vss vss sg13_lv_nmos w=230u l=0.13u ng=58 $ ends the phase ahead of the next one at every corner
-xfp out in vdd vdd sg13_lv_pmos w=200u l=0.13u ng=50 $ 96% of vdd at ss_hot into 0.75 pF of switch gates and 60 fF of wire
+xfp out in vdd vdd sg13_lv_pmos w=200u l=0.13u ng=50 $ 95% of vdd at ss_hot into the switch gates of the element and 60 fF of wire
 .ends beam_phases_final
 
 * Buffer one clock line
