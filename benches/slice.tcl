@@ -4,6 +4,7 @@ package require Tcl 8.6
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches slice_char.tcl]
+source [file join $root tcl measure.tcl]
 
 namespace eval slicebench {
     variable root $::root
@@ -271,16 +272,9 @@ proc slicebench::main {} {
         lappend ideal [expr {5.625 + 11.25 * $code}]
         puts [format "phase_code%d_deg = %.3f" $code [dict get $result phase]]
     }
-    set mean [expr {[tcl::mathop::+ {*}$phases] / 8.0}]
-    set ideal_mean [expr {[tcl::mathop::+ {*}$ideal] / 8.0}]
-    set sum 0.0
-    foreach phase $phases target $ideal {
-        set error [expr {($phase - $mean) - ($target - $ideal_mean)}]
-        set sum [expr {$sum + $error * $error}]
-    }
     puts [format "fixed_na_ff = %.2f" [dict get $fixed fixed_na]]
     puts [format "fixed_nb_ff = %.2f" [dict get $fixed fixed_nb]]
-    puts [format "rms_phase_err_deg = %.3f" [expr {sqrt($sum / 8.0)}]]
+    puts [format "rms_phase_err_deg = %.3f" [measure::rms_phase_error $phases $ideal]]
 }
 
 if {[catch {slicebench::main} message]} {

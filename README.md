@@ -36,7 +36,7 @@ Every figure below comes from transistors: the schematic of the divider, phase g
 | Conversion gain, coherent | -9 dB or more | -6.60 dB | -7.71 dB | -8.18 dB | -6.13 dB | yes |
 | Supply power | 40 mW or less at tt | 51.3 mW | | | | no |
 | Noise figure (stretch, estimate from .noise) | 20 dB or less | 0.65 dB | -0.39 dB | 1.86 dB | 1.70 dB | see below |
-| Drawn slice alone, RMS phase error | 3.0 deg or less | 1.49 deg | 2.67 deg | 4.02 deg | 1.55 deg | at tt, ss_cold and ff_hot |
+| Drawn slice alone, RMS phase error | 3.0 deg or less | 1.55 deg | 2.67 deg | 4.02 deg | 1.49 deg | at tt, ss_cold and ff_hot |
 | Model rows, P1dB, null depth, logic | | | | | | not built yet |
 
 The phase generator takes 44.8 mW of the power at tt and the divider 6.2 mW, each in its own bench. The search keeps trim code 0 at every corner, because Re(Z_in) at f_LO stays below 50 ohm at every code; S11 still meets its row there, but no code is left for the MIM spread (`trim_range` in `signoff/pending`). The noise estimate at ss_cold reads below zero because the source resistor sits at -40 C while the figure is referred to 290 K.
