@@ -4,6 +4,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 TCLSH ?= tclsh
 
+# An element run takes about 1.5 times the CPU when every core is busy, so the
+# sign-off runs at most four benches at a time.
+JOBS ?= 4
+
 .PHONY: sim check test blocks codemap codemap-char idle-check compress mismatch-slow lock layout layout-draw picture
 
 # the element at tt: trim search, then the phase and amplitude of each code
@@ -14,7 +18,7 @@ sim:
 check: test layout
 	@for config in $(CONFIGS); do \
 	    echo "make: signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
 test:

@@ -142,3 +142,13 @@ The plan of the element was reviewed before design work by reviewers who had no 
      - medium
      - 1.0 degree for mismatch in the budget; three seeds at ss_hot as a recorded make target.
      - ``make mismatch-slow``, recorded in the README.
+   * - 27
+     - With every slice sampling switch removed, the pin reads 65.7 - j44.2 ohm at tt: the mixer, the pad and the LO drive put 10.5 mS and 467 fF across it, and the slices add 10.8 mS at code 4. Re(Z_in) reaches 50 ohm only if the slices draw about half of their charge, so a compare at Re(Z_in) > 50 ohm is 0 at every trim code and the search ends at code 0.
+     - medium
+     - None within this plan. Scaling every slice capacitor to 62% moved Re(Z_in) by 3.2 ohm and scaling the sampling switches by less than 1 ohm (Design failures, "Trim search at code 0"). A compare on the input conductance or on the reflection, or a smaller mixer and pad capacitance, would centre the search; S11 meets its row at code 0. The trim range stays on the pending list.
+     - Trim search in the ``match`` and ``phase`` benches at every corner, which print each compare.
+   * - 28
+     - At ss_hot the side of a slice that carries the bank settles to about 55% through s while the fixed part alone settles fully, so both quadrant ends of the slice alone move inward (13.1 and 76.7 degrees) and the slice row reads 4.02 degrees.
+     - high
+     - None found. Sizings of the switches on na and nb and of the bank's emptying ranged from 3.42 to 7.05 degrees (Design failures, "Quadrant ends of the drawn slice at ss_hot"). The element row at ss_hot passes (2.96 degrees) because the quarter-period delay between the two sides of a bus widens the quadrant. The slice row stays on the pending list.
+     - ``slice`` bench of signoff/slice.toml at every corner.

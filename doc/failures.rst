@@ -21,6 +21,9 @@ Junction estimate from drain area alone
 Switches sized for 5 tau at ss_hot
    s 64 um, r 24 um and z 12 um put 4.5 units of fixed part on each side, code 0 read 12.4 degrees and the code map error rose to 3.5 to 4.7 degrees RMS. The alpha-side switches went back to s 20 um, r 10 um and z 2 um, and settling on na and nb was traded for the fixed part.
 
+Quadrant ends of the drawn slice at ss_hot
+   The slice bench reads 4.02 degrees RMS at ss_hot, with code 0 at 13.1 and code 7 at 76.7 degrees against 5.6 and 84.4. The side that carries the bank settles to about 55% through s, while the side with the fixed part alone settles fully, so the small side weighs too much at both ends. Second attempt, switch sizes on na and nb scaled in the extracted netlist, with the phase lines driven as before (slice bench, ss_hot): bank switches at twice their width 5.64 degrees, at half 4.58, xmsa and xmsb doubled 3.91, xmra and xmrb doubled 3.91, both doubled 3.77. Every micron that speeds the large side adds to the fixed part, and the ends do not move. Third attempt, the charge that the bank carries between periods: xmza and xmzb at four and eight times their width gave 5.52 and 7.05 degrees, at a quarter 3.57, and removed 3.42 degrees, with the ends at 12.1 and 77.7 degrees. Scaling the bank and 3/4 capacitors to 80% or 120% with xmza and xmzb removed gave 3.45 and 3.50 degrees, because settling and the fixed part trade against each other. With the best of these ends, 12.1 and 77.7 degrees, the two end codes alone leave 3.3 degrees RMS whatever the map, so no sizing tried meets 3.0 degrees at ss_hot. These runs are benches/slice.tcl on copies of the extracted netlist with widths, junction areas and capacitor sizes scaled, not redrawn layouts. The layout is unchanged, and the row stays on the pending list with 4.02 degrees.
+
 Fast corner worse than typical at the quadrant ends
    cap_bcs shrinks the units but not the junctions, so the fixed part is relatively larger at ff_hot (7.73 degrees at code 0 against 6.84 at tt). No fix yet; the end phases stay on the pending list.
 
@@ -149,8 +152,13 @@ Extracted slice with one device a finger
 Idle load with its own clock path
    The second divider and phase generator of the idle load doubled the CPU of an element run, from about 5 to 10.5 s per ns at tt with the first phase generator, and the first full sign-off with the extracted slices took 276 CPU minutes. The runs were cut: S11 pairs over four LO periods from 4.5 ns, 1 ns of settling per code in the sweep, reltol 2e-3 in the element rig, and the compression sweep moved to the recorded runs until the model needs it.
 
+Looser time step for the CPU budget
+   The transient print step of 5 ps also caps the internal step, and an element run takes about 2,150 time points in 10 ns, almost all at that cap. Lifting the cap to 20 ps with trtol=10 cut the function run at tt from 171 to 114 s of CPU with the quadrant step within 0.02 degrees, but the phase bench at ss_hot then read 3.19 degrees RMS against 2.96, and trtol=20 moved the phase of code 8 by 3.5 degrees. A cap of 10 or 20 ps with the default trtol saved only 9 to 13%. The time step stays at 5 ps. The last clean-clone sign-off spent 7.6 s of CPU per nanosecond of element with every core busy, against 5.0 s for the function run at tt on a lightly loaded machine, so ``make check`` now runs at most four benches at a time.
+
 Trim search at code 0
    With the new phase generator and the drawn slice, Re(Z_in) at f_LO reads 37 to 42 ohm at trim code 4 and 40 to 44 ohm at code 1, so every compare is 0 and the search keeps code 0 at every corner. The wider phases settle more of the sampled charge, and the extracted bit nets carry 14 to 42 fF of wiring each, so the sampled capacitance is larger than the trim range was centred for. Not fixed: S11 meets its row at code 0, and the trim range is on the pending list.
+
+   Second attempt (element S11 pairs through element::s11_pair on copies of the extracted netlist), every capacitor of the slice (bank, 3/4 capacitors, trim base and trim bits) scaled to 62% of its area in the extracted netlist, which by R_BB = 1/(2 f_LO C_s) should have raised Re(Z_in) by about 10 ohm: S11 pair at tt, trim code 4, 38.7 ohm went to 42.0 ohm. Third attempt, the sampling switches scaled instead: xmst at half and a quarter width read 38.7 and 39.2 ohm, xmsa and xmsb at half width 39.5 ohm. With every sampling switch removed, so that the slices draw no charge at all, the pin still reads 65.7 - j44.2 ohm. The mixer, the pad and the LO drive alone put 10.5 mS and 467 fF across the pin, and the slices add 10.8 mS and 2.8 mS of susceptance at code 4. Re(Z_in) reaches 50 ohm only when the slices draw about half of their present charge, and because the large side of each slice settles partially, the charge drawn follows the capacitance weakly (62% of the capacitance gave 3.2 ohm). That would take capacitors far below the fixed part that the end phases need, so a compare at 50 ohm cannot sit in the middle of the trim range with this mixer. Out of reach within the plan; the review table has the case.
 
 Code map from the slice alone
    A map chosen from the slice's own weights left 3.10 degrees RMS at ss_hot in the element, with the alpha end of the quadrant 2.6 degrees shorter than the slice alone predicted. The alpha side of a bus comes from the path that the mixer samples a quarter of an LO period later, which turns it back by 2.8 degrees at f_LO/32. The generator now includes that delay, and the element reads 2.96 degrees at ss_hot.
