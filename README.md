@@ -37,13 +37,23 @@ Every figure below comes from transistors: the schematic of the divider, phase g
 | Supply power | 40 mW or less at tt | 51.3 mW | | | | no |
 | Noise figure (stretch, estimate from .noise) | 20 dB or less | 0.65 dB | -0.39 dB | 1.86 dB | 1.70 dB | see below |
 | Drawn slice alone, RMS phase error | 3.0 deg or less | 1.55 deg | 2.67 deg | 4.02 deg | 1.49 deg | at tt, ss_cold and ff_hot |
-| Model rows, P1dB, null depth, logic | | | | | | not built yet |
+| Model rows, P1dB, null depth | | | | | | not built yet |
+
+The control logic has no corner of the element. Its testbench and reset test run in Icarus, and its flow times the routed block at the kit's slow and fast Liberty corners. These figures were printed by `signoff sim signoff/beam.toml logic` and `signoff sim signoff/beam.toml flow` at this landing, not yet by a whole sign-off run:
+
+| Row | Limit | Result | Met |
+|---|---|---|---|
+| Logic testbench, failed checks | 0 | 0 of 3526 | yes |
+| Reset test, unknown outputs | 0 | 0 | yes |
+| Routed logic, detailed-route and antenna violations | 0 | 0 | yes |
+| Routed logic, worst setup or hold slack at the slow corner (1.08 V, 125 C), 5% derate | 0 ns or more | 0.550 ns (hold) | yes |
+| Routed logic, worst setup or hold slack at the fast corner (1.32 V, -40 C), 5% derate | 0 ns or more | 0.081 ns (hold) | yes |
 
 The phase generator takes 44.8 mW of the power at tt and the divider 6.2 mW, each in its own bench. The search keeps trim code 0 at every corner, because Re(Z_in) at f_LO stays below 50 ohm at every code; S11 still meets its row there, but no code is left for the MIM spread (`trim_range` in `signoff/pending`). The noise estimate at ss_cold reads below zero because the source resistor sits at -40 C while the figure is referred to 290 K.
 
 ## Getting started
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Icarus Verilog, Magic, tclsh 8.6 and `signoff`, the sign-off command of this machine. `signoff` judges every row of the specification. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Icarus Verilog, Magic, tclsh 8.6, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys (with read_slang) and KLayout, and `signoff`, the sign-off command of this machine. `signoff` judges every row of the specification. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
 make sim      # the element at tt: trim search, then the phase and amplitude of each code
@@ -150,13 +160,19 @@ Every row of the specification is judged by `signoff run signoff/beam.toml` at t
 | noise | deck | .noise with mixer path 0 and one slice held in the sample phase | nf_db, an estimate |
 | divider | deck | 6.5 ns of the divider alone with the full supply from the start, lorst released at 1 ns, each output loaded by the phase generator's input inverter and 10 fF | duty_i_pct, duty_q_pct, iq_deg, settle_ns, edge_ps, power_mw |
 | phases | deck | the phase generator alone, 2.6 ns from 56 ps clock edges, loaded with the element's mixer, eight slices and wiring | width_min_ps, gap_min_ps, peak_min_pct, power_mw, gate_ff |
+| logic | command, no corners | `benches/logic_tb.sv` and `benches/reset_tb.sv` around `rtl/beam_ctrl.sv` in Icarus | failures, unknown_outputs |
+| flow | command, no corners | beam_ctrl through the stock OpenROAD flow of the ihp-sg13g2 platform | route_violations, slack_slow_ns, slack_fast_ns |
 | slice | command (signoff/slice.toml) | the extracted slice alone, eight mapped codes, three periods each | rms_phase_err_deg, the phase of each code, fixed_na_ff, fixed_nb_ff |
 
 S11 is read at exactly f_LO with the baseband at DC, from the difference of two runs with the RF source at 0 and 180 degrees, which cancels the LO kickback, over four LO periods from 4.5 ns. Phase and amplitude are single-bin DFTs of the differential I output over one IF period, taken relative to the mean over the eight codes of the same run. The trim search runs the control logic in Icarus (`benches/trim_tester.sv`), which answers each step many clocks late and holds the opposite level of trim_cmp between answers, so the trim code always comes from the transistors' compare.
 
 The noise figure is an estimate. The network is held still in one phase, so the estimate covers the thermal noise of the switches and the source and leaves out harmonic folding, sampled kT/C noise and the charge sharing onto the buses. It reads well below the noise figure of the clocked element.
 
-The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl` and the finger merge in `tcl/merge_fingers.tcl` have their own tests (`make test`), with known inputs, both orders of unequal values and broken inputs. Two planted faults are applied by sign-off to a copy: `tests/faults/swapped_iq.patch` exchanges i and q at the phase generator and must fail the function row, and `tests/faults/slice_unit_wrong_bit.patch` gives one unit of bank bit 4 to trim bit 2 in the layout script and must fail LVS.
+The logic testbench writes every phase code and checks the bank code and quadrant lines against those that its target phase of 5.625 + 11.25 n degrees asks for through the generated map, and checks that alpha and quad change on the same clock. The landing phase of each map entry belongs to the real-number model, which is not built yet, so the bench stops at the map. It runs the trim search from every start code that trim_load can write, against a compare that is 1 while the trim code lies below a threshold, for every threshold from 0 to 8. The answers come 16 to 55 clocks after the code moves, trim_cmp holds the opposite level between them, and trim_valid stays high for 4 to 15 clocks. The bench checks the end code, trim_done, and that only the bit under test moves while trim_valid is high. It also writes every trim code through trim_load, and repeats a search with a new phase code in every step, which must leave the trim lines exactly as they were. The reset test powers up with every input unknown and looks at every output in reset, before and after five clock edges, and ten edges after the release.
+
+`benches/flow.tcl` runs beam_ctrl through the stock flow of OpenROAD-flow-scripts with the settings in `benches/flow/`, and everything it writes goes to `build/flow/`. The SDC sets the 50 MHz clock with 0.25 ns of uncertainty, 30% of the period for every input and output budget, and a 5% derate on early and late delays. The flow repairs both Liberty corners (CORNERS = slow fast) after the clock tree is built, with 0.1 ns of hold margin, and follows the platform's known traps: clusters of 8 sinks, tracks on the cells' grid and no decap cells in the fill. Route violations are the detailed-route and antenna counts of the route step's metrics. The slack of each corner is the worst setup or hold path of a report that the flow writes for that corner alone after its final report, because the stock report gives only the worse of the two corners.
+
+The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the finger merge in `tcl/merge_fingers.tcl` and the readers of the logic and flow reports in `tcl/reports.tcl` have their own tests (`make test`), with known inputs, both orders of unequal values and broken inputs. Three planted faults are applied by sign-off to a copy: `tests/faults/swapped_iq.patch` exchanges i and q at the phase generator and must fail the function row, `tests/faults/slice_unit_wrong_bit.patch` gives one unit of bank bit 4 to trim bit 2 in the layout script and must fail LVS, and `tests/faults/trim_wrong_level.patch` makes the trim search clear the bit under test on a compare of 1 and must fail the logic bench row.
 
 ### Cost
 
@@ -172,6 +188,8 @@ The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl` and the
 | slice (signoff/slice.toml) | slice alone, 11.3 ns | 52 s | 59 s | 51 s | 46 s | |
 
 The planted element fault reran the function row at tt in 198 s, and the layout fault took 10 s.
+
+The logic bench takes 0.2 s of CPU, and the planted logic fault reruns it in under 1 s. The flow takes 97 CPU seconds (77 s user and 20 s system, `time tclsh benches/flow.tcl`) and 80 s of wall time on two threads.
 
 ### Recorded runs
 
@@ -190,9 +208,9 @@ These runs are too long for sign-off and are started by make targets from `bench
 |---|---|
 | spice/ | one hand-written subcircuit per block, and the element |
 | rtl/ | control logic, the generated code map, its generator and the slice characterisation at four corners |
-| benches/ | ngspice decks, Tcl command benches and the recorded runs (`benches/records.toml`) |
-| tcl/ | measurements, element runs, the code map and the finger merge |
+| benches/ | ngspice decks, Tcl command benches, the testbenches of the control logic, the settings of its OpenROAD flow (`benches/flow/`) and the recorded runs (`benches/records.toml`) |
+| tcl/ | measurements, element runs, the code map, the finger merge and the readers of the logic and flow reports |
 | layout/ | the Magic script of the drawn slice and the configuration of its extraction |
-| tests/ | tests of the measurements, the code map and the finger merge, test inputs in tests/cases, planted faults in tests/faults |
+| tests/ | tests of the measurements, the code map, the finger merge and the report readers, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design review, design failures and the picture of the slice with its script |
