@@ -166,6 +166,8 @@ Every row of the specification is judged by `signoff run signoff/beam.toml` at t
 
 S11 is read at exactly f_LO with the baseband at DC, from the difference of two runs with the RF source at 0 and 180 degrees, which cancels the LO kickback, over four LO periods from 4.5 ns. Phase and amplitude are single-bin DFTs of the differential I output over one IF period, taken relative to the mean over the eight codes of the same run. The trim search runs the control logic in Icarus (`benches/trim_tester.sv`), which answers each step many clocks late and holds the opposite level of trim_cmp between answers, so the trim code always comes from the transistors' compare.
 
+The element rig runs ngspice at reltol 2e-3 with a 5 ps step cap. The phase row at ss_hot passes by 0.04 degrees, so it was rerun once at reltol 1e-3 (`signoff sim signoff/beam.toml phase --corner ss_hot --samples 0` with the rig's tolerance changed in a scratch copy): 2.968 degrees against 2.963, amplitude 0.233 dB, gain -8.18 dB. A looser step (20 ps cap, trtol 10) read 3.19 degrees and is not used.
+
 The noise figure is an estimate. The network is held still in one phase, so the estimate covers the thermal noise of the switches and the source and leaves out harmonic folding, sampled kT/C noise and the charge sharing onto the buses. It reads well below the noise figure of the clocked element.
 
 The logic testbench writes every phase code and checks the bank code and quadrant lines against those that its target phase of 5.625 + 11.25 n degrees asks for through the generated map, and checks that alpha and quad change on the same clock. The landing phase of each map entry belongs to the real-number model, which is not built yet, so the bench stops at the map. It runs the trim search from every start code that trim_load can write, against a compare that is 1 while the trim code lies below a threshold, for every threshold from 0 to 8. The answers come 16 to 55 clocks after the code moves, trim_cmp holds the opposite level between them, and trim_valid stays high for 4 to 15 clocks. The bench checks the end code, trim_done, and that only the bit under test moves while trim_valid is high. It also writes every trim code through trim_load, and repeats a search with a new phase code in every step, which must leave the trim lines exactly as they were. The reset test powers up with every input unknown and looks at every output in reset, before and after five clock edges, and ten edges after the release.
