@@ -2,9 +2,10 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,ss_cold,ss_hot,ff_hot
+CROSSED := ss_cold_bcs,ss_hot_bcs,ff_hot_lv,ff_hot_lv_wcs,ff_cold,sf_cold,fs_cold
 TCLSH ?= tclsh
 
-.PHONY: sim check test blocks codemap codemap-char idle-check compress mismatch-slow lock layout layout-draw picture
+.PHONY: sim check test blocks codemap codemap-char idle-check compress mismatch-slow crossed crossed-slice lock layout layout-draw picture
 
 # the element at tt: trim search, then the phase and amplitude of each code
 sim:
@@ -48,6 +49,14 @@ compress:
 # three mismatch samples of the phase bench at the slow hot corner
 mismatch-slow:
 	signoff sim signoff/beam.toml phase --corner ss_hot --samples 3 --out build/mismatch_slow
+
+# shortest bench of each block at the crossed corners
+crossed:
+	signoff sim benches/crossed.toml divider phases function --corner $(CROSSED) --samples 0 -j 3 --out build/crossed
+
+# drawn slice alone at the crossed corners
+crossed-slice:
+	signoff sim benches/crossed_slice.toml slice --corner $(CROSSED) --samples 0 -j 3 --out build/crossed_slice
 
 # drawn slice from the kit's device generators
 layout-draw:
