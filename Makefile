@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,ss_cold,ss_hot,ff_hot
-CROSSED := ss_cold_bcs,ss_hot_bcs,ff_hot_lv,ff_hot_lv_wcs,ff_cold,sf_cold,fs_cold
+CROSSED := ss_cold_bcs,ss_hot_bcs,ff_hot_lv,ff_hot_lv_wcs,ff_cold,sf_cold,fs_cold,sf_cold_hv,fs_hot_lv
 TCLSH ?= tclsh
 
 .PHONY: sim check test blocks codemap codemap-char idle-check compress mismatch-slow crossed crossed-slice lock layout layout-draw picture
