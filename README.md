@@ -232,7 +232,7 @@ One run of each bench at ss_cold_bcs, with the start of `signoff sim` included, 
 |---|---|
 | spice/ | one hand-written subcircuit per block, and the element |
 | rtl/ | control logic, the generated code map, its generator and the slice characterisation at four corners |
-| benches/ | ngspice decks, Tcl command benches and the recorded runs (`benches/records.toml`) |
+| benches/ | ngspice decks, Tcl command benches, the recorded runs (`benches/records.toml`) and the crossed corners (`benches/crossed.toml`, `benches/crossed_slice.toml`) |
 | tcl/ | measurements, element runs, the code map and the finger merge |
 | layout/ | the Magic script of the drawn slice and the configuration of its extraction |
 | tests/ | tests of the measurements, the code map and the finger merge, test inputs in tests/cases, planted faults in tests/faults |
