@@ -150,5 +150,5 @@ The plan of the element was reviewed before design work by reviewers who had no 
    * - 28
      - At ss_hot the side of a slice that carries the bank settles to about 55% through s while the fixed part alone settles fully, so both quadrant ends of the slice alone move inward (13.1 and 76.7 degrees) and the slice row reads 4.02 degrees.
      - high
-     - None found. Sizings of the switches on na and nb and of the bank's emptying ranged from 3.42 to 7.05 degrees (Design failures, "Quadrant ends of the drawn slice at ss_hot"). The element row at ss_hot passes (2.96 degrees) because the quarter-period delay between the two sides of a bus widens the quadrant. The slice row stays on the pending list.
+     - Sizings of the switches on na and nb and of the bank's emptying ranged from 3.42 to 7.05 degrees. Emptying the 3/4 capacitors harder does it: xmzca and xmzcb at 36 um with xmra and xmrb at 14 um read 2.72 degrees at ss_hot on a scaled copy of the extracted netlist (Design failures, "Quadrant ends of the drawn slice at ss_hot"). Not landed yet, because the phase lines then carry about 112 um more gate and the final drivers must grow. The element row at ss_hot passes (2.96 degrees) because the quarter-period delay between the two sides of a bus widens the quadrant. The slice row stays on the pending list.
      - ``slice`` bench of signoff/slice.toml at every corner.

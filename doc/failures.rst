@@ -22,7 +22,9 @@ Switches sized for 5 tau at ss_hot
    s 64 um, r 24 um and z 12 um put 4.5 units of fixed part on each side, code 0 read 12.4 degrees and the code map error rose to 3.5 to 4.7 degrees RMS. The alpha-side switches went back to s 20 um, r 10 um and z 2 um, and settling on na and nb was traded for the fixed part.
 
 Quadrant ends of the drawn slice at ss_hot
-   The slice bench reads 4.02 degrees RMS at ss_hot, with code 0 at 13.1 and code 7 at 76.7 degrees against 5.6 and 84.4. The side that carries the bank settles to about 55% through s, while the side with the fixed part alone settles fully, so the small side weighs too much at both ends. Second attempt, switch sizes on na and nb scaled in the extracted netlist, with the phase lines driven as before (slice bench, ss_hot): bank switches at twice their width 5.64 degrees, at half 4.58, xmsa and xmsb doubled 3.91, xmra and xmrb doubled 3.91, both doubled 3.77. Every micron that speeds the large side adds to the fixed part, and the ends do not move. Third attempt, the charge that the bank carries between periods: xmza and xmzb at four and eight times their width gave 5.52 and 7.05 degrees, at a quarter 3.57, and removed 3.42 degrees, with the ends at 12.1 and 77.7 degrees. Scaling the bank and 3/4 capacitors to 80% or 120% with xmza and xmzb removed gave 3.45 and 3.50 degrees, because settling and the fixed part trade against each other. With the best of these ends, 12.1 and 77.7 degrees, the two end codes alone leave 3.3 degrees RMS whatever the map, so no sizing tried meets 3.0 degrees at ss_hot. These runs are benches/slice.tcl on copies of the extracted netlist with widths, junction areas and capacitor sizes scaled, not redrawn layouts. The layout is unchanged, and the row stays on the pending list with 4.02 degrees.
+   The slice bench reads 4.02 degrees RMS at ss_hot, with code 0 at 13.1 and code 7 at 76.7 degrees against 5.6 and 84.4. The side that carries the bank settles to about 55% through s, while the side with the fixed part alone settles fully, so the small side weighs too much at both ends. Second attempt, switch sizes on na and nb scaled in the extracted netlist, with the phase lines driven as before (slice bench, ss_hot): bank switches at twice their width 5.64 degrees, at half 4.58, xmsa and xmsb doubled 3.91, xmra and xmrb doubled 3.91, both doubled 3.77. Every micron that speeds the large side adds to the fixed part, and the ends do not move. Third attempt, the charge that the bank carries between periods: xmza and xmzb at four and eight times their width gave 5.52 and 7.05 degrees, at a quarter 3.57, and removed 3.42 degrees, with the ends at 12.1 and 77.7 degrees. Scaling the bank and 3/4 capacitors to 80% or 120% with xmza and xmzb removed gave 3.45 and 3.50 degrees, because settling and the fixed part trade against each other. With the best of these ends, 12.1 and 77.7 degrees, the two end codes alone leave 3.3 degrees RMS whatever the map, so no sizing on na and nb meets 3.0 degrees at ss_hot. These runs are benches/slice.tcl on copies of the extracted netlist with widths, junction areas and capacitor sizes scaled, not redrawn layouts.
+
+   The crossed-corner runs then found the larger cause on the 3/4 capacitors: at 105 C xmzca and xmzcb leave 23 to 27% of the dumped voltage on ca and cb (15 to 20% at -40 C), and that residue is shared again at the next r, where it weighs most on the small side of a code. On the same scaled netlists, with the slice bench's line load scaled to match, xmzca and xmzcb at 24 um read 3.01 degrees at ss_hot and 3.20 at ss_hot_bcs, with xmra and xmrb at 14 um as well 2.83 and 3.00, and at 36 um with 14 um 2.72 and 2.90 (tt 1.68, ss_cold 2.30, ff_hot 1.64 for the 24/14 um step). Not landed yet: the 36/14 um step adds about 112 um of gate to every 516 um phase line, so the final drivers must grow to hold 95% of vdd at ss_hot, which adds to the missed power row, and the layout must be redrawn. The row stays on the pending list with 4.02 degrees.
 
 Fast corner worse than typical at the quadrant ends
    cap_bcs shrinks the units but not the junctions, so the fixed part is relatively larger at ff_hot (7.73 degrees at code 0 against 6.84 at tt). No fix yet; the end phases stay on the pending list.
