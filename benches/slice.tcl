@@ -9,7 +9,6 @@ source [file join $root tcl measure.tcl]
 namespace eval slicebench {
     variable root $::root
     variable input_edge 30e-12
-    variable line_gate 516
     variable line_wire 60f
     variable finger 5.0
 }
@@ -51,6 +50,22 @@ proc slicebench::own_gate {schematic} {
     return $own
 }
 
+# gate of one phase line: one mixer switch and an s, r, o and z set of two slices
+proc slicebench::line_gate {own} {
+    variable root
+    set channel [open [file join $root spice beam_mixer.spice]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^xsw0\s+\S+\s+ph0\s+\S+\s+\S+\s+sg13_lv_nmos\s+w=([0-9.]+)u} $text -> mixer]} {
+        error "slice: no mixer switch xsw0 in spice/beam_mixer.spice"
+    }
+    set slice 0.0
+    foreach clock {s r o z} {
+        set slice [expr {$slice + [dict get $own $clock]}]
+    }
+    return [expr {$mixer + 2.0 * $slice}]
+}
+
 # PWL points of one static line over the mapped codes
 proc slicebench::code_points {bit complement vdd banks} {
     variable ::slicechar::quarter
@@ -89,7 +104,6 @@ proc slicebench::driver_points {step count vdd} {
 # transient deck of the slice and its 0 V twin
 proc slicebench::deck {header netlist banks own vdd} {
     variable root
-    variable line_gate
     variable line_wire
     variable finger
     set codes [llength $banks]
@@ -114,6 +128,7 @@ proc slicebench::deck {header netlist banks own vdd} {
 
     # The other slices and the mixer switch make up the gate of one phase line.
     # The twin counts as one of them.
+    set line_gate [line_gate $own]
     foreach step {0 1 2 3} clock {s r o z} {
         set rest [expr {$line_gate - 2.0 * [dict get $own $clock]}]
         set fingers [expr {max(1, round($rest / $finger))}]
@@ -240,7 +255,7 @@ proc slicebench::main {} {
     set corner [setting CORNER]
     set banks [bank_codes]
     set own [own_gate [file join $root spice beam_slice.spice]]
-    puts "slice: $corner, bank codes $banks at trim $::slicechar::trim, own gate $own um"
+    puts "slice: $corner, bank codes $banks at trim $::slicechar::trim, own gate $own um, [line_gate $own] um on each phase line"
 
     # fixed part of each side
     probe_netlist $netlist [file join $folder slice_probe.spice]
