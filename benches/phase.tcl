@@ -1,6 +1,7 @@
 # Phase steps after trim
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] tcl element.tcl]
+source [file join $element::root tcl model.tcl]
 
 set folder [element::setting DIR]
 puts "phase: [element::setting CORNER], trim search at phase code 0"
@@ -53,6 +54,11 @@ foreach code {0 1 2 3 4 5 6 7} relative [measure::relative_phases $phases] wante
 puts "trim_code = $trim"
 puts [format "rms_phase_err_deg = %.3f" [measure::rms_phase_error $phases $ideal]]
 puts [format "rms_amp_err_db = %.3f" [measure::rms_amplitude_error $amplitudes]]
+
+# model from the mixer and slice at this corner and trim
+# Mismatch samples run it too, because the slice carries the sample's draw.
+model::bench $folder [element::setting HEADER] [element::setting NETLIST] \
+    [dict create corner [element::setting CORNER] f_if $f_if trim $trim rf_amplitude 0.02] $map $phases
 
 # gain in band on the weakest code, in the nominal run of each corner only
 if {[element::sample_run]} {

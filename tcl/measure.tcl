@@ -345,3 +345,47 @@ proc measure::edge_offset {reference others after} {
     }
     return $best
 }
+
+# RMS phase error about the mean error
+# For codes that span the whole circle, where the phases themselves have no
+# mean direction; the circular mean of the errors is taken out instead.
+proc measure::rms_phase_error_about_mean {phases ideal} {
+    variable pi
+    if {[llength $phases] != [llength $ideal]} {
+        error "measure: [llength $phases] phases against [llength $ideal] ideal points"
+    }
+    if {[llength $phases] < 2} {
+        error "measure: an RMS error about the mean needs two or more codes"
+    }
+    set errors {}
+    foreach measured $phases wanted $ideal {
+        if {![string is double -strict $measured] || ![string is double -strict $wanted]} {
+            error "measure: '$measured' against '$wanted' is not a pair of phases"
+        }
+        lappend errors [wrap_deg [expr {$measured - $wanted}]]
+    }
+    set sum 0.0
+    foreach error [relative_phases $errors] {
+        set sum [expr {$sum + $error * $error}]
+    }
+    return [expr {sqrt($sum / [llength $phases])}]
+}
+
+# largest difference of two sets of relative phases, with its position
+proc measure::largest_phase_difference {first second} {
+    if {[llength $first] != [llength $second]} {
+        error "measure: [llength $first] phases against [llength $second]"
+    }
+    set largest -1.0
+    set where -1
+    set index 0
+    foreach a [relative_phases $first] b [relative_phases $second] {
+        set difference [expr {abs([wrap_deg [expr {$a - $b}]])}]
+        if {$difference > $largest} {
+            set largest $difference
+            set where $index
+        }
+        incr index
+    }
+    return [list $largest $where]
+}
