@@ -22,6 +22,7 @@ test:
 	$(TCLSH) tests/test_slice_char.tcl
 	$(TCLSH) tests/test_codemap.tcl
 	$(TCLSH) tests/test_merge_fingers.tcl
+	$(TCLSH) tests/test_model.tcl
 
 # slice characterised at every corner, then the code map chosen from all four
 codemap-char:

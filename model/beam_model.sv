@@ -65,7 +65,7 @@ module beam_model;
         return $sqrt(a.re * a.re + a.im * a.im);
     endfunction
 
-    // N-path mixer: baseband resistance, input impedance and baseband voltage
+    // baseband resistance of one path
     function automatic real r_baseband(input real c_s);
         return 1.0 / (2.0 * f_lo * c_s);
     endfunction
@@ -74,28 +74,43 @@ module beam_model;
         return cx_parallel(cx(r_baseband(c_s), 0.0), cx_div(cx(1.0, 0.0), cx(0.0, 2.0 * PI * f_if * c_bb)));
     endfunction
 
+    // baseband impedance seen at the RF node
     function automatic complex_t z_translated(input real c_s);
         return cx_scale(z_baseband(c_s), 2.0 / (PI * PI));
     endfunction
 
+    // input impedance with the harmonic shunt
+    // The shunt of a 4-path 25% mixer is about 4.3 (R_s + R_on), which this
+    // model takes as exact.
     function automatic complex_t z_input(input real c_s);
         real r_shunt;
         r_shunt = 4.3 * (r_source + r_on);
         return cx_parallel(cx_add(cx(r_on, 0.0), z_translated(c_s)), cx(r_shunt, 0.0));
     endfunction
 
+    // Rapp compression of the switches
     function automatic real rapp(input real level);
         return 1.0 / $pow(1.0 + $pow(level / rapp_saturation, 2.0 * rapp_smoothness), 1.0 / (2.0 * rapp_smoothness));
     endfunction
 
+    // RF node and baseband voltage of one path
+    function automatic complex_t v_node(input real c_s);
+        return cx_scale(cx_div(z_input(c_s), cx_add(cx(r_source, 0.0), z_input(c_s))), rf_amplitude);
+    endfunction
+
+    function automatic real rf_node(input real c_s);
+        return cx_abs(v_node(c_s));
+    endfunction
+
     function automatic complex_t v_path(input real c_s);
-        complex_t node, switched;
-        node = cx_scale(cx_div(z_input(c_s), cx_add(cx(r_source, 0.0), z_input(c_s))), rf_amplitude);
-        switched = cx_div(cx_mul(node, z_translated(c_s)), cx_add(cx(r_on, 0.0), z_translated(c_s)));
-        return cx_scale(switched, rapp(cx_abs(node)) * 2.0 * $sqrt(2.0) / PI);
+        complex_t switched;
+        switched = cx_div(cx_mul(v_node(c_s), z_translated(c_s)), cx_add(cx(r_on, 0.0), z_translated(c_s)));
+        return cx_scale(switched, rapp(rf_node(c_s)) * 2.0 * $sqrt(2.0) / PI);
     endfunction
 
     // slice weights and the quarter-period delay between the sides of a bus
+    // The weights are read in the last of three periods with the input held, so
+    // they include the charge that the bank carries from one period to the next.
     function automatic complex_t v_packets(input int bank);
         real skew;
         complex_t rest, alpha;
@@ -188,8 +203,8 @@ module beam_model;
         read_parameters(path);
         check_parameters();
         impedance = z_input(c_sampled[bank_of[0]]);
-        $display("beam_model: %s, R_BB %.1f ohm and Re(Zin) %.1f ohm at bank code %0d", path,
-            r_baseband(c_sampled[bank_of[0]]), impedance.re, bank_of[0]);
+        $display("beam_model: %s, R_BB %.1f ohm, Re(Zin) %.1f ohm and RF node %.4e V at bank code %0d", path,
+            r_baseband(c_sampled[bank_of[0]]), impedance.re, rf_node(c_sampled[bank_of[0]]), bank_of[0]);
         for (int code = 0; code < CODES; code++) begin
             output_phasor = v_output(code);
             $display("model_code %0d %0d %0d %.6f %.6e", code, bank_of[code], quad_of[code],
