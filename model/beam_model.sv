@@ -2,6 +2,7 @@
 
 `timescale 1ns / 1ps
 
+// phasor at the IF
 class complex_t;
     real re, im;
 
@@ -205,6 +206,7 @@ module beam_model;
         impedance = z_input(c_sampled[bank_of[0]]);
         $display("beam_model: %s, R_BB %.1f ohm, Re(Zin) %.1f ohm and RF node %.4e V at bank code %0d", path,
             r_baseband(c_sampled[bank_of[0]]), impedance.re, rf_node(c_sampled[bank_of[0]]), bank_of[0]);
+        // print one phasor per phase code
         for (int code = 0; code < CODES; code++) begin
             output_phasor = v_output(code);
             $display("model_code %0d %0d %0d %.6f %.6e", code, bank_of[code], quad_of[code],

@@ -37,7 +37,8 @@ Every figure below comes from transistors: the schematic of the divider, phase g
 | Supply power | 40 mW or less at tt | 51.3 mW | | | | no |
 | Noise figure (stretch, estimate from .noise) | 20 dB or less | 0.65 dB | -0.39 dB | 1.86 dB | 1.70 dB | see below |
 | Drawn slice alone, RMS phase error | 3.0 deg or less | 1.55 deg | 2.67 deg | 4.02 deg | 1.49 deg | at tt, ss_cold and ff_hot |
-| Model rows, P1dB, null depth, logic | | | | | | not built yet |
+| Model rows (model figures) | | | | | | see Model |
+| P1dB, null depth, logic | | | | | | not built yet |
 
 The phase generator takes 44.8 mW of the power at tt and the divider 6.2 mW, each in its own bench. The search keeps trim code 0 at every corner, because Re(Z_in) at f_LO stays below 50 ohm at every code; S11 still meets its row there, but no code is left for the MIM spread (`trim_range` in `signoff/pending`). The noise estimate at ss_cold reads below zero because the source resistor sits at -40 C while the figure is referred to 290 K.
 
@@ -137,6 +138,68 @@ The 99 unit capacitors sit in an array of 9 by 11 cells inside a ring of dummies
 
 `signoff run signoff/slice.toml` judges the drawn slice alone: DRC, LVS, the extracted netlist and the RMS phase error of its own weights. Its bench (`benches/slice.tcl`) runs the extracted slice beside a 0 V twin, fed through 50 ohm onto a held capacitance, and clocks s, r, o and z through copies of `beam_phases_final`, each line loaded with the rest of the element's gate on that phase and 60 fF of wire. It reads the eight bank codes of one quadrant from `benches/beam_codemap.inc` and prints the fixed part of each side, the capacitance of na and nb with every switch open.
 
+## Model
+
+`model/beam_model.sv` is a real-number model of the element in SystemVerilog, which Icarus runs with `iverilog -g2012`. It computes one phasor per phase code at the IF of the phase row and prints the phase and magnitude of the differential I output for all 32 codes. The phase bench writes its parameter file at the end of every run, from a mixer run and a slice characterisation at the same corner and at the trim code that the search kept, so nothing is carried between benches or typed in.
+
+The model follows the signal from the RF source to the buses:
+
+1. Each path has the baseband resistance R_BB = 1/(2 f_LO C_s), where C_s is the capacitance that the slices sample at the bank code, and R_BB is in parallel with C_BB at f_IF.
+2. Seen from the RF node, the four paths are 2 Z_BB/pi^2 in series with R_on, in parallel with the harmonic shunt of 4.3 (R_s + R_on). The RF node is the source amplitude divided between R_s = 50 ohm and this input impedance.
+3. The baseband voltage of a path is 2 sqrt(2)/pi times the part of the RF node across 2 Z_BB/pi^2, times the Rapp factor 1/(1 + (A/A_sat)^2p)^(1/2p) of the RF node amplitude A.
+4. The slice weights its path by v_cb/v_in on the 1-alpha side and v_ca/v_in on the alpha side, as characterised at the same corner with the input held. Each code is read in the last of three periods, so the weights include the charge that the bank carries from one period to the next, as it stands with a held input.
+5. The alpha side reaches its bus beside a path that the mixer sampled a quarter of an LO period apart, so it is turned by 90 - 90 f_IF/f_LO degrees against the 1-alpha side (87.19 degrees at f_LO/32), as in the code map.
+6. The quadrant q turns both sides by 90 q degrees. Each bus averages the 16 packets of four elements in every period, of which this element gives two on each side, and the I- bus carries the inverted paths, so the differential I output is twice the I+ bus.
+
+The parameter file (`beam_model_CORNER.txt` in the phase run's folder) holds one field per line, with lines that start with # as comments:
+
+| Field | Unit | Source |
+|---|---|---|
+| f_lo_hz, f_if_hz | Hz | the phase bench |
+| r_source_ohm | ohm | the 50 ohm source of the benches |
+| r_on_ohm | ohm | mixer run: one switch on, 1 mA from rf into bb0 held at 0 V (operating point) |
+| c_bb_f | F | mixer run: the bb node of a switch that is off, from its impedance at f_IF (AC) |
+| trim_code | | the trim search of the run, at which the slice is characterised |
+| input_v | V | the held input of the slice characterisation |
+| rf_amplitude_v | V | the RF source amplitude of the phase sweep |
+| rapp_smoothness, rapp_saturation_v | none, V | 2 and 1000 V until the compression fit exists, which means no compression at any bench level |
+| bank CODE V_CA V_CB C_S | V, V, F | the slice characterisation (`benches/slice_char.tcl`) of each of the 32 bank codes, with the 0 V twin subtracted |
+| phase CODE BANK QUAD | | the map of the control logic, with the quadrant one-hot |
+
+The phase bench prints three model figures. `model_rms_phase_err_deg` is the RMS over the 32 codes of the phase error about its mean, against steps of 11.25 degrees, and `model_rms_amp_err_db` is the RMS of the magnitude in dB about its mean. `model_agreement_deg` is the largest difference between the model and the transistors over phase codes 0 to 7, with both sets relative to their own mean. The model rows are judged in the nominal run of each corner. Mismatch samples run the model too, because their slice carries the draw, but sign-off does not read it there.
+
+The figures below are model figures, printed by `signoff sim signoff/beam.toml phase --corner tt --samples 0` and the same at ss_hot, on the extracted slice at this landing. The search kept trim code 0 at both corners. The transistor figures of the same runs are given beside them.
+
+| Figure | Limit | tt | ss_hot |
+|---|---|---|---|
+| model RMS phase error, 32 codes | 3.0 deg or less | 1.95 deg | 2.95 deg |
+| model RMS amplitude error, 32 codes | 0.5 dB or less | 0.07 dB | 0.08 dB |
+| model against transistors, largest difference over codes 0 to 7 | 1.5 deg or less | 1.28 deg (code 1) | 0.99 deg (code 1) |
+| transistors: RMS phase error, RMS amplitude error, gain | | 2.26 deg, 0.07 dB, -6.60 dB | 2.96 deg, 0.23 dB, -8.18 dB |
+| R_on and C_BB from the mixer run | | 5.99 ohm, 6.62 pF | 8.56 ohm, 7.28 pF |
+
+Phase of each code relative to the mean of the eight, in degrees:
+
+| Code | Bank | tt model | tt transistors | ss_hot model | ss_hot transistors |
+|---|---|---|---|---|---|
+| 0 | 0 | -36.74 | -36.11 | -34.63 | -35.42 |
+| 1 | 2 | -28.75 | -30.02 | -27.89 | -28.88 |
+| 2 | 6 | -17.22 | -17.86 | -16.73 | -16.53 |
+| 3 | 12 | -4.74 | -4.73 | -4.55 | -3.68 |
+| 4 | 19 | 6.48 | 6.91 | 6.44 | 7.06 |
+| 5 | 25 | 17.82 | 18.43 | 17.34 | 17.48 |
+| 6 | 29 | 27.85 | 28.11 | 26.85 | 26.67 |
+| 7 | 31 | 34.85 | 34.84 | 32.78 | 32.62 |
+
+The quadrants of the model are exact copies, so its 32-code phase error equals the error of one quadrant. At ss_hot the model's amplitude error is about a third of the transistors' (0.08 against 0.23 dB), and the cause has not been looked into. ss_cold and ff_hot have not been run with the model.
+
+The mixer run and the slice characterisation add 43 to 45 s of CPU to each phase run, or about 5 CPU minutes over the seven phase runs of a sign-off. You can run the model on its own:
+
+```
+iverilog -g2012 -o build/beam_model.vvp model/beam_model.sv
+vvp -n build/beam_model.vvp +params=build/model_tt/spec/phase/tt/beam_model_tt.txt
+```
+
 ## Verification
 
 Every row of the specification is judged by `signoff run signoff/beam.toml` at tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C), and the mismatch rows on three fixed seeds at tt. The slice's own row and its DRC, LVS and extraction are judged by `signoff run signoff/slice.toml`. Each bench drives the element through 50 ohm sources with real edges: the LO as two 0.3 V sines at 4.8 GHz, the RF with 150 fF of pad and ESD capacitance at the pin, the static lines through 1 kohm. Each bus carries the idle load of three elements (`spice/beam_idle.spice`, with its own divider and phase generator on its own supply) and 300 fF for the next stage. The RF tone is always above the LO. Every element run ramps the supply from zero in 0.5 ns, which gives a trivial operating point, and releases lorst 50 ps before the rising edge of lop at 2.083 ns. The operating point of the whole element at the full supply still fails at ss_cold, and ngspice's transient fallback left a decaying bus offset there, so no run starts from it.
@@ -146,7 +209,7 @@ Every row of the specification is judged by `signoff run signoff/beam.toml` at t
 | function | deck | 34.2 ns, codes 0 and 8 at trim 4, IF f_LO/32 | quad_step_deg, power_mw, idle_skew_ps |
 | startup | deck | 8 ns from a 1.5 ns supply ramp, three runs with lorst released 50 ps before the rising LO edge at 3.125 ns and 5 ps inside both ends of the allowed span | phases_ns, window_shift_ps (it fails if a release inside the span moves ph0) |
 | match | command | trim search through `rtl/beam_ctrl.sv` in Icarus, three S11 pairs, then the final pair, each run 6.2 ns | trim_code, s11_db |
-| phase | command | trim search, eight codes stepped in one 118.7 ns transient at f_LO/32 with 1 ns of settling each, gain run of 31.7 ns at f_LO/64 on the weakest code (nominal runs only) | a table of the codes, rms_phase_err_deg, rms_amp_err_db, gain_db |
+| phase | command | trim search, eight codes stepped in one 118.7 ns transient at f_LO/32 with 1 ns of settling each, mixer run and slice characterisation at the searched trim, the model on all 32 codes, gain run of 31.7 ns at f_LO/64 on the weakest code (nominal runs only) | a table of the codes, rms_phase_err_deg, rms_amp_err_db, model_rms_phase_err_deg, model_rms_amp_err_db, model_agreement_deg, gain_db |
 | noise | deck | .noise with mixer path 0 and one slice held in the sample phase | nf_db, an estimate |
 | divider | deck | 6.5 ns of the divider alone with the full supply from the start, lorst released at 1 ns, each output loaded by the phase generator's input inverter and 10 fF | duty_i_pct, duty_q_pct, iq_deg, settle_ns, edge_ps, power_mw |
 | phases | deck | the phase generator alone, 2.6 ns from 56 ps clock edges, loaded with the element's mixer, eight slices and wiring | width_min_ps, gap_min_ps, peak_min_pct, power_mw, gate_ff |
@@ -156,7 +219,7 @@ S11 is read at exactly f_LO with the baseband at DC, from the difference of two 
 
 The noise figure is an estimate. The network is held still in one phase, so the estimate covers the thermal noise of the switches and the source and leaves out harmonic folding, sampled kT/C noise and the charge sharing onto the buses. It reads well below the noise figure of the clocked element.
 
-The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl` and the finger merge in `tcl/merge_fingers.tcl` have their own tests (`make test`), with known inputs, both orders of unequal values and broken inputs. Two planted faults are applied by sign-off to a copy: `tests/faults/swapped_iq.patch` exchanges i and q at the phase generator and must fail the function row, and `tests/faults/slice_unit_wrong_bit.patch` gives one unit of bank bit 4 to trim bit 2 in the layout script and must fail LVS.
+The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the finger merge in `tcl/merge_fingers.tcl` and the model with its parameter file (`tcl/model.tcl`) have their own tests (`make test`), with known inputs, both orders of unequal values and broken inputs. Two planted faults are applied by sign-off to a copy: `tests/faults/swapped_iq.patch` exchanges i and q at the phase generator and must fail the function row, and `tests/faults/slice_unit_wrong_bit.patch` gives one unit of bank bit 4 to trim bit 2 in the layout script and must fail LVS.
 
 ### Cost
 
@@ -191,8 +254,9 @@ These runs are too long for sign-off and are started by make targets from `bench
 | spice/ | one hand-written subcircuit per block, and the element |
 | rtl/ | control logic, the generated code map, its generator and the slice characterisation at four corners |
 | benches/ | ngspice decks, Tcl command benches and the recorded runs (`benches/records.toml`) |
-| tcl/ | measurements, element runs, the code map and the finger merge |
+| tcl/ | measurements, element runs, the code map, the finger merge and the model's parameter file |
+| model/ | the real-number model of the element |
 | layout/ | the Magic script of the drawn slice and the configuration of its extraction |
-| tests/ | tests of the measurements, the code map and the finger merge, test inputs in tests/cases, planted faults in tests/faults |
+| tests/ | tests of the measurements, the code map, the finger merge and the model, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | design review, design failures and the picture of the slice with its script |
