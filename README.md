@@ -266,8 +266,8 @@ These runs are too long for sign-off and are started by make targets from `bench
 | make mismatch-slow | the phase bench at ss_hot on three mismatch seeds | 3.07, 3.28 and 3.06 deg RMS (2.96 deg without mismatch), so all three seeds miss 3.0 deg at ss_hot; amplitude 0.21 to 0.30 dB; 69.5 CPU minutes with the nominal run, beside another sign-off |
 | make codemap-char | the extracted slice at all four corners, all 32 bank codes, then the code map | end phases 8.0 and 81.8 deg at tt, 10.0 and 80.0 deg at ss_hot, 6.5 CPU minutes |
 | make compress | five RF levels from -20 to +5 dBm at every corner, the sweep for the compression fit | at tt: -19.36 dB small-signal gain, 1.80 dB compression at +5 dBm (the run before the last change of tolerance) |
-| make crossed | the divider, phases and function benches at the nine crossed corners below, from `benches/crossed.toml` | every block figure met except the gap between phases at sf_cold_hv (1.08 ps), 26 CPU minutes and 8.7 minutes of wall time on 3 cores |
-| make crossed-slice | the slice bench at the same corners, from `benches/crossed_slice.toml` | 3.98 deg at ss_hot_bcs and 1.44 to 2.88 deg elsewhere, 4.3 CPU minutes |
+| make crossed | the divider, phases and function benches at the nine crossed corners below, from `benches/crossed.toml` | every block figure met, gap 3.7 ps or more and peak 96.4% or more; 25 CPU minutes on 3 cores |
+| make crossed-slice | the slice bench at the same corners, from `benches/crossed_slice.toml` | 1.38 to 2.96 deg (ss_hot_bcs), every corner met |
 
 #### Crossed corners
 
@@ -290,20 +290,20 @@ The last two were added after the first seven had run. The gap between phases wa
 | Figure | ss_cold_bcs | ss_hot_bcs | ff_hot_lv | ff_hot_lv_wcs | ff_cold | sf_cold | fs_cold | sf_cold_hv | fs_hot_lv |
 |---|---|---|---|---|---|---|---|---|---|
 | i or q duty, further from 50% (50 +- 1%) | 50.7% | 50.1% | 49.8% | 49.7% | 49.9% | 50.3% | 50.3% | 50.1% | 49.7% |
-| i to q (90 +- 1 deg) | 89.97 deg | 89.97 deg | 89.98 deg | 89.97 deg | 89.99 deg | 89.97 deg | 89.97 deg | 89.99 deg | 89.96 deg |
-| settled after the release (2 ns or less) | 0.97 ns | 0.97 ns | 0.90 ns | 0.92 ns | 0.85 ns | 0.94 ns | 0.94 ns | 0.87 ns | 0.95 ns |
+| i to q (90 +- 1 deg) | 89.97 deg | 89.97 deg | 89.98 deg | 89.97 deg | 89.99 deg | 89.97 deg | 89.97 deg | 89.98 deg | 89.96 deg |
+| settled after the release (2 ns or less) | 0.97 ns | 0.97 ns | 0.90 ns | 0.92 ns | 0.84 ns | 0.94 ns | 0.94 ns | 0.87 ns | 0.95 ns |
 | divider power | 4.28 mW | 4.45 mW | 5.37 mW | 5.09 mW | 8.83 mW | 4.49 mW | 4.64 mW | 7.86 mW | 4.72 mW |
-| phase width at half supply (80 ps or more) | 90.8 ps | 87.1 ps | 94.4 ps | 94.3 ps | 99.5 ps | 98.2 ps | 87.9 ps | 102.7 ps | 84.4 ps |
-| gap between phases (3 ps or more) | 13.3 ps | 17.1 ps | 9.7 ps | 9.8 ps | 4.6 ps | 5.8 ps | 16.2 ps | 1.1 ps | 19.8 ps |
-| phase peak (95% of vdd or more) | 100.0% | 95.7% | 103.3% | 103.2% | 104.7% | 106.0% | 102.3% | 105.6% | 98.2% |
-| neighbouring phases cross at | 34% | 33% | 37% | 37% | 41% | 42% | 29% | 48% | 28% |
-| phase generator power | 32.9 mW | 32.2 mW | 37.3 mW | 37.5 mW | 57.3 mW | 35.5 mW | 35.1 mW | 54.8 mW | 34.7 mW |
-| quadrant step, codes 0 to 8 (80 to 100 deg) | 90.2 deg | 89.8 deg | 88.9 deg | 88.4 deg | 90.5 deg | 89.1 deg | 88.3 deg | 89.5 deg | 89.2 deg |
-| element supply power | 37.9 mW | 37.6 mW | 42.9 mW | 42.8 mW | 66.4 mW | 40.2 mW | 40.4 mW | 63.2 mW | 40.3 mW |
-| idle load ph0 against the element's | -3.0 ps | -3.2 ps | -1.9 ps | -1.9 ps | -1.1 ps | -2.3 ps | -2.6 ps | -1.4 ps | -2.7 ps |
-| drawn slice alone, RMS phase error (3.0 deg or less) | 2.80 deg | 3.98 deg | 2.18 deg | 2.02 deg | 1.44 deg | 1.94 deg | 2.03 deg | 1.47 deg | 2.88 deg |
+| phase width at half supply (80 ps or more) | 89.5 ps | 85.8 ps | 91.7 ps | 91.6 ps | 97.4 ps | 95.6 ps | 86.9 ps | 99.9 ps | 82.8 ps |
+| gap between phases (3 ps or more) | 14.7 ps | 18.4 ps | 12.4 ps | 12.6 ps | 6.7 ps | 8.2 ps | 17.2 ps | 3.7 ps | 21.4 ps |
+| phase peak (95% of vdd or more) | 100.7% | 96.4% | 103.4% | 103.4% | 104.9% | 106.2% | 102.7% | 105.9% | 98.5% |
+| neighbouring phases cross at | 33% | 31% | 33% | 32% | 36% | 39% | 27% | 42% | 26% |
+| phase generator power | 39.5 mW | 38.6 mW | 44.9 mW | 45.0 mW | 69.0 mW | 42.4 mW | 42.1 mW | 65.5 mW | 41.6 mW |
+| quadrant step, codes 0 to 8 (80 to 100 deg) | 90.3 deg | 89.7 deg | 89.0 deg | 88.7 deg | 90.5 deg | 89.4 deg | 88.9 deg | 89.7 deg | 89.5 deg |
+| element supply power | 44.6 mW | 44.1 mW | 50.5 mW | 50.5 mW | 78.2 mW | 47.2 mW | 47.5 mW | 74.4 mW | 47.3 mW |
+| idle load ph0 against the element's | 1.7 ps | 2.2 ps | 2.1 ps | 2.1 ps | 1.7 ps | 1.4 ps | 2.2 ps | 1.4 ps | 2.6 ps |
+| drawn slice alone, RMS phase error (3.0 deg or less) | 2.36 deg | 2.96 deg | 2.02 deg | 1.76 deg | 1.39 deg | 1.85 deg | 1.76 deg | 1.38 deg | 2.08 deg |
 
-Two figures miss, and both stand in `signoff/pending`. At sf_cold_hv the phases are 1.1 ps apart and cross at 48% of vdd. The end of a phase passes the clock buffer through xn1, xp2 and xn3 of `beam_phases_buffer`, and the start of the next phase through xp1, xn2 and xp3, so with slow NMOS and fast PMOS the ending clock line reaches the NAND 13.7 ps after the starting one. The NAND and the final stage win back 14.9 ps there, against 27 ps at sf_cold, because the NMOS stack of the NAND and the final PMOS (xgn1, xfp), which start a phase, gain more from the high supply than xgpf and xfn, which end it. The element still gives a quadrant step of 89.5 deg at that corner. At ss_hot_bcs the drawn slice reads 3.98 deg, close to its 4.02 deg at ss_hot, so the fast passives do not help. The z switches of the 3/4 capacitors (xmzca, xmzcb) leave 23 to 27% of the dumped voltage on ca and cb at 105 C, against 15 to 20% at -40 C. That residue is shared again at the next r phase, and it counts for more on the small side of a code, where the 3/4 capacitor is large against na or nb, so both ends of the quadrant move inward (code 0 reads 12.9 deg against 10.8 deg at ss_cold_bcs).
+The first run of these corners missed two figures, and both were mended. At sf_cold_hv the phases were 1.1 ps apart and crossed at 48% of vdd. The end of a phase passes the clock buffer through xn1, xp2 and xn3 of `beam_phases_buffer`, and the start of the next phase through xp1, xn2 and xp3, so with slow NMOS and fast PMOS the ending clock line reached the NAND 13.7 ps after the starting one, and the NAND and the final stage won back only 14.9 ps at the high supply. xn3 now has 100 um instead of 60 um. At ss_hot_bcs the drawn slice read 3.98 deg, close to its 4.02 deg at ss_hot then. The z switches of the 3/4 capacitors (xmzca, xmzcb) left 23 to 27% of the dumped voltage on ca and cb at 105 C, against 15 to 20% at -40 C, and that residue, shared again at the next r phase, counts for more on the small side of a code, so both ends of the quadrant moved inward. xmzca and xmzcb now have 36 um and xmra and xmrb 14 um, and the phase generator was scaled for the heavier lines. The table holds the figures after both changes.
 
 Power is only limited at tt, but `signoff sim` judges the power row at every corner that it is given, so `make crossed` prints it as missed and exits with an error. At ss_cold_bcs, sf_cold and sf_cold_hv the operating point fails in the function bench, whose supply starts at zero, and in the phases bench, whose supply starts at 70%, and ngspice falls back to a transient start. Those figures are kept, because the divider of the element is held in reset through the start, the phases bench is driven from sources, and every figure is read several periods later.
 
