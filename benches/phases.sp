@@ -14,9 +14,10 @@ Phase generator at the switch gates
 .param period={1/2.4g} ramp=93.3p lead=100p start={lead+4*period}
 
 * supplies, the block's own and the static lines
-* The operating point fails at ss_cold with the full supply, as it does for
-* the element, so the block supply starts at 70% and ramps up in 0.3 ns.
-Vdd vdd 0 pwl(0 {0.7*vdd} 0.3n {vdd})
+* The operating point fails at ss_cold with the full supply, and at
+* sf_cold_hv even from 70%, so the block supply ramps from zero in 0.5 ns, as
+* in the element rig.
+Vdd vdd 0 pwl(0 0 0.5n {vdd})
 Vhigh high 0 {vdd}
 
 * quadrature clock from 50 ohm, ib and qb starting high

@@ -14,8 +14,8 @@ set switches {
     xmqa2      24  6  qs3  out2   xa    a
     xmqa3      24  6  qs0  out3   xa    a
     xmoa       30  6  o    ca     xa    a
-    xmzca      36  8  z    ca     vss   a
-    xmra       14  2  r    ca     na    a
+    xmzca      12  4  z    ca     vss   a
+    xmra       10  2  r    ca     na    a
     xmza       2   2  z    vss    na    a
     xmsa       20  4  s    bb     na    a
     xmba4      9.6 2  a4   bit4   na    a
@@ -38,8 +38,8 @@ set switches {
     xmbb4      9.6 2  ab4  bit4   nb    b
     xmsb       20  4  s    bb     nb    b
     xmzb       2   2  z    vss    nb    b
-    xmrb       14  2  r    cb     nb    b
-    xmzcb      36  8  z    cb     vss   b
+    xmrb       10  2  r    cb     nb    b
+    xmzcb      12  4  z    cb     vss   b
     xmob       30  6  o    cb     xb    b
     xmqb3      24  6  qs3  out3   xb    b
     xmqb2      24  6  qs2  out2   xb    b

@@ -4,8 +4,8 @@
 * The NMOS is the larger device on purpose. It ends each phase, and the gap
 * to the next phase is the margin by which this edge beats the rising one.
 .subckt beam_phases_final in out vdd vss
-xfn out in vss vss sg13_lv_nmos w=275u l=0.13u ng=69 $ ends the phase ahead of the next one at every corner
-xfp out in vdd vdd sg13_lv_pmos w=240u l=0.13u ng=60 $ 95% of vdd at ss_hot into the switch gates of the element and 60 fF of wire
+xfn out in vss vss sg13_lv_nmos w=230u l=0.13u ng=58 $ ends the phase ahead of the next one at every corner
+xfp out in vdd vdd sg13_lv_pmos w=200u l=0.13u ng=50 $ 95% of vdd at ss_hot into the switch gates of the element and 60 fF of wire
 .ends beam_phases_final
 
 * Buffer one clock line
@@ -15,10 +15,10 @@ xfp out in vdd vdd sg13_lv_pmos w=240u l=0.13u ng=60 $ 95% of vdd at ss_hot into
 .subckt beam_phases_buffer in out vdd vss
 xn1 mid1 in vss vss sg13_lv_nmos w=7u l=0.13u ng=2 $ input load under 40 fF, ratio sets the duty at ss
 xp1 mid1 in vdd vdd sg13_lv_pmos w=17u l=0.13u ng=5 $ input load under 40 fF
-xn2 mid2 mid1 vss vss sg13_lv_nmos w=27u l=0.13u ng=7 $ taper of 3.9
-xp2 mid2 mid1 vdd vdd sg13_lv_pmos w=45u l=0.13u ng=11 $ weak on purpose, evens the pulse width of tt and ss
-xn3 out mid2 vss vss sg13_lv_nmos w=100u l=0.13u ng=25 $ taper of 3.7, strong so that a phase ends in time with slow NMOS and fast PMOS
-xp3 out mid2 vdd vdd sg13_lv_pmos w=164u l=0.13u ng=41 $ drives a rise and a fall input, 392 um of gate
+xn2 mid2 mid1 vss vss sg13_lv_nmos w=22u l=0.13u ng=6 $ taper of 2.6
+xp2 mid2 mid1 vdd vdd sg13_lv_pmos w=36u l=0.13u ng=9 $ weak on purpose, evens the pulse width of tt and ss
+xn3 out mid2 vss vss sg13_lv_nmos w=81u l=0.13u ng=20 $ taper of 3.7, strong so that a phase ends in time with slow NMOS and fast PMOS
+xp3 out mid2 vdd vdd sg13_lv_pmos w=135u l=0.13u ng=34 $ drives a rise and a fall input, 330 um of gate
 .ends beam_phases_buffer
 
 * Form and drive one phase
@@ -26,10 +26,10 @@ xp3 out mid2 vdd vdd sg13_lv_pmos w=164u l=0.13u ng=41 $ drives a rise and a fal
 * Its PMOS only holds pre high while both inputs are low, because the fall
 * input's PMOS always ends the phase first.
 .subckt beam_phases_gate rise fall ph vdd vss
-xgn1 pre rise stack vss sg13_lv_nmos w=104u l=0.13u ng=26 $ pre bottoms out at ss_hot, so the final PMOS gets a full pulse
-xgn2 stack fall vss vss sg13_lv_nmos w=104u l=0.13u ng=26 $ as xgn1
+xgn1 pre rise stack vss sg13_lv_nmos w=87u l=0.13u ng=22 $ pre bottoms out at ss_hot, so the final PMOS gets a full pulse
+xgn2 stack fall vss vss sg13_lv_nmos w=87u l=0.13u ng=22 $ as xgn1
 xgpr pre rise vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ keeper only
-xgpf pre fall vdd vdd sg13_lv_pmos w=180u l=0.13u ng=45 $ ends the pulse at pre ahead of the next stack, sets most of the gap
+xgpf pre fall vdd vdd sg13_lv_pmos w=150u l=0.13u ng=38 $ ends the pulse at pre ahead of the next stack, sets most of the gap
 xwpre pre vss cparasitic c=5f
 xfinal pre ph vdd vss beam_phases_final
 .ends beam_phases_gate

@@ -12,8 +12,8 @@ xmsb nb s bb vss sg13_lv_nmos w=20u l=0.13u ng=4           $ as xmsa
 xmst nt s bb vss sg13_lv_nmos w=24u l=0.13u ng=6           $ 3.5 tau at ss_hot on 16 trim units, the search absorbs the rest
 
 * redistribute onto the 3/4 capacitors
-xmra na r ca vss sg13_lv_nmos w=14u l=0.13u ng=2           $ 68 ohm at ss_hot; one na strip keeps the fixed part down
-xmrb nb r cb vss sg13_lv_nmos w=14u l=0.13u ng=2           $ as xmra
+xmra na r ca vss sg13_lv_nmos w=10u l=0.13u ng=2           $ 95 ohm at ss_hot, held down for the end phases
+xmrb nb r cb vss sg13_lv_nmos w=10u l=0.13u ng=2           $ as xmra
 
 * dump onto the buses
 xmoa ca o xa vss sg13_lv_nmos w=30u l=0.13u ng=6           $ with its quadrant switch, 3 tau at ss_hot into a 2 pF bus
@@ -23,8 +23,8 @@ xmob cb o xb vss sg13_lv_nmos w=30u l=0.13u ng=6           $ as xmoa
 xmza na z vss vss sg13_lv_nmos w=2u l=0.13u ng=2           $ empties the fixed part only, for the end phases
 xmzb nb z vss vss sg13_lv_nmos w=2u l=0.13u ng=2           $ as xmza
 xmzt nt z vss vss sg13_lv_nmos w=12u l=0.13u ng=4          $ 3 tau at ss_hot, half the clocked gate of full emptying
-xmzca ca z vss vss sg13_lv_nmos w=36u l=0.13u ng=8         $ 6 tau at ss_hot; a residue on ca is shared again at r and pulls the quadrant ends in
-xmzcb cb z vss vss sg13_lv_nmos w=36u l=0.13u ng=8         $ as xmzca
+xmzca ca z vss vss sg13_lv_nmos w=12u l=0.13u ng=4         $ 2 tau at ss_hot; the residual scales both sides alike and is characterised
+xmzcb cb z vss vss sg13_lv_nmos w=12u l=0.13u ng=4         $ as xmzca
 
 * route by quadrant, 1-alpha side to out_n and alpha side to out_(n+3)
 xmqb0 out0 qs0 xb vss sg13_lv_nmos w=24u l=0.13u ng=6      $ with xmob, 3 tau at ss_hot into a 2 pF bus
