@@ -29,6 +29,7 @@ test:
 	$(TCLSH) tests/test_merge_fingers.tcl
 	$(TCLSH) tests/test_reports.tcl
 	$(TCLSH) tests/test_model.tcl
+	$(TCLSH) tests/test_null.tcl
 
 # slice characterised at every corner, then the code map chosen from all four
 codemap-char:

@@ -389,3 +389,51 @@ proc measure::largest_phase_difference {first second} {
     }
     return [list $largest $where]
 }
+
+# null depth of two elements from their phasors at 0 and 180 degrees
+# Each phasor is {phase_deg magnitude}. Either element can be the one turned
+# to 180 degrees, so both are tried and the shallower null is returned as
+# {depth_db turned limited}, turned being first or second. The model prints
+# its phasors to about one part in a million, so a null sum below the
+# ceiling is not resolved and the ceiling is returned with limited set.
+proc measure::null_depth_db {first_zero first_half second_zero second_half {ceiling_db 120.0}} {
+    variable pi
+    set vectors {}
+    foreach phasor [list $first_zero $first_half $second_zero $second_half] {
+        if {[llength $phasor] != 2} {
+            error "measure: '$phasor' is not a phasor {phase_deg magnitude}"
+        }
+        lassign $phasor phase magnitude
+        foreach value [list $phase $magnitude] {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+                error "measure: '$phasor' is not a phasor {phase_deg magnitude}"
+            }
+        }
+        if {$magnitude <= 0.0} {
+            error "measure: an element gives magnitude $magnitude, so it has no output to null"
+        }
+        set angle [expr {$phase * $pi / 180.0}]
+        lappend vectors [list [expr {$magnitude * cos($angle)}] [expr {$magnitude * sin($angle)}]]
+    }
+    lassign $vectors a_zero a_half b_zero b_half
+
+    # coherent sum
+    set coherent [magnitude [list [expr {[lindex $a_zero 0] + [lindex $b_zero 0]}] [expr {[lindex $a_zero 1] + [lindex $b_zero 1]}]]]
+    if {$coherent < 1e-9 * ([magnitude $a_zero] + [magnitude $b_zero])} {
+        error "measure: the two elements cancel at code 0, so there is no coherent sum"
+    }
+
+    # each element turned in turn
+    set floor [expr {$coherent * pow(10.0, -$ceiling_db / 20.0)}]
+    set worst ""
+    foreach turned {second first} pair [list [list $a_zero $b_half] [list $a_half $b_zero]] {
+        lassign $pair one other
+        set null [magnitude [list [expr {[lindex $one 0] + [lindex $other 0]}] [expr {[lindex $one 1] + [lindex $other 1]}]]]
+        set limited [expr {$null < $floor}]
+        set depth [expr {20.0 * log10($coherent / max($null, $floor))}]
+        if {$worst eq "" || $depth < [lindex $worst 0]} {
+            set worst [list $depth $turned $limited]
+        }
+    }
+    return $worst
+}

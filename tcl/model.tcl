@@ -71,16 +71,16 @@ proc model::ngspice {folder name text} {
 }
 
 # on-resistance and hold capacitance of the mixer at this corner
-proc model::mixer {folder header netlist f_if} {
-    set log [ngspice $folder model_mixer [mixer_deck $header $netlist $f_if]]
+proc model::mixer {folder header netlist f_if {tag ""}} {
+    set log [ngspice $folder model_mixer$tag [mixer_deck $header $netlist $f_if]]
     return [mixer_values $log]
 }
 
 # slice characterised at this corner and the searched trim code
 # Returns one dict per bank code with v_ca, v_cb and cs_ff.
-proc model::characterise {folder header netlist trim} {
+proc model::characterise {folder header netlist trim {tag ""}} {
     set slicechar::trim $trim
-    set log [ngspice $folder model_slice [slicechar::deck $header $netlist]]
+    set log [ngspice $folder model_slice$tag [slicechar::deck $header $netlist]]
     set names {}
     for {set code 0} {$code < $slicechar::codes} {incr code} {
         foreach name {vca vcb charge level zca zcb zcharge zlevel} {
@@ -206,23 +206,29 @@ proc model::figures {results transistor} {
         agreement $agreement agreement_code $where]
 }
 
+# block runs at one corner and the parameter file written from them
+# settings: corner f_if trim rf_amplitude. The tag keeps the decks and the
+# file of a second element apart from the first.
+proc model::element {folder header netlist settings map {tag ""}} {
+    set corner [dict get $settings corner]
+    puts "model: mixer switch and hold capacitance at $corner$tag"
+    set mixer [mixer $folder $header $netlist [dict get $settings f_if] $tag]
+    puts [format "model: R_on %.2f ohm, C_BB %.3f pF" [dict get $mixer r_on_ohm] [expr {[dict get $mixer c_bb_f] * 1e12}]]
+    puts "model: slice characterisation at trim code [dict get $settings trim]"
+    set banks [characterise $folder $header $netlist [dict get $settings trim] $tag]
+    set path [file join $folder beam_model_$corner$tag.txt]
+    write_parameters $path [dict merge $settings $mixer] $banks $map
+    puts "model: parameters written to $path"
+    return $path
+}
+
 # characterise, write the parameter file, run the model and print its figures
 # settings: corner f_if trim rf_amplitude. transistor: phases of codes 0 to 7.
 proc model::bench {folder header netlist settings map transistor} {
-    set corner [dict get $settings corner]
     set started [clock milliseconds]
 
-    # block runs at this corner
-    puts "model: mixer switch and hold capacitance at $corner"
-    set mixer [mixer $folder $header $netlist [dict get $settings f_if]]
-    puts [format "model: R_on %.2f ohm, C_BB %.3f pF" [dict get $mixer r_on_ohm] [expr {[dict get $mixer c_bb_f] * 1e12}]]
-    puts "model: slice characterisation at trim code [dict get $settings trim]"
-    set banks [characterise $folder $header $netlist [dict get $settings trim]]
-
-    # parameter file and model
-    set path [file join $folder beam_model_$corner.txt]
-    write_parameters $path [dict merge $settings $mixer] $banks $map
-    puts "model: parameters written to $path"
+    # block runs, parameter file and model
+    set path [element $folder $header $netlist $settings $map]
     set results [run [build $folder] $path]
 
     # per-code table and figures
@@ -242,4 +248,29 @@ proc model::bench {folder header netlist settings map transistor} {
     puts [format "model: %.1f s of wall time for the block runs and the model" \
         [expr {([clock milliseconds] - $started) / 1000.0}]]
     return $figures
+}
+
+# header of the same corner without the mismatch draw
+# signoff loads the kit's _mismatch sections in a sample, and the nominal
+# sections carry the same names without the suffix. Every other line stays.
+proc model::nominal_header {text} {
+    set count [regsub -all -line {^(\.lib\s+\S+\s+\w+)_mismatch\s*$} $text {\1} nominal]
+    if {$count == 0} {
+        error "model: the header loads no mismatch section, so it carries no draw to take out"
+    }
+    if {[regexp -line {^.*_mismatch.*$} $nominal line]} {
+        error "model: the header keeps a mismatch section in '$line'"
+    }
+    return "* nominal element\n$nominal"
+}
+
+# null of two model elements at phase codes 0 and 16
+# first and second are model outputs from read_output.
+proc model::null_depth {first second} {
+    foreach results [list $first $second] {
+        if {[llength $results] != 32} {
+            error "model: [llength $results] phase codes, not 32"
+        }
+    }
+    return [measure::null_depth_db [lindex $first 0] [lindex $first 16] [lindex $second 0] [lindex $second 16]]
 }
