@@ -31,12 +31,14 @@ if {[element::sample_run]} {
     puts -nonewline $channel [model::nominal_header $text]
     close $channel
     puts "null: mismatch sample [element::setting SEED] against the nominal element at $corner"
+    set names {sample nominal}
 } else {
     if {[regexp {_mismatch} $text]} {
         error "null: the nominal run's header loads mismatch sections"
     }
     set nominal_header $sample_header
     puts "null: nominal run, so both elements are nominal"
+    set names {first second}
 }
 
 # block runs and model of each element
@@ -50,13 +52,13 @@ if {[element::sample_run]} {
 
 # phasors and null
 puts "null: element  code  phase (deg)  magnitude (V)"
-foreach name {sample nominal} results [list $sample_results $nominal_results] {
+foreach name $names results [list $sample_results $nominal_results] {
     foreach code {0 16} {
         puts [format "null: %7s  %4d  %11.3f  %13.4e" $name $code {*}[lindex $results $code]]
     }
 }
 lassign [model::null_depth $sample_results $nominal_results] depth turned limited
-set element [dict get {first sample second nominal} $turned]
+set element [lindex $names [expr {$turned eq "second"}]]
 puts "null: shallower null with the $element element at 180 degrees"
 if {$limited} {
     puts "null: the elements cancel below the model's print resolution, so the depth is its ceiling"

@@ -37,8 +37,8 @@ Every figure below comes from transistors: the schematic of the divider, phase g
 | Supply power | 40 mW or less at tt | 51.3 mW | | | | no |
 | Noise figure (stretch, estimate from .noise) | 20 dB or less | 0.65 dB | -0.39 dB | 1.86 dB | 1.70 dB | see below |
 | Drawn slice alone, RMS phase error | 3.0 deg or less | 1.55 deg | 2.67 deg | 4.02 deg | 1.49 deg | at tt, ss_cold and ff_hot |
-| Model rows (model figures) | | | | | | see Model |
-| P1dB, null depth | | | | | | not built yet |
+| Model rows and null depth (model figures) | | | | | | see Model |
+| P1dB | | | | | | not built yet |
 
 The control logic has no corner of the element. Its testbench and reset test run in Icarus, and its flow times the routed block at the kit's slow and fast Liberty corners. These figures were printed by `signoff sim signoff/beam.toml logic` and `signoff sim signoff/beam.toml flow` at this landing, not yet by a whole sign-off run:
 
@@ -210,9 +210,26 @@ iverilog -g2012 -o build/beam_model.vvp model/beam_model.sv
 vvp -n build/beam_model.vvp +params=build/model_tt/spec/phase/tt/beam_model_tt.txt
 ```
 
+### Null depth
+
+The null bench (`benches/null.tcl`) sums the outputs of two model elements as phasors. In a mismatch sample, the first element takes its parameter file from a mixer run and a slice characterisation with the header that signoff gives, which carries the sample's draw. The second element takes its file from the same two runs with a nominal header of the same corner, which the bench writes to `header_nominal.spice` in the run folder by loading the kit's nominal sections in place of the `_mismatch` ones. Both elements use the code map of the control logic and mid trim code 4, because the trim search needs element transients. Phase code 0 is 0 degrees and phase code 16 is 180 degrees. `null_depth_db` is 20 log10 of the sum with both elements at code 0 over the sum with one at code 0 and the other at code 16. Each element is turned to code 16 in turn, and the shallower null is printed.
+
+The draw reaches the figure through the mixer switch and one slice, whose weights the model applies to all eight slices of the element. The clock path and the other seven slices carry no draw of their own in this bench. The quadrants of the model are exact copies, so the null comes from the difference between the two elements at code 0 alone. In the nominal run of a corner both elements are nominal and cancel to within the resolution of the model's output (about one part in a million), so the bench prints its ceiling of 120 dB and says so. The row reads only its samples, so sign-off never runs that case, but `signoff sim signoff/beam.toml null --samples 0` does.
+
+The figures below are model figures from the extracted slice and the mixer schematic, printed by `signoff sim signoff/beam.toml null --corner tt --samples 3 -j 2`, the same with `--corner ss_hot`, and with `--corner ss_cold,ff_hot` at this landing. The difference of the sample's output from the nominal one at code 0 is given beside each depth.
+
+| Corner | Sample 1 | Sample 2 | Sample 3 | Met (25 dB or more) |
+|---|---|---|---|---|
+| tt | 45.13 dB (+1.11%, +0.04 deg) | 40.01 dB (+1.90%, +0.38 deg) | 39.16 dB (-2.06%, +0.42 deg) | yes |
+| ss_cold | 50.02 dB (+0.63%, -0.04 deg) | 40.33 dB (+1.83%, +0.38 deg) | 39.62 dB (-1.97%, +0.37 deg) | yes |
+| ss_hot | 43.59 dB (+1.33%, -0.02 deg) | 38.55 dB (+2.34%, +0.28 deg) | 38.35 dB (-2.26%, +0.45 deg) | yes |
+| ff_hot | 41.97 dB (+1.58%, +0.17 deg) | 39.24 dB (+2.16%, +0.25 deg) | 37.35 dB (-2.47%, +0.61 deg) | yes |
+
+The null is set mostly by the magnitude, which the draw moves by 0.6 to 2.5%, against 11.2% of vector error that 25 dB allows. The nominal run at tt printed 120.00 dB at its ceiling.
+
 ## Verification
 
-Every row of the specification is judged by `signoff run signoff/beam.toml` at tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C), and the mismatch rows on three fixed seeds at tt. The slice's own row and its DRC, LVS and extraction are judged by `signoff run signoff/slice.toml`. Each bench drives the element through 50 ohm sources with real edges: the LO as two 0.3 V sines at 4.8 GHz, the RF with 150 fF of pad and ESD capacitance at the pin, the static lines through 1 kohm. Each bus carries the idle load of three elements (`spice/beam_idle.spice`, with its own divider and phase generator on its own supply) and 300 fF for the next stage. The RF tone is always above the LO. Every element run ramps the supply from zero in 0.5 ns, which gives a trivial operating point, and releases lorst 50 ps before the rising edge of lop at 2.083 ns. The operating point of the whole element at the full supply still fails at ss_cold, and ngspice's transient fallback left a decaying bus offset there, so no run starts from it.
+Every row of the specification is judged by `signoff run signoff/beam.toml` at tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C). The phase row with mismatch runs on three fixed seeds at tt, and the null row on three fixed seeds at every corner. The slice's own row and its DRC, LVS and extraction are judged by `signoff run signoff/slice.toml`. Each bench drives the element through 50 ohm sources with real edges: the LO as two 0.3 V sines at 4.8 GHz, the RF with 150 fF of pad and ESD capacitance at the pin, the static lines through 1 kohm. Each bus carries the idle load of three elements (`spice/beam_idle.spice`, with its own divider and phase generator on its own supply) and 300 fF for the next stage. The RF tone is always above the LO. Every element run ramps the supply from zero in 0.5 ns, which gives a trivial operating point, and releases lorst 50 ps before the rising edge of lop at 2.083 ns. The operating point of the whole element at the full supply still fails at ss_cold, and ngspice's transient fallback left a decaying bus offset there, so no run starts from it.
 
 | Bench | Kind | What it runs | Prints |
 |---|---|---|---|
@@ -220,6 +237,7 @@ Every row of the specification is judged by `signoff run signoff/beam.toml` at t
 | startup | deck | 8 ns from a 1.5 ns supply ramp, three runs with lorst released 50 ps before the rising LO edge at 3.125 ns and 5 ps inside both ends of the allowed span | phases_ns, window_shift_ps (it fails if a release inside the span moves ph0) |
 | match | command | trim search through `rtl/beam_ctrl.sv` in Icarus, three S11 pairs, then the final pair, each run 6.2 ns | trim_code, s11_db |
 | phase | command | trim search, eight codes stepped in one 118.7 ns transient at f_LO/32 with 1 ns of settling each, mixer run and slice characterisation at the searched trim, the model on all 32 codes, gain run of 31.7 ns at f_LO/64 on the weakest code (nominal runs only) | a table of the codes, rms_phase_err_deg, rms_amp_err_db, model_rms_phase_err_deg, model_rms_amp_err_db, model_agreement_deg, gain_db |
+| null | command, mismatch samples at every corner | mixer run and slice characterisation at trim code 4 with the sample's header and again with the nominal one, the model of each element at phase codes 0 and 16 | the phasors of both elements, null_depth_db |
 | noise | deck | .noise with mixer path 0 and one slice held in the sample phase | nf_db, an estimate |
 | divider | deck | 6.5 ns of the divider alone with the full supply from the start, lorst released at 1 ns, each output loaded by the phase generator's input inverter and 10 fF | duty_i_pct, duty_q_pct, iq_deg, settle_ns, edge_ps, power_mw |
 | phases | deck | the phase generator alone, 2.6 ns from 56 ps clock edges, loaded with the element's mixer, eight slices and wiring | width_min_ps, gap_min_ps, peak_min_pct, power_mw, gate_ff |
@@ -237,7 +255,7 @@ The logic testbench writes every phase code and checks the bank code and quadran
 
 `benches/flow.tcl` runs beam_ctrl through the stock flow of OpenROAD-flow-scripts with the settings in `benches/flow/`, and everything it writes goes to `build/flow/`. The SDC sets the 50 MHz clock with 0.25 ns of uncertainty, 30% of the period for every input and output budget, and a 5% derate on early and late delays. The flow repairs both Liberty corners (CORNERS = slow fast) after the clock tree is built, with 0.1 ns of hold margin, and follows the platform's known traps: clusters of 8 sinks, tracks on the cells' grid and no decap cells in the fill. Route violations are the detailed-route and antenna counts of the route step's metrics. The slack of each corner is the worst setup or hold path of a report that the flow writes for that corner alone after its final report, because the stock report gives only the worse of the two corners.
 
-The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the finger merge in `tcl/merge_fingers.tcl`, the model with its parameter file (`tcl/model.tcl`) and the readers of the logic and flow reports in `tcl/reports.tcl` have their own tests (`make test`), with known inputs, both orders of unequal values and broken inputs. Three planted faults are applied by sign-off to a copy: `tests/faults/swapped_iq.patch` exchanges i and q at the phase generator and must fail the function row, `tests/faults/slice_unit_wrong_bit.patch` gives one unit of bank bit 4 to trim bit 2 in the layout script and must fail LVS, and `tests/faults/trim_wrong_level.patch` makes the trim search clear the bit under test on a compare of 1 and must fail the logic bench row.
+The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the finger merge in `tcl/merge_fingers.tcl`, the model with its parameter file, the nominal header and the null reading (`tcl/model.tcl`) and the readers of the logic and flow reports in `tcl/reports.tcl` have their own tests (`make test`), with known inputs, both orders of unequal values and broken inputs. Three planted faults are applied by sign-off to a copy: `tests/faults/swapped_iq.patch` exchanges i and q at the phase generator and must fail the function row, `tests/faults/slice_unit_wrong_bit.patch` gives one unit of bank bit 4 to trim bit 2 in the layout script and must fail LVS, and `tests/faults/trim_wrong_level.patch` makes the trim search clear the bit under test on a compare of 1 and must fail the logic bench row.
 
 ### Cost
 
@@ -251,8 +269,9 @@ The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the fi
 | phase | 6 x 6.2 + 118.7 + 31.7 ns (samples without the gain run) | 1480 s | 1431 s | 1288 s | 1537 s | 1156 to 1198 s |
 | noise | .noise | 1 s | 1 s | 1 s | 1 s | |
 | slice (signoff/slice.toml) | slice alone, 11.3 ns | 52 s | 59 s | 51 s | 46 s | |
+| null, CPU of each sample in `signoff sim` | slice alone, 2 x 41.3 ns, and two mixer runs | 81 to 104 s | 86 to 111 s | 81 to 84 s | 81 to 88 s | |
 
-The planted element fault reran the function row at tt in 198 s, and the layout fault took 10 s.
+The planted element fault reran the function row at tt in 198 s, and the layout fault took 10 s. The null bench was not part of that sign-off. Its row gives the CPU of each sample in `signoff sim`, two runs at a time, as the bench prints it with its children included. The first two samples at tt printed only their wall time, which lies within 0.3 s of the CPU in every other run. The three samples took 288 s of CPU at tt and 251 s at ss_hot, and the six at ss_cold and ff_hot took 566 s (user plus system, `time`), so its 12 runs add about 18 CPU minutes to a sign-off.
 
 The logic bench takes 0.2 s of CPU, and the planted logic fault reruns it in under 1 s. The flow takes 97 CPU seconds (77 s user and 20 s system, `time tclsh benches/flow.tcl`) and 80 s of wall time on two threads.
 
