@@ -4,12 +4,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 CROSSED := ss_cold_bcs,ss_hot_bcs,ff_hot_lv,ff_hot_lv_wcs,ff_cold,sf_cold,fs_cold,sf_cold_hv,fs_hot_lv
 TCLSH ?= tclsh
+PYTHON ?= python3
+VENV := build/venv
+RUN ?= build/signoff/beam
 
 # An element run takes about 1.5 times the CPU when every core is busy, so the
 # sign-off runs at most four benches at a time.
 JOBS ?= 4
 
-.PHONY: sim check test blocks codemap codemap-char idle-check compress mismatch-slow crossed crossed-slice lock layout layout-draw picture
+.PHONY: sim check test blocks codemap codemap-char idle-check compress mismatch-slow crossed crossed-slice lock layout layout-draw picture datasheet
 
 # the element at tt: trim search, then the phase and amplitude of each code
 sim:
@@ -29,6 +32,7 @@ test:
 	$(TCLSH) tests/test_merge_fingers.tcl
 	$(TCLSH) tests/test_reports.tcl
 	$(TCLSH) tests/test_model.tcl
+	$(PYTHON) tests/test_datasheet.py
 
 # slice characterised at every corner, then the code map chosen from all four
 codemap-char:
@@ -76,6 +80,16 @@ layout: layout-draw
 # picture of the slice from the GDS that the extraction writes
 picture: layout
 	$(PYTHON_EXE) doc/render_slice.py build/extracted/beam_slice.gds doc/beam_slice.png
+
+# plots of the datasheet from one sign-off run folder (RUN=...)
+datasheet: $(VENV)/matplotlib
+	$(VENV)/bin/python doc/plot_datasheet.py $(RUN)
+
+# matplotlib in its own environment, because the Python of the machine has none
+$(VENV)/matplotlib:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q matplotlib
+	touch $@
 
 # copy of the locked limits
 lock:
