@@ -1,0 +1,442 @@
+madrona-beam datasheet
+======================
+
+madrona-beam is one element of an all-passive switched-capacitor beamforming receiver at 2.4 GHz, built as a hard IP macro on IHP SG13G2. It steers the phase of the received signal in 32 steps of 11.25 degrees and delivers its share of the signal as charge onto four summing buses (I+, Q+, I-, Q-) that every element of the array shares. The RF pin is matched to 50 ohm by a 4-path 25% passive mixer. Each baseband path of the mixer feeds two charge-redistribution slices, which weight it by an approximate sine and cosine and dump their packets onto the buses. No biased gm-stage sits ahead of the buses, so a strong interferer reaches the point where the beam cancels it without being compressed first.
+
+The element runs from 1.08 to 1.32 V and from -40 to 105 C. The LO is applied at twice the carrier (4.8 GHz) and divided inside the element. A small control block (``rtl/beam_ctrl.sv``) on a 50 MHz clock maps the phase code to the switch lines of the slices and runs the trim search that centres the input match at test.
+
+::
+
+    lop/lon 4.8 GHz ---> divider /2 ---> phase generator ---> ph0..ph3 (25%)
+    lorst -------------> (CML, retimed)   (AND + drivers)        |
+                                                                 v
+    rf ---> mixer, 4 paths ---> bb0..bb3 ---> 8 slices ---> summing buses ---> bbip bbin bbqp bbqn
+                                                 ^ a4..a0, t2..t0, quad3..quad0
+    clk rst_n phase[4:0] trim_* ---> beam_ctrl --+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - rf
+     - in
+     - RF input, matched to 50 ohm after trim
+   * - lop, lon
+     - in
+     - differential LO at twice the carrier (4.8 GHz), AC coupled inside the divider, 3.0 to 6.0 GHz
+   * - lorst
+     - in
+     - divider reset, active high, retimed on lop inside the divider (see `Divider reset`_)
+   * - a4..a0, ab4..ab0
+     - in
+     - bank code and its complement, static
+   * - t2..t0, tb2..tb0
+     - in
+     - trim code and its complement, static
+   * - quad3..quad0
+     - in
+     - quadrant, one-hot, static
+   * - bbip, bbin, bbqp, bbqn
+     - inout
+     - summing buses I+, I-, Q+ and Q-, shared with the other elements
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+The static lines are driven by ``beam_ctrl``, which is synthesised from ``rtl/beam_ctrl.sv`` with standard cells on vdd:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 14 48
+
+   * - Port
+     - Direction
+     - Reset value
+     - Function
+   * - clk
+     - in
+     -
+     - control clock, 50 MHz
+   * - rst_n
+     - in
+     -
+     - asynchronous reset, active low
+   * - phase[4:0]
+     - in
+     -
+     - phase code, where phase[4:3] selects the quadrant and phase[2:0] one of eight bank codes through the code map
+   * - trim_in[2:0], trim_load
+     - in
+     -
+     - trim_load writes trim_in into the trim shadow register
+   * - trim_start
+     - in
+     -
+     - a rising edge starts the trim search
+   * - trim_cmp
+     - in
+     -
+     - tester compare, 1 when Re(Z_in) at f_LO is above 50 ohm
+   * - trim_valid
+     - in
+     -
+     - trim_cmp is read on the rising edge of trim_valid
+   * - trim_done
+     - out
+     - 0
+     - the search has ended and the shadow register holds its code
+   * - alpha[4:0], alpha_n[4:0]
+     - out
+     - 0, 31
+     - bank code and its complement, to a4..a0 and ab4..ab0
+   * - quad[3:0]
+     - out
+     - 0001
+     - quadrant, to quad3..quad0
+   * - trim[2:0], trim_n[2:0]
+     - out
+     - 4, 3
+     - trim code and its complement, to t2..t0 and tb2..tb0
+
+Control timing
+~~~~~~~~~~~~~~
+
+phase, trim_in and trim_load are sampled on the rising edge of clk. They must arrive within 6 ns (30% of the period) after the edge that launches them, which is the budget that the flow times. A new phase code reaches alpha and quad on the second rising edge after it is sampled, and both change on the same edge. A code written by trim_load reaches trim on the following edge.
+
+trim_start, trim_valid and trim_cmp can be asynchronous to clk, because each passes a two-stage synchroniser. trim_cmp must be stable at least one clock period before trim_valid rises, and trim_valid must fall before the next step. The logic testbench covers answers that come 16 to 55 clocks after the trim code moves and trim_valid high for 4 to 15 clocks, so you should keep the handshake within those ranges.
+
+The release of rst_n is not timed by the flow, so it must be synchronised to clk outside the element. The flow times the routed block with a 5% derate at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
+
+Operation
+---------
+
+Signal path
+~~~~~~~~~~~
+
+The divider turns the 4.8 GHz LO into four quadrature clocks at 2.4 GHz, and the phase generator forms from them four non-overlapping 25% phases, ph0 to ph3. Each phase lasts 104.2 ps. Path k of the mixer is on during ph_k and leaves its baseband node bb_k held on C_BB. Slice a of path k samples bb_k during ph(k+1), redistributes its charge during ph(k+2), dumps it onto the buses during ph(k+3) and is emptied during ph(k). Slice b of the same path runs half a period later. For quadrant q the 1-alpha side of path k goes to bus (k - q) mod 4 and the alpha side to bus (k - q - 1) mod 4, in the bus order I+, Q+, I-, Q-.
+
+The RF tone is expected above the LO (f_RF = f_LO + f_IF). The baseband output is the differential voltage of each bus pair, averaged over every element on the buses.
+
+Phase code
+~~~~~~~~~~
+
+phase[4:3] selects the quadrant and phase[2:0] selects one of eight bank codes out of 32. The map (``rtl/beam_codemap.svh``) is generated by ``rtl/gen_codemap.tcl`` from the extracted slice characterised at all four corners (``rtl/slice_char_*.csv``), choosing the eight codes with the least RMS error at the worst corner. The alpha side of path k reaches its bus beside the 1-alpha side of path k+1, which the mixer sampled a quarter of an LO period later, so the alpha end of the quadrant turns back by 2.8 degrees at f_IF = f_LO/32. The map includes that delay and is therefore tuned for f_LO/32. At another IF the codes near the alpha end move by up to 90 f_IF/f_LO degrees.
+
+You can regenerate the map from the committed tables with ``make codemap``, or characterise the slice again and regenerate it with ``make codemap-char``.
+
+Trim
+~~~~
+
+The capacitance C_s that the slices sample sets the baseband resistance R_BB = 1/(2 f_LO C_s) and with it the input match. A 3-bit trim adds capacitance on its own node of each slice, so it moves R_BB without moving the weights. The trim code is set once at test by a successive-approximation search from the MSB:
+
+1. Assert trim_start. The search sets the shadow register to 4 (100) and trim follows.
+2. Measure Re(Z_in) at exactly f_LO with the present trim code, and drive trim_cmp to 1 if it is above 50 ohm.
+3. Raise trim_valid, then drop it. On a compare of 1 the bit under test is kept, and on 0 it is cleared. The next lower bit is then set and trim moves to the next code.
+4. Repeat steps 2 and 3 for the remaining two bits. When trim_valid falls after the third answer, trim_done is asserted and trim holds the searched code.
+
+A code found earlier can be written directly with trim_in and trim_load. trim_load is ignored while a search runs. The benches run the search at phase code 0 and read Z_in from the difference of two measurements with the RF source at 0 and 180 degrees, which cancels the LO kickback at the pin.
+
+Divider reset
+~~~~~~~~~~~~~
+
+The divider can start in either of two states, which would put the LOs of two elements 180 degrees apart. While lorst is high the ring is held with i and qb low and ib and q high, and its converters, which are DC coupled to the ring, hold the same state. The ring takes its phase from a rising edge of lop after lorst falls, so every element of an array starts on the same 4.8 GHz edge when lorst is released to all of them at once. Duty and quadrature are within 50 +- 1% and 90 +- 1 degrees 0.9 ns after the release at tt and 1.4 ns after it at the slow corners.
+
+lorst must never fall between 180 and 85 ps before a rising edge of lop. Inside that window the retiming latch decides at a point that moves with the corner, so the ring may start on either of two lop edges. The window covers the decision point of every corner, measured in steps of 10.4 ps:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Decision point before the rising edge of lop
+     - Start when lorst falls 0 to 85 ps before edge E
+     - Start when lorst falls 180 to 208 ps before edge E
+   * - tt
+     - 115 to 126 ps
+     - on E + 1
+     - on E
+   * - ss_cold
+     - 147 to 157 ps
+     - on E + 1
+     - on E
+   * - ss_hot
+     - 147 to 157 ps
+     - on E + 1
+     - on E
+   * - ff_hot
+     - 94 to 105 ps
+     - on E + 1
+     - on E
+
+At the ss corners a release from 157 to 178 ps before an edge starts one output period late in the same phase. The table was measured before the LO inputs got their own bias. The startup bench covers the window with the present divider: every element bench releases lorst 50 ps before a rising edge, and the startup bench also releases it 5 ps inside both ends of the allowed span at every corner and finds the ph0 edges unmoved.
+
+Performance
+-----------
+
+The table gives every row of the specification at each corner, as printed by the last recorded sign-off. Most rows come from transistors: the schematic of the divider, phase generator, mixer, buses and idle load, with estimated wire loads, and the eight slices as extracted from their layout. The slice row comes from the drawn slice alone, extracted, and the model rows come from the real-number model (``model/beam_model.sv``) with its parameters from block runs at the same corner. The conditions of each bench are given under Verification in the README. Rows that are not met are listed with their cause in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 9 9 9 9 8 13 13
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Met
+     - From
+     - Run
+   * - Quadrant step, codes 0 to 8
+     - 80 to 100 deg
+     - 88.3 deg
+     - 90.6 deg
+     - 89.1 deg
+     - 90.1 deg
+     - yes
+     - transistors, extracted slices
+     - A
+   * - Start-up to four ordered phases
+     - 20 ns or less
+     - 3.75 ns
+     - 4.34 ns
+     - 4.34 ns
+     - 3.65 ns
+     - yes
+     - transistors, extracted slices
+     - A
+   * - S11 at 2.4 GHz after trim
+     - -8 dB or less
+     - -12.7 dB
+     - -11.3 dB
+     - -12.3 dB
+     - -12.9 dB
+     - yes, at trim code 0 everywhere
+     - transistors, extracted slices
+     - A
+   * - RMS phase error, eight codes
+     - 3.0 deg or less
+     - 2.26 deg
+     - 2.17 deg
+     - 2.96 deg
+     - 2.75 deg
+     - yes
+     - transistors, extracted slices
+     - A
+   * - RMS phase error with mismatch, three seeds
+     - 3.0 deg or less
+     - 2.02 to 2.29 deg
+     -
+     -
+     -
+     - yes
+     - transistors, extracted slices
+     - A
+   * - RMS amplitude error, eight codes
+     - 0.5 dB or less
+     - 0.07 dB
+     - 0.12 dB
+     - 0.23 dB
+     - 0.05 dB
+     - yes
+     - transistors, extracted slices
+     - A
+   * - Conversion gain, four coherent elements
+     - -9 dB or more
+     - -6.60 dB
+     - -7.71 dB
+     - -8.18 dB
+     - -6.13 dB
+     - yes
+     - transistors, extracted slices
+     - A
+   * - Supply power
+     - 40 mW or less at tt
+     - 51.3 mW
+     -
+     -
+     -
+     - no
+     - transistors, extracted slices
+     - A
+   * - Noise figure (stretch row, an estimate from .noise)
+     - 20 dB or less
+     - 0.65 dB
+     - -0.39 dB
+     - 1.86 dB
+     - 1.70 dB
+     - see below
+     - transistors, extracted slices
+     - A
+   * - RMS phase error of the slice's own weights, eight codes
+     - 3.0 deg or less
+     - 1.55 deg
+     - 2.67 deg
+     - 4.02 deg
+     - 1.49 deg
+     - at tt, ss_cold and ff_hot
+     - drawn slice alone, extracted
+     - B
+   * - Model RMS phase error, 32 codes
+     - 3.0 deg or less
+     - 1.95 deg
+     - not run
+     - 2.95 deg
+     - not run
+     - at tt and ss_hot
+     - model
+     - C
+   * - Model RMS amplitude error, 32 codes
+     - 0.5 dB or less
+     - 0.07 dB
+     - not run
+     - 0.08 dB
+     - not run
+     - at tt and ss_hot
+     - model
+     - C
+   * - Model against transistors, largest phase difference over codes 0 to 7
+     - 1.5 deg or less
+     - 1.28 deg
+     - not run
+     - 0.99 deg
+     - not run
+     - at tt and ss_hot
+     - model and transistors
+     - C
+   * - Input P1dB
+     - -3 dBm or more
+     -
+     -
+     -
+     -
+     - not built yet
+     - model
+     -
+   * - Two-element null depth, three seeds
+     - 25 dB or more
+     -
+     -
+     -
+     -
+     - not built yet
+     - model
+     -
+
+The runs are:
+
+- A: ``signoff run signoff/beam.toml`` in ``bash .ci/run`` on a clean clone.
+- B: ``signoff run signoff/slice.toml`` in the same CI run.
+- C: ``signoff sim signoff/beam.toml phase --corner tt --samples 0`` and the same at ss_hot, each on its own.
+
+Notes on the table:
+
+- The phase generator takes 44.8 mW of the supply power at tt and the divider 6.2 mW, each in its own bench.
+- The search keeps trim code 0 at every corner, because Re(Z_in) at f_LO stays below 50 ohm at every code. S11 still meets its row there, but no code is left to correct the MIM spread.
+- The noise figure covers the thermal noise of the switches and the source with the network held still in one phase. It leaves out harmonic folding, sampled kT/C noise and the charge sharing onto the buses, so it reads well below the noise figure of the clocked element. At ss_cold it reads below zero because the source resistor sits at -40 C while the figure is referred to 290 K.
+
+The control logic has no corner of the element. Its testbench and reset test run in Icarus, and the flow times the routed block at the kit's slow and fast Liberty corners. These figures were printed by ``signoff sim signoff/beam.toml logic`` and ``signoff sim signoff/beam.toml flow``, not yet by a whole sign-off run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 20 15
+
+   * - Row
+     - Limit
+     - Result
+     - Met
+   * - Logic testbench, failed checks
+     - 0
+     - 0 of 3526
+     - yes
+   * - Reset test, unknown outputs
+     - 0
+     - 0
+     - yes
+   * - Routed logic, detailed-route and antenna violations
+     - 0
+     - 0
+     - yes
+   * - Routed logic, worst setup or hold slack at the slow corner, 5% derate
+     - 0 ns or more
+     - 0.550 ns (hold)
+     - yes
+   * - Routed logic, worst setup or hold slack at the fast corner, 5% derate
+     - 0 ns or more
+     - 0.081 ns (hold)
+     - yes
+
+Curves
+~~~~~~
+
+The plots below are written by ``doc/plot_datasheet.py`` (``make datasheet RUN=FOLDER``) from the bench logs of one run folder. The present plots come from ``/tmp/runs/phase_new``, which holds ``signoff sim signoff/beam.toml phase --corner tt,ss_cold,ss_hot,ff_hot --samples 0`` of the design as it stands after the last recorded sign-off. They are not from the run of the table above.
+
+.. figure:: datasheet_codes.png
+
+   Phase error against the ideal step of 11.25 degrees, and amplitude about the mean, of the eight codes of one quadrant at each corner (transistors, extracted slices).
+
+.. figure:: datasheet_model.png
+
+   Phase error and amplitude of the model's 32 codes at each corner, both about their mean (model, with its parameters from the same phase runs).
+
+.. figure:: datasheet_trim.png
+
+   Re(Z_in) at f_LO at the three codes that the trim search tried at each corner, against the 50 ohm threshold of the compare (transistors, extracted slices).
+
+Slice layout
+~~~~~~~~~~~~
+
+.. figure:: beam_slice.png
+
+   The drawn slice, rendered by ``doc/render_slice.py`` from the GDS that ``make layout`` writes (``make picture``, drawn layout at this landing).
+
+The slice covers 137 by 103 um. Its 99 unit capacitors of about 20 fF (cap_cmim) sit in a common-centroid array of 9 by 11 cells inside a ring of dummies, and the switches form one row under the array.
+
+Changes from the 65 nm original
+-------------------------------
+
+The element follows the resistor-to-slice transformation of the 65 nm receiver of Soer, Klumperink, Nauta and van Vliet (ISSCC, "A 1.5-to-5.0GHz Input-Matched +2dBm P1dB All-Passive Switched-Capacitor Beamforming Receiver Front-End in 65nm CMOS"). These parts differ:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 30 36
+
+   * - Part
+     - 65 nm original
+     - This element
+     - Reason
+   * - Process
+     - 65 nm LP CMOS
+     - SG13G2 lv NMOS at 1.2 V
+     - It is the process of the target chip. R_on times W is about 655 ohm um at tt and 950 ohm um at ss_hot, so every switch and driver is larger.
+   * - Band
+     - 1.5 to 5.0 GHz
+     - 2.4 GHz, divider working from 3.0 to 6.0 GHz input
+     - One industrial band lets the mixer and slice be sized for one f_LO.
+   * - Capacitors
+     - 5-metal fringe capacitors
+     - cap_cmim, one instance per unit of about 20 fF
+     - Density and ratio matching in this kit.
+   * - Input match
+     - set by the capacitor values
+     - 3-bit trim of the sampled capacitance on its own node, set by a search at test
+     - The MIM capacitance spreads by +-10% and the switch resistance with process, and the trim node moves R_BB without moving alpha.
+   * - Phase code
+     - uniform steps of alpha
+     - a code map from the characterised slice, eight of 32 bank codes per quadrant
+     - Uniform alpha leaves 3 degrees RMS before any parasitic.
+   * - Offset capacitors
+     - 1/16 offset capacitors
+     - the fixed part of each side held near 2 units, node capacitance included
+     - The switch junctions and wiring of the alpha nodes already fill the 2 units (41.5 fF, 2.1 units, per side at tt in the drawn slice), so no offset capacitor is drawn.
+   * - Divider reset
+     - none described
+     - lorst retimed on the LO input
+     - Every element of an array must start on the same 4.8 GHz edge, or two LOs can run 180 degrees apart.

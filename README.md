@@ -21,36 +21,7 @@ madrona-beam is a hard IP macro on IHP SG13G2: one element of an all-passive swi
                                                +-----------+
 ```
 
-## Results
-
-Every figure below comes from transistors: the schematic of the divider, phase generator, mixer, buses and idle load, with estimated wire loads, and the eight slices as extracted from their layout. They were printed by `signoff run signoff/beam.toml` and `signoff run signoff/slice.toml` in `bash .ci/run` on a clean clone of this landing. Rows not met are listed with their cause in `signoff/pending`.
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Met |
-|---|---|---|---|---|---|---|
-| Quadrant step, codes 0 to 8 | 80 to 100 deg | 88.3 deg | 90.6 deg | 89.1 deg | 90.1 deg | yes |
-| Start-up to four ordered phases | 20 ns or less | 3.75 ns | 4.34 ns | 4.34 ns | 3.65 ns | yes |
-| S11 at 2.4 GHz after trim | -8 dB or less | -12.7 dB | -11.3 dB | -12.3 dB | -12.9 dB | yes, at trim code 0 everywhere |
-| RMS phase error, eight codes | 3.0 deg or less | 2.26 deg | 2.17 deg | 2.96 deg | 2.75 deg | yes |
-| RMS phase error with mismatch, three seeds at tt | 3.0 deg or less | 2.02 to 2.29 deg | | | | yes |
-| RMS amplitude error | 0.5 dB or less | 0.07 dB | 0.12 dB | 0.23 dB | 0.05 dB | yes |
-| Conversion gain, coherent | -9 dB or more | -6.60 dB | -7.71 dB | -8.18 dB | -6.13 dB | yes |
-| Supply power | 40 mW or less at tt | 51.3 mW | | | | no |
-| Noise figure (stretch, estimate from .noise) | 20 dB or less | 0.65 dB | -0.39 dB | 1.86 dB | 1.70 dB | see below |
-| Drawn slice alone, RMS phase error | 3.0 deg or less | 1.55 deg | 2.67 deg | 4.02 deg | 1.49 deg | at tt, ss_cold and ff_hot |
-| Model rows (model figures) | | | | | | see Model |
-| P1dB, null depth | | | | | | not built yet |
-
-The control logic has no corner of the element. Its testbench and reset test run in Icarus, and its flow times the routed block at the kit's slow and fast Liberty corners. These figures were printed by `signoff sim signoff/beam.toml logic` and `signoff sim signoff/beam.toml flow` at this landing, not yet by a whole sign-off run:
-
-| Row | Limit | Result | Met |
-|---|---|---|---|
-| Logic testbench, failed checks | 0 | 0 of 3526 | yes |
-| Reset test, unknown outputs | 0 | 0 | yes |
-| Routed logic, detailed-route and antenna violations | 0 | 0 | yes |
-| Routed logic, worst setup or hold slack at the slow corner (1.08 V, 125 C), 5% derate | 0 ns or more | 0.550 ns (hold) | yes |
-| Routed logic, worst setup or hold slack at the fast corner (1.32 V, -40 C), 5% derate | 0 ns or more | 0.081 ns (hold) | yes |
-
-The phase generator takes 44.8 mW of the power at tt and the divider 6.2 mW, each in its own bench. The search keeps trim code 0 at every corner, because Re(Z_in) at f_LO stays below 50 ohm at every code; S11 still meets its row there, but no code is left for the MIM spread (`trim_range` in `signoff/pending`). The noise estimate at ss_cold reads below zero because the source resistor sits at -40 C while the figure is referred to 290 K.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is written for a user of the element. It gives the pins and their timing, the operation with the trim sequence and the divider reset, every row of the specification at each corner, the main curves and the changes from the 65 nm original.
 
 ## Getting started
 
@@ -60,65 +31,12 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Icarus Verilog, Magic, t
 make sim      # the element at tt: trim search, then the phase and amplitude of each code
 make layout   # the drawn slice, extracted, with the fingers of each switch merged
 make check    # the tests, the layout, then signoff run on every configuration in signoff/
+make datasheet RUN=build/signoff/beam   # the datasheet's plots from a sign-off run folder
 ```
 
+`make datasheet` installs matplotlib from PyPI into its own environment under `build/venv` the first time it runs.
+
 `.ci/run` installs what is missing, runs with an empty HOME and calls `make check`.
-
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| rf | in | RF input, matched to 50 ohm after trim |
-| lop, lon | in | differential LO at 2 f_LO (4.8 GHz), AC coupled inside the divider, 3.0 to 6.0 GHz |
-| lorst | in | divider reset, active high, retimed on the LO input inside the divider; it must not fall between 180 and 85 ps before a rising edge of lop |
-| a4..a0, ab4..ab0 | in | bank code and its complement, static |
-| t2..t0, tb2..tb0 | in | trim code and its complement, static |
-| quad3..quad0 | in | quadrant, one-hot, static |
-| bbip, bbin, bbqp, bbqn | inout | summing buses I+, I-, Q+, Q-, shared with the other elements |
-| vdd, vss | supply | 1.08 to 1.32 V |
-
-The static lines come from `rtl/beam_ctrl.sv` on a 50 MHz control clock:
-
-| Port | Direction | Function |
-|---|---|---|
-| phase[4:0] | in | phase code; phase[4:3] selects the quadrant, phase[2:0] one of eight bank codes through the code map |
-| trim_in[2:0], trim_load | in | writes the trim shadow register directly |
-| trim_start | in | starts the 3-step trim search from the MSB |
-| trim_cmp | in | tester compare, 1 when Re(Z_in) at f_LO is above 50 ohm |
-| trim_valid | in | trim_cmp is read on the rising edge of trim_valid, which must fall before the next step |
-| trim_done | out | the search has ended and the shadow register holds its code |
-| alpha[4:0], alpha_n[4:0], quad[3:0], trim[2:0], trim_n[2:0] | out | static switch lines |
-
-## Operation
-
-Each 25% phase lasts 104.2 ps. Path k of the mixer is on during ph_k and leaves bb_k held on C_BB. Slice a of path k samples bb_k at ph(k+1), redistributes at ph(k+2), dumps onto the buses at ph(k+3) and is emptied at ph(k); slice b runs half a period later. For quadrant q the 1-alpha side of path k goes to bus (k - q) mod 4 and the alpha side to bus (k - q - 1) mod 4, in the order I+, Q+, I-, Q-.
-
-The sampled capacitance sets the baseband resistance R_BB = 1/(2 f_LO C_s), and with it the input match. A trim search adjusts C_s at test. The tester sets trim_start, then for each of three steps measures Re(Z_in) at exactly f_LO, drives trim_cmp, raises trim_valid and drops it again. The search keeps a bit when the compare is 1. The phase code is mapped to a bank code by `rtl/beam_codemap.svh`, which `rtl/gen_codemap.tcl` generates from the extracted slice characterised at all four corners (`rtl/slice_char_*.csv`), choosing the eight codes with the least RMS error at the worst corner. The alpha side of path k reaches its bus beside the 1-alpha side of path k+1, which the mixer sampled a quarter of an LO period later, so at the IF of the phase row (f_LO/32) the alpha end of the quadrant turns back by 2.8 degrees; the generator includes that delay, so the map is tuned for f_LO/32, and at other IFs the codes near the alpha end move by up to 90 f_IF/f_LO degrees. `make codemap-char` characterises the slice again and regenerates the map, and `make codemap` regenerates it from the committed tables.
-
-The divider splits the 4.8 GHz input into i, ib, q and qb at 2.4 GHz. Its converters are DC coupled to the ring, so while lorst is high they hold the state of the ring (i and qb low, ib and q high), and duty and quadrature are within 50 +- 1% and 90 +- 1 degrees 0.9 ns after the release at tt and 1.4 ns after it at the slow corners, with nothing left to settle. The ring takes its phase from a rising edge of lop, and you must not let lorst fall between 180 and 85 ps before a rising edge of lop. The span covers the decision point of every corner, measured in steps of 10.4 ps, and at the ss corners the releases from 157 to 178 ps before an edge, which start one output period late in the same phase:
-
-| Corner | Decision point before the rising edge of lop | Start when lorst falls 0 to 85 ps before edge E | Start when lorst falls 180 to 208 ps before edge E |
-|---|---|---|---|
-| tt | 115 to 126 ps | on E + 1 | on E |
-| ss_cold | 147 to 157 ps | on E + 1 | on E |
-| ss_hot | 147 to 157 ps | on E + 1 | on E |
-| ff_hot | 94 to 105 ps | on E + 1 | on E |
-
-Every element bench releases lorst 50 ps before a rising edge, and the startup bench also releases it 5 ps inside both ends of the allowed span at every corner and finds the ph0 edges unmoved (the table was measured before the clock inputs got their own bias; the startup bench covers the span with the present divider).
-
-## Changes from the 65 nm original
-
-The element follows the resistor-to-slice transformation of the 65 nm receiver of Soer, Klumperink, Nauta and van Vliet (ISSCC, "A 1.5-to-5.0GHz Input-Matched +2dBm P1dB All-Passive Switched-Capacitor Beamforming Receiver Front-End in 65nm CMOS"). These parts differ, and why:
-
-| Part | 65 nm original | This element | Reason |
-|---|---|---|---|
-| Process | 65 nm LP CMOS | SG13G2 lv NMOS at 1.2 V | the target chip's process; R_on times W is about 655 ohm um at tt and 950 at ss_hot, so every switch and driver is larger |
-| Band | 1.5 to 5.0 GHz | 2.4 GHz, divider working from 3.0 to 6.0 GHz input | one industrial band, which lets the mixer and slice be sized for one f_LO |
-| Capacitors | 5-metal fringe capacitors | cap_cmim, one instance per unit of about 20 fF | density and ratio matching in this kit |
-| Input match | set by the capacitor values | 3-bit trim of the sampled capacitance on its own node, set by a search at test | the MIM capacitance spreads by +-10% and the switch resistance with process, and the trim node moves R_BB without moving alpha |
-| Phase code | uniform steps of alpha | a code map from the characterised slice, eight of 32 bank codes per quadrant | uniform alpha leaves 3 degrees RMS before any parasitic |
-| Offset capacitors | 1/16 offset capacitors | the fixed part of each side held near 2 units, node capacitance included | the switch junctions and wiring of the alpha nodes already fill the 2 units (41.5 fF, 2.1 units, per side at tt in the drawn slice), so no offset capacitor is drawn |
-| Divider reset | none described | lorst retimed on the LO input | every element of an array must start on the same 4.8 GHz edge, or two LOs can run 180 degrees apart |
 
 ## Clock path
 
@@ -237,7 +155,7 @@ The logic testbench writes every phase code and checks the bank code and quadran
 
 `benches/flow.tcl` runs beam_ctrl through the stock flow of OpenROAD-flow-scripts with the settings in `benches/flow/`, and everything it writes goes to `build/flow/`. The SDC sets the 50 MHz clock with 0.25 ns of uncertainty, 30% of the period for every input and output budget, and a 5% derate on early and late delays. The flow repairs both Liberty corners (CORNERS = slow fast) after the clock tree is built, with 0.1 ns of hold margin, and follows the platform's known traps: clusters of 8 sinks, tracks on the cells' grid and no decap cells in the fill. Route violations are the detailed-route and antenna counts of the route step's metrics. The slack of each corner is the worst setup or hold path of a report that the flow writes for that corner alone after its final report, because the stock report gives only the worse of the two corners.
 
-The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the finger merge in `tcl/merge_fingers.tcl`, the model with its parameter file (`tcl/model.tcl`) and the readers of the logic and flow reports in `tcl/reports.tcl` have their own tests (`make test`), with known inputs, both orders of unequal values and broken inputs. Three planted faults are applied by sign-off to a copy: `tests/faults/swapped_iq.patch` exchanges i and q at the phase generator and must fail the function row, `tests/faults/slice_unit_wrong_bit.patch` gives one unit of bank bit 4 to trim bit 2 in the layout script and must fail LVS, and `tests/faults/trim_wrong_level.patch` makes the trim search clear the bit under test on a compare of 1 and must fail the logic bench row.
+The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the finger merge in `tcl/merge_fingers.tcl`, the model with its parameter file (`tcl/model.tcl`), the readers of the logic and flow reports in `tcl/reports.tcl` and the log readers of the datasheet's plots (`doc/plot_datasheet.py`) have their own tests (`make test`), with known inputs, both orders of unequal values and broken inputs. Three planted faults are applied by sign-off to a copy: `tests/faults/swapped_iq.patch` exchanges i and q at the phase generator and must fail the function row, `tests/faults/slice_unit_wrong_bit.patch` gives one unit of bank bit 4 to trim bit 2 in the layout script and must fail LVS, and `tests/faults/trim_wrong_level.patch` makes the trim search clear the bit under test on a compare of 1 and must fail the logic bench row.
 
 ### Cost
 
@@ -319,6 +237,6 @@ One run of each bench at ss_cold_bcs, with the start of `signoff sim` included, 
 | tcl/ | measurements, element runs, the code map, the finger merge, the model's parameter file and the readers of the logic and flow reports |
 | model/ | the real-number model of the element |
 | layout/ | the Magic script of the drawn slice and the configuration of its extraction |
-| tests/ | tests of the measurements, the code map, the finger merge, the model and the report readers, test inputs in tests/cases, planted faults in tests/faults |
+| tests/ | tests of the measurements, the code map, the finger merge, the model, the report readers and the datasheet's plots, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design failures and the picture of the slice with its script |
+| doc/ | the datasheet with its plots and their script, design review, design failures and the picture of the slice with its script |
