@@ -107,7 +107,7 @@ The static lines are driven by ``beam_ctrl``, which is synthesised from ``rtl/be
 Control timing
 ~~~~~~~~~~~~~~
 
-phase, trim_in and trim_load are sampled on the rising edge of clk. They must arrive within 6 ns (30% of the period) after the edge that launches them, which is the budget that the flow times. A new phase code reaches alpha and quad on the second rising edge after it is sampled, and both change on the same edge. A code written by trim_load reaches trim on the following edge.
+phase, trim_in and trim_load are sampled on the rising edge of clk. They must arrive within 6 ns (30% of the period) after the edge that launches them, which is the budget that the flow times. alpha and quad change together one clock after the edge that samples a new phase code. A code written by trim_load reaches trim one clock after the edge that loads it.
 
 trim_start, trim_valid and trim_cmp can be asynchronous to clk, because each passes a two-stage synchroniser. trim_cmp must be stable at least one clock period before trim_valid rises, and trim_valid must fall before the next step. The logic testbench covers answers that come 16 to 55 clocks after the trim code moves and trim_valid high for 4 to 15 clocks, so you should keep the handshake within those ranges.
 
@@ -179,7 +179,7 @@ At the ss corners a release from 157 to 178 ps before an edge starts one output 
 Performance
 -----------
 
-The table gives every row of the specification at each corner, as printed by the last recorded sign-off. Most rows come from transistors: the schematic of the divider, phase generator, mixer, buses and idle load, with estimated wire loads, and the eight slices as extracted from their layout. The slice row comes from the drawn slice alone, extracted, and the model rows come from the real-number model (``model/beam_model.sv``) with its parameters from block runs at the same corner. The conditions of each bench are given under Verification in the README. Rows that are not met are listed with their cause in ``signoff/pending``.
+The table gives every row of the specification at each corner, as printed by the last recorded sign-off, with the name of each row in the sign-off in parentheses. Most rows come from transistors: the schematic of the divider, phase generator, mixer, buses and idle load, with estimated wire loads, and the eight slices as extracted from their layout. The slice row comes from the drawn slice alone, extracted, and the model rows come from the real-number model (``model/beam_model.sv``) with its parameters from block runs at the same corner. The conditions of each bench are given under Verification in the README. Rows that are not met are listed with their cause in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +194,7 @@ The table gives every row of the specification at each corner, as printed by the
      - Met
      - From
      - Run
-   * - Quadrant step, codes 0 to 8
+   * - Quadrant step, codes 0 to 8 (``function_tt``, ``function``)
      - 80 to 100 deg
      - 88.3 deg
      - 90.6 deg
@@ -203,7 +203,7 @@ The table gives every row of the specification at each corner, as printed by the
      - yes
      - transistors, extracted slices
      - A
-   * - Start-up to four ordered phases
+   * - Start-up to four ordered phases (``startup``)
      - 20 ns or less
      - 3.75 ns
      - 4.34 ns
@@ -212,7 +212,7 @@ The table gives every row of the specification at each corner, as printed by the
      - yes
      - transistors, extracted slices
      - A
-   * - S11 at 2.4 GHz after trim
+   * - S11 at 2.4 GHz after trim (``s11``)
      - -8 dB or less
      - -12.7 dB
      - -11.3 dB
@@ -221,7 +221,7 @@ The table gives every row of the specification at each corner, as printed by the
      - yes, at trim code 0 everywhere
      - transistors, extracted slices
      - A
-   * - RMS phase error, eight codes
+   * - RMS phase error, eight codes (``phase_error``)
      - 3.0 deg or less
      - 2.26 deg
      - 2.17 deg
@@ -230,7 +230,7 @@ The table gives every row of the specification at each corner, as printed by the
      - yes
      - transistors, extracted slices
      - A
-   * - RMS phase error with mismatch, three seeds
+   * - RMS phase error with mismatch, three seeds (``phase_error_mismatch``)
      - 3.0 deg or less
      - 2.02 to 2.29 deg
      -
@@ -239,7 +239,7 @@ The table gives every row of the specification at each corner, as printed by the
      - yes
      - transistors, extracted slices
      - A
-   * - RMS amplitude error, eight codes
+   * - RMS amplitude error, eight codes (``amplitude_error``)
      - 0.5 dB or less
      - 0.07 dB
      - 0.12 dB
@@ -248,7 +248,7 @@ The table gives every row of the specification at each corner, as printed by the
      - yes
      - transistors, extracted slices
      - A
-   * - Conversion gain, four coherent elements
+   * - Conversion gain, four coherent elements (``conversion_gain``)
      - -9 dB or more
      - -6.60 dB
      - -7.71 dB
@@ -257,7 +257,7 @@ The table gives every row of the specification at each corner, as printed by the
      - yes
      - transistors, extracted slices
      - A
-   * - Supply power
+   * - Supply power (``power``)
      - 40 mW or less at tt
      - 51.3 mW
      -
@@ -266,7 +266,7 @@ The table gives every row of the specification at each corner, as printed by the
      - no
      - transistors, extracted slices
      - A
-   * - Noise figure (stretch row, an estimate from .noise)
+   * - Noise figure, estimate from .noise, stretch row (``noise_figure``)
      - 20 dB or less
      - 0.65 dB
      - -0.39 dB
@@ -275,7 +275,7 @@ The table gives every row of the specification at each corner, as printed by the
      - see below
      - transistors, extracted slices
      - A
-   * - RMS phase error of the slice's own weights, eight codes
+   * - RMS phase error of the slice's own weights, eight codes (``slice_phase_error``)
      - 3.0 deg or less
      - 1.55 deg
      - 2.67 deg
@@ -284,7 +284,7 @@ The table gives every row of the specification at each corner, as printed by the
      - at tt, ss_cold and ff_hot
      - drawn slice alone, extracted
      - B
-   * - Model RMS phase error, 32 codes
+   * - Model RMS phase error, 32 codes (``model_phase_error``)
      - 3.0 deg or less
      - 1.95 deg
      - not run
@@ -293,7 +293,7 @@ The table gives every row of the specification at each corner, as printed by the
      - at tt and ss_hot
      - model
      - C
-   * - Model RMS amplitude error, 32 codes
+   * - Model RMS amplitude error, 32 codes (``model_amplitude_error``)
      - 0.5 dB or less
      - 0.07 dB
      - not run
@@ -302,7 +302,7 @@ The table gives every row of the specification at each corner, as printed by the
      - at tt and ss_hot
      - model
      - C
-   * - Model against transistors, largest phase difference over codes 0 to 7
+   * - Model against transistors, largest phase difference over codes 0 to 7 (``model_agreement``)
      - 1.5 deg or less
      - 1.28 deg
      - not run
@@ -311,7 +311,7 @@ The table gives every row of the specification at each corner, as printed by the
      - at tt and ss_hot
      - model and transistors
      - C
-   * - Input P1dB
+   * - Input P1dB (``p1db``)
      - -3 dBm or more
      -
      -
@@ -320,7 +320,7 @@ The table gives every row of the specification at each corner, as printed by the
      - not built yet
      - model
      -
-   * - Two-element null depth, three seeds
+   * - Two-element null depth, three seeds (``null_depth``)
      - 25 dB or more
      -
      -
@@ -352,23 +352,23 @@ The control logic has no corner of the element. Its testbench and reset test run
      - Limit
      - Result
      - Met
-   * - Logic testbench, failed checks
+   * - Logic testbench, failed checks (``logic_bench``)
      - 0
      - 0 of 3526
      - yes
-   * - Reset test, unknown outputs
+   * - Reset test, unknown outputs (``logic_reset``)
      - 0
      - 0
      - yes
-   * - Routed logic, detailed-route and antenna violations
+   * - Routed logic, detailed-route and antenna violations (``flow_violations``)
      - 0
      - 0
      - yes
-   * - Routed logic, worst setup or hold slack at the slow corner, 5% derate
+   * - Routed logic, worst setup or hold slack at the slow corner, 5% derate (``flow_slack_slow``)
      - 0 ns or more
      - 0.550 ns (hold)
      - yes
-   * - Routed logic, worst setup or hold slack at the fast corner, 5% derate
+   * - Routed logic, worst setup or hold slack at the fast corner, 5% derate (``flow_slack_fast``)
      - 0 ns or more
      - 0.081 ns (hold)
      - yes
