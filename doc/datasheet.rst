@@ -174,7 +174,7 @@ lorst must never fall between 180 and 85 ps before a rising edge of lop. Inside 
      - on E + 1
      - on E
 
-At the ss corners a release from 157 to 178 ps before an edge starts one output period late in the same phase. The table was measured before the LO inputs got their own bias. The startup bench covers the window with the present divider: every element bench releases lorst 50 ps before a rising edge, and the startup bench also releases it 5 ps inside both ends of the allowed span at every corner and finds the ph0 edges unmoved.
+At the ss corners a release from 157 to 178 ps before an edge starts one output period late in the same phase. The table was measured before the LO inputs got their own bias. The startup bench covers the window with the present divider. It releases lorst 50 ps before a rising edge, as every element bench does, and also 5 ps inside both ends of the window at every corner, and finds the ph0 edges unmoved.
 
 Performance
 -----------
@@ -376,7 +376,47 @@ The control logic has no corner of the element. Its testbench and reset test run
 Curves
 ~~~~~~
 
-The plots below are written by ``doc/plot_datasheet.py`` (``make datasheet RUN=FOLDER``) from the bench logs of one run folder. The present plots come from ``/tmp/runs/phase_new``, which holds ``signoff sim signoff/beam.toml phase --corner tt,ss_cold,ss_hot,ff_hot --samples 0`` of the design as it stands after the last recorded sign-off. They are not from the run of the table above.
+The plots below are written by ``doc/plot_datasheet.py`` (``make datasheet RUN=FOLDER``) from the bench logs of one run folder, and the model curves from the model and parameter files that the phase bench leaves there. The present plots come from the phase bench at four corners, run as ``signoff sim signoff/beam.toml phase --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4 --out /tmp/runs/phase_new``. That run has the slice switches and phase generator of the change that followed the sign-off of the table, so its figures differ from the table. It has no match bench, so the trim steps come from the search of the phase bench, which is the same search. The run printed these figures (transistors with the extracted slices, and the model):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - RMS phase error, eight codes
+     - 2.141 deg
+     - 2.209 deg
+     - 3.057 deg
+     - 2.750 deg
+   * - RMS amplitude error, eight codes
+     - 0.065 dB
+     - 0.084 dB
+     - 0.171 dB
+     - 0.045 dB
+   * - Conversion gain, four coherent elements
+     - -6.814 dB
+     - -8.597 dB
+     - -9.419 dB
+     - -6.498 dB
+   * - Model RMS phase error, 32 codes
+     - 2.058 deg
+     - 2.245 deg
+     - 2.662 deg
+     - 2.420 deg
+   * - Model RMS amplitude error, 32 codes
+     - 0.101 dB
+     - 0.074 dB
+     - 0.061 dB
+     - 0.095 dB
+   * - Model against transistors, largest difference over codes 0 to 7
+     - 1.166 deg (code 1)
+     - 2.196 deg (code 0)
+     - 0.946 deg (code 3)
+     - 0.822 deg (code 7)
 
 .. figure:: datasheet_codes.png
 

@@ -187,16 +187,21 @@ def plot_all(run, target, transistors, model, searches, search_bench):
     metadata = {"Software": "doc/plot_datasheet.py", "Source": str(run)}
     written = []
 
-    def save(figure, name):
+    def save(figure, name, legend=False):
         path = target / name
-        figure.tight_layout()
-        figure.savefig(path, dpi=100, metadata=metadata)
+        if legend:
+            handles, labels = figure.axes[0].get_legend_handles_labels()
+            figure.legend(handles, labels, loc="lower center", ncol=len(labels), fontsize=7, frameon=False)
+            figure.tight_layout(rect=(0, 0.07, 1, 1))
+        else:
+            figure.tight_layout()
+        figure.savefig(path, dpi=90, metadata=metadata)
         plt.close(figure)
         print(f"plot_datasheet: wrote {path} ({path.stat().st_size // 1024} kB)")
         written.append(path)
 
     # eight transistor codes
-    figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 2.6))
+    figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 2.8))
     for corner, codes in transistors.items():
         left.plot(range(CODES), codes["error_deg"], marker="o", markersize=3, label=corner)
         right.plot(range(CODES), codes["amp_db"], marker="o", markersize=3, label=corner)
@@ -204,12 +209,11 @@ def plot_all(run, target, transistors, model, searches, search_bench):
     right.set(xlabel="phase code", ylabel="amplitude (dB)", title="Amplitude about the mean, transistors")
     for axes in (left, right):
         axes.set_xticks(range(CODES))
-    left.legend(fontsize=7)
-    save(figure, "datasheet_codes.png")
+    save(figure, "datasheet_codes.png", legend=True)
 
     # model codes
     if model:
-        figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 2.6))
+        figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 2.8))
         for corner, codes in model.items():
             left.plot(range(MODEL_CODES), codes["error_deg"], marker=".", markersize=3, label=corner)
             right.plot(range(MODEL_CODES), codes["amp_db"], marker=".", markersize=3, label=corner)
@@ -217,8 +221,7 @@ def plot_all(run, target, transistors, model, searches, search_bench):
         right.set(xlabel="phase code", ylabel="amplitude (dB)", title="Amplitude about the mean, model")
         for axes in (left, right):
             axes.set_xticks(range(0, MODEL_CODES + 1, CODES))
-        left.legend(fontsize=7)
-        save(figure, "datasheet_model.png")
+        save(figure, "datasheet_model.png", legend=True)
     else:
         print("plot_datasheet: no corner ran the model, so datasheet_model.png is not written")
 
