@@ -475,7 +475,7 @@ The element follows the resistor-to-slice transformation of the 65 nm receiver o
    * - Offset capacitors
      - 1/16 offset capacitors
      - the fixed part of each side held near 2 units, node capacitance included
-     - The switch junctions and wiring of the alpha nodes already fill the 2 units (41.5 fF, 2.1 units, per side at tt in the drawn slice), so no offset capacitor is drawn.
+     - The switch junctions and wiring of the alpha nodes already fill the 2 units (41.5 fF, 2.1 units, per side at tt in the drawn slice of the last recorded sign-off), so no offset capacitor is drawn.
    * - Divider reset
      - none described
      - lorst retimed on the LO input
