@@ -148,12 +148,12 @@ The plan of the element was reviewed before design work by reviewers who had no 
      - None within this plan. Scaling every slice capacitor to 62% moved Re(Z_in) by 3.2 ohm and scaling the sampling switches by less than 1 ohm (Design failures, "Trim search at code 0"). A compare on the input conductance or on the reflection, or a smaller mixer and pad capacitance, would centre the search; S11 meets its row at code 0. The trim range stays on the pending list.
      - Trim search in the ``match`` and ``phase`` benches at every corner, which print each compare.
    * - 28
-     - At ss_hot the ca and cb nodes keep 23 to 27% of the dumped voltage after z, and the residue shared again at r weighs most on the small side of a code, so both quadrant ends of the slice alone move inward (13.1 and 76.7 degrees) and the slice row read 4.02 degrees.
+     - At ss_hot the side of a slice that carries the bank settles to about 55% through s, and ca and cb keep 23 to 27% of the dumped voltage after z, so both quadrant ends of the slice alone move inward (13.1 and 76.7 degrees) and the slice row reads 4.02 degrees.
      - high
-     - xmzca and xmzcb went from 12 to 36 um and xmra and xmrb from 10 to 14 um; sizings on na and nb alone had ranged from 3.42 to 7.05 degrees. Each phase line carries 580 um of gate instead of 468 um, and the phase generator was scaled for it, which costs about 9 mW at tt (Design failures, "Quadrant ends of the drawn slice at ss_hot" and "Heavier phase lines after the slice change").
-     - ``slice`` bench of signoff/slice.toml at every corner, and ``make crossed-slice`` at the crossed corners.
+     - None landed. Emptying ca and cb at 36 um with xmra and xmrb at 14 um met the slice row (2.96 degrees) but cost the element 1.2 dB of gain and 0.1 degrees of phase error at ss_hot, where both rows then missed, so it was taken back (Design failures, "Quadrant ends of the drawn slice at ss_hot"). The element row at ss_hot passes (2.96 degrees) because the quarter-period delay between the two sides of a bus widens the quadrant. The slice row stays on the pending list.
+     - ``slice`` bench of signoff/slice.toml at every corner, and the ``phase`` bench of the element.
    * - 29
      - At sf_cold_hv (sf, 1.32 V, -40 C), a crossing that the supply and temperature ranges allow but no locked corner holds, the gap between neighbouring phases was 1.08 ps, because the clock buffers deliver the end of a phase through their NMOS and the start of the next through their PMOS.
      - medium
-     - The third buffer stage's NMOS went from 60 to 100 um (Design failures, "Gap closed at slow NMOS and fast PMOS").
+     - The third buffer stage's NMOS went from 60 to 81 um and the second stage's PMOS from 40 to 36 um (Design failures, "Gap closed at slow NMOS and fast PMOS").
      - ``make crossed``, the block benches at nine crossed corners, recorded in the README.

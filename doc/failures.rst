@@ -24,7 +24,9 @@ Switches sized for 5 tau at ss_hot
 Quadrant ends of the drawn slice at ss_hot
    The slice bench reads 4.02 degrees RMS at ss_hot, with code 0 at 13.1 and code 7 at 76.7 degrees against 5.6 and 84.4. The side that carries the bank settles to about 55% through s, while the side with the fixed part alone settles fully, so the small side weighs too much at both ends. Second attempt, switch sizes on na and nb scaled in the extracted netlist, with the phase lines driven as before (slice bench, ss_hot): bank switches at twice their width 5.64 degrees, at half 4.58, xmsa and xmsb doubled 3.91, xmra and xmrb doubled 3.91, both doubled 3.77. Every micron that speeds the large side adds to the fixed part, and the ends do not move. Third attempt, the charge that the bank carries between periods: xmza and xmzb at four and eight times their width gave 5.52 and 7.05 degrees, at a quarter 3.57, and removed 3.42 degrees, with the ends at 12.1 and 77.7 degrees. Scaling the bank and 3/4 capacitors to 80% or 120% with xmza and xmzb removed gave 3.45 and 3.50 degrees, because settling and the fixed part trade against each other. With the best of these ends, 12.1 and 77.7 degrees, the two end codes alone leave 3.3 degrees RMS whatever the map, so no sizing on na and nb meets 3.0 degrees at ss_hot. These runs are benches/slice.tcl on copies of the extracted netlist with widths, junction areas and capacitor sizes scaled, not redrawn layouts.
 
-   The crossed-corner runs then found the larger cause on the 3/4 capacitors: at 105 C xmzca and xmzcb leave 23 to 27% of the dumped voltage on ca and cb (15 to 20% at -40 C), and that residue is shared again at the next r, where it weighs most on the small side of a code. On the same scaled netlists, with the slice bench's line load scaled to match, xmzca and xmzcb at 24 um read 3.01 degrees at ss_hot and 3.20 at ss_hot_bcs, with xmra and xmrb at 14 um as well 2.83 and 3.00, and at 36 um with 14 um 2.72 and 2.90 (tt 1.68, ss_cold 2.30, ff_hot 1.64 for the 24/14 um step). The slice now has xmzca and xmzcb at 36 um and xmra and xmrb at 14 um, drawn and extracted. Each phase line carries 580 um of gate instead of 468 um, and the slice bench, whose line load is now computed from the schematic, reads 1.56, 2.31, 2.96 and 1.58 degrees at tt, ss_cold, ss_hot and ff_hot with the code map chosen again, and 2.96 degrees at ss_hot_bcs. The phase generator was scaled for the heavier lines (see the phase generator entry), which costs about 9 mW at tt.
+   The crossed-corner runs then found the larger cause on the 3/4 capacitors: at 105 C xmzca and xmzcb leave 23 to 27% of the dumped voltage on ca and cb (15 to 20% at -40 C), and that residue is shared again at the next r, where it weighs most on the small side of a code. On the same scaled netlists, with the slice bench's line load scaled to match, xmzca and xmzcb at 24 um read 3.01 degrees at ss_hot and 3.20 at ss_hot_bcs, with xmra and xmrb at 14 um as well 2.83 and 3.00, and at 36 um with 14 um 2.72 and 2.90 (tt 1.68, ss_cold 2.30, ff_hot 1.64 for the 24/14 um step).
+
+   The fourth attempt drew that step: xmzca and xmzcb at 36 um and xmra and xmrb at 14 um, each phase line at 580 um of gate instead of 468 um, the phase generator scaled by about 1.24 for it, and the code map chosen again. The slice bench then read 1.56, 2.31, 2.96 and 1.58 degrees at tt, ss_cold, ss_hot and ff_hot and 2.96 at ss_hot_bcs, so the slice row was met. The element went the other way (phase bench at the four corners, transistors with the extracted slices): 3.06 degrees RMS at ss_hot against 2.96 before, conversion gain -9.42 dB at ss_hot against -8.18, model agreement 2.20 degrees at ss_cold, and 60.3 mW at tt against 51.3. The element's quadrant at ss_hot spanned 67.7 degrees against 68.0 before, so the residue on ca and cb was not what compressed the element's ends. Emptying ca and cb fully also removed the bus charge that the residue carried into the next period, which is where the gain went. The slice, the phase generator and the code map went back to the 468 um lines, and the slice row stays on the pending list. The slice bench alone, with its DC input and a fixed load on its buses, does not show the element's compression at ss_hot, so a mend of the slice row must be judged in the element too.
 
 Fast corner worse than typical at the quadrant ends
    cap_bcs shrinks the units but not the junctions, so the fixed part is relatively larger at ff_hot (7.73 degrees at code 0 against 6.84 at tt). No fix yet; the end phases stay on the pending list.
@@ -123,10 +125,10 @@ Buffer duty set by the input threshold
    With 56 ps input edges, 2 um less PMOS in the first buffer stage moved the pulse width by 33 ps at ss_cold and 10 ps at tt. Cross-coupled inverters between complementary buffer nodes cut the duty error to about 4 ps across corners, but they slowed the edges into the NAND and cost 2 mW, and the pulse then collapsed at ss_hot. They were removed.
 
 Gap closed at slow NMOS and fast PMOS
-   The crossed-corner runs put the gap at 1.08 ps at sf_cold_hv (sf, 1.32 V, -40 C). The end of a phase passes the clock buffer through its NMOS in stages 1 and 3 and the start of the next through its PMOS, so with slow NMOS and fast PMOS the end arrives 13.7 ps late, and the NAND and final stage win back only 14.9 ps at the high supply. Every single device that opened the gap there moved the ss_hot gap and peak two to three times as much. The third buffer stage's NMOS went from 60 to 100 um and the second stage's PMOS stays weak, which gives 3.73 ps at sf_cold_hv.
+   The crossed-corner runs put the gap at 1.08 ps at sf_cold_hv (sf, 1.32 V, -40 C). The end of a phase passes the clock buffer through its NMOS in stages 1 and 3 and the start of the next through its PMOS, so with slow NMOS and fast PMOS the end arrives 13.7 ps late, and the NAND and final stage win back only 14.9 ps at the high supply. Every single device that opened the gap there moved the ss_hot gap and peak two to three times as much. The third buffer stage's NMOS went from 60 to 81 um and the second stage's PMOS from 40 to 36 um, which gives 3.76 ps at sf_cold_hv with 95.16% of vdd at ss_hot. The phases bench now ramps its supply from zero, because its operating point from 70% failed at sf_cold_hv with these sizes.
 
 Heavier phase lines after the slice change
-   The slice's stronger 3/4-capacitor emptying raised each phase line from 468 to 580 um of gate, and the generator then reached 91.4% of vdd at ss_hot. Scaling the final stage, the NAND and the clock buffers by about 1.24 together with the buffer change above gave 97.3% at ss_hot and 54.9 mW at tt; a stronger third-stage NMOS (110 um) narrowed the ss_hot phase to 79.8 ps. The final 275/240 um stage with 104 um stacks holds 96.0% at ss_hot and 85.4 ps, for 53.8 mW at tt in the block bench.
+   With 580 um of gate on each line, the generator reached 91.4% of vdd at ss_hot. Scaling the final stage, the NAND and the clock buffers by about 1.24 gave 97.3% at ss_hot and 54.9 mW at tt, and a final 275/240 um stage with 104 um stacks 96.0% and 53.8 mW. The slice change was taken back (see the quadrant ends of the drawn slice), and the generator with it.
 
 Element benches
 ---------------

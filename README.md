@@ -48,13 +48,13 @@ The divider's converters are DC coupled to the CML ring, so while lorst is high 
 | i to q (90 +- 1 deg) | 89.98 deg | 89.95 deg | 89.95 deg | 89.99 deg |
 | settled after the release | 0.90 ns | 1.40 ns | 1.41 ns | 0.44 ns |
 | divider power | 6.22 mW | 4.06 mW | 4.23 mW | 9.00 mW |
-| phase width at half supply (80 ps or more) | 96.0 ps | 90.5 ps | 86.8 ps | 98.4 ps |
-| gap between phases (3 ps or more) | 8.2 ps | 13.6 ps | 17.4 ps | 5.8 ps |
-| phase peak (95% of vdd or more) | 104.5% | 99.5% | 95.2% | 103.5% |
-| phase generator power | 44.8 mW | 33.0 mW | 32.3 mW | 58.1 mW |
-| gate per phase line, from the charge of one edge | 814 fF | 755 fF | 703 fF | 830 fF |
+| phase width at half supply (80 ps or more) | 94.4 ps | 90.1 ps | 85.6 ps | 95.9 ps |
+| gap between phases (3 ps or more) | 9.8 ps | 14.0 ps | 18.6 ps | 8.3 ps |
+| phase peak (95% of vdd or more) | 104.5% | 99.8% | 95.2% | 103.6% |
+| phase generator power | 45.3 mW | 33.5 mW | 32.6 mW | 59.0 mW |
+| gate per phase line, from the charge of one edge | 816 fF | 759 fF | 704 fF | 836 fF |
 
-The phases of neighbouring lines cross at 32 to 39% of vdd, so two mixer switches conduct together for a few picoseconds at each handover. The idle load of the bench runs its own divider and phase generator on vddidle, and its ph0 edges land within 3 ps of the element's at every corner (`idle_skew_ps` of the function bench).
+The phases of neighbouring lines cross at 32 to 35% of vdd, so two mixer switches conduct together for a few picoseconds at each handover. The idle load of the bench runs its own divider and phase generator on vddidle, and its ph0 edges land within 3 ps of the element's at every corner (`idle_skew_ps` of the function bench).
 
 ## Slice layout
 
