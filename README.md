@@ -203,8 +203,8 @@ These runs are too long for sign-off and are started by make targets from `bench
 | make mismatch-slow | the phase bench at ss_hot on three mismatch seeds | 3.07, 3.28 and 3.06 deg RMS (2.96 deg without mismatch), so all three seeds miss 3.0 deg at ss_hot; amplitude 0.21 to 0.30 dB; 69.5 CPU minutes with the nominal run, beside another sign-off |
 | make codemap-char | the extracted slice at all four corners, all 32 bank codes, then the code map | end phases 8.0 and 81.8 deg at tt, 10.0 and 80.0 deg at ss_hot, 6.5 CPU minutes |
 | make compress | five RF levels from -20 to +5 dBm at every corner, the sweep for the compression fit | at tt: -19.36 dB small-signal gain, 1.80 dB compression at +5 dBm (the run before the last change of tolerance) |
-| make crossed | the divider, phases and function benches at the nine crossed corners below, from `benches/crossed.toml` | every block figure met, gap 3.7 ps or more and peak 96.4% or more; 25 CPU minutes on 3 cores |
-| make crossed-slice | the slice bench at the same corners, from `benches/crossed_slice.toml` | 1.38 to 2.96 deg (ss_hot_bcs), every corner met |
+| make crossed | the divider, phases and function benches at the nine crossed corners below, from `benches/crossed.toml` | every block figure met, gap 3.8 ps or more; 29 CPU minutes on 3 cores; it ends in an error because `signoff sim` holds the power row at every corner |
+| make crossed-slice | the slice bench at the same corners, from `benches/crossed_slice.toml` | 1.45 to 2.74 deg, and 3.77 deg at ss_hot_bcs, which misses |
 
 #### Crossed corners
 
@@ -230,17 +230,17 @@ The last two were added after the first seven had run. The gap between phases wa
 | i to q (90 +- 1 deg) | 89.97 deg | 89.97 deg | 89.98 deg | 89.97 deg | 89.99 deg | 89.97 deg | 89.97 deg | 89.98 deg | 89.96 deg |
 | settled after the release (2 ns or less) | 0.97 ns | 0.97 ns | 0.90 ns | 0.92 ns | 0.84 ns | 0.94 ns | 0.94 ns | 0.87 ns | 0.95 ns |
 | divider power | 4.28 mW | 4.45 mW | 5.37 mW | 5.09 mW | 8.83 mW | 4.49 mW | 4.64 mW | 7.86 mW | 4.72 mW |
-| phase width at half supply (80 ps or more) | 89.5 ps | 85.8 ps | 91.7 ps | 91.6 ps | 97.4 ps | 95.6 ps | 86.9 ps | 99.9 ps | 82.8 ps |
-| gap between phases (3 ps or more) | 14.7 ps | 18.4 ps | 12.4 ps | 12.6 ps | 6.7 ps | 8.2 ps | 17.2 ps | 3.7 ps | 21.4 ps |
-| phase peak (95% of vdd or more) | 100.7% | 96.4% | 103.4% | 103.4% | 104.9% | 106.2% | 102.7% | 105.9% | 98.5% |
-| neighbouring phases cross at | 33% | 31% | 33% | 32% | 36% | 39% | 27% | 42% | 26% |
-| phase generator power | 39.5 mW | 38.6 mW | 44.9 mW | 45.0 mW | 69.0 mW | 42.4 mW | 42.1 mW | 65.5 mW | 41.6 mW |
-| quadrant step, codes 0 to 8 (80 to 100 deg) | 90.3 deg | 89.7 deg | 89.0 deg | 88.7 deg | 90.5 deg | 89.4 deg | 88.9 deg | 89.7 deg | 89.5 deg |
-| element supply power | 44.6 mW | 44.1 mW | 50.5 mW | 50.5 mW | 78.2 mW | 47.2 mW | 47.5 mW | 74.4 mW | 47.3 mW |
-| idle load ph0 against the element's | 1.7 ps | 2.2 ps | 2.1 ps | 2.1 ps | 1.7 ps | 1.4 ps | 2.2 ps | 1.4 ps | 2.6 ps |
-| drawn slice alone, RMS phase error (3.0 deg or less) | 2.36 deg | 2.96 deg | 2.02 deg | 1.76 deg | 1.39 deg | 1.85 deg | 1.76 deg | 1.38 deg | 2.08 deg |
+| phase width at half supply (80 ps or more) | 90.5 ps | 86.0 ps | 91.4 ps | 91.3 ps | 97.9 ps | 94.8 ps | 88.8 ps | 100.4 ps | 84.1 ps |
+| gap between phases (3 ps or more) | 13.7 ps | 18.2 ps | 12.7 ps | 12.9 ps | 6.3 ps | 9.4 ps | 15.3 ps | 3.8 ps | 20.1 ps |
+| phase peak (95% of vdd or more) | 100.3% | 95.7% | 103.3% | 103.2% | 104.8% | 105.9% | 102.7% | 105.6% | 98.3% |
+| neighbouring phases cross at | 35% | 31% | 33% | 32% | 37% | 37% | 30% | 42% | 28% |
+| phase generator power | 33.4 mW | 32.5 mW | 37.7 mW | 37.9 mW | 58.1 mW | 35.8 mW | 35.6 mW | 55.8 mW | 35.1 mW |
+| quadrant step, codes 0 to 8 (80 to 100 deg) | 90.3 deg | 89.8 deg | 88.8 deg | 88.2 deg | 90.5 deg | 89.1 deg | 88.4 deg | 89.7 deg | 89.2 deg |
+| element supply power | 38.3 mW | 37.9 mW | 43.4 mW | 43.3 mW | 67.2 mW | 40.5 mW | 40.9 mW | 63.9 mW | 40.7 mW |
+| idle load ph0 against the element's | -3.0 ps | -3.3 ps | -2.0 ps | -2.0 ps | -1.2 ps | -2.5 ps | -2.6 ps | -1.5 ps | -2.7 ps |
+| drawn slice alone, RMS phase error (3.0 deg or less) | 2.66 deg | 3.77 deg | 2.14 deg | 1.98 deg | 1.45 deg | 1.92 deg | 1.93 deg | 1.49 deg | 2.74 deg |
 
-The first run of these corners missed two figures, and both were mended. At sf_cold_hv the phases were 1.1 ps apart and crossed at 48% of vdd. The end of a phase passes the clock buffer through xn1, xp2 and xn3 of `beam_phases_buffer`, and the start of the next phase through xp1, xn2 and xp3, so with slow NMOS and fast PMOS the ending clock line reached the NAND 13.7 ps after the starting one, and the NAND and the final stage won back only 14.9 ps at the high supply. xn3 now has 100 um instead of 60 um. At ss_hot_bcs the drawn slice read 3.98 deg, close to its 4.02 deg at ss_hot then. The z switches of the 3/4 capacitors (xmzca, xmzcb) left 23 to 27% of the dumped voltage on ca and cb at 105 C, against 15 to 20% at -40 C, and that residue, shared again at the next r phase, counts for more on the small side of a code, so both ends of the quadrant moved inward. xmzca and xmzcb now have 36 um and xmra and xmrb 14 um, and the phase generator was scaled for the heavier lines. The table holds the figures after both changes.
+The first run of these corners missed two figures. At sf_cold_hv the phases were 1.1 ps apart and crossed at 48% of vdd. The end of a phase passes the clock buffer through xn1, xp2 and xn3 of `beam_phases_buffer`, and the start of the next phase through xp1, xn2 and xp3, so with slow NMOS and fast PMOS the ending clock line reached the NAND 13.7 ps after the starting one, and the NAND and the final stage won back only 14.9 ps at the high supply. xn3 now has 81 um instead of 60 um and xp2 36 um instead of 40 um, and the gap there is 3.8 ps. At ss_hot_bcs the drawn slice reads 3.77 deg, as it misses at ss_hot, so the fast passives do not help. The z switches of the 3/4 capacitors (xmzca, xmzcb) leave 23 to 27% of the dumped voltage on ca and cb at 105 C, against 15 to 20% at -40 C, and that residue, shared again at the next r phase, counts for more on the small side of a code, so both ends of the quadrant move inward. Emptying them at 36 um met the slice row but cost the element its gain and phase rows at ss_hot (see Design failures), so it stands in `signoff/pending` as crossed_slice_ss_hot_bcs. The table holds the figures of the present design.
 
 Power is only limited at tt, but `signoff sim` judges the power row at every corner that it is given, so `make crossed` prints it as missed and exits with an error. At ss_cold_bcs, sf_cold and sf_cold_hv the operating point fails in the function bench, whose supply starts at zero, and in the phases bench, whose supply starts at 70%, and ngspice falls back to a transient start. Those figures are kept, because the divider of the element is held in reset through the start, the phases bench is driven from sources, and every figure is read several periods later.
 
