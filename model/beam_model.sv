@@ -199,6 +199,7 @@ module beam_model;
     initial begin
         string path;
         complex_t output_phasor, impedance;
+        real level_dbm;
         if (!$value$plusargs("params=%s", path))
             $fatal(1, "beam_model: give the parameter file as +params=PATH");
         read_parameters(path);
@@ -206,6 +207,19 @@ module beam_model;
         impedance = z_input(c_sampled[bank_of[0]]);
         $display("beam_model: %s, R_BB %.1f ohm, Re(Zin) %.1f ohm and RF node %.4e V at bank code %0d", path,
             r_baseband(c_sampled[bank_of[0]]), impedance.re, rf_node(c_sampled[bank_of[0]]), bank_of[0]);
+        // sweep the source level on phase code 0
+        // The level is the available power of the 50 ohm source, so the Rapp
+        // factor sees the RF node that each level gives.
+        if ($test$plusargs("sweep")) begin
+            for (int step = 0; step <= 1000; step++) begin
+                level_dbm = -30.0 + 0.05 * step;
+                rf_amplitude = $sqrt(8.0 * r_source * 1.0e-3 * $pow(10.0, level_dbm / 10.0));
+                output_phasor = v_output(0);
+                $display("model_level %.3f %.6e %.6e", level_dbm, rf_amplitude, cx_abs(output_phasor));
+            end
+            $finish;
+        end
+
         // print one phasor per phase code
         for (int code = 0; code < CODES; code++) begin
             output_phasor = v_output(code);

@@ -64,7 +64,8 @@ proc element::control_sources {schedule vdd} {
 
 # write one element deck
 # settings: params (dict), schedule, stop, start (first time that a
-# measurement reads), vectors (expressions written to the table in this order).
+# measurement reads), vectors (expressions written to the table in this order),
+# and optionally lines (extra deck lines after the rig).
 # The rig holds the sources and loads around the element.
 # Saving begins half a nanosecond early, because ngspice's first saved point
 # lies a little after the start that it is given.
@@ -82,6 +83,9 @@ proc element::deck {folder name settings {rig element_rig.inc}} {
     }
     if {[llength $params] > 0} {
         lappend lines ".param [join $params { }]"
+    }
+    if {[dict exists $settings lines]} {
+        lappend lines {*}[dict get $settings lines]
     }
     lappend lines {*}[control_sources [dict get $settings schedule] $vdd]
     set vectors [dict get $settings vectors]

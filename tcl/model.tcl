@@ -96,21 +96,30 @@ proc model::characterise {folder header netlist trim} {
 }
 
 # write the parameter file of one corner
-# settings: corner f_if trim r_on_ohm c_bb_f rf_amplitude. map: phase code to {bank quad}.
+# settings: corner f_if trim r_on_ohm c_bb_f rf_amplitude, and rapp_smoothness
+# with rapp_saturation once a compression fit exists. map: phase code to {bank quad}.
 proc model::write_parameters {path settings banks map} {
     variable f_lo
     variable r_source
     variable rapp_smoothness
     variable rapp_saturation
+    if {[dict exists $settings rapp_smoothness] && [dict exists $settings rapp_saturation]} {
+        set smoothness [dict get $settings rapp_smoothness]
+        set saturation [dict get $settings rapp_saturation]
+        set note [list "# Rapp compression fitted to the transistor power sweep at this corner."]
+    } else {
+        set smoothness $rapp_smoothness
+        set saturation $rapp_saturation
+        set note [list "# No compression fit in this run, so the Rapp saturation level lies far above any" \
+            "# RF level of the benches and the model does not compress."]
+    }
     if {[llength $banks] != 32} {
         error "model: [llength $banks] characterised bank codes, not 32"
     }
     if {[dict size $map] != 32} {
         error "model: [dict size $map] phase codes in the map, not 32"
     }
-    set lines [list "# Beam element model parameters at [dict get $settings corner]" \
-        "# The compression fit does not exist yet, so the Rapp saturation level lies far above any" \
-        "# RF level of the benches and the model does not compress." \
+    set lines [list "# Beam element model parameters at [dict get $settings corner]" {*}$note \
         [format "f_lo_hz %.6e" $f_lo] \
         [format "f_if_hz %.6e" [dict get $settings f_if]] \
         [format "r_source_ohm %.3f" $r_source] \
@@ -119,8 +128,8 @@ proc model::write_parameters {path settings banks map} {
         "trim_code [dict get $settings trim]" \
         [format "input_v %.4f" $slicechar::input] \
         [format "rf_amplitude_v %.4f" [dict get $settings rf_amplitude]] \
-        [format "rapp_smoothness %.3f" $rapp_smoothness] \
-        [format "rapp_saturation_v %.3f" $rapp_saturation] \
+        [format "rapp_smoothness %.4f" $smoothness] \
+        [format "rapp_saturation_v %.4f" $saturation] \
         "# bank code, alpha-side and 1-alpha-side voltage, sampled capacitance"]
     set code 0
     foreach bank $banks {
@@ -183,6 +192,43 @@ proc model::run {binary path} {
         error "model: vvp failed on $path: $output"
     }
     return [read_output $output]
+}
+
+# read the model's level sweep
+# Returns {levels_dbm gains_db}, the gain being the output over the source amplitude.
+proc model::read_sweep {output} {
+    set levels {}
+    set gains {}
+    foreach line [split $output \n] {
+        if {[string match FATAL* $line] || [string match *ERROR* $line]} {
+            error "model: $line"
+        }
+        if {![regexp {^model_level\s} $line]} {
+            continue
+        }
+        if {[llength $line] != 4} {
+            error "model: garbled line '$line'"
+        }
+        lassign $line - level amplitude magnitude
+        if {![slicechar::finite $level] || ![slicechar::finite $amplitude] || ![slicechar::finite $magnitude]
+                || $amplitude <= 0.0 || $magnitude <= 0.0} {
+            error "model: garbled line '$line'"
+        }
+        lappend levels $level
+        lappend gains [expr {20.0 * log10($magnitude / $amplitude)}]
+    }
+    if {[llength $levels] < 100} {
+        error "model: the level sweep printed [llength $levels] levels, too few for a sweep"
+    }
+    return [list $levels $gains]
+}
+
+# run the model's level sweep on one parameter file
+proc model::run_sweep {binary path} {
+    if {[catch {exec vvp -n $binary +params=$path +sweep 2>@1} output]} {
+        error "model: vvp failed on $path: $output"
+    }
+    return [read_sweep $output]
 }
 
 # model figures against the ideal steps and the transistor codes
