@@ -29,6 +29,7 @@ test:
 	$(TCLSH) tests/test_merge_fingers.tcl
 	$(TCLSH) tests/test_reports.tcl
 	$(TCLSH) tests/test_model.tcl
+	$(TCLSH) tests/test_compress.tcl
 
 # slice characterised at every corner, then the code map chosen from all four
 codemap-char:
@@ -48,9 +49,9 @@ idle-check:
 blocks:
 	signoff sim signoff/beam.toml divider phases --corner $(CORNERS) --out build/blocks
 
-# transistor power sweep for the compression fit, at every corner
+# power sweep, Rapp fit and model P1dB at every corner, as in sign-off
 compress:
-	signoff sim benches/records.toml compress --corner $(CORNERS) --out build/compress
+	signoff sim signoff/beam.toml compress --corner $(CORNERS) -j 2 --out build/compress
 
 # three mismatch samples of the phase bench at the slow hot corner
 mismatch-slow:

@@ -194,6 +194,24 @@ proc model::run {binary path} {
     return [read_output $output]
 }
 
+# RF node amplitude per volt of source, from the model's first line
+proc model::node_gain {binary path} {
+    if {[catch {exec vvp -n $binary +params=$path 2>@1} output]} {
+        error "model: vvp failed on $path: $output"
+    }
+    if {![regexp {RF node (\S+) V} $output -> node] || ![slicechar::finite $node] || $node <= 0.0} {
+        error "model: no RF node in the output on $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^rf_amplitude_v\s+(\S+)\s*$} $text -> amplitude]
+            || ![slicechar::finite $amplitude] || $amplitude <= 0.0} {
+        error "model: no RF amplitude in $path"
+    }
+    return [expr {$node / $amplitude}]
+}
+
 # read the model's level sweep
 # Returns {levels_dbm gains_db}, the gain being the output over the source amplitude.
 proc model::read_sweep {output} {
