@@ -79,6 +79,8 @@ puts -nonewline $channel $text
 close $channel
 set source [expr {0.3 * pow(pow(10.0, 0.2) - 1.0, 0.25) / $node_gain}]
 set wanted [expr {10.0 * log10($source * $source / 8.0 / 50.0 / 1e-3)}]
+expect_near "RF node per volt of source" [model::node_gain $binary [file join $cases model_ideal.txt]] [expr {9.1037e-3 / 0.02}] 1e-4
+expect_error "RF node from a broken file" [list model::node_gain $binary [file join $cases model_no_ron.txt]]
 lassign [model::run_sweep $binary $squeezed] model_levels model_gains
 expect_near "model P1dB with a known fit" [compress::p1db $model_levels $model_gains] $wanted 0.01
 expect_error "model without compression" {compress::p1db {*}[model::run_sweep $binary [file join $cases model_ideal.txt]]}
