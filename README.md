@@ -23,7 +23,7 @@ madrona-beam is a hard IP macro on IHP SG13G2: one element of an all-passive swi
 
 ## Results
 
-Every figure below comes from transistors: the schematic of the divider, phase generator, mixer, buses and idle load, with estimated wire loads, and the eight slices as extracted from their layout. They were printed by `signoff run signoff/beam.toml` and `signoff run signoff/slice.toml` in `bash .ci/run` on a clean clone of this landing. Rows not met are listed with their cause in `signoff/pending`.
+Every figure below comes from transistors: the schematic of the divider, phase generator, mixer, buses and idle load, with estimated wire loads, and the eight slices as extracted from their layout. They were printed by `signoff run signoff/beam.toml` and `signoff run signoff/slice.toml` in `bash .ci/run` on a clean clone of an earlier landing. The P1dB row is a model figure, from the Rapp fit to a transistor power sweep on the same netlists at each corner (see Compression), printed by `signoff sim signoff/beam.toml compress --corner CORNER --samples 0` at each corner at this landing (what `make compress` runs) and not yet by a whole sign-off run. Rows not met are listed with their cause in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Met |
 |---|---|---|---|---|---|---|
@@ -38,7 +38,9 @@ Every figure below comes from transistors: the schematic of the divider, phase g
 | Noise figure (stretch, estimate from .noise) | 20 dB or less | 0.65 dB | -0.39 dB | 1.86 dB | 1.70 dB | see below |
 | Drawn slice alone, RMS phase error | 3.0 deg or less | 1.55 deg | 2.67 deg | 4.02 deg | 1.49 deg | at tt, ss_cold and ff_hot |
 | Model rows (model figures) | | | | | | see Model |
-| P1dB, null depth | | | | | | not built yet |
+| Input P1dB in band, model with the transistor fit | -3 dBm or more | 3.20 dBm | 7.55 dBm | 6.46 dBm | 2.17 dBm | yes |
+| Rapp fit residual, RMS over six levels | | 0.103 dB | 0.086 dB | 0.086 dB | 0.146 dB | |
+| Null depth | | | | | | not built yet |
 
 The control logic has no corner of the element. Its testbench and reset test run in Icarus, and its flow times the routed block at the kit's slow and fast Liberty corners. These figures were printed by `signoff sim signoff/beam.toml logic` and `signoff sim signoff/beam.toml flow` at this landing, not yet by a whole sign-off run:
 
@@ -172,7 +174,7 @@ The parameter file (`beam_model_CORNER.txt` in the phase run's folder) holds one
 | trim_code | | the trim search of the run, at which the slice is characterised |
 | input_v | V | the held input of the slice characterisation |
 | rf_amplitude_v | V | the RF source amplitude of the phase sweep |
-| rapp_smoothness, rapp_saturation_v | none, V | 2 and 1000 V until the compression fit exists, which means no compression at any bench level |
+| rapp_smoothness, rapp_saturation_v | none, V | the Rapp fit of the compress bench; the phase bench writes 2 and 1000 V, which means no compression at its level |
 | bank CODE V_CA V_CB C_S | V, V, F | the slice characterisation (`benches/slice_char.tcl`) of each of the 32 bank codes, with the 0 V twin subtracted |
 | phase CODE BANK QUAD | | the map of the control logic, with the quadrant one-hot |
 
@@ -210,6 +212,44 @@ iverilog -g2012 -o build/beam_model.vvp model/beam_model.sv
 vvp -n build/beam_model.vvp +params=build/model_tt/spec/phase/tt/beam_model_tt.txt
 ```
 
+### Compression
+
+The element compresses as the RF node swings, and the model holds this as one Rapp factor of the RF node amplitude. The compress bench (`benches/compress.tcl`) fits that factor at every corner from one transistor sweep and prints the P1dB of the model with the fit:
+
+1. One element transient steps the available power of the 50 ohm source through -6, 4, 7, 10, 13 and 16 dBm on phase code 0 at trim code 4, with the RF tone at f_LO + f_LO/8 (an IF of 300 MHz). The rig's RF source is held at zero and a current source of E/50 ohm drives the same node, which is the 50 ohm source with its EMF stepped.
+2. Each level is read over one IF period, 4 ns after its step, and the first level from 7 ns. The baseband settles with a time constant near 1.1 ns. In scratch runs with two windows per level at ss_hot and ff_hot, the second window read within 0.005 dB of the first. With 1 ns of settling and the first read at 6 ns, the windows differed by up to 0.65 dB.
+3. The gain is the differential I output over the source amplitude, so the change of the input impedance with level counts as compression.
+4. A mixer run and a slice characterisation at the corner, as in the phase bench, give the model's parameters. The compression in dB is fitted against the RF node amplitude that the model itself gives at each level without compression, for the smoothness p and the saturation level A_sat with the least RMS error in dB (`tcl/compress.tcl`). That error is `fit_residual_db`. Because the fit uses the model's own node, the model follows the transistors' gain against the source level even where its input impedance differs from theirs.
+5. The model sweeps the source from -30 to +20 dBm in steps of 0.05 dB (`+sweep`), once at the IF of the sweep (`model_sweep_p1db_dbm`) and once in band at f_LO/64, the IF of the gain row (`p1db_dbm`, which the row judges). `transistor_p1db_dbm` is interpolated between the six levels of the sweep.
+
+The P1dB finder takes the gain at the lowest level as the small-signal gain and interpolates linearly to the first level at which the gain is 1 dB lower. The run leaves three parameter files in its folder: `beam_model_CORNER.txt` in band with the fit, `beam_model_CORNER_sweep.txt` at 300 MHz with the fit, and `beam_model_CORNER_linear.txt` without compression.
+
+The figures below were printed by `signoff sim signoff/beam.toml compress --corner CORNER --samples 0` at each corner at this landing, on the schematic blocks with the extracted slices. The gain is referred to the source amplitude:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| gain at -6 dBm, 300 MHz IF (transistors) | -32.11 dB | -34.78 dB | -35.84 dB | -31.21 dB |
+| compression at 4, 7, 10, 13, 16 dBm (transistors) | 0.32, 0.65, 1.60, 3.23, 4.96 dB | 0.05, 0.04, 0.19, 1.17, 2.53 dB | 0.10, 0.14, 0.54, 1.52, 2.70 dB | 0.35, 1.01, 2.25, 3.98, 5.77 dB |
+| P1dB at 300 MHz IF, interpolated between levels (transistors) | 8.10 dBm | 12.48 dBm | 11.41 dBm | 6.94 dBm |
+| Rapp smoothness p, saturation A_sat | 1.250, 0.692 V | 1.861, 0.885 V | 1.367, 0.980 V | 1.172, 0.666 V |
+| fit residual, RMS | 0.103 dB | 0.086 dB | 0.086 dB | 0.146 dB |
+| P1dB at 300 MHz IF (model) | 8.03 dBm | 12.91 dBm | 11.82 dBm | 6.56 dBm |
+| P1dB in band, f_LO/64 (model, the row) | 3.20 dBm | 7.55 dBm | 6.46 dBm | 2.17 dBm |
+| CPU of the bench (user plus system, `time`) | 305 s | 290 s | 225 s | 277 s |
+
+The in-band P1dB lies about 5 dB below the figure at 300 MHz, because the baseband capacitors no longer shunt the paths in band, so the input impedance and with it the RF node are higher. This step rests on the fit holding the compression as a function of the RF node alone. In band the baseband nodes also swing more than at 300 MHz, which the fit cannot see, and no transistor run in band has checked the in-band figure. The gain falls with level at every corner except ss_cold, where it reads 0.013 dB higher at 7 dBm than at 4 dBm. Both levels lie far below 1 dB of compression there.
+
+The planted fault for this row draws the mixer switches as the thick-oxide device at the thin-oxide length, which takes about 70 dB off the gain at tt and puts the model's P1dB at -14.6 dBm there (fit residual 2.2 dB). Three milder slips were run at tt first (`signoff sim` on a patched scratch copy), and each left the row met, because the row has 5 dB of margin at its worst corner:
+
+| Slip in all four mixer switches | Transistor P1dB at 300 MHz | Model P1dB in band |
+|---|---|---|
+| none | 8.10 dBm | 3.20 dBm |
+| w as the width of one finger (w=10u with ng=10, a tenth of the gate) | 1.37 dBm | 1.55 dBm |
+| body tied to its own gate (ph_k) in place of vss | 7.53 dBm | 7.38 dBm |
+| thick-oxide sg13_hv_nmos at its own minimum length of 0.45 um | 9.74 dBm | 8.47 dBm |
+
+The one-finger slip ran before the fit moved to the model's own RF node, and its model figure was recomputed from its sweep and parameter files by a scratch script with the present fit. Its transistor figure is interpolated between -6 and 4 dBm, which is coarse, and the model's 2.70 dBm at 300 MHz is the closer figure.
+
 ## Verification
 
 Every row of the specification is judged by `signoff run signoff/beam.toml` at tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C), and the mismatch rows on three fixed seeds at tt. The slice's own row and its DRC, LVS and extraction are judged by `signoff run signoff/slice.toml`. Each bench drives the element through 50 ohm sources with real edges: the LO as two 0.3 V sines at 4.8 GHz, the RF with 150 fF of pad and ESD capacitance at the pin, the static lines through 1 kohm. Each bus carries the idle load of three elements (`spice/beam_idle.spice`, with its own divider and phase generator on its own supply) and 300 fF for the next stage. The RF tone is always above the LO. Every element run ramps the supply from zero in 0.5 ns, which gives a trivial operating point, and releases lorst 50 ps before the rising edge of lop at 2.083 ns. The operating point of the whole element at the full supply still fails at ss_cold, and ngspice's transient fallback left a decaying bus offset there, so no run starts from it.
@@ -220,6 +260,7 @@ Every row of the specification is judged by `signoff run signoff/beam.toml` at t
 | startup | deck | 8 ns from a 1.5 ns supply ramp, three runs with lorst released 50 ps before the rising LO edge at 3.125 ns and 5 ps inside both ends of the allowed span | phases_ns, window_shift_ps (it fails if a release inside the span moves ph0) |
 | match | command | trim search through `rtl/beam_ctrl.sv` in Icarus, three S11 pairs, then the final pair, each run 6.2 ns | trim_code, s11_db |
 | phase | command | trim search, eight codes stepped in one 118.7 ns transient at f_LO/32 with 1 ns of settling each, mixer run and slice characterisation at the searched trim, the model on all 32 codes, gain run of 31.7 ns at f_LO/64 on the weakest code (nominal runs only) | a table of the codes, rms_phase_err_deg, rms_amp_err_db, model_rms_phase_err_deg, model_rms_amp_err_db, model_agreement_deg, gain_db |
+| compress | command | six RF levels stepped in one 47.0 ns transient at f_LO/8, mixer run and slice characterisation at trim code 4, Rapp fit, the model's level sweep at f_LO/8 and in band | p1db_dbm, fit_residual_db, model_sweep_p1db_dbm, transistor_p1db_dbm, rapp_smoothness, rapp_saturation_v, the gain and compression at each level |
 | noise | deck | .noise with mixer path 0 and one slice held in the sample phase | nf_db, an estimate |
 | divider | deck | 6.5 ns of the divider alone with the full supply from the start, lorst released at 1 ns, each output loaded by the phase generator's input inverter and 10 fF | duty_i_pct, duty_q_pct, iq_deg, settle_ns, edge_ps, power_mw |
 | phases | deck | the phase generator alone, 2.6 ns from 56 ps clock edges, loaded with the element's mixer, eight slices and wiring | width_min_ps, gap_min_ps, peak_min_pct, power_mw, gate_ff |
@@ -237,7 +278,7 @@ The logic testbench writes every phase code and checks the bank code and quadran
 
 `benches/flow.tcl` runs beam_ctrl through the stock flow of OpenROAD-flow-scripts with the settings in `benches/flow/`, and everything it writes goes to `build/flow/`. The SDC sets the 50 MHz clock with 0.25 ns of uncertainty, 30% of the period for every input and output budget, and a 5% derate on early and late delays. The flow repairs both Liberty corners (CORNERS = slow fast) after the clock tree is built, with 0.1 ns of hold margin, and follows the platform's known traps: clusters of 8 sinks, tracks on the cells' grid and no decap cells in the fill. Route violations are the detailed-route and antenna counts of the route step's metrics. The slack of each corner is the worst setup or hold path of a report that the flow writes for that corner alone after its final report, because the stock report gives only the worse of the two corners.
 
-The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the finger merge in `tcl/merge_fingers.tcl`, the model with its parameter file (`tcl/model.tcl`) and the readers of the logic and flow reports in `tcl/reports.tcl` have their own tests (`make test`), with known inputs, both orders of unequal values and broken inputs. Three planted faults are applied by sign-off to a copy: `tests/faults/swapped_iq.patch` exchanges i and q at the phase generator and must fail the function row, `tests/faults/slice_unit_wrong_bit.patch` gives one unit of bank bit 4 to trim bit 2 in the layout script and must fail LVS, and `tests/faults/trim_wrong_level.patch` makes the trim search clear the bit under test on a compare of 1 and must fail the logic bench row.
+The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the finger merge in `tcl/merge_fingers.tcl`, the model with its parameter file (`tcl/model.tcl`) and the readers of the logic and flow reports in `tcl/reports.tcl` have their own tests (`make test`), with known inputs, both orders of unequal values and broken inputs. The Rapp fit, the P1dB finder and the model's level sweep (`tcl/compress.tcl`) are tested by `tests/test_compress.tcl`. Four planted faults are applied by sign-off to a copy: `tests/faults/swapped_iq.patch` exchanges i and q at the phase generator and must fail the function row, `tests/faults/mixer_thick_oxide.patch` draws the four mixer switches as the thick-oxide sg13_hv_nmos at the thin-oxide length and must fail the P1dB row, `tests/faults/slice_unit_wrong_bit.patch` gives one unit of bank bit 4 to trim bit 2 in the layout script and must fail LVS, and `tests/faults/trim_wrong_level.patch` makes the trim search clear the bit under test on a compare of 1 and must fail the logic bench row.
 
 ### Cost
 
@@ -251,21 +292,22 @@ The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the fi
 | phase | 6 x 6.2 + 118.7 + 31.7 ns (samples without the gain run) | 1480 s | 1431 s | 1288 s | 1537 s | 1156 to 1198 s |
 | noise | .noise | 1 s | 1 s | 1 s | 1 s | |
 | slice (signoff/slice.toml) | slice alone, 11.3 ns | 52 s | 59 s | 51 s | 46 s | |
+| compress (`make compress` at this landing, CPU in place of wall time) | 47.0 ns, model | 305 s | 290 s | 225 s | 277 s | |
 
-The planted element fault reran the function row at tt in 198 s, and the layout fault took 10 s.
+The planted element fault reran the function row at tt in 198 s, and the layout fault took 10 s. The mixer fault reruns the compress bench at every corner; its run at tt alone took 273 s of CPU. The compress runs of this landing shared the machine with two other sign-off jobs, so their CPU is above what an idle machine would give (a first run at tt of the same simulations took 205 s).
 
 The logic bench takes 0.2 s of CPU, and the planted logic fault reruns it in under 1 s. The flow takes 97 CPU seconds (77 s user and 20 s system, `time tclsh benches/flow.tcl`) and 80 s of wall time on two threads.
 
 ### Recorded runs
 
-These runs are too long for sign-off and are started by make targets from `benches/records.toml`, which includes `signoff/beam.toml`:
+These runs are too long for sign-off and are started by make targets from `benches/records.toml`, which includes `signoff/beam.toml`. `make compress` is the exception: it runs the compress bench of the sign-off at every corner.
 
 | Target | What it runs | Result at this landing |
 |---|---|---|
 | make idle-check | four live elements on shared buses against one element with the idle load, at tt, code 0, trim 4, f_LO/64 | 11.89 dB (4.239 mV against 1.078 mV), inside 12.0 +- 0.2 dB, extracted slices, 19 CPU minutes |
 | make mismatch-slow | the phase bench at ss_hot on three mismatch seeds | 3.07, 3.28 and 3.06 deg RMS (2.96 deg without mismatch), so all three seeds miss 3.0 deg at ss_hot; amplitude 0.21 to 0.30 dB; 69.5 CPU minutes with the nominal run, beside another sign-off |
 | make codemap-char | the extracted slice at all four corners, all 32 bank codes, then the code map | end phases 8.0 and 81.8 deg at tt, 10.0 and 80.0 deg at ss_hot, 6.5 CPU minutes |
-| make compress | five RF levels from -20 to +5 dBm at every corner, the sweep for the compression fit | at tt: -19.36 dB small-signal gain, 1.80 dB compression at +5 dBm (the run before the last change of tolerance) |
+| make compress | the compress bench of the sign-off at every corner, two at a time | P1dB in band (model) 3.20, 7.55, 6.46 and 2.17 dBm at tt, ss_cold, ss_hot and ff_hot, fit residual 0.086 to 0.146 dB RMS, 3.8 to 5.1 CPU minutes per corner |
 | make crossed | the divider, phases and function benches at the nine crossed corners below, from `benches/crossed.toml` | every block figure met except the gap between phases at sf_cold_hv (1.08 ps), 26 CPU minutes and 8.7 minutes of wall time on 3 cores |
 | make crossed-slice | the slice bench at the same corners, from `benches/crossed_slice.toml` | 3.98 deg at ss_hot_bcs and 1.44 to 2.88 deg elsewhere, 4.3 CPU minutes |
 
