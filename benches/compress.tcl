@@ -7,9 +7,12 @@ source [file join $element::root tcl compress.tcl]
 set folder [element::setting DIR]
 set corner [element::setting CORNER]
 puts "compress: $corner, control logic for the map of phase code 0"
-set binary [element::build_ctrl $folder]
-set map [dict get [element::ctrl $binary ""] map]
+set control [element::build_ctrl $folder]
+set map [dict get [element::ctrl $control ""] map]
 lassign [dict get $map 0] bank quad
+
+# Run at the mid trim code, as the function bench does, because a trim search
+# would add about 50 ns of element time.
 set trim 4
 
 # RF levels stepped in one transient
