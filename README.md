@@ -292,7 +292,7 @@ The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the fi
 | phase | 6 x 6.2 + 118.7 + 31.7 ns (samples without the gain run) | 1480 s | 1431 s | 1288 s | 1537 s | 1156 to 1198 s |
 | noise | .noise | 1 s | 1 s | 1 s | 1 s | |
 | slice (signoff/slice.toml) | slice alone, 11.3 ns | 52 s | 59 s | 51 s | 46 s | |
-| compress (`make compress` at this landing, CPU in place of wall time) | 47.0 ns, model | 305 s | 290 s | 225 s | 277 s | |
+| compress (`signoff sim` at this landing, CPU in place of wall time) | 47.0 ns, model | 305 s | 290 s | 225 s | 277 s | |
 
 The planted element fault reran the function row at tt in 198 s, and the layout fault took 10 s. The mixer fault reruns the compress bench at every corner; its run at tt alone took 273 s of CPU. The compress runs of this landing shared the machine with two other sign-off jobs, so their CPU is above what an idle machine would give (a first run at tt of the same simulations took 205 s).
 
