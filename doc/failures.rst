@@ -178,4 +178,4 @@ Compression levels read before the baseband settled
    The recorded sweep ran each RF level as its own element run and read it from 5 ns, and its gain did not fall steadily with level at ss_hot and ff_hot. A first stepped sweep at f_LO/8 with 1 ns of settling after each step, read from 6 ns, gave two successive windows of the same level up to 0.65 dB apart at tt (scratch run, -15 to +9 dBm). The baseband settles with a time constant near 1.1 ns, so the bench now reads each level 4 ns after its step and the first from 7 ns. Two windows per level then agreed within 0.005 dB at ss_hot and ff_hot. The sweep moved from f_LO/16 to f_LO/8 to halve its windows, because six levels at f_LO/16 would have cost about 60 ns of element time per corner.
 
 Fit against the pin amplitude
-   The first fit took the RF pin amplitude of the lowest level, scaled with the source, as the node of the Rapp factor. The model applies the factor to its own RF node, so wherever its input impedance differed from the transistors' the model's P1dB moved with it: with the mixer switches at a tenth of their width, the model read 3.85 dBm at the sweep's IF against about 2.7 dBm from the same transistor sweep. The fit now takes the node from the model without compression, and the model at the sweep's IF reads within 0.4 dB of the transistors at every corner.
+   The first fit took the RF pin amplitude of the lowest level, scaled with the source, as the node of the Rapp factor. The model applies the factor to its own RF node, so wherever its input impedance differed from the transistors' the model's P1dB moved with it: with the mixer switches at a tenth of their width, the model read 3.85 dBm at the sweep's IF, against 2.70 dBm with the present fit on the same sweep. The fit now takes the node from the model without compression, and the model at the sweep's IF reads within 0.45 dB of the P1dB interpolated between the transistor levels at every corner.
