@@ -239,7 +239,7 @@ The figures below were printed by `signoff sim signoff/beam.toml compress --corn
 
 The in-band P1dB lies about 5 dB below the figure at 300 MHz, because the baseband capacitors no longer shunt the paths in band, so the input impedance and with it the RF node are higher. This step rests on the fit holding the compression as a function of the RF node alone. In band the baseband nodes also swing more than at 300 MHz, which the fit cannot see, and no transistor run in band has checked the in-band figure. The gain falls with level at every corner except ss_cold, where it reads 0.013 dB higher at 7 dBm than at 4 dBm. Both levels lie far below 1 dB of compression there.
 
-The planted fault for this row draws the mixer switches as the thick-oxide device at the thin-oxide length, which takes about 70 dB off the gain at tt and puts the model's P1dB at -14.6 dBm there (fit residual 2.2 dB). Three milder slips were run at tt first (`signoff sim` on a patched scratch copy), and each left the row met, because the row has 5 dB of margin at its worst corner:
+The planted fault for this row draws the mixer switches as the thick-oxide device at the thin-oxide length, which takes about 70 dB off the gain. In its copy under `signoff run signoff/beam.toml --only faults` at this landing, the model's P1dB read -14.63, -15.93, -7.25 and -15.33 dBm at tt, ss_cold, ss_hot and ff_hot (fit residual 1.8 to 2.7 dB). That run was stopped while it reran every spec row as its clean reference, so the faults check has not yet given its verdict on this fault. Three milder slips were run at tt first (`signoff sim` on a patched scratch copy), and each left the row met, because the row has 5 dB of margin at its worst corner:
 
 | Slip in all four mixer switches | Transistor P1dB at 300 MHz | Model P1dB in band |
 |---|---|---|
