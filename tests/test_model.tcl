@@ -162,4 +162,123 @@ expect_equal "written file runs" [llength [model::run $binary $written]] 32
 expect_error "31 bank codes" {model::write_parameters $written $settings [lrange $banks 0 30] $map}
 expect_error "31 phase codes" {model::write_parameters $written $settings $banks [dict remove $map 31]}
 
+# step lines from the element's phase lines
+# The cases hold trapezoids with 20 ps edges, rising at 30 ps plus k quarters,
+# 60, 80, 90 and 70 ps wide for ph0 to ph3, so each step shows its own source.
+puts "step lines"
+set period [expr {1.0 / 2.4e9}]
+set quarter $slicechar::quarter
+set slot_centre [expr {$slicechar::origin + $quarter / 2.0}]
+proc step_pulse {waveforms step} {
+    set times {}
+    set values {}
+    foreach {time value} [dict get $waveforms $step] {
+        lappend times $time
+        lappend values $value
+    }
+    lassign [measure::crossings $times $values 0.6] rises falls
+    if {[llength $rises] != 1 || [llength $falls] != 1} {
+        return "rises $rises falls $falls"
+    }
+    set rise [lindex $rises 0]
+    set fall [lindex $falls 0]
+    if {$fall < $rise} {
+        set fall [expr {$fall + $slicechar::period}]
+    }
+    return [list [expr {($fall - $rise) * 1e12}] [expr {fmod(($rise + $fall) / 2.0, $slicechar::period) * 1e12}]]
+}
+foreach name {straddled inside} {
+    set rows [measure::read_table [file join $cases phase_lines_$name.txt] 5]
+    set waveforms [model::step_waveforms $rows 1.2]
+    foreach step {0 1 2 3} width {80 90 70 60} {
+        lassign [step_pulse $waveforms $step] found centre
+        expect_near "$name: step $step width" $found $width 0.05
+        expect_near "$name: step $step centred in its slot" $centre [expr {($slot_centre + $step * $quarter) * 1e12 + ($width - 80) / 2.0}] 0.05
+    }
+    set points [dict get $waveforms 0]
+    expect_equal "$name: one period, closed" [list [lindex $points end-1] [lindex $points end]] \
+        [list $slicechar::period [lindex $points 1]]
+}
+foreach name {short glitch low} {
+    expect_error "phase lines $name" {
+        model::step_waveforms [measure::read_table [file join $cases phase_lines_$name.txt] 5] 1.2
+    }
+}
+foreach name {straddled inside} {
+    set waveforms [model::step_waveforms [measure::read_table [file join $cases phase_lines_$name.txt] 5] 1.2]
+    lassign [model::line_figures [dict get $waveforms 3] 1.2] width peak
+    expect_near "$name: z line width from its figures" [expr {$width * 1e12}] 60.0 0.05
+    expect_near "$name: z line peak" $peak 1.0 1e-6
+}
+expect_error "line with two pulses" {model::line_figures {0 0 1 1 2 0 3 1 4 0} 1.0}
+expect_error "line that never reaches half supply" {model::line_figures {0 0 1 0.4 2 0} 1.0}
+
+# thinned lines
+puts "thinned lines"
+set trapezoid {}
+for {set index 0} {$index <= 100} {incr index} {
+    set time [expr {$index * 1.0}]
+    lappend trapezoid $time [expr {$time < 20 ? 0.0 : $time < 30 ? ($time - 20) / 10.0 : $time < 60 ? 1.0 : $time < 70 ? (70 - $time) / 10.0 : 0.0}]
+}
+set thinned [model::thin $trapezoid]
+expect_equal "trapezoid to its corners" $thinned {0.0 0.0 20.0 0.0 30.0 1.0 60.0 1.0 70.0 0.0 100.0 0.0}
+set curve {}
+for {set index 0} {$index <= 100} {incr index} {
+    lappend curve $index [expr {sin($index / 10.0)}]
+}
+set thinned [model::thin $curve 0.01]
+set worst 0.0
+for {set index 0} {$index <= 100} {incr index} {
+    set worst [expr {max($worst, abs([model::interpolate [lmap {t v} $thinned {set t}] [lmap {t v} $thinned {set v}] $index] - sin($index / 10.0)))}]
+}
+expect_equal "curve within tolerance" [expr {$worst <= 0.01}] 1
+expect_equal "curve thinned" [expr {[llength $thinned] < [llength $curve] / 2}] 1
+expect_equal "ends kept" [list [lrange $thinned 0 1] [lrange $thinned end-1 end]] [list {0 0.0} [list 100 [expr {sin(10.0)}]]]
+expect_error "one point" {model::thin {0 1}}
+
+# clock rig deck
+puts "clock rig deck"
+set env(SIGNOFF_HEADER) header.spice
+set env(SIGNOFF_NETLIST) cells.spice
+set env(SIGNOFF_VDD) 1.2
+source [file join $root tcl element.tcl]
+set path [element::deck $folder model_clock [dict create params [dict create rf_amp 0] \
+    schedule [list [list 0 0 1 4]] stop 5.5e-9 start 5.0e-9 \
+    vectors {v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)}] clock_rig.inc]
+set channel [open $path]
+set deck [read $channel]
+close $channel
+expect_equal "clock rig included" [regexp -all -line {clock_rig\.inc$} $deck] 1
+set channel [open [file join $root benches clock_rig.inc]]
+set rig [read $channel]
+close $channel
+expect_equal "element in the clock rig" [regexp -all -line {^xdut .*$} $rig] 1
+expect_equal "no idle load in the clock rig" [regexp -all -line {beam_idle} $rig] 0
+expect_equal "four lines written" [regexp -all -line {^wrdata model_clock\.txt v\(xdut\.ph0\) v\(xdut\.ph1\) v\(xdut\.ph2\) v\(xdut\.ph3\)$} $deck] 1
+
+expect_error "phase lines garbled" {measure::read_table [file join $cases phase_lines_garbled.txt] 5}
+expect_near "value between samples" [model::interpolate {0 1 3} {0 2 10} 2.0] 6.0 1e-12
+expect_near "value at the last sample" [model::interpolate {0 1 3} {0 2 10} 3] 10.0 1e-12
+expect_error "value past the waveform" {model::interpolate {0 1 3} {0 2 10} 3.5}
+expect_error "value before the waveform" {model::interpolate {0 1 3} {0 2 10} -0.5}
+
+# slice deck with replayed lines
+puts "slice deck with replayed lines"
+set slicechar::waveforms [model::step_waveforms [measure::read_table [file join $cases phase_lines_inside.txt] 5] 1.2]
+set deck [slicechar::deck header.spice cells.spice]
+expect_equal "four repeated step lines" [regexp -all -line {^v[sroz] [sroz]source 0 pwl\(} $deck] 4
+expect_equal "every step line repeats" [regexp -all {\) r=0} $deck] 4
+regexp -line {^\.meas tran charge0 integ i\(vcharge\) from=(\S+)p to=(\S+)p$} $deck -> from to
+set sample [slicechar::phase_start [expr {[slicechar::first_period 1] - 1}] 0]
+expect_near "charge from half a step before s" $from [expr {($sample - $quarter / 2.0) * 1e12}] 1e-3
+expect_near "charge to half a step after s" $to [expr {($sample + 1.5 * $quarter) * 1e12}] 1e-3
+set slicechar::waveforms [dict remove $slicechar::waveforms 2]
+expect_error "step line missing" {slicechar::deck header.spice cells.spice}
+set slicechar::waveforms {}
+set deck [slicechar::deck header.spice cells.spice]
+expect_equal "ideal lines without waveforms" [regexp -all {r=0} $deck] 0
+regexp -line {^\.meas tran charge0 integ i\(vcharge\) from=(\S+)p to=(\S+)p$} $deck -> from to
+expect_near "ideal charge from the rise of s" $from [expr {($sample - 6e-12) * 1e12}] 1e-3
+expect_near "ideal charge to the fall of s" $to [expr {($sample + $quarter + 6e-12) * 1e12}] 1e-3
+
 finish
