@@ -55,11 +55,10 @@ puts "trim_code = $trim"
 puts [format "rms_phase_err_deg = %.3f" [measure::rms_phase_error $phases $ideal]]
 puts [format "rms_amp_err_db = %.3f" [measure::rms_amplitude_error $amplitudes]]
 
-# model from the mixer, phase generator and slice at this corner and trim
+# model from the mixer and slice at this corner and trim
 # Mismatch samples run it too, because the slice carries the sample's draw.
 model::bench $folder [element::setting HEADER] [element::setting NETLIST] \
-    [dict create corner [element::setting CORNER] f_if $f_if trim $trim rf_amplitude 0.02 \
-        vdd [element::setting VDD]] $map $phases
+    [dict create corner [element::setting CORNER] f_if $f_if trim $trim rf_amplitude 0.02] $map $phases
 
 # gain in band on the weakest code, in the nominal run of each corner only
 if {[element::sample_run]} {

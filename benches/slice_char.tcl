@@ -14,7 +14,6 @@ namespace eval slicechar {
     variable codes 32
     variable input 0.1
     variable trim 4
-    variable waveforms {}
     variable buses capacitor
 }
 
@@ -174,20 +173,6 @@ proc slicechar::static_points {bit complement vdd} {
     return $points
 }
 
-# source of one step line
-# Replayed lines repeat one period of the phase generator's own waveform,
-# given per step in waveforms; without them the lines are ideal.
-proc slicechar::clock_source {name node step count vdd} {
-    variable waveforms
-    if {[dict size $waveforms] == 0} {
-        return [pwl $name $node [clock_points $step $count $vdd]]
-    }
-    if {![dict exists $waveforms $step]} {
-        error "slicechar: no waveform for step $step"
-    }
-    return "[pwl $name $node [dict get $waveforms $step]] r=0"
-}
-
 proc slicechar::pwl {name node points} {
     set text "$name $node 0 pwl("
     set column 0
@@ -206,7 +191,6 @@ proc slicechar::at {time} {
 
 # write the deck
 proc slicechar::deck {header netlist} {
-    variable waveforms
     variable buses
     variable codes
     variable quarter
@@ -233,7 +217,7 @@ proc slicechar::deck {header netlist} {
         "" \
         "* step clocks"]
     foreach step {0 1 2 3} clock {s r o z} {
-        lappend lines [clock_source v$clock ${clock}source $step $count $vdd] \
+        lappend lines [pwl v$clock ${clock}source [clock_points $step $count $vdd]] \
             "r$clock ${clock}source $clock 10"
     }
 
@@ -254,6 +238,9 @@ proc slicechar::deck {header netlist} {
     }
 
     # the twin at 0 V sees the same clocks and lines
+    # Each bus gets either 300 fF of its own or 0 V. A capacitor of its own
+    # charges to the level of its one side, so after o each 3/4 capacitor keeps
+    # its own level, and the residue after z is shared again at the next r.
     lappend lines "" "* slice, its 0 V twin and their bus loads" \
         "xslice bbslice s r o z a4 a3 a2 a1 a0 ab4 ab3 ab2 ab1 ab0 t2 t1 t0 tb2 tb1 tb0" \
         "+ qs3 qs2 qs1 qs0 out0 out1 out2 out3 vdd 0 beam_slice" \
@@ -262,22 +249,21 @@ proc slicechar::deck {header netlist} {
     for {set bus 0} {$bus < 4} {incr bus} {
         if {$buses eq "ground"} {
             lappend lines "vout$bus out$bus 0 0" "vzout$bus zout$bus 0 0"
-        } else {
+        } elseif {$buses eq "capacitor"} {
             lappend lines "xcout$bus out$bus 0 cap_cmim w=14.09u l=14.09u" \
                 "xczout$bus zout$bus 0 cap_cmim w=14.09u l=14.09u"
+        } else {
+            error "slicechar: bus load '$buses' is neither capacitor nor ground"
         }
     }
 
     # measure in the last period of every code
-    # Replayed lines have slower edges than the ideal ones, so their charge is
-    # integrated over half a step more on each side, while s alone is on.
-    set reach [expr {[dict size $waveforms] == 0 ? $edge / 2.0 - $gap / 2.0 : $quarter / 2.0}]
     lappend lines "" "* last period of every code"
     for {set code 0} {$code < $codes} {incr code} {
         set number [expr {[first_period [expr {$code + 1}]] - 1}]
         set sample [phase_start $number 0]
-        set from [at [expr {$sample - $reach}]]
-        set to [at [expr {$sample + $quarter + $reach}]]
+        set from [at [expr {$sample + $gap / 2.0 - $edge / 2.0}]]
+        set to [at [expr {$sample + $quarter - $gap / 2.0 + $edge / 2.0}]]
         set held [at [phase_start $number 2]]
         set sampled [at [phase_start $number 1]]
         lappend lines \

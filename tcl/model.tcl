@@ -76,145 +76,20 @@ proc model::mixer {folder header netlist f_if {tag ""}} {
     return [mixer_values $log]
 }
 
-# value of a sampled waveform at one time, linear between samples
-proc model::interpolate {times values time} {
-    set index [lsearch -sorted -real -bisect $times $time]
-    if {$index < 0 || $index >= [llength $times] - 1} {
-        if {$index == [llength $times] - 1 && $time == [lindex $times end]} {
-            return [lindex $values end]
-        }
-        error "model: time $time lies outside the waveform"
-    }
-    set early [lindex $times $index]
-    set late [lindex $times $index+1]
-    if {$late == $early} {
-        return [lindex $values $index+1]
-    }
-    set weight [expr {double($time - $early) / ($late - $early)}]
-    return [expr {[lindex $values $index] + $weight * ([lindex $values $index+1] - [lindex $values $index])}]
-}
-
-# centre of the one pulse in a window of one period
-# A pulse cut by the window's edge is joined across it.
-proc model::pulse_centre {times values threshold start period} {
-    lassign [measure::crossings $times $values $threshold] rises falls
-    if {[llength $rises] != 1 || [llength $falls] != 1} {
-        error "model: [llength $rises] rises and [llength $falls] falls in one period, not one pulse"
-    }
-    set rise [lindex $rises 0]
-    set fall [lindex $falls 0]
-    if {$fall < $rise} {
-        set fall [expr {$fall + $period}]
-    }
-    set centre [expr {($rise + $fall) / 2.0}]
-    if {$centre >= $start + $period} {
-        set centre [expr {$centre - $period}]
-    }
-    return $centre
-}
-
-# one period of each step line for the slice characterisation
-# rows: time, ph0, ph1, ph2, ph3. Slice a of path 0 takes s, r, o and z from
-# ph1, ph2, ph3 and ph0. The last period of the run is shifted as a whole, so
-# that the s pulse is centred in the characterisation's sample step.
-proc model::step_waveforms {rows vdd {points 208}} {
-    variable f_lo
-    set period [expr {1.0 / $f_lo}]
-    set times [measure::column $rows 0]
-    set stop [lindex $times end]
-    set start [expr {$stop - $period}]
-    if {$start < [lindex $times 0]} {
-        error "model: the phase lines cover less than one period"
-    }
-    set first [lsearch -sorted -real -bisect $times $start]
-    set window [lrange $times $first end]
-    set centre [pulse_centre $window [lrange [measure::column $rows 2] $first end] \
-        [expr {$vdd / 2.0}] $start $period]
-    set target [expr {$slicechar::origin + $slicechar::quarter / 2.0}]
-    set waveforms [dict create]
-    foreach step {0 1 2 3} column {2 3 4 1} {
-        set values [measure::column $rows $column]
-        set samples {}
-        for {set index 0} {$index < $points} {incr index} {
-            set time [expr {$index * $slicechar::period / $points}]
-            set offset [expr {fmod($time - $target + $centre - $start, $period)}]
-            if {$offset < 0.0} {
-                set offset [expr {$offset + $period}]
-            }
-            lappend samples $time [format %.5f [interpolate $times $values [expr {$start + $offset}]]]
-        }
-        lappend samples $slicechar::period [lindex $samples 1]
-        dict set waveforms $step $samples
-    }
-    return $waveforms
-}
-
-# thin a sampled line to the points that linear steps need
-# Every dropped sample lies within tolerance of the line through the kept
-# points around it. The slice runs about twice as long on a full 2 ps grid,
-# because each PWL point is a breakpoint.
-proc model::thin {points {tolerance 0.002}} {
-    set count [expr {[llength $points] / 2}]
-    if {$count < 2} {
-        error "model: [llength $points] values hold no line"
-    }
-    set kept [lrange $points 0 1]
-    set anchor 0
-    for {set index 2} {$index < $count} {incr index} {
-        lassign [lrange $points [expr {2 * $anchor}] [expr {2 * $anchor + 1}]] t0 v0
-        lassign [lrange $points [expr {2 * $index}] [expr {2 * $index + 1}]] t1 v1
-        for {set inner [expr {$anchor + 1}]} {$inner < $index} {incr inner} {
-            lassign [lrange $points [expr {2 * $inner}] [expr {2 * $inner + 1}]] time value
-            if {abs($v0 + ($v1 - $v0) * double($time - $t0) / ($t1 - $t0) - $value) > $tolerance} {
-                set anchor [expr {$index - 1}]
-                lappend kept {*}[lrange $points [expr {2 * $anchor}] [expr {2 * $anchor + 1}]]
-                break
-            }
-        }
-    }
-    lappend kept {*}[lrange $points end-1 end]
-    return $kept
-}
-
-# width at half supply and peak of one replayed line
-proc model::line_figures {points vdd} {
-    set times {}
-    set values {}
-    foreach {time value} $points {
-        lappend times $time
-        lappend values $value
-    }
-    lassign [measure::crossings $times $values [expr {$vdd / 2.0}]] rises falls
-    if {[llength $rises] != 1 || [llength $falls] != 1} {
-        error "model: the line crosses half supply [llength $rises] times up and [llength $falls] times down"
-    }
-    set width [expr {[lindex $falls 0] - [lindex $rises 0]}]
-    if {$width < 0.0} {
-        set width [expr {$width + [lindex $times end] - [lindex $times 0]}]
-    }
-    return [list $width [expr {[tcl::mathfunc::max {*}$values] / $vdd}]]
-}
-
-# phase lines of the element at this corner
-# The element runs alone in the clock rig at the searched trim, and one
-# settled period of its lines is kept for the slice characterisation.
-proc model::element_lines {folder bank quad trim vdd} {
-    set deck [element::deck $folder model_clock [dict create \
-        params [dict create rf_amp 0] schedule [list [list 0 $bank $quad $trim]] \
-        stop 5.5e-9 start 5.0e-9 vectors {v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)}] clock_rig.inc]
-    element::run $folder [list $deck]
-    set waveforms [step_waveforms [element::table $folder model_clock 5] $vdd]
-    dict for {step points} $waveforms {
-        dict set waveforms $step [thin $points]
-    }
-    return $waveforms
-}
-
 # slice characterised at this corner and the searched trim code
-# Returns one dict per bank code with v_ca, v_cb and cs_ff.
+# Returns one dict per bank code with v_ca, v_cb and cs_ff. The buses are held
+# at 0 V. In the element each bus carries the packets of four elements, so a
+# 3/4 capacitor leaves o near the bus level and not near its own, and the
+# residue it keeps after z no longer favours the small side of a code.
 proc model::characterise {folder header netlist trim {tag ""}} {
     set slicechar::trim $trim
-    set log [ngspice $folder model_slice$tag [slicechar::deck $header $netlist]]
+    set slicechar::buses ground
+    set status [catch {slicechar::deck $header $netlist} deck options]
+    set slicechar::buses capacitor
+    if {$status != 0} {
+        return -options $options $deck
+    }
+    set log [ngspice $folder model_slice$tag $deck]
     set names {}
     for {set code 0} {$code < $slicechar::codes} {incr code} {
         foreach name {vca vcb charge level zca zcb zcharge zlevel} {
@@ -341,31 +216,15 @@ proc model::figures {results transistor} {
 }
 
 # block runs at one corner and the parameter file written from them
-# settings: corner f_if trim rf_amplitude, and vdd to clock the slice with the
-# element's own phase lines, which needs element.tcl. The tag keeps the decks and the file of a
-# second element apart from the first.
+# settings: corner f_if trim rf_amplitude. The tag keeps the decks and the
+# file of a second element apart from the first.
 proc model::element {folder header netlist settings map {tag ""}} {
     set corner [dict get $settings corner]
     puts "model: mixer switch and hold capacitance at $corner$tag"
     set mixer [mixer $folder $header $netlist [dict get $settings f_if] $tag]
     puts [format "model: R_on %.2f ohm, C_BB %.3f pF" [dict get $mixer r_on_ohm] [expr {[dict get $mixer c_bb_f] * 1e12}]]
-    set slicechar::waveforms {}
-    if {[dict exists $settings vdd]} {
-        puts "model: element phase lines at $corner"
-        lassign [dict get $map 0] bank quad
-        set vdd [dict get $settings vdd]
-        set waveforms [element_lines $folder $bank $quad [dict get $settings trim] $vdd]
-        lassign [line_figures [dict get $waveforms 0] $vdd] width peak
-        puts [format "model: s line %.1f ps wide at half supply, peak %.1f%% of vdd, %d PWL points" \
-            [expr {$width * 1e12}] [expr {$peak * 100.0}] [expr {[llength [dict get $waveforms 0]] / 2}]]
-        set slicechar::waveforms $waveforms
-    }
     puts "model: slice characterisation at trim code [dict get $settings trim]"
-    set status [catch {characterise $folder $header $netlist [dict get $settings trim] $tag} banks options]
-    set slicechar::waveforms {}
-    if {$status != 0} {
-        return -options $options $banks
-    }
+    set banks [characterise $folder $header $netlist [dict get $settings trim] $tag]
     set path [file join $folder beam_model_$corner$tag.txt]
     write_parameters $path [dict merge $settings $mixer] $banks $map
     puts "model: parameters written to $path"
