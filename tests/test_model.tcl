@@ -162,4 +162,21 @@ expect_equal "written file runs" [llength [model::run $binary $written]] 32
 expect_error "31 bank codes" {model::write_parameters $written $settings [lrange $banks 0 30] $map}
 expect_error "31 phase codes" {model::write_parameters $written $settings $banks [dict remove $map 31]}
 
+# characterisation with the buses at 0 V
+# The run cannot start in a folder that does not exist, and the bus load of
+# the code map's characterisation must be back afterwards.
+puts "characterisation"
+expect_error "characterisation in a missing folder" {
+    model::characterise [file join $folder no_such_folder] header.spice cells.spice 0
+}
+expect_equal "bus capacitors back after the model's run" $slicechar::buses capacitor
+set deck ""
+proc model::ngspice {folder name text} {
+    set ::deck $text
+    error "test: no simulator"
+}
+catch {model::characterise $folder header.spice cells.spice 3}
+expect_equal "model's characterisation with every bus at 0 V" [regexp -all -line {^v(z)?out\d (z)?out\d 0 0$} $deck] 8
+expect_equal "model's characterisation at the searched trim" [regexp -all -line {^vt[01] t[01]source 0 \{vdd\}$} $deck] 2
+
 finish

@@ -77,5 +77,13 @@ expect_equal "one transient" [regexp -all -line {^\.tran } $deck] 1
 expect_equal "measurements per code" [regexp -all -line {^\.meas tran \w+31 } $deck] 8
 expect_equal "slice lines" [regexp -all -line {beam_slice$} $deck] 2
 expect_equal "mid trim lines" [regexp -all -line {^vt2 t2source 0 \{vdd\}$} $deck] 1
+expect_equal "capacitor on every bus" [regexp -all -line {^xc(z)?out\d \S+ 0 cap_cmim } $deck] 8
+set slicechar::buses ground
+set deck [slicechar::deck header.sp netlist.spice]
+expect_equal "every bus at 0 V" [regexp -all -line {^v(z)?out\d (z)?out\d 0 0$} $deck] 8
+expect_equal "no bus capacitor at 0 V" [regexp -all -line {^xc(z)?out} $deck] 0
+set slicechar::buses floating
+expect_error "unknown bus load" {slicechar::deck header.sp netlist.spice}
+set slicechar::buses capacitor
 
 finish
