@@ -172,3 +172,21 @@ Trim search at code 0
 
 Code map from the slice alone
    A map chosen from the slice's own weights left 3.10 degrees RMS at ss_hot in the element, with the alpha end of the quadrant 2.6 degrees shorter than the slice alone predicted. The alpha side of a bus comes from the path that the mixer samples a quarter of an LO period later, which turns it back by 2.8 degrees at f_LO/32. The generator now includes that delay, and the element reads 2.96 degrees at ss_hot.
+
+Model
+-----
+
+Model quadrant narrower than the transistors' at ss_cold
+   The phase run at four corners (``signoff sim signoff/beam.toml phase --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4``, extracted slices) read model agreement 1.50 degrees at tt, 2.69 at ss_cold, 1.03 at ss_hot and 0.58 at ff_hot. At ss_cold the transistors put code 0 at -38.79 degrees and the model at -36.10, and the transistors' quadrant spans 73.3 degrees against 70.1 in the model. The model's quadrant is symmetric about its middle, while the transistors' is not (code 7 at 34.48 degrees in both). The attempts below are model reruns on the transistor sweeps of that run, with the mixer figures of the same run and only the slice characterisation changed, unless a line says otherwise. The transistor sweep itself was checked first: a DFT window 0.5 ns earlier moves code 0 by 0.01 degrees at ss_cold, so the code is settled there, but by 1.36 degrees and 2.5% in amplitude at tt, where code 0 is still settling from the start of the run.
+
+Slice clocked with the phase generator's block bench
+   The phase generator's block bench (``benches/phases.sp``) was run at the corner with the element's extracted slices, and one settled period of each phase line was repeated as the PWL source of s, r, o and z in the characterisation. Model agreement went to 5.97 degrees at ss_cold and 2.26 at tt, with the model's quadrant narrower still. The block bench drives the generator from 93 ps linear ramps and does not stand for the element's lines. Its lines are 90.1 ps wide at half supply at ss_cold and peak at 99.8% of vdd, while ph0 of the element in the function run at ss_cold_bcs (``make crossed``) is 99.4 ps wide, peaks at 102.9% of vdd and rises in 41 ps from 20 to 80%. The characterisation also took 145 s of CPU instead of 44 s, because every PWL point is a breakpoint.
+
+Slice clocked with the element's own phase lines
+   The element was run alone for 5.5 ns (the element rig without the idle load, whose own clock path leaves the element's lines alone), and one settled period of ph0 to ph3 after 5 ns was repeated in the characterisation, thinned to the points that linear steps need (45 per line). The s line read 100.3 ps wide at half supply and 103.0% of vdd at ss_cold, and 99.9 ps and 104.3% at tt. Model agreement went to 4.50 degrees at ss_cold and 2.23 at tt. The real lines rise slowly and cross their neighbours at about a third of vdd, so the small side of a code takes more charge than with the ideal lines (18 ps edges and a 6 ps gap), and the quadrant narrows. The run cost about 20 s of CPU and the characterisation 101 s instead of 44 s. Taken back, because it moves the model away from the transistors at both corners.
+
+3/4 capacitors that keep their own level after o
+   The characterisation loaded each bus with 300 fF of its own. That capacitor charges to the level of its one side, so after o each 3/4 capacitor keeps its own level, z leaves 15 to 27% of it, and the residue is shared again at the next r. The residue adds most to the small side of a code, which narrows the quadrant. In the element each bus carries the packets of four elements, so a 3/4 capacitor leaves o near the bus level instead. The model's characterisation now holds every bus at 0 V (the code map's characterisation keeps its capacitors). Model reruns read 1.19 degrees at tt, 2.27 at ss_cold, 1.20 at ss_hot and 0.55 at ff_hot, and the characterisation took 58 s of CPU at ss_cold instead of 44 s. The element's own lines together with the buses at 0 V read 3.72 degrees at ss_cold and 1.77 at tt.
+
+Quadrant asymmetry at ss_cold, not fixed
+   With the buses at 0 V the model still puts code 0 at -36.52 degrees at ss_cold against -38.79 in the transistors, and code 3 at -5.00 against -3.83, while codes 5 to 7 agree within 0.2 degrees. The model's weights and its 87.19 degree turn of the alpha side are symmetric about the middle of the quadrant, so an error at one end alone must come from something that treats the alpha side apart from the 1-alpha side in the element. The bus level that a 3/4 capacitor keeps after o is not it, because both sides that meet on a bus take it back alike. The cause has not been found. The phase generator's lines, the mixer's R_on and C_BB and the N-path filtering of bb are the same for both sides of a slice and move both ends of the quadrant together.

@@ -75,7 +75,7 @@ The model follows the signal from the RF source to the buses:
 1. Each path has the baseband resistance R_BB = 1/(2 f_LO C_s), where C_s is the capacitance that the slices sample at the bank code, and R_BB is in parallel with C_BB at f_IF.
 2. Seen from the RF node, the four paths are 2 Z_BB/pi^2 in series with R_on, in parallel with the harmonic shunt of 4.3 (R_s + R_on). The RF node is the source amplitude divided between R_s = 50 ohm and this input impedance.
 3. The baseband voltage of a path is 2 sqrt(2)/pi times the part of the RF node across 2 Z_BB/pi^2, times the Rapp factor 1/(1 + (A/A_sat)^2p)^(1/2p) of the RF node amplitude A.
-4. The slice weights its path by v_cb/v_in on the 1-alpha side and v_ca/v_in on the alpha side, as characterised at the same corner with the input held. Each code is read in the last of three periods, so the weights include the charge that the bank carries from one period to the next, as it stands with a held input.
+4. The slice weights its path by v_cb/v_in on the 1-alpha side and v_ca/v_in on the alpha side, as characterised at the same corner with the input held and every bus at 0 V. Each code is read in the last of three periods, so the weights include the charge that the bank carries from one period to the next, as it stands with a held input. The buses are held at 0 V because in the element each bus carries the packets of four elements, so a 3/4 capacitor leaves o near the bus level, not near its own. With a capacitor of its own on each bus, the residue that z leaves on the 3/4 capacitors favoured the small side of a code and narrowed the model's quadrant.
 5. The alpha side reaches its bus beside a path that the mixer sampled a quarter of an LO period apart, so it is turned by 90 - 90 f_IF/f_LO degrees against the 1-alpha side (87.19 degrees at f_LO/32), as in the code map.
 6. The quadrant q turns both sides by 90 q degrees. Each bus averages the 16 packets of four elements in every period, of which this element gives two on each side, and the I- bus carries the inverted paths, so the differential I output is twice the I+ bus.
 
@@ -91,7 +91,7 @@ The parameter file (`beam_model_CORNER.txt` in the phase run's folder) holds one
 | input_v | V | the held input of the slice characterisation |
 | rf_amplitude_v | V | the RF source amplitude of the phase sweep |
 | rapp_smoothness, rapp_saturation_v | none, V | 2 and 1000 V until the compression fit exists, which means no compression at any bench level |
-| bank CODE V_CA V_CB C_S | V, V, F | the slice characterisation (`benches/slice_char.tcl`) of each of the 32 bank codes, with the 0 V twin subtracted |
+| bank CODE V_CA V_CB C_S | V, V, F | the slice characterisation (`benches/slice_char.tcl`) of each of the 32 bank codes with the buses at 0 V, with the 0 V twin subtracted |
 | phase CODE BANK QUAD | | the map of the control logic, with the quadrant one-hot |
 
 The phase bench prints three model figures. `model_rms_phase_err_deg` is the RMS over the 32 codes of the phase error about its mean, against steps of 11.25 degrees, and `model_rms_amp_err_db` is the RMS of the magnitude in dB about its mean. `model_agreement_deg` is the largest difference between the model and the transistors over phase codes 0 to 7, with both sets relative to their own mean. The model rows are judged in the nominal run of each corner. Mismatch samples run the model too, because their slice carries the draw, but sign-off does not read it there.
