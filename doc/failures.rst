@@ -189,4 +189,15 @@ Slice clocked with the element's own phase lines
    The characterisation loaded each bus with 300 fF of its own. That capacitor charges to the level of its one side, so after o each 3/4 capacitor keeps its own level, z leaves 15 to 27% of it, and the residue is shared again at the next r. The residue adds most to the small side of a code, which narrows the quadrant. In the element each bus carries the packets of four elements, so a 3/4 capacitor leaves o near the bus level instead. The model's characterisation now holds every bus at 0 V (the code map's characterisation keeps its capacitors). Model reruns read 1.19 degrees at tt, 2.27 at ss_cold, 1.20 at ss_hot and 0.55 at ff_hot, and the characterisation took 58 s of CPU at ss_cold instead of 44 s. The element's own lines together with the buses at 0 V read 3.72 degrees at ss_cold and 1.77 at tt.
 
 Quadrant asymmetry at ss_cold, not fixed
-   With the buses at 0 V the model still puts code 0 at -36.52 degrees at ss_cold against -38.79 in the transistors, and code 3 at -5.00 against -3.83, while codes 5 to 7 agree within 0.2 degrees. The model's weights and its 87.19 degree turn of the alpha side are symmetric about the middle of the quadrant, so an error at one end alone must come from something that treats the alpha side apart from the 1-alpha side in the element. The bus level that a 3/4 capacitor keeps after o is not it, because both sides that meet on a bus take it back alike. The cause has not been found. The phase generator's lines, the mixer's R_on and C_BB and the N-path filtering of bb are the same for both sides of a slice and move both ends of the quadrant together.
+   With the buses at 0 V the model still puts code 0 at -36.52 degrees at ss_cold against -38.79 in the transistors, and code 3 at -5.00 against -3.83, while codes 5 to 7 agree within 0.2 degrees. The model's weights and its 87.19 degree turn of the alpha side are symmetric about the middle of the quadrant, so an error at one end alone must come from something that treats the alpha side apart from the 1-alpha side in the element. The bus level that a 3/4 capacitor keeps after o is not it, because both sides that meet on a bus take it back alike. The phase generator's lines, the mixer's R_on and C_BB and the N-path filtering of bb are the same for both sides of a slice and move both ends of the quadrant together. The turn of the alpha side is the one term of the model that treats the sides apart. With the model's equations recomputed from the same parameter files and the turn set to 84.38, 87.19, 90.00 and 92.81 degrees, the largest difference reads:
+
+   ======= ===== ===== ===== =====
+   Corner  84.38 87.19 90.00 92.81
+   ======= ===== ===== ===== =====
+   tt      2.36  1.19  2.14  3.51
+   ss_cold 3.59  2.27  1.49  2.69
+   ss_hot  1.51  1.20  2.16  3.50
+   ff_hot  1.63  0.55  1.89  3.24
+   ======= ===== ===== ===== =====
+
+   The quarter-period turn fits every corner but ss_cold, where the alpha side behaves as if the quarter-period delay were not there. No single turn meets 1.5 degrees at every corner, so the turn must come from a block run at the corner, for example from the timing of the packets on a bus, before the row can pass at ss_cold. The cause has not been found.

@@ -96,32 +96,32 @@ The parameter file (`beam_model_CORNER.txt` in the phase run's folder) holds one
 
 The phase bench prints three model figures. `model_rms_phase_err_deg` is the RMS over the 32 codes of the phase error about its mean, against steps of 11.25 degrees, and `model_rms_amp_err_db` is the RMS of the magnitude in dB about its mean. `model_agreement_deg` is the largest difference between the model and the transistors over phase codes 0 to 7, with both sets relative to their own mean. The model rows are judged in the nominal run of each corner. Mismatch samples run the model too, because their slice carries the draw, but sign-off does not read it there.
 
-The figures below are model figures, printed by `signoff sim signoff/beam.toml phase --corner tt --samples 0` and the same at ss_hot, on the extracted slice at this landing. The search kept trim code 0 at both corners. The transistor figures of the same runs are given beside them.
+The figures below are model figures, printed by `signoff sim signoff/beam.toml phase --corner tt,ss_cold --samples 0 -j 2`, on the extracted slice at this landing. The search kept trim code 0 at both corners. The transistor figures of the same run are given beside them.
 
-| Figure | Limit | tt | ss_hot |
+| Figure | Limit | tt | ss_cold |
 |---|---|---|---|
-| model RMS phase error, 32 codes | 3.0 deg or less | 1.95 deg | 2.95 deg |
-| model RMS amplitude error, 32 codes | 0.5 dB or less | 0.07 dB | 0.08 dB |
-| model against transistors, largest difference over codes 0 to 7 | 1.5 deg or less | 1.28 deg (code 1) | 0.99 deg (code 1) |
-| transistors: RMS phase error, RMS amplitude error, gain | | 2.26 deg, 0.07 dB, -6.60 dB | 2.96 deg, 0.23 dB, -8.18 dB |
-| R_on and C_BB from the mixer run | | 5.99 ohm, 6.62 pF | 8.56 ohm, 7.28 pF |
+| model RMS phase error, 32 codes | 3.0 deg or less | 1.87 deg | 2.22 deg |
+| model RMS amplitude error, 32 codes | 0.5 dB or less | 0.08 dB | 0.05 dB |
+| model against transistors, largest difference over codes 0 to 7 | 1.5 deg or less | 1.19 deg (code 1) | 2.27 deg (code 0), missed |
+| transistors: RMS phase error, RMS amplitude error, gain | | 2.23 deg, 0.07 dB, -6.67 dB | 2.18 deg, 0.12 dB, -7.73 dB |
+| R_on and C_BB from the mixer run | | 5.99 ohm, 6.62 pF | 6.75 ohm, 7.28 pF |
 
 Phase of each code relative to the mean of the eight, in degrees:
 
-| Code | Bank | tt model | tt transistors | ss_hot model | ss_hot transistors |
+| Code | Bank | tt model | tt transistors | ss_cold model | ss_cold transistors |
 |---|---|---|---|---|---|
-| 0 | 0 | -36.74 | -36.11 | -34.63 | -35.42 |
-| 1 | 2 | -28.75 | -30.02 | -27.89 | -28.88 |
-| 2 | 6 | -17.22 | -17.86 | -16.73 | -16.53 |
-| 3 | 12 | -4.74 | -4.73 | -4.55 | -3.68 |
-| 4 | 19 | 6.48 | 6.91 | 6.44 | 7.06 |
-| 5 | 25 | 17.82 | 18.43 | 17.34 | 17.48 |
-| 6 | 29 | 27.85 | 28.11 | 26.85 | 26.67 |
-| 7 | 31 | 34.85 | 34.84 | 32.78 | 32.62 |
+| 0 | 0 | -37.00 | -36.21 | -36.52 | -38.79 |
+| 1 | 2 | -29.05 | -30.24 | -29.30 | -29.97 |
+| 2 | 6 | -17.56 | -17.97 | -17.92 | -17.29 |
+| 3 | 12 | -4.90 | -4.74 | -5.00 | -3.83 |
+| 4 | 19 | 6.59 | 6.93 | 6.87 | 7.57 |
+| 5 | 25 | 18.16 | 18.51 | 18.56 | 18.63 |
+| 6 | 29 | 28.22 | 28.25 | 28.39 | 28.22 |
+| 7 | 31 | 35.13 | 35.03 | 34.48 | 34.48 |
 
-The quadrants of the model are exact copies, so its 32-code phase error equals the error of one quadrant. At ss_hot the model's amplitude error is about a third of the transistors' (0.08 against 0.23 dB), and the cause has not been looked into. ss_cold and ff_hot have not been run with the model.
+The quadrants of the model are exact copies, so its 32-code phase error equals the error of one quadrant. The agreement row misses at ss_cold, where the transistors' quadrant is not symmetric about its middle and the model's is. The attempts and the figures of the model reruns at ss_hot (1.20 deg) and ff_hot (0.55 deg) are in the Model section of [doc/failures.rst](doc/failures.rst). ss_hot and ff_hot have not been run through signoff since the buses of the characterisation were held at 0 V.
 
-The mixer run and the slice characterisation add 43 to 45 s of CPU to each phase run, or about 5 CPU minutes over the seven phase runs of a sign-off. You can run the model on its own:
+The mixer run and the slice characterisation add about 50 s of CPU to each phase run (47 and 49 s at tt and ss_cold), or about 6 CPU minutes over the seven phase runs of a sign-off. You can run the model on its own:
 
 ```
 iverilog -g2012 -o build/beam_model.vvp model/beam_model.sv
