@@ -186,7 +186,7 @@ Slice clocked with the element's own phase lines
    The element was run alone for 5.5 ns (the element rig without the idle load, whose own clock path leaves the element's lines alone), and one settled period of ph0 to ph3 after 5 ns was repeated in the characterisation, thinned to the points that linear steps need (45 per line). The s line read 100.3 ps wide at half supply and 103.0% of vdd at ss_cold, and 99.9 ps and 104.3% at tt. Model agreement went to 4.50 degrees at ss_cold and 2.23 at tt. The real lines rise slowly and cross their neighbours at about a third of vdd, so the small side of a code takes more charge than with the ideal lines (18 ps edges and a 6 ps gap), and the quadrant narrows. The run cost about 20 s of CPU and the characterisation 101 s instead of 44 s. Taken back, because it moves the model away from the transistors at both corners.
 
 3/4 capacitors that keep their own level after o
-   The characterisation loaded each bus with 300 fF of its own. That capacitor charges to the level of its one side, so after o each 3/4 capacitor keeps its own level, z leaves 15 to 27% of it, and the residue is shared again at the next r. The residue adds most to the small side of a code, which narrows the quadrant. In the element each bus carries the packets of four elements, so a 3/4 capacitor leaves o near the bus level instead. The model's characterisation now holds every bus at 0 V (the code map's characterisation keeps its capacitors). Model reruns read 1.19 degrees at tt, 2.27 at ss_cold, 1.20 at ss_hot and 0.55 at ff_hot, and the characterisation took 58 s of CPU at ss_cold instead of 44 s. The element's own lines together with the buses at 0 V read 3.72 degrees at ss_cold and 1.77 at tt.
+   The characterisation loaded each bus with 300 fF of its own. That capacitor charges to the level of its one side, so after o each 3/4 capacitor keeps its own level, z leaves 15 to 27% of it, and the residue is shared again at the next r. The residue adds most to the small side of a code, which narrows the quadrant. In the element each bus carries the packets of four elements, so a 3/4 capacitor leaves o near the bus level instead. The model's characterisation now holds every bus at 0 V (the code map's characterisation keeps its capacitors). Model reruns read 1.19 degrees at tt, 2.27 at ss_cold, 1.20 at ss_hot and 0.55 at ff_hot, and the characterisation took 58 s of CPU at ss_cold instead of 44 s. The phase runs through signoff printed the same figures at tt and ss_cold (``signoff sim signoff/beam.toml phase --corner tt,ss_cold --samples 0 -j 2``) and at ss_hot (the same at ss_hot), so the row passes at tt and ss_hot and misses at ss_cold. The element's own lines together with the buses at 0 V read 3.72 degrees at ss_cold and 1.77 at tt.
 
 Quadrant asymmetry at ss_cold, not fixed
    With the buses at 0 V the model still puts code 0 at -36.52 degrees at ss_cold against -38.79 in the transistors, and code 3 at -5.00 against -3.83, while codes 5 to 7 agree within 0.2 degrees. The model's weights and its 87.19 degree turn of the alpha side are symmetric about the middle of the quadrant, so an error at one end alone must come from something that treats the alpha side apart from the 1-alpha side in the element. The bus level that a 3/4 capacitor keeps after o is not it, because both sides that meet on a bus take it back alike. The phase generator's lines, the mixer's R_on and C_BB and the N-path filtering of bb are the same for both sides of a slice and move both ends of the quadrant together. The turn of the alpha side is the one term of the model that treats the sides apart. With the model's equations recomputed from the same parameter files and the turn set to 84.38, 87.19, 90.00 and 92.81 degrees, the largest difference reads:

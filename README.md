@@ -119,7 +119,7 @@ Phase of each code relative to the mean of the eight, in degrees:
 | 6 | 29 | 28.22 | 28.25 | 28.39 | 28.22 |
 | 7 | 31 | 35.13 | 35.03 | 34.48 | 34.48 |
 
-The quadrants of the model are exact copies, so its 32-code phase error equals the error of one quadrant. The agreement row misses at ss_cold, where the transistors' quadrant is not symmetric about its middle and the model's is. The attempts and the figures of the model reruns at ss_hot (1.20 deg) and ff_hot (0.55 deg) are in the Model section of [doc/failures.rst](doc/failures.rst). ss_hot and ff_hot have not been run through signoff since the buses of the characterisation were held at 0 V.
+The quadrants of the model are exact copies, so its 32-code phase error equals the error of one quadrant. The agreement row misses at ss_cold, where the transistors' quadrant is not symmetric about its middle and the model's is. At ss_hot the same command printed 1.20 deg (code 3), with a model RMS phase error of 2.59 deg and amplitude error of 0.06 dB. ff_hot has not been run through signoff since the buses of the characterisation were held at 0 V, and a model rerun on the transistor sweep of the previous run read 0.55 deg there. The attempts are in the Model section of [doc/failures.rst](doc/failures.rst).
 
 The mixer run and the slice characterisation add about 50 s of CPU to each phase run (47 and 49 s at tt and ss_cold), or about 6 CPU minutes over the seven phase runs of a sign-off. You can run the model on its own:
 
