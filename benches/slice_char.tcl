@@ -14,6 +14,7 @@ namespace eval slicechar {
     variable codes 32
     variable input 0.1
     variable trim 4
+    variable buses capacitor
 }
 
 proc slicechar::finite {value} {
@@ -190,6 +191,7 @@ proc slicechar::at {time} {
 
 # write the deck
 proc slicechar::deck {header netlist} {
+    variable buses
     variable codes
     variable quarter
     variable edge
@@ -236,14 +238,23 @@ proc slicechar::deck {header netlist} {
     }
 
     # the twin at 0 V sees the same clocks and lines
+    # Each bus gets either 300 fF of its own or 0 V. A capacitor of its own
+    # charges to the level of its one side, so after o each 3/4 capacitor keeps
+    # its own level, and the residue after z is shared again at the next r.
     lappend lines "" "* slice, its 0 V twin and their bus loads" \
         "xslice bbslice s r o z a4 a3 a2 a1 a0 ab4 ab3 ab2 ab1 ab0 t2 t1 t0 tb2 tb1 tb0" \
         "+ qs3 qs2 qs1 qs0 out0 out1 out2 out3 vdd 0 beam_slice" \
         "xzero bbzeroslice s r o z a4 a3 a2 a1 a0 ab4 ab3 ab2 ab1 ab0 t2 t1 t0 tb2 tb1 tb0" \
         "+ qs3 qs2 qs1 qs0 zout0 zout1 zout2 zout3 vdd 0 beam_slice"
     for {set bus 0} {$bus < 4} {incr bus} {
-        lappend lines "xcout$bus out$bus 0 cap_cmim w=14.09u l=14.09u" \
-            "xczout$bus zout$bus 0 cap_cmim w=14.09u l=14.09u"
+        if {$buses eq "ground"} {
+            lappend lines "vout$bus out$bus 0 0" "vzout$bus zout$bus 0 0"
+        } elseif {$buses eq "capacitor"} {
+            lappend lines "xcout$bus out$bus 0 cap_cmim w=14.09u l=14.09u" \
+                "xczout$bus zout$bus 0 cap_cmim w=14.09u l=14.09u"
+        } else {
+            error "slicechar: bus load '$buses' is neither capacitor nor ground"
+        }
     }
 
     # measure in the last period of every code

@@ -77,10 +77,19 @@ proc model::mixer {folder header netlist f_if {tag ""}} {
 }
 
 # slice characterised at this corner and the searched trim code
-# Returns one dict per bank code with v_ca, v_cb and cs_ff.
+# Returns one dict per bank code with v_ca, v_cb and cs_ff. The buses are held
+# at 0 V. In the element each bus carries the packets of four elements, so a
+# 3/4 capacitor leaves o near the bus level and not near its own, and the
+# residue it keeps after z no longer favours the small side of a code.
 proc model::characterise {folder header netlist trim {tag ""}} {
     set slicechar::trim $trim
-    set log [ngspice $folder model_slice$tag [slicechar::deck $header $netlist]]
+    set slicechar::buses ground
+    set status [catch {slicechar::deck $header $netlist} deck options]
+    set slicechar::buses capacitor
+    if {$status != 0} {
+        return -options $options $deck
+    }
+    set log [ngspice $folder model_slice$tag $deck]
     set names {}
     for {set code 0} {$code < $slicechar::codes} {incr code} {
         foreach name {vca vcb charge level zca zcb zcharge zlevel} {

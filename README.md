@@ -75,7 +75,7 @@ The model follows the signal from the RF source to the buses:
 1. Each path has the baseband resistance R_BB = 1/(2 f_LO C_s), where C_s is the capacitance that the slices sample at the bank code, and R_BB is in parallel with C_BB at f_IF.
 2. Seen from the RF node, the four paths are 2 Z_BB/pi^2 in series with R_on, in parallel with the harmonic shunt of 4.3 (R_s + R_on). The RF node is the source amplitude divided between R_s = 50 ohm and this input impedance.
 3. The baseband voltage of a path is 2 sqrt(2)/pi times the part of the RF node across 2 Z_BB/pi^2, times the Rapp factor 1/(1 + (A/A_sat)^2p)^(1/2p) of the RF node amplitude A.
-4. The slice weights its path by v_cb/v_in on the 1-alpha side and v_ca/v_in on the alpha side, as characterised at the same corner with the input held. Each code is read in the last of three periods, so the weights include the charge that the bank carries from one period to the next, as it stands with a held input.
+4. The slice weights its path by v_cb/v_in on the 1-alpha side and v_ca/v_in on the alpha side, as characterised at the same corner with the input held and every bus at 0 V. Each code is read in the last of three periods, so the weights include the charge that the bank carries from one period to the next, as it stands with a held input. The buses are held at 0 V because in the element each bus carries the packets of four elements, so a 3/4 capacitor leaves o near the bus level, not near its own. With a capacitor of its own on each bus, the residue that z leaves on the 3/4 capacitors favoured the small side of a code and narrowed the model's quadrant.
 5. The alpha side reaches its bus beside a path that the mixer sampled a quarter of an LO period apart, so it is turned by 90 - 90 f_IF/f_LO degrees against the 1-alpha side (87.19 degrees at f_LO/32), as in the code map.
 6. The quadrant q turns both sides by 90 q degrees. Each bus averages the 16 packets of four elements in every period, of which this element gives two on each side, and the I- bus carries the inverted paths, so the differential I output is twice the I+ bus.
 
@@ -91,37 +91,37 @@ The parameter file (`beam_model_CORNER.txt` in the phase run's folder) holds one
 | input_v | V | the held input of the slice characterisation |
 | rf_amplitude_v | V | the RF source amplitude of the phase sweep |
 | rapp_smoothness, rapp_saturation_v | none, V | the Rapp fit of the compress bench; the phase bench writes 2 and 1000 V, which means no compression at its level |
-| bank CODE V_CA V_CB C_S | V, V, F | the slice characterisation (`benches/slice_char.tcl`) of each of the 32 bank codes, with the 0 V twin subtracted |
+| bank CODE V_CA V_CB C_S | V, V, F | the slice characterisation (`benches/slice_char.tcl`) of each of the 32 bank codes with the buses at 0 V, with the 0 V twin subtracted |
 | phase CODE BANK QUAD | | the map of the control logic, with the quadrant one-hot |
 
 The phase bench prints three model figures. `model_rms_phase_err_deg` is the RMS over the 32 codes of the phase error about its mean, against steps of 11.25 degrees, and `model_rms_amp_err_db` is the RMS of the magnitude in dB about its mean. `model_agreement_deg` is the largest difference between the model and the transistors over phase codes 0 to 7, with both sets relative to their own mean. The model rows are judged in the nominal run of each corner. Mismatch samples run the model too, because their slice carries the draw, but sign-off does not read it there.
 
-The figures below are model figures, printed by `signoff sim signoff/beam.toml phase --corner tt --samples 0` and the same at ss_hot, on the extracted slice at this landing. The search kept trim code 0 at both corners. The transistor figures of the same runs are given beside them.
+The figures below are model figures, printed by `signoff sim signoff/beam.toml phase --corner tt,ss_cold --samples 0 -j 2`, on the extracted slice at this landing. The search kept trim code 0 at both corners. The transistor figures of the same run are given beside them.
 
-| Figure | Limit | tt | ss_hot |
+| Figure | Limit | tt | ss_cold |
 |---|---|---|---|
-| model RMS phase error, 32 codes | 3.0 deg or less | 1.95 deg | 2.95 deg |
-| model RMS amplitude error, 32 codes | 0.5 dB or less | 0.07 dB | 0.08 dB |
-| model against transistors, largest difference over codes 0 to 7 | 1.5 deg or less | 1.28 deg (code 1) | 0.99 deg (code 1) |
-| transistors: RMS phase error, RMS amplitude error, gain | | 2.26 deg, 0.07 dB, -6.60 dB | 2.96 deg, 0.23 dB, -8.18 dB |
-| R_on and C_BB from the mixer run | | 5.99 ohm, 6.62 pF | 8.56 ohm, 7.28 pF |
+| model RMS phase error, 32 codes | 3.0 deg or less | 1.87 deg | 2.22 deg |
+| model RMS amplitude error, 32 codes | 0.5 dB or less | 0.08 dB | 0.05 dB |
+| model against transistors, largest difference over codes 0 to 7 | 1.5 deg or less | 1.19 deg (code 1) | 2.27 deg (code 0), missed |
+| transistors: RMS phase error, RMS amplitude error, gain | | 2.23 deg, 0.07 dB, -6.67 dB | 2.18 deg, 0.12 dB, -7.73 dB |
+| R_on and C_BB from the mixer run | | 5.99 ohm, 6.62 pF | 6.75 ohm, 7.28 pF |
 
 Phase of each code relative to the mean of the eight, in degrees:
 
-| Code | Bank | tt model | tt transistors | ss_hot model | ss_hot transistors |
+| Code | Bank | tt model | tt transistors | ss_cold model | ss_cold transistors |
 |---|---|---|---|---|---|
-| 0 | 0 | -36.74 | -36.11 | -34.63 | -35.42 |
-| 1 | 2 | -28.75 | -30.02 | -27.89 | -28.88 |
-| 2 | 6 | -17.22 | -17.86 | -16.73 | -16.53 |
-| 3 | 12 | -4.74 | -4.73 | -4.55 | -3.68 |
-| 4 | 19 | 6.48 | 6.91 | 6.44 | 7.06 |
-| 5 | 25 | 17.82 | 18.43 | 17.34 | 17.48 |
-| 6 | 29 | 27.85 | 28.11 | 26.85 | 26.67 |
-| 7 | 31 | 34.85 | 34.84 | 32.78 | 32.62 |
+| 0 | 0 | -37.00 | -36.21 | -36.52 | -38.79 |
+| 1 | 2 | -29.05 | -30.24 | -29.30 | -29.97 |
+| 2 | 6 | -17.56 | -17.97 | -17.92 | -17.29 |
+| 3 | 12 | -4.90 | -4.74 | -5.00 | -3.83 |
+| 4 | 19 | 6.59 | 6.93 | 6.87 | 7.57 |
+| 5 | 25 | 18.16 | 18.51 | 18.56 | 18.63 |
+| 6 | 29 | 28.22 | 28.25 | 28.39 | 28.22 |
+| 7 | 31 | 35.13 | 35.03 | 34.48 | 34.48 |
 
-The quadrants of the model are exact copies, so its 32-code phase error equals the error of one quadrant. At ss_hot the model's amplitude error is about a third of the transistors' (0.08 against 0.23 dB), and the cause has not been looked into. ss_cold and ff_hot have not been run with the model.
+The quadrants of the model are exact copies, so its 32-code phase error equals the error of one quadrant. The agreement row misses at ss_cold, where the transistors' quadrant is not symmetric about its middle and the model's is. At ss_hot the same command printed 1.20 deg (code 3), with a model RMS phase error of 2.59 deg and amplitude error of 0.06 dB. ff_hot has not been run through signoff since the buses of the characterisation were held at 0 V, and a model rerun on the transistor sweep of the previous run read 0.55 deg there. The attempts are in the Model section of [doc/failures.rst](doc/failures.rst).
 
-The mixer run and the slice characterisation add 43 to 45 s of CPU to each phase run, or about 5 CPU minutes over the seven phase runs of a sign-off. You can run the model on its own:
+The mixer run and the slice characterisation add about 50 s of CPU to each phase run (47 and 49 s at tt and ss_cold), or about 6 CPU minutes over the seven phase runs of a sign-off. You can run the model on its own:
 
 ```
 iverilog -g2012 -o build/beam_model.vvp model/beam_model.sv
