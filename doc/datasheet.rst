@@ -179,7 +179,7 @@ At the ss corners a release from 157 to 178 ps before an edge starts one output 
 Performance
 -----------
 
-The table gives every row of the specification at each corner, as printed by the last recorded sign-off, with the name of each row in the sign-off in parentheses. Most rows come from transistors: the schematic of the divider, phase generator, mixer, buses and idle load, with estimated wire loads, and the eight slices as extracted from their layout. The slice row comes from the drawn slice alone, extracted, and the model rows come from the real-number model (``model/beam_model.sv``) with its parameters from block runs at the same corner. The conditions of each bench are given under Verification in the README. Rows that are not met are listed with their cause in ``signoff/pending``.
+The table gives every row of the specification at each corner, as printed by the sign-off of this landing, with the name of each row in the sign-off in parentheses. Most rows come from transistors: the schematic of the divider, phase generator, mixer, buses and idle load, with estimated wire loads, and the eight slices as extracted from their layout. The slice row comes from the drawn slice alone, extracted, and the model rows come from the real-number model (``model/beam_model.sv``) with its parameters from block runs at the same corner. The conditions of each bench are given under Verification in the README. Rows that are not met are listed with their cause in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -196,10 +196,10 @@ The table gives every row of the specification at each corner, as printed by the
      - Run
    * - Quadrant step, codes 0 to 8 (``function_tt``, ``function``)
      - 80 to 100 deg
-     - 88.3 deg
+     - 88.2 deg
      - 90.6 deg
      - 89.1 deg
-     - 90.1 deg
+     - 90.2 deg
      - yes
      - transistors, extracted slices
      - A
@@ -214,25 +214,25 @@ The table gives every row of the specification at each corner, as printed by the
      - A
    * - S11 at 2.4 GHz after trim (``s11``)
      - -8 dB or less
-     - -12.7 dB
-     - -11.3 dB
-     - -12.3 dB
+     - -12.6 dB
+     - -11.4 dB
+     - -12.2 dB
      - -12.9 dB
      - yes, at trim code 0 everywhere
      - transistors, extracted slices
      - A
    * - RMS phase error, eight codes (``phase_error``)
      - 3.0 deg or less
-     - 2.26 deg
-     - 2.17 deg
-     - 2.96 deg
-     - 2.75 deg
+     - 2.23 deg
+     - 2.18 deg
+     - 2.94 deg
+     - 2.25 deg
      - yes
      - transistors, extracted slices
      - A
    * - RMS phase error with mismatch, three seeds (``phase_error_mismatch``)
      - 3.0 deg or less
-     - 2.02 to 2.29 deg
+     - 1.96 to 2.32 deg
      -
      -
      -
@@ -244,22 +244,22 @@ The table gives every row of the specification at each corner, as printed by the
      - 0.07 dB
      - 0.12 dB
      - 0.23 dB
-     - 0.05 dB
+     - 0.06 dB
      - yes
      - transistors, extracted slices
      - A
    * - Conversion gain, four coherent elements (``conversion_gain``)
      - -9 dB or more
-     - -6.60 dB
-     - -7.71 dB
-     - -8.18 dB
-     - -6.13 dB
+     - -6.67 dB
+     - -7.73 dB
+     - -8.22 dB
+     - -6.21 dB
      - yes
      - transistors, extracted slices
      - A
    * - Supply power (``power``)
      - 40 mW or less at tt
-     - 51.3 mW
+     - 51.8 mW
      -
      -
      -
@@ -272,77 +272,76 @@ The table gives every row of the specification at each corner, as printed by the
      - -0.39 dB
      - 1.86 dB
      - 1.70 dB
-     - see below
+     - stretch, see the notes
      - transistors, extracted slices
      - A
    * - RMS phase error of the slice's own weights, eight codes (``slice_phase_error``)
      - 3.0 deg or less
-     - 1.55 deg
-     - 2.67 deg
-     - 4.02 deg
+     - 1.53 deg
+     - 2.51 deg
+     - 3.78 deg
      - 1.49 deg
-     - at tt, ss_cold and ff_hot
+     - no, at ss_hot
      - drawn slice alone, extracted
      - B
    * - Model RMS phase error, 32 codes (``model_phase_error``)
      - 3.0 deg or less
-     - 1.95 deg
-     - not run
-     - 2.95 deg
-     - not run
-     - at tt and ss_hot
+     - 1.87 deg
+     - 2.22 deg
+     - 2.59 deg
+     - 2.08 deg
+     - yes
      - model
-     - C
+     - A
    * - Model RMS amplitude error, 32 codes (``model_amplitude_error``)
      - 0.5 dB or less
-     - 0.07 dB
-     - not run
-     - 0.08 dB
-     - not run
-     - at tt and ss_hot
+     - 0.076 dB
+     - 0.053 dB
+     - 0.056 dB
+     - 0.073 dB
+     - yes
      - model
-     - C
+     - A
    * - Model against transistors, largest phase difference over codes 0 to 7 (``model_agreement``)
      - 1.5 deg or less
-     - 1.28 deg
-     - not run
-     - 0.99 deg
-     - not run
-     - at tt and ss_hot
+     - 1.19 deg
+     - 2.27 deg
+     - 1.20 deg
+     - 0.55 deg
+     - no, at ss_cold
      - model and transistors
-     - C
-   * - Input P1dB (``p1db``)
+     - A
+   * - Input P1dB, in band (``p1db``)
      - -3 dBm or more
-     -
-     -
-     -
-     -
-     - not built yet
-     - model
-     -
+     - 3.15 dBm
+     - 8.31 dBm
+     - 7.42 dBm
+     - 1.99 dBm
+     - yes
+     - model with the Rapp fit to a transistor sweep
+     - A
    * - Two-element null depth, three seeds (``null_depth``)
      - 25 dB or more
-     -
-     -
-     -
-     -
-     - not built yet
-     - model
-     -
+     - 48.0 to 52.6 dB
+     - 49.1 to 53.6 dB
+     - 46.2 to 49.2 dB
+     - 44.7 to 58.4 dB
+     - yes
+     - model, with mismatch draws
+     - A
 
 The runs are:
 
-- A: ``signoff run signoff/beam.toml`` in ``bash .ci/run`` on a clean clone.
+- A: ``signoff run signoff/beam.toml`` in ``bash .ci/run`` on a clean clone of this landing (CI=true, empty HOME).
 - B: ``signoff run signoff/slice.toml`` in the same CI run.
-- C: ``signoff sim signoff/beam.toml phase --corner tt --samples 0`` and the same at ss_hot, each on its own.
 
 Notes on the table:
 
-- The phase generator takes 44.8 mW of the supply power at tt and the divider 6.2 mW, each in its own bench.
+- The phase generator takes 45.3 mW of the supply power at tt and the divider 6.2 mW, each in its own bench (``make blocks``).
 - The search keeps trim code 0 at every corner, because Re(Z_in) at f_LO stays below 50 ohm at every code. S11 still meets its row there, but no code is left to correct the MIM spread.
 - The noise figure covers the thermal noise of the switches and the source with the network held still in one phase. It leaves out harmonic folding, sampled kT/C noise and the charge sharing onto the buses, so it reads well below the noise figure of the clocked element. At ss_cold it reads below zero because the source resistor sits at -40 C while the figure is referred to 290 K.
 
-The control logic has no corner of the element. Its testbench and reset test run in Icarus, and the flow times the routed block at the kit's slow and fast Liberty corners. These figures were printed by ``signoff sim signoff/beam.toml logic`` and ``signoff sim signoff/beam.toml flow``, not yet by a whole sign-off run:
+The control logic has no corner of the element. Its testbench and reset test run in Icarus, and the flow times the routed block at the kit's slow and fast Liberty corners. These figures were printed by run A:
 
 .. list-table::
    :header-rows: 1
@@ -376,47 +375,7 @@ The control logic has no corner of the element. Its testbench and reset test run
 Curves
 ~~~~~~
 
-The plots below are written by ``doc/plot_datasheet.py`` (``make datasheet RUN=FOLDER``) from the bench logs of one run folder, and the model curves from the model and parameter files that the phase bench leaves there. The present plots come from the phase bench at four corners, run as ``signoff sim signoff/beam.toml phase --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4 --out /tmp/runs/phase_new``. That run has the slice switches and phase generator of the change that followed the sign-off of the table, so its figures differ from the table. It has no match bench, so the trim steps come from the search of the phase bench, which is the same search. The run printed these figures (transistors with the extracted slices, and the model):
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - RMS phase error, eight codes
-     - 2.141 deg
-     - 2.209 deg
-     - 3.057 deg
-     - 2.750 deg
-   * - RMS amplitude error, eight codes
-     - 0.065 dB
-     - 0.084 dB
-     - 0.171 dB
-     - 0.045 dB
-   * - Conversion gain, four coherent elements
-     - -6.814 dB
-     - -8.597 dB
-     - -9.419 dB
-     - -6.498 dB
-   * - Model RMS phase error, 32 codes
-     - 2.058 deg
-     - 2.245 deg
-     - 2.662 deg
-     - 2.420 deg
-   * - Model RMS amplitude error, 32 codes
-     - 0.101 dB
-     - 0.074 dB
-     - 0.061 dB
-     - 0.095 dB
-   * - Model against transistors, largest difference over codes 0 to 7
-     - 1.166 deg (code 1)
-     - 2.196 deg (code 0)
-     - 0.946 deg (code 3)
-     - 0.822 deg (code 7)
+The plots below are written by ``doc/plot_datasheet.py`` (``make datasheet RUN=FOLDER``) from the bench logs of one run folder, and the model curves from the model and parameter files that the phase bench leaves there. The present plots come from run A, so their figures are those of the table above.
 
 .. figure:: datasheet_codes.png
 
@@ -475,7 +434,7 @@ The element follows the resistor-to-slice transformation of the 65 nm receiver o
    * - Offset capacitors
      - 1/16 offset capacitors
      - the fixed part of each side held near 2 units, node capacitance included
-     - The switch junctions and wiring of the alpha nodes already fill the 2 units (41.5 fF, 2.1 units, per side at tt in the drawn slice of the last recorded sign-off), so no offset capacitor is drawn.
+     - The switch junctions and wiring of the alpha nodes already fill the 2 units (41.5 fF, 2.1 units, per side at tt in the drawn slice, run B), so no offset capacitor is drawn.
    * - Divider reset
      - none described
      - lorst retimed on the LO input

@@ -134,16 +134,16 @@ The null bench (`benches/null.tcl`) sums the outputs of two model elements as ph
 
 The draw reaches the figure through the mixer switch and one slice, whose weights the model applies to all eight slices of the element. The clock path and the other seven slices carry no draw of their own in this bench. The quadrants of the model are exact copies, so the null comes from the difference between the two elements at code 0 alone. In the nominal run of a corner both elements are nominal and cancel to within the resolution of the model's output (about one part in a million), so the bench prints its ceiling of 120 dB and says so. The row reads only its samples, so sign-off never runs that case, but `signoff sim signoff/beam.toml null --samples 0` does.
 
-The figures below are model figures from the extracted slice and the mixer schematic, printed by `signoff sim signoff/beam.toml null --corner tt --samples 3 -j 2`, the same with `--corner ss_hot`, and with `--corner ss_cold,ff_hot` at this landing. The difference of the sample's output from the nominal one at code 0 is given beside each depth.
+The figures below are model figures from the extracted slice and the mixer schematic, printed by `signoff run signoff/beam.toml` in `bash .ci/run` on a clean clone of this landing. The difference of the sample's output from the nominal one at code 0 is given beside each depth.
 
 | Corner | Sample 1 | Sample 2 | Sample 3 | Met (25 dB or more) |
 |---|---|---|---|---|
-| tt | 45.13 dB (+1.11%, +0.04 deg) | 40.01 dB (+1.90%, +0.38 deg) | 39.16 dB (-2.06%, +0.42 deg) | yes |
-| ss_cold | 50.02 dB (+0.63%, -0.04 deg) | 40.33 dB (+1.83%, +0.38 deg) | 39.62 dB (-1.97%, +0.37 deg) | yes |
-| ss_hot | 43.59 dB (+1.33%, -0.02 deg) | 38.55 dB (+2.34%, +0.28 deg) | 38.35 dB (-2.26%, +0.45 deg) | yes |
-| ff_hot | 41.97 dB (+1.58%, +0.17 deg) | 39.24 dB (+2.16%, +0.25 deg) | 37.35 dB (-2.47%, +0.61 deg) | yes |
+| tt | 48.98 dB (+0.71%, -0.04 deg) | 52.62 dB (+0.32%, +0.19 deg) | 47.99 dB (+0.64%, +0.27 deg) | yes |
+| ss_cold | 53.63 dB (+0.39%, -0.08 deg) | 50.80 dB (+0.27%, +0.29 deg) | 49.10 dB (+0.34%, +0.35 deg) | yes |
+| ss_hot | 49.19 dB (+0.69%, -0.04 deg) | 47.30 dB (+0.70%, +0.30 deg) | 46.24 dB (+0.64%, +0.43 deg) | yes |
+| ff_hot | 45.44 dB (+1.07%, +0.03 deg) | 58.36 dB (+0.24%, +0.02 deg) | 44.69 dB (+1.10%, +0.24 deg) | yes |
 
-The null is set mostly by the magnitude, which the draw moves by 0.6 to 2.5%, against 11.2% of vector error that 25 dB allows. The nominal run at tt printed 120.00 dB at its ceiling.
+The null is set mostly by the magnitude, which the draw moves by 0.2 to 1.1%, against 11.2% of vector error that 25 dB allows. A nominal run (`signoff sim ... --samples 0`) prints 120.00 dB, its ceiling.
 
 ### Compression
 
@@ -157,22 +157,21 @@ The element compresses as the RF node swings, and the model holds this as one Ra
 
 The P1dB finder takes the gain at the lowest level as the small-signal gain and interpolates linearly to the first level at which the gain is 1 dB lower. The run leaves three parameter files in its folder: `beam_model_CORNER.txt` in band with the fit, `beam_model_CORNER_sweep.txt` at 300 MHz with the fit, and `beam_model_CORNER_linear.txt` without compression.
 
-The figures below were printed by `signoff sim signoff/beam.toml compress --corner CORNER --samples 0` at each corner at this landing, on the schematic blocks with the extracted slices. The gain is referred to the source amplitude:
+The figures below were printed by `signoff run signoff/beam.toml` in `bash .ci/run` on a clean clone of this landing, on the schematic blocks with the extracted slices. At ss_cold and ss_hot the gain rises by up to 0.10 dB between -6 and 10 dBm before it compresses, so the sweep there is monotonic only above 10 dBm. The gain is referred to the source amplitude:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| gain at -6 dBm, 300 MHz IF (transistors) | -32.11 dB | -34.78 dB | -35.84 dB | -31.21 dB |
-| compression at 4, 7, 10, 13, 16 dBm (transistors) | 0.32, 0.65, 1.60, 3.23, 4.96 dB | 0.05, 0.04, 0.19, 1.17, 2.53 dB | 0.10, 0.14, 0.54, 1.52, 2.70 dB | 0.35, 1.01, 2.25, 3.98, 5.77 dB |
-| P1dB at 300 MHz IF, interpolated between levels (transistors) | 8.10 dBm | 12.48 dBm | 11.41 dBm | 6.94 dBm |
-| Rapp smoothness p, saturation A_sat | 1.250, 0.692 V | 1.861, 0.885 V | 1.367, 0.980 V | 1.172, 0.666 V |
-| fit residual, RMS | 0.103 dB | 0.086 dB | 0.086 dB | 0.146 dB |
-| P1dB at 300 MHz IF (model) | 8.03 dBm | 12.91 dBm | 11.82 dBm | 6.56 dBm |
-| P1dB in band, f_LO/64 (model, the row) | 3.20 dBm | 7.55 dBm | 6.46 dBm | 2.17 dBm |
-| CPU of the bench (user plus system, `time`) | 305 s | 290 s | 225 s | 277 s |
+| gain at -6 dBm, 300 MHz IF (transistors) | -32.13 dB | -34.91 dB | -36.05 dB | -31.14 dB |
+| compression at 4, 7, 10, 13, 16 dBm (transistors) | 0.33, 0.66, 1.59, 3.21, 4.97 dB | -0.05, -0.10, -0.03, 0.88, 2.23 dB | -0.02, -0.03, 0.29, 1.23, 2.37 dB | 0.37, 1.05, 2.30, 4.04, 5.82 dB |
+| P1dB at 300 MHz IF, interpolated between levels (transistors) | 8.09 dBm | 13.27 dBm | 12.27 dBm | 6.80 dBm |
+| Rapp smoothness p, saturation A_sat | 1.249, 0.693 V | 2.352, 0.884 V | 1.644, 0.973 V | 1.161, 0.663 V |
+| fit residual, RMS | 0.095 dB | 0.120 dB | 0.112 dB | 0.149 dB |
+| P1dB at 300 MHz IF (model) | 8.04 dBm | 13.75 dBm | 12.86 dBm | 6.43 dBm |
+| P1dB in band, f_LO/64 (model, the row) | 3.15 dBm | 8.31 dBm | 7.42 dBm | 1.99 dBm |
 
 The in-band P1dB lies about 5 dB below the figure at 300 MHz, because the baseband capacitors no longer shunt the paths in band, so the input impedance and with it the RF node are higher. This step rests on the fit holding the compression as a function of the RF node alone. In band the baseband nodes also swing more than at 300 MHz, which the fit cannot see, and no transistor run in band has checked the in-band figure. The gain falls with level at every corner except ss_cold, where it reads 0.013 dB higher at 7 dBm than at 4 dBm. Both levels lie far below 1 dB of compression there.
 
-The planted fault for this row draws the mixer switches as the thick-oxide device at the thin-oxide length, which takes about 70 dB off the gain. In its copy under `signoff run signoff/beam.toml --only faults` at this landing, the model's P1dB read -14.63, -15.93, -7.25 and -15.33 dBm at tt, ss_cold, ss_hot and ff_hot (fit residual 1.8 to 2.7 dB). That run was stopped while it reran every spec row as its clean reference, so the faults check has not yet given its verdict on this fault. Three milder slips were run at tt first (`signoff sim` on a patched scratch copy), and each left the row met, because the row has 5 dB of margin at its worst corner:
+The planted fault for this row draws the mixer switches as the thick-oxide device at the thin-oxide length, which takes about 70 dB off the gain. In the faults check of the CI sign-off of this landing, its copy read -15.14 dBm at tt and -7.17 dBm at best over the four corners, so the row caught it. Three milder slips were run at tt first (`signoff sim` on a patched scratch copy, with an earlier slice whose 3/4 capacitors had 36 um switches), and each left the row met, because the row has 5 dB of margin at its worst corner:
 
 | Slip in all four mixer switches | Transistor P1dB at 300 MHz | Model P1dB in band |
 |---|---|---|
@@ -216,23 +215,21 @@ The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the fi
 
 ### Cost
 
-`bash .ci/run` on a clean clone of this landing took 38 minutes of wall time and 210 CPU minutes (user plus system, `time`) on 8 cores, while `make mismatch-slow` shared the machine for its first 18 minutes, against the 150 CPU minutes that a 2-core CI machine allows; that is on the pending list as `cpu_budget`. One element transient costs 7 to 11 s of CPU per ns with the idle load's own clock path. Wall time of each run in that sign-off, all runs side by side on 8 cores:
+`bash .ci/run` (CI=true, empty HOME) on a clean clone of this landing took 54 minutes of wall time and 175.6 CPU minutes (174.7 user and 0.8 system, `time`) on 8 cores, with `make check` running at most four benches at a time. That is over the 150 CPU minutes that a 2-core CI machine allows, and it stands in `signoff/pending` as `cpu_budget`. The previous landing's sign-off took 210 CPU minutes with every bench at once and without the model, null, compress, logic and flow benches; at four at a time each element run costs about 60% of the CPU that it took then. Wall time of each run in that sign-off, from the times of its run folder's files:
 
-| Bench | Element time per run | tt | ss_cold | ss_hot | ff_hot | Mismatch samples at tt |
+| Bench | Element time per run | tt | ss_cold | ss_hot | ff_hot | Mismatch samples |
 |---|---|---|---|---|---|---|
-| function | 34.2 ns | 397 s | 394 s | 362 s | 419 s | |
-| startup | 3 x 8 ns | 288 s | 259 s | 241 s | 287 s | |
-| match | 8 x 6.2 ns | 501 s | 567 s | 432 s | 509 s | |
-| phase | 6 x 6.2 + 118.7 + 31.7 ns (samples without the gain run) | 1480 s | 1431 s | 1288 s | 1537 s | 1156 to 1198 s |
+| function | 34.2 ns | 156 s | 153 s | 131 s | 167 s | |
+| startup | 3 x 8 ns | 103 s | 93 s | 84 s | 109 s | |
+| match | 8 x 6.2 ns, the S11 pairs two at a time | 214 s | 246 s | 176 s | 223 s | |
+| phase | 6 x 6.2 + 118.7 + 31.7 ns, mixer run, slice characterisation and model (samples without the gain run) | 914 s | 880 s | 787 s | 911 s | 648 to 661 s at tt |
 | noise | .noise | 1 s | 1 s | 1 s | 1 s | |
-| slice (signoff/slice.toml) | slice alone, 11.3 ns | 52 s | 59 s | 51 s | 46 s | |
-| null, CPU of each sample in `signoff sim` | slice alone, 2 x 41.3 ns, and two mixer runs | 81 to 104 s | 86 to 111 s | 81 to 84 s | 81 to 88 s | |
-| compress (`signoff sim` at this landing, CPU in place of wall time) | 47.0 ns, model | 305 s | 290 s | 225 s | 277 s | |
+| compress | 47.0 ns, mixer run, slice characterisation, fit and model | 226 s | 186 s | 200 s | 209 s | |
+| null | two mixer runs and two slice characterisations, model | | | | | 83 to 95 s, three at every corner |
+| logic, flow | Icarus; OpenROAD flow on two threads | 0 s; 66 s | | | | |
+| slice (signoff/slice.toml) | slice alone, 11.3 ns | 30 s | 22 s | 22 s | 27 s | |
 
-The planted element fault reran the function row at tt in 198 s, and the layout fault took 10 s. The null bench was not part of that sign-off. Its row gives the CPU of each sample in `signoff sim`, two runs at a time, as the bench prints it with its children included. The first two samples at tt printed only their wall time, which lies within 0.3 s of the CPU in every other run. The three samples took 288 s of CPU at tt and 251 s at ss_hot, and the six at ss_cold and ff_hot took 566 s (user plus system, `time`), so its 12 runs add about 18 CPU minutes to a sign-off. The mixer fault reruns the compress bench at every corner; its run at tt alone took 273 s of CPU. The compress runs shared the machine with two other sign-off jobs, so their CPU is above what an idle machine would give (a first run at tt of the same simulations took 205 s).
-
-
-The logic bench takes 0.2 s of CPU, and the planted logic fault reruns it in under 1 s. The flow takes 97 CPU seconds (77 s user and 20 s system, `time tclsh benches/flow.tcl`) and 80 s of wall time on two threads.
+The faults check took 863 s: the swapped phases rerun the function bench at tt, the thick-oxide mixer reruns the compress bench at every corner, and the logic fault reruns the logic bench. The layout fault took 5 s.
 
 ### Recorded runs
 
