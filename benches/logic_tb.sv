@@ -37,8 +37,8 @@ module logic_tb;
     // Code n stands for 5.625 + 11.25 n degrees. Its quadrant q, which moves
     // both sides of every path by q buses of 90 degrees, selects quad bit q,
     // and its step inside the quadrant selects one entry of the generated map.
-    // The landing phase of each entry belongs to the real-number model of the
-    // element, which is not built yet, so the bench stops at the map.
+    // The landing phase of each entry is judged by the model in the phase
+    // bench, so this bench stops at the map.
     function automatic logic [8:0] wanted_lines(input int code);
         real target;
         int  quadrant;

@@ -207,7 +207,7 @@ The element rig runs ngspice at reltol 2e-3 with a 5 ps step cap. The phase row 
 
 The noise figure is an estimate. The network is held still in one phase, so the estimate covers the thermal noise of the switches and the source and leaves out harmonic folding, sampled kT/C noise and the charge sharing onto the buses. It reads well below the noise figure of the clocked element.
 
-The logic testbench writes every phase code and checks the bank code and quadrant lines against those that its target phase of 5.625 + 11.25 n degrees asks for through the generated map, and checks that alpha and quad change on the same clock. The landing phase of each map entry belongs to the real-number model, which is not built yet, so the bench stops at the map. It runs the trim search from every start code that trim_load can write, against a compare that is 1 while the trim code lies below a threshold, for every threshold from 0 to 8. The answers come 16 to 55 clocks after the code moves, trim_cmp holds the opposite level between them, and trim_valid stays high for 4 to 15 clocks. The bench checks the end code, trim_done, and that only the bit under test moves while trim_valid is high. It also writes every trim code through trim_load, and repeats a search with a new phase code in every step, which must leave the trim lines exactly as they were. The reset test powers up with every input unknown and looks at every output in reset, before and after five clock edges, and ten edges after the release.
+The logic testbench writes every phase code and checks the bank code and quadrant lines against those that its target phase of 5.625 + 11.25 n degrees asks for through the generated map, and checks that alpha and quad change on the same clock. The landing phase of each map entry is judged by the model in the phase bench (`model_rms_phase_err_deg` over the 32 codes), so this bench stops at the map. It runs the trim search from every start code that trim_load can write, against a compare that is 1 while the trim code lies below a threshold, for every threshold from 0 to 8. The answers come 16 to 55 clocks after the code moves, trim_cmp holds the opposite level between them, and trim_valid stays high for 4 to 15 clocks. The bench checks the end code, trim_done, and that only the bit under test moves while trim_valid is high. It also writes every trim code through trim_load, and repeats a search with a new phase code in every step, which must leave the trim lines exactly as they were. The reset test powers up with every input unknown and looks at every output in reset, before and after five clock edges, and ten edges after the release.
 
 `benches/flow.tcl` runs beam_ctrl through the stock flow of OpenROAD-flow-scripts with the settings in `benches/flow/`, and everything it writes goes to `build/flow/`. The SDC sets the 50 MHz clock with 0.25 ns of uncertainty, 30% of the period for every input and output budget, and a 5% derate on early and late delays. The flow repairs both Liberty corners (CORNERS = slow fast) after the clock tree is built, with 0.1 ns of hold margin, and follows the platform's known traps: clusters of 8 sinks, tracks on the cells' grid and no decap cells in the fill. Route violations are the detailed-route and antenna counts of the route step's metrics. The slack of each corner is the worst setup or hold path of a report that the flow writes for that corner alone after its final report, because the stock report gives only the worse of the two corners.
 
@@ -215,7 +215,7 @@ The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the fi
 
 ### Cost
 
-`bash .ci/run` (CI=true, empty HOME) on a clean clone of this landing took 54 minutes of wall time and 175.6 CPU minutes (174.7 user and 0.8 system, `time`) on 8 cores, with `make check` running at most four benches at a time. That is over the 150 CPU minutes that a 2-core CI machine allows, and it stands in `signoff/pending` as `cpu_budget`. The previous landing's sign-off took 210 CPU minutes with every bench at once and without the model, null, compress, logic and flow benches; at four at a time each element run costs about 60% of the CPU that it took then. Wall time of each run in that sign-off, from the times of its run folder's files:
+`bash .ci/run` (CI=true, empty HOME) on a clean clone of this landing took 54 minutes of wall time and 175.6 CPU minutes (174.7 user and 0.8 system, `time`) on 8 cores, with `make check` running at most four benches at a time. That is over the 150 CPU minutes that a 2-core CI machine allows, and it stands in `signoff/pending` as `cpu_budget`. The previous landing's sign-off took 210 CPU minutes with every bench at once and without the model, null, compress, logic and flow benches; at four at a time each element run took 40 to 60% of the wall time that it took then, when more runs than cores shared the machine. Wall time of each run in that sign-off, from the times of its run folder's files:
 
 | Bench | Element time per run | tt | ss_cold | ss_hot | ff_hot | Mismatch samples |
 |---|---|---|---|---|---|---|
