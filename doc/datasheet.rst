@@ -396,7 +396,7 @@ Slice layout
 
    The drawn slice, rendered by ``doc/render_slice.py`` from the GDS that ``make layout`` writes (``make picture``, drawn layout at this landing).
 
-The slice covers 137 by 103 um. Its 99 unit capacitors of about 20 fF (cap_cmim) sit in a common-centroid array of 9 by 11 cells inside a ring of dummies, and the switches form one row under the array.
+The slice covers 133 by 103 um (13,744 um2 in sign-off, run B). Its 99 unit capacitors of about 20 fF (cap_cmim) sit in a common-centroid array of 9 by 11 cells inside a ring of dummies, and the switches form one row under the array.
 
 Changes from the 65 nm original
 -------------------------------

@@ -62,7 +62,7 @@ The phases of neighbouring lines cross at 32 to 35% of vdd, so two mixer switche
 
 ![Drawn slice](doc/beam_slice.png)
 
-The 99 unit capacitors sit in an array of 9 by 11 cells inside a ring of dummies, whose two plates are both on vss. Every net of the array is symmetric about the centre cell, and ca and cb are mirror images of each other. Each unit has its own track in the channel beside its column, and the capacitor nets run to the switches on 0.2 um tracks at 1.5 um pitch, with bank and trim nets alternating to keep the bank bits apart. The switches form one row under the array: alpha-side switches on the left, their mirror images on the right and the trim switches in the middle. na and nb stay on one metal1 bar under their own switches, because every micron of track adds to the fixed part. The slice covers about 135 by 103 um (13,744 um2 in sign-off).
+The 99 unit capacitors sit in an array of 9 by 11 cells inside a ring of dummies, whose two plates are both on vss. Every net of the array is symmetric about the centre cell, and ca and cb are mirror images of each other. Each unit has its own track in the channel beside its column, and the capacitor nets run to the switches on 0.2 um tracks at 1.5 um pitch, with bank and trim nets alternating to keep the bank bits apart. The switches form one row under the array: alpha-side switches on the left, their mirror images on the right and the trim switches in the middle. na and nb stay on one metal1 bar under their own switches, because every micron of track adds to the fixed part. The slice covers 133 by 103 um (13,744 um2 in sign-off).
 
 `signoff run signoff/slice.toml` judges the drawn slice alone: DRC, LVS, the extracted netlist and the RMS phase error of its own weights. Its bench (`benches/slice.tcl`) runs the extracted slice beside a 0 V twin, fed through 50 ohm onto a held capacitance, and clocks s, r, o and z through copies of `beam_phases_final`, each line loaded with the rest of the element's gate on that phase and 60 fF of wire. It reads the eight bank codes of one quadrant from `benches/beam_codemap.inc` and prints the fixed part of each side, the capacitance of na and nb with every switch open.
 
