@@ -200,28 +200,25 @@ def plot_all(run, target, transistors, model, searches, search_bench):
         print(f"plot_datasheet: wrote {path} ({path.stat().st_size // 1024} kB)")
         written.append(path)
 
+    # phase error and amplitude of a set of codes at each corner
+    def codes_figure(data, count, ticks, source, name):
+        figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 2.8))
+        marker = "o" if count == CODES else "."
+        for corner, codes in data.items():
+            left.plot(range(count), codes["error_deg"], marker=marker, markersize=3, label=corner)
+            right.plot(range(count), codes["amp_db"], marker=marker, markersize=3, label=corner)
+        left.set(xlabel="phase code", ylabel="phase error (deg)", title=f"Phase error, {source}")
+        right.set(xlabel="phase code", ylabel="amplitude (dB)", title=f"Amplitude about the mean, {source}")
+        for axes in (left, right):
+            axes.set_xticks(ticks)
+        save(figure, name, legend=True)
+
     # eight transistor codes
-    figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 2.8))
-    for corner, codes in transistors.items():
-        left.plot(range(CODES), codes["error_deg"], marker="o", markersize=3, label=corner)
-        right.plot(range(CODES), codes["amp_db"], marker="o", markersize=3, label=corner)
-    left.set(xlabel="phase code", ylabel="phase error (deg)", title="Phase error, transistors")
-    right.set(xlabel="phase code", ylabel="amplitude (dB)", title="Amplitude about the mean, transistors")
-    for axes in (left, right):
-        axes.set_xticks(range(CODES))
-    save(figure, "datasheet_codes.png", legend=True)
+    codes_figure(transistors, CODES, range(CODES), "transistors", "datasheet_codes.png")
 
     # model codes
     if model:
-        figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 2.8))
-        for corner, codes in model.items():
-            left.plot(range(MODEL_CODES), codes["error_deg"], marker=".", markersize=3, label=corner)
-            right.plot(range(MODEL_CODES), codes["amp_db"], marker=".", markersize=3, label=corner)
-        left.set(xlabel="phase code", ylabel="phase error (deg)", title="Phase error, model")
-        right.set(xlabel="phase code", ylabel="amplitude (dB)", title="Amplitude about the mean, model")
-        for axes in (left, right):
-            axes.set_xticks(range(0, MODEL_CODES + 1, CODES))
-        save(figure, "datasheet_model.png", legend=True)
+        codes_figure(model, MODEL_CODES, range(0, MODEL_CODES + 1, CODES), "model", "datasheet_model.png")
     else:
         print("plot_datasheet: no corner ran the model, so datasheet_model.png is not written")
 

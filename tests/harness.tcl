@@ -28,6 +28,15 @@ proc expect_error {name script} {
     report [expr {$code == 1}] $name "no error, returned '$message'"
 }
 
+# text of a test input in tests/cases
+set harness_cases [file join [file dirname [file normalize [info script]]] cases]
+proc read_case {name} {
+    set channel [open [file join $::harness_cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc finish {} {
     global passed failed
     puts "$passed passed, $failed failed"

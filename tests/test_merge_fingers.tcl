@@ -4,12 +4,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl merge_fingers.tcl]
 source [file join $root tests harness.tcl]
 
-proc read_case {name} {
-    set channel [open [file join $::root tests cases $name] r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # find the merged device between two nets with a given gate
 proc device {text gate} {

@@ -8,13 +8,6 @@ set cases [file join $root tests cases]
 set folder [file join [pwd] build test_model]
 file mkdir $folder
 
-proc read_case {name} {
-    global cases
-    set channel [open [file join $cases $name] r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 proc circular_mean {phases} {
     set x 0.0

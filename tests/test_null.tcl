@@ -4,16 +4,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl model.tcl]
 source [file join $root tests harness.tcl]
 
-set cases [file join $root tests cases]
-
-proc read_case {name} {
-    global cases
-    set channel [open [file join $cases $name] r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # known phasors
 # Sample: 1 mV at 0 deg and at 183 deg. Nominal: 1.1 mV at 0 and 180 deg.
 # Nominal turned: |1 - 1.1| = 0.1 against 2.1, 26.44 dB.
