@@ -2,19 +2,15 @@
 
 package require Tcl 8.6
 
+# Source tcl/model.tcl first, which loads slicechar::finite.
 namespace eval compress {
     variable r_source 50.0
-}
-
-proc compress::finite {value} {
-    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value]
-        && ![string match -nocase *inf* $value]}]
 }
 
 # source amplitude for an available power from 50 ohm
 proc compress::source_amplitude {dbm} {
     variable r_source
-    if {![finite $dbm]} {
+    if {![slicechar::finite $dbm]} {
         error "compress: level '$dbm' is not a number"
     }
     return [expr {sqrt(8.0 * $r_source * 1e-3 * pow(10.0, $dbm / 10.0))}]
@@ -45,10 +41,10 @@ proc compress::check_sweep {amplitudes compression_db} {
         error "compress: a fit of two parameters needs three levels or more, not [llength $amplitudes]"
     }
     foreach amplitude $amplitudes measured $compression_db {
-        if {![finite $amplitude] || $amplitude <= 0.0} {
+        if {![slicechar::finite $amplitude] || $amplitude <= 0.0} {
             error "compress: amplitude '$amplitude' is not a positive number"
         }
-        if {![finite $measured]} {
+        if {![slicechar::finite $measured]} {
             error "compress: compression '$measured' is not a number"
         }
     }
@@ -134,7 +130,7 @@ proc compress::p1db {levels gains} {
     }
     set points {}
     foreach level $levels gain $gains {
-        if {![finite $level] || ![finite $gain]} {
+        if {![slicechar::finite $level] || ![slicechar::finite $gain]} {
             error "compress: level '$level' or gain '$gain' is not a number"
         }
         lappend points [list $level $gain]
