@@ -55,16 +55,18 @@ puts "trim_code = $trim"
 puts [format "rms_phase_err_deg = %.3f" [measure::rms_phase_error $phases $ideal]]
 puts [format "rms_amp_err_db = %.3f" [measure::rms_amplitude_error $amplitudes]]
 
+# gain and model in the nominal run of each corner only
+# No row reads either of them in a mismatch sample.
+if {[element::sample_run]} {
+    puts "phase: mismatch sample, so the model and the gain run are left to the nominal run"
+    exit 0
+}
+
 # model from the mixer and slice at this corner and trim
-# Mismatch samples run it too, because the slice carries the sample's draw.
 model::bench $folder [element::setting HEADER] [element::setting NETLIST] \
     [dict create corner [element::setting CORNER] f_if $f_if trim $trim rf_amplitude 0.02] $map $phases
 
-# gain in band on the weakest code, in the nominal run of each corner only
-if {[element::sample_run]} {
-    puts "phase: mismatch sample, so the gain run is left to the nominal run"
-    exit 0
-}
+# gain in band on the weakest code
 lassign [measure::lowest $amplitudes] weakest
 lassign [dict get $map $weakest] bank quad
 set f_gain [expr {$element::f_lo / 64.0}]

@@ -94,7 +94,7 @@ The parameter file (`beam_model_CORNER.txt` in the phase run's folder) holds one
 | bank CODE V_CA V_CB C_S | V, V, F | the slice characterisation (`benches/slice_char.tcl`) of each of the 32 bank codes with the buses at 0 V, with the 0 V twin subtracted |
 | phase CODE BANK QUAD | | the map of the control logic, with the quadrant one-hot |
 
-The phase bench prints three model figures. `model_rms_phase_err_deg` is the RMS over the 32 codes of the phase error about its mean, against steps of 11.25 degrees, and `model_rms_amp_err_db` is the RMS of the magnitude in dB about its mean. `model_agreement_deg` is the largest difference between the model and the transistors over phase codes 0 to 7, with both sets relative to their own mean. The model rows are judged in the nominal run of each corner. Mismatch samples run the model too, because their slice carries the draw, but sign-off does not read it there.
+The phase bench prints three model figures. `model_rms_phase_err_deg` is the RMS over the 32 codes of the phase error about its mean, against steps of 11.25 degrees, and `model_rms_amp_err_db` is the RMS of the magnitude in dB about its mean. `model_agreement_deg` is the largest difference between the model and the transistors over phase codes 0 to 7, with both sets relative to their own mean. The model rows are judged in the nominal run of each corner, and mismatch samples leave the model out, because no row reads it there.
 
 The figures below are model figures, printed by `signoff sim signoff/beam.toml phase --corner tt,ss_cold --samples 0 -j 2`, on the extracted slice at this landing. The search kept trim code 0 at both corners. The transistor figures of the same run are given beside them.
 
@@ -121,7 +121,7 @@ Phase of each code relative to the mean of the eight, in degrees:
 
 The quadrants of the model are exact copies, so its 32-code phase error equals the error of one quadrant. The agreement row misses at ss_cold, where the transistors' quadrant is not symmetric about its middle and the model's is. At ss_hot the same command printed 1.20 deg (code 3), with a model RMS phase error of 2.59 deg and amplitude error of 0.06 dB. ff_hot has not been run through signoff since the buses of the characterisation were held at 0 V, and a model rerun on the transistor sweep of the previous run read 0.55 deg there. The attempts are in the Model section of [doc/failures.rst](doc/failures.rst).
 
-The mixer run and the slice characterisation add about 50 s of CPU to each phase run (47 and 49 s at tt and ss_cold), or about 6 CPU minutes over the seven phase runs of a sign-off. You can run the model on its own:
+The mixer run and the slice characterisation add about 50 s of CPU to each phase run (47 and 49 s at tt and ss_cold), or about 3.5 CPU minutes over the four nominal phase runs of a sign-off. You can run the model on its own:
 
 ```
 iverilog -g2012 -o build/beam_model.vvp model/beam_model.sv
