@@ -12,7 +12,7 @@ RUN ?= build/signoff/beam
 # sign-off runs at most four benches at a time.
 JOBS ?= 4
 
-.PHONY: sim check test blocks codemap codemap-char idle-check compress mismatch-slow crossed crossed-slice lock layout layout-draw picture datasheet
+.PHONY: sim check test blocks codemap codemap-char idle-check compress mismatch-slow mismatch-30 codes-32 crossed crossed-slice lock layout layout-draw picture datasheet
 
 # the element at tt: trim search, then the phase and amplitude of each code
 sim:
@@ -61,6 +61,14 @@ compress:
 # three mismatch samples of the phase bench at the slow hot corner
 mismatch-slow:
 	signoff sim signoff/beam.toml phase --corner ss_hot --samples 3 --out build/mismatch_slow
+
+# thirty mismatch samples of the phase bench at tt
+mismatch-30:
+	signoff sim signoff/beam.toml phase --corner tt --samples 30 -j 8 --out build/mismatch_30
+
+# all 32 phase codes on transistors at every corner, with the model beside them
+codes-32:
+	signoff sim benches/records.toml codes --corner $(CORNERS) --samples 0 -j 2 --out build/codes_32
 
 # shortest bench of each block at the crossed corners
 crossed:

@@ -11,36 +11,16 @@ set trim [dict get $setting trim]
 puts "phase: trim code $trim"
 
 # eight codes of one quadrant in one transient
-set f_if 75e6
-set settle 1e-9
-set first 5e-9
-set period [expr {1.0 / $f_if}]
-set step [expr {$settle + $period}]
-set schedule {}
-for {set code 0} {$code < 8} {incr code} {
-    lassign [dict get $map $code] bank quad
-    lappend schedule [list [expr {$code == 0 ? 0 : $first + $code * $step - $settle}] $bank $quad $trim]
-}
-set stop [expr {$first + 8 * $step - $settle}]
-set sweep [element::deck $folder sweep [dict create \
-    params [dict create f_if $f_if rf_amp 0.02] \
-    schedule $schedule stop $stop start $first \
-    vectors {v(bbip)-v(bbin)}]]
-puts "phase: eight-code sweep of [format %.1f [expr {$stop * 1e9}]] ns"
+set f_if $element::sweep_f_if
+set first $element::sweep_first
+set sweep [element::sweep_deck $folder sweep $map {0 1 2 3 4 5 6 7} $trim]
+puts "phase: eight-code sweep of [format %.1f [expr {[element::sweep_stop 8] * 1e9}]] ns"
 element::run $folder [list $sweep]
 
 # phase and amplitude of each code
-set rows [element::table $folder sweep 2]
-set times [measure::column $rows 0]
-set values [measure::column $rows 1]
-set phases {}
-set amplitudes {}
+lassign [element::sweep_read $folder sweep 8] phases amplitudes
 set ideal {}
 for {set code 0} {$code < 8} {incr code} {
-    set start [expr {$first + $code * $step}]
-    set bin [measure::dft_bin $times $values $f_if $start [expr {$start + $period}]]
-    lappend phases [measure::angle_deg $bin]
-    lappend amplitudes [measure::magnitude $bin]
     lappend ideal [expr {5.625 + 11.25 * $code}]
 }
 puts "phase: code  bank  phase (deg)  error (deg)  amplitude (dB)"

@@ -8,6 +8,9 @@ namespace eval element {
     variable f_lo 2.4e9
     variable s11_start 4.5e-9
     variable s11_periods 4
+    variable sweep_f_if 75e6
+    variable sweep_settle 1e-9
+    variable sweep_first 5e-9
 }
 source [file join $element::root tcl measure.tcl]
 
@@ -235,4 +238,53 @@ proc element::trimmed {folder} {
 # true in a mismatch sample, false in the nominal run of a corner
 proc element::sample_run {} {
     return [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
+}
+
+# end of a sweep over a number of phase codes
+proc element::sweep_stop {count} {
+    variable sweep_f_if
+    variable sweep_settle
+    variable sweep_first
+    return [expr {$sweep_first + $count * ($sweep_settle + 1.0 / $sweep_f_if) - $sweep_settle}]
+}
+
+# deck of one sweep over a list of phase codes
+# Each code holds for a settling time and then for one IF period, which is read.
+proc element::sweep_deck {folder name map codes trim} {
+    variable sweep_f_if
+    variable sweep_settle
+    variable sweep_first
+    set step [expr {$sweep_settle + 1.0 / $sweep_f_if}]
+    set schedule {}
+    set index 0
+    foreach code $codes {
+        lassign [dict get $map $code] bank quad
+        lappend schedule [list [expr {$index == 0 ? 0 : $sweep_first + $index * $step - $sweep_settle}] $bank $quad $trim]
+        incr index
+    }
+    return [deck $folder $name [dict create \
+        params [dict create f_if $sweep_f_if rf_amp 0.02] \
+        schedule $schedule stop [sweep_stop [llength $codes]] start $sweep_first \
+        vectors {v(bbip)-v(bbin)}]]
+}
+
+# phase and amplitude of each code of a sweep
+# Returns {phases amplitudes}, one entry per code in sweep order.
+proc element::sweep_read {folder name count} {
+    variable sweep_f_if
+    variable sweep_settle
+    variable sweep_first
+    set period [expr {1.0 / $sweep_f_if}]
+    set rows [table $folder $name 2]
+    set times [measure::column $rows 0]
+    set values [measure::column $rows 1]
+    set phases {}
+    set amplitudes {}
+    for {set index 0} {$index < $count} {incr index} {
+        set start [expr {$sweep_first + $index * ($sweep_settle + $period)}]
+        set bin [measure::dft_bin $times $values $sweep_f_if $start [expr {$start + $period}]]
+        lappend phases [measure::angle_deg $bin]
+        lappend amplitudes [measure::magnitude $bin]
+    }
+    return [list $phases $amplitudes]
 }
