@@ -170,6 +170,9 @@ Trim search at code 0
 
    Second attempt (element S11 pairs through element::s11_pair on copies of the extracted netlist), every capacitor of the slice (bank, 3/4 capacitors, trim base and trim bits) scaled to 62% of its area in the extracted netlist, which by R_BB = 1/(2 f_LO C_s) should have raised Re(Z_in) by about 10 ohm: S11 pair at tt, trim code 4, 38.7 ohm went to 42.0 ohm. Third attempt, the sampling switches scaled instead: xmst at half and a quarter width read 38.7 and 39.2 ohm, xmsa and xmsb at half width 39.5 ohm. With every sampling switch removed, so that the slices draw no charge at all, the pin still reads 65.7 - j44.2 ohm. The mixer, the pad and the LO drive alone put 10.5 mS and 467 fF across the pin, and the slices add 10.8 mS and 2.8 mS of susceptance at code 4. Re(Z_in) reaches 50 ohm only when the slices draw about half of their present charge, and because the large side of each slice settles partially, the charge drawn follows the capacitance weakly (62% of the capacitance gave 3.2 ohm). That would take capacitors far below the fixed part that the end phases need, so a compare at 50 ohm cannot sit in the middle of the trim range with this mixer. Out of reach within the plan; the review table has the case.
 
+S11 pairs read before the baseband settled, not fixed
+   The S11 pair reads four LO periods from 4.5 ns, about 1.1 ns after the clock path runs in order. Both decks of the first search step at tt (trim code 4) were run on to 12.5 ns from the clean-clone sign-off's own decks, and Re(Z_in) read 39.5 ohm in the bench's window, 41.8 ohm from 6.5 ns and 42.0 ohm from 8.5 ns on, while S11 moved from -12.66 to -12.57 dB. The C_BB nodes are still charging in the bench's window, so Re(Z_in) reads about 2.5 ohm low. Every compare of the search reads 37 to 44 ohm against 50 ohm, so no answer changes, and the S11 row moves by 0.1 dB. A later window would add about 3 ns to each of the 32 S11 runs of a sign-off corner set and is left for the trim range, which is the only figure that it would serve.
+
 Code map from the slice alone
    A map chosen from the slice's own weights left 3.10 degrees RMS at ss_hot in the element, with the alpha end of the quadrant 2.6 degrees shorter than the slice alone predicted. The alpha side of a bus comes from the path that the mixer samples a quarter of an LO period later, which turns it back by 2.8 degrees at f_LO/32. The generator now includes that delay, and the element reads 2.96 degrees at ss_hot.
 
@@ -181,6 +184,9 @@ Compression levels read before the baseband settled
 
 Fit against the pin amplitude
    The first fit took the RF pin amplitude of the lowest level, scaled with the source, as the node of the Rapp factor. The model applies the factor to its own RF node, so wherever its input impedance differed from the transistors' the model's P1dB moved with it: with the mixer switches at a tenth of their width, the model read 3.85 dBm at the sweep's IF, against 2.70 dBm with the present fit on the same sweep. The fit now takes the node from the model without compression, and the model at the sweep's IF reads within 0.45 dB of the P1dB interpolated between the transistor levels at every corner.
+
+Gain that rises before it compresses at ss_cold and ss_hot, not a settling error
+   The stepped sweep of the clean-clone sign-off reads -34.907 dB at -6 dBm and -34.802 dB at 7 dBm at ss_cold, and 0.031 dB of rise at ss_hot, before the gain falls from 10 dBm on. Both levels were run again at ss_cold from the sign-off's own deck, each held from the start for 21 ns and read in four windows from 7 to 17 ns: -34.907, -34.889, -34.888 and -34.888 dB at -6 dBm, and -34.797, -34.792, -34.792 and -34.792 dB at 7 dBm. The rise of 0.096 dB is the settled gain, so it is a slight expansion of the element and not a window read too early, and the sweep's readings lie within 0.02 dB of the settled ones. The fit takes these levels as they are.
 
 Model
 -----
@@ -210,3 +216,18 @@ Quadrant asymmetry at ss_cold, not fixed
    ======= ===== ===== ===== =====
 
    The quarter-period turn fits every corner but ss_cold, where the alpha side behaves as if the quarter-period delay were not there. No single turn meets 1.5 degrees at every corner, so the turn must come from a block run at the corner, for example from the timing of the packets on a bus, before the row can pass at ss_cold. The cause has not been found.
+
+Alpha side scaled in the model
+   The model's equations were rerun on the parameter files of a clean-clone sign-off (tt, ss_cold, ss_hot, ff_hot) with one term changed at a time and compared against the transistor codes of the same run. The base reads 1.24, 2.32, 1.15 and 0.60 degrees (the transistor phases taken to two decimals). C_BB at 0.9 and 1.1 times moves ss_cold to 2.39 and 2.27 degrees, and the sampled capacitance at 0.92 and 1.08 times to 2.36 and 2.29, so neither the baseband pole nor R_BB sets the asymmetry. The alpha-side voltage of every bank code scaled by one factor reads:
+
+   ======= ===== ===== ===== ===== ===== =====
+   Corner  1.00  1.05  1.08  1.10  1.12  1.15
+   ======= ===== ===== ===== ===== ===== =====
+   tt      1.24  1.23  1.50  1.68  1.84  2.09
+   ss_cold 2.32  1.86  1.60  1.44  1.28  1.35
+   ss_hot  1.15  0.84  0.91  0.96  1.01  1.12
+   ff_hot  0.60  0.20  0.41  0.57  0.74  0.99
+   ======= ===== ===== ===== ===== ===== =====
+
+   A share of the 1-alpha side added to the alpha side reads 1.48, 2.60, 1.10 and 0.63 degrees at +1%, and 1.02, 2.05, 1.26 and 0.87 at -1%, and 1.29, 1.77, 1.50 and 1.14 at -2%, so it never brings ss_cold within the row. At ss_cold the transistors behave as if the alpha side carried 9 to 12% more than the slice characterisation gives, and at tt at most 7% more, so no correction of the model's own terms meets 1.5 degrees at every corner. The difference lies between the slice characterised alone and the slice in the element at ss_cold, and it has not been found. Three attempts are recorded for this row.
+
