@@ -35,6 +35,7 @@ test:
 	$(TCLSH) tests/test_null.tcl
 	$(PYTHON) tests/test_datasheet.py
 	$(TCLSH) tests/test_compress.tcl
+	$(TCLSH) tests/test_noise.tcl
 
 # slice characterised at every corner, then the code map chosen from all four
 codemap-char:
