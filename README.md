@@ -194,7 +194,7 @@ Every row of the specification is judged by `signoff run signoff/beam.toml` at t
 | phase | command | trim search, eight codes stepped in one 118.7 ns transient at f_LO/32 with 1 ns of settling each, mixer run and slice characterisation at the searched trim, the model on all 32 codes, gain run of 31.7 ns at f_LO/64 on the weakest code (nominal runs only) | a table of the codes, rms_phase_err_deg, rms_amp_err_db, model_rms_phase_err_deg, model_rms_amp_err_db, model_agreement_deg, gain_db |
 | null | command, mismatch samples at every corner | mixer run and slice characterisation at trim code 4 with the sample's header and again with the nominal one, the model of each element at phase codes 0 and 16 | the phasors of both elements, null_depth_db |
 | compress | command | six RF levels stepped in one 47.0 ns transient at f_LO/8, mixer run and slice characterisation at trim code 4, Rapp fit, the model's level sweep at f_LO/8 and in band | p1db_dbm, fit_residual_db, model_sweep_p1db_dbm, transistor_p1db_dbm, rapp_smoothness, rapp_saturation_v, the gain and compression at each level |
-| noise | deck | .noise with mixer path 0 and one slice held in the sample phase | nf_db, an estimate |
+| noise | command | .noise of the mixer and both slices of bb_k held in each phase k, an .ac of one held slice, and a gain run of 31.7 ns at f_LO/64, all at phase code 0 and trim code 4 | nf_db (an estimate), nf_front_db, ktc_share, g_c_db, g_bb_db, c_sampled_ff, output_noise_nv_rthz |
 | divider | deck | 6.5 ns of the divider alone with the full supply from the start, lorst released at 1 ns, each output loaded by the phase generator's input inverter and 10 fF | duty_i_pct, duty_q_pct, iq_deg, settle_ns, edge_ps, power_mw |
 | phases | deck | the phase generator alone, 2.6 ns from 56 ps clock edges, loaded with the element's mixer, eight slices and wiring | width_min_ps, gap_min_ps, peak_min_pct, power_mw, gate_ff |
 | logic | command, no corners | `benches/logic_tb.sv` and `benches/reset_tb.sv` around `rtl/beam_ctrl.sv` in Icarus | failures, unknown_outputs |
@@ -205,13 +205,29 @@ S11 is read at exactly f_LO with the baseband at DC, from the difference of two 
 
 The element rig runs ngspice at reltol 2e-3 with a 5 ps step cap. The phase row at ss_hot passes by 0.04 degrees, so it was rerun once at reltol 1e-3 (`signoff sim signoff/beam.toml phase --corner ss_hot --samples 0` with the rig's tolerance changed in a scratch copy): 2.968 degrees against 2.963, amplitude 0.233 dB, gain -8.18 dB. A looser step (20 ps cap, trtol 10) read 3.19 degrees and is not used.
 
-The noise figure is an estimate. The network is held still in one phase, so the estimate covers the thermal noise of the switches and the source and leaves out harmonic folding, sampled kT/C noise and the charge sharing onto the buses. It reads well below the noise figure of the clocked element.
+The noise figure is an estimate, referred to the differential I output. For each phase k, `benches/noise.tcl` holds mixer path k on, the other paths off and both slices of bb_k in their sampling step, and runs .noise at bb_k at f_LO/64 with a noiseless source resistor. This gives the device noise density S_dev,k and the held gain H_k from the source EMF. The phases hold the network for equal times, so the front end contributes
+
+    F_front = sum_k (S_dev,k + 4 k T0 R_s |H_k|^2) / sum_k 4 k T0 R_s |H_k|^2, with T0 = 290 K and R_s = 50 ohm.
+
+Each path is sampled once per LO period, so the kT/C noise of the capacitance C_s that a slice samples spreads over the first Nyquist band, with the density S_ktc = 2 k T / (C_s f_LO) at the sampled node at the corner's temperature T. C_s is Im(Y)/(2 pi f) of one held slice from an .ac at f_LO/64. Both sidebands of the source reach a baseband node, so the source density there is S_src = 2 x 4 k T0 R_s G_bb^2, where G_bb is the mean gain from the source EMF to bb0 and bb2 in the gain run. The differential I output takes two paths, whose source noise adds like the signal and whose kT/C adds in power, so F_ktc = S_ktc / (2 S_src), and nf_db = 10 log10(F_front + F_ktc). The output noise density is sqrt((F_front + F_ktc) x 2 x 4 k T0 R_s) G_c, where G_c is the gain from the source EMF to the differential I output in the same run. The .noise decks include the cells without the rig, because the rig's KLU breaks .noise.
+
+The estimate leaves out the harmonic folding of source and switch noise, the kT/C of the output and empty transfers, the charge sharing on the buses, flicker noise and clock jitter, so the clocked element reads higher. `signoff sim signoff/beam.toml noise --corner tt --samples 0 -j 2` printed 7.68 dB at tt, and the same command at ss_hot 8.02 dB:
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| nf_db | 7.68 dB | 8.02 dB |
+| front end held in each phase, nf_front_db | 0.52 dB | 0.90 dB |
+| share of the kT/C in the noise factor, ktc_share | 0.81 | 0.81 |
+| EMF to differential I output, g_c_db | -25.33 dB | -26.14 dB |
+| EMF to bb0 and bb2 (mean), g_bb_db | -7.29 dB | -6.91 dB |
+| sampled capacitance of one slice, c_sampled_ff | 1222 fF | 1306 fF |
+| output noise density, output_noise_nv_rthz | 0.166 nV/sqrt(Hz) | 0.157 nV/sqrt(Hz) |
 
 The logic testbench writes every phase code and checks the bank code and quadrant lines against those that its target phase of 5.625 + 11.25 n degrees asks for through the generated map, and checks that alpha and quad change on the same clock. The landing phase of each map entry is judged by the model in the phase bench (`model_rms_phase_err_deg` over the 32 codes), so this bench stops at the map. It runs the trim search from every start code that trim_load can write, against a compare that is 1 while the trim code lies below a threshold, for every threshold from 0 to 8. The answers come 16 to 55 clocks after the code moves, trim_cmp holds the opposite level between them, and trim_valid stays high for 4 to 15 clocks. The bench checks the end code, trim_done, and that only the bit under test moves while trim_valid is high. It also writes every trim code through trim_load, and repeats a search with a new phase code in every step, which must leave the trim lines exactly as they were. The reset test powers up with every input unknown and looks at every output in reset, before and after five clock edges, and ten edges after the release.
 
 `benches/flow.tcl` runs beam_ctrl through the stock flow of OpenROAD-flow-scripts with the settings in `benches/flow/`, and everything it writes goes to `build/flow/`. The SDC sets the 50 MHz clock with 0.25 ns of uncertainty, 30% of the period for every input and output budget, and a 5% derate on early and late delays. The flow repairs both Liberty corners (CORNERS = slow fast) after the clock tree is built, with 0.1 ns of hold margin, and follows the platform's known traps: clusters of 8 sinks, tracks on the cells' grid and no decap cells in the fill. Route violations are the detailed-route and antenna counts of the route step's metrics. The slack of each corner is the worst setup or hold path of a report that the flow writes for that corner alone after its final report, because the stock report gives only the worse of the two corners.
 
-The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the finger merge in `tcl/merge_fingers.tcl`, the model with its parameter file, the nominal header and the null reading (`tcl/model.tcl`) the readers of the logic and flow reports in `tcl/reports.tcl` and the log readers of the datasheet's plots (`doc/plot_datasheet.py`) have their own tests (`make test`), with known inputs, both orders of unequal values and broken inputs. The Rapp fit, the P1dB finder and the model's level sweep (`tcl/compress.tcl`) are tested by `tests/test_compress.tcl`. Four planted faults are applied by sign-off to a copy: `tests/faults/swapped_iq.patch` exchanges i and q at the phase generator and must fail the function row, `tests/faults/mixer_thick_oxide.patch` draws the four mixer switches as the thick-oxide sg13_hv_nmos at the thin-oxide length and must fail the P1dB row, `tests/faults/slice_unit_wrong_bit.patch` gives one unit of bank bit 4 to trim bit 2 in the layout script and must fail LVS, and `tests/faults/trim_wrong_level.patch` makes the trim search clear the bit under test on a compare of 1 and must fail the logic bench row.
+The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the finger merge in `tcl/merge_fingers.tcl`, the model with its parameter file, the nominal header and the null reading (`tcl/model.tcl`) the readers of the logic and flow reports in `tcl/reports.tcl` and the log readers of the datasheet's plots (`doc/plot_datasheet.py`) have their own tests (`make test`), with known inputs, both orders of unequal values and broken inputs. The Rapp fit, the P1dB finder and the model's level sweep (`tcl/compress.tcl`) are tested by `tests/test_compress.tcl`. The steps of the noise estimate (`tcl/noise.tcl`), from the .noise reader to the output density, are tested by `tests/test_noise.tcl`. Four planted faults are applied by sign-off to a copy: `tests/faults/swapped_iq.patch` exchanges i and q at the phase generator and must fail the function row, `tests/faults/mixer_thick_oxide.patch` draws the four mixer switches as the thick-oxide sg13_hv_nmos at the thin-oxide length and must fail the P1dB row, `tests/faults/slice_unit_wrong_bit.patch` gives one unit of bank bit 4 to trim bit 2 in the layout script and must fail LVS, and `tests/faults/trim_wrong_level.patch` makes the trim search clear the bit under test on a compare of 1 and must fail the logic bench row.
 
 ### Cost
 
@@ -223,11 +239,13 @@ The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the fi
 | startup | 3 x 8 ns | 103 s | 93 s | 84 s | 109 s | |
 | match | 8 x 6.2 ns, the S11 pairs two at a time | 214 s | 246 s | 176 s | 223 s | |
 | phase | 6 x 6.2 + 118.7 + 31.7 ns, mixer run, slice characterisation and model (samples without the gain run) | 914 s | 880 s | 787 s | 911 s | 648 to 661 s at tt |
-| noise | .noise | 1 s | 1 s | 1 s | 1 s | |
+| noise | 31.7 ns, four .noise decks and an .ac of one slice, not in that sign-off | 112 s | | 117 s | | |
 | compress | 47.0 ns, mixer run, slice characterisation, fit and model | 226 s | 186 s | 200 s | 209 s | |
 | null | two mixer runs and two slice characterisations, model | | | | | 83 to 95 s, three at every corner |
 | logic, flow | Icarus; OpenROAD flow on two threads | 0 s; 66 s | | | | |
 | slice (signoff/slice.toml) | slice alone, 11.3 ns | 30 s | 22 s | 22 s | 27 s | |
+
+The noise bench of this landing was run by `signoff sim` alone at tt and ss_hot, where it took 112 and 118 s of CPU (user and system). Over four corners it adds about 8 CPU minutes to a sign-off.
 
 The faults check took 863 s: the swapped phases rerun the function bench at tt, the thick-oxide mixer reruns the compress bench at every corner, and the logic fault reruns the logic bench. The layout fault took 5 s.
 
@@ -291,7 +309,7 @@ One run of each bench at ss_cold_bcs, with the start of `signoff sim` included, 
 | spice/ | one hand-written subcircuit per block, and the element |
 | rtl/ | control logic, the generated code map, its generator and the slice characterisation at four corners |
 | benches/ | ngspice decks, Tcl command benches, the testbenches of the control logic, the settings of its OpenROAD flow (`benches/flow/`), the recorded runs (`benches/records.toml`) and the crossed corners (`benches/crossed.toml`, `benches/crossed_slice.toml`) |
-| tcl/ | measurements, element runs, the code map, the finger merge, the model's parameter file and the readers of the logic and flow reports |
+| tcl/ | measurements, element runs, the noise estimate, the code map, the finger merge, the model's parameter file and the readers of the logic and flow reports |
 | model/ | the real-number model of the element |
 | layout/ | the Magic script of the drawn slice and the configuration of its extraction |
 | tests/ | tests of the measurements, the code map, the finger merge, the model, the report readers and the datasheet's plots, test inputs in tests/cases, planted faults in tests/faults |
