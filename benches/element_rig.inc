@@ -2,7 +2,7 @@
 
 * solver
 * The sparse solver spends most of an element run factoring; KLU cuts the
-* transient time by more than half. The noise deck does not use this rig,
+* transient time by more than half. The noise decks do not use this rig,
 * because KLU breaks .noise.
 .options klu
 
