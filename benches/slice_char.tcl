@@ -125,13 +125,33 @@ proc slicechar::phase_start {number step} {
     return [expr {$origin + $number * $period + $step * $quarter}]
 }
 
-# first period of a code
-# Code 0 gets extra periods ahead of it, because the run starts from the
-# operating point rather than from the previous code.
-proc slicechar::first_period {code} {
+# first period of the code at this place in the run
+# The first code gets extra periods ahead of it, because the run starts from
+# the operating point rather than from the previous code.
+proc slicechar::first_period {index} {
     variable periods
     variable lead
-    return [expr {$code == 0 ? 0 : $lead + $code * $periods}]
+    return [expr {$index == 0 ? 0 : $lead + $index * $periods}]
+}
+
+# bank codes of a run, every code when none are given
+proc slicechar::bank_list {banks} {
+    variable codes
+    if {[llength $banks] == 0} {
+        for {set code 0} {$code < $codes} {incr code} {
+            lappend banks $code
+        }
+        return $banks
+    }
+    foreach bank $banks {
+        if {![string is integer -strict $bank] || $bank < 0 || $bank >= $codes} {
+            error "slicechar: bank code '$bank' is not one of 0 to [expr {$codes - 1}]"
+        }
+    }
+    if {[llength [lsort -unique -integer $banks]] != [llength $banks]} {
+        error "slicechar: bank codes '$banks' repeat a code"
+    }
+    return $banks
 }
 
 # PWL points of one step clock over the whole run
@@ -154,21 +174,22 @@ proc slicechar::clock_points {step count vdd} {
 # PWL points of one static line that follows a bit of the code
 # Lines change in the middle of the z step ahead of the code's first
 # period, while every node is being emptied.
-proc slicechar::static_points {bit complement vdd} {
-    variable codes
+proc slicechar::static_points {bit complement vdd banks} {
     variable quarter
     variable edge
     set points {}
     set last ""
-    for {set code 0} {$code < $codes} {incr code} {
-        set level [expr {((($code >> $bit) & 1) ^ $complement) ? $vdd : 0}]
-        if {$code == 0} {
+    set index 0
+    foreach bank $banks {
+        set level [expr {((($bank >> $bit) & 1) ^ $complement) ? $vdd : 0}]
+        if {$index == 0} {
             lappend points 0 $level
         } elseif {$level ne $last} {
-            set middle [expr {[phase_start [first_period $code] 0] - $quarter / 2.0}]
+            set middle [expr {[phase_start [first_period $index] 0] - $quarter / 2.0}]
             lappend points [expr {$middle - $edge / 2.0}] $last [expr {$middle + $edge / 2.0}] $level
         }
         set last $level
+        incr index
     }
     return $points
 }
@@ -190,16 +211,18 @@ proc slicechar::at {time} {
 }
 
 # write the deck
-proc slicechar::deck {header netlist} {
+# banks lists the bank codes in the order they run, every code when empty.
+# Measurements carry the bank code in their names.
+proc slicechar::deck {header netlist {banks ""}} {
     variable buses
-    variable codes
     variable quarter
     variable edge
     variable gap
     variable input
     variable trim
     set vdd "\{vdd\}"
-    set count [first_period $codes]
+    set banks [bank_list $banks]
+    set count [first_period [llength $banks]]
     set lines [list "* Slice characterisation" \
         ".include [file normalize $header]" \
         ".include [file normalize $netlist]" \
@@ -223,9 +246,9 @@ proc slicechar::deck {header netlist} {
 
     lappend lines "" "* bank code, trim and quadrant lines"
     for {set bit 0} {$bit < 5} {incr bit} {
-        lappend lines [pwl va$bit a${bit}source [static_points $bit 0 $vdd]] \
+        lappend lines [pwl va$bit a${bit}source [static_points $bit 0 $vdd $banks]] \
             "ra$bit a${bit}source a$bit 1k" \
-            [pwl vab$bit ab${bit}source [static_points $bit 1 $vdd]] \
+            [pwl vab$bit ab${bit}source [static_points $bit 1 $vdd $banks]] \
             "rab$bit ab${bit}source ab$bit 1k"
     }
     for {set bit 0} {$bit < 3} {incr bit} {
@@ -259,8 +282,9 @@ proc slicechar::deck {header netlist} {
 
     # measure in the last period of every code
     lappend lines "" "* last period of every code"
-    for {set code 0} {$code < $codes} {incr code} {
-        set number [expr {[first_period [expr {$code + 1}]] - 1}]
+    set index 0
+    foreach code $banks {
+        set number [expr {[first_period [incr index]] - 1}]
         set sample [phase_start $number 0]
         set from [at [expr {$sample + $gap / 2.0 - $edge / 2.0}]]
         set to [at [expr {$sample + $quarter - $gap / 2.0 + $edge / 2.0}]]
