@@ -72,12 +72,13 @@ foreach level $levels {
 # block runs at this corner
 puts "compress: mixer switch and hold capacitance at $corner"
 set mixer [model::mixer $folder [element::setting HEADER] [element::setting NETLIST] $f_if]
-puts "compress: slice characterisation at trim code $trim"
-set banks [model::characterise $folder [element::setting HEADER] [element::setting NETLIST] $trim]
+puts "compress: slice characterisation of bank code $bank at trim code $trim"
+set banks [model::characterise $folder [element::setting HEADER] [element::setting NETLIST] $trim [list $bank]]
 set binary [model::build $folder]
 
 # RF node of the model at the sweep's IF without compression
-set settings [dict merge $mixer [dict create corner $corner trim $trim \
+# The model runs phase code 0 alone, the code of the sweep and of the RF node.
+set settings [dict merge $mixer [dict create corner $corner trim $trim codes {0} \
     rf_amplitude [compress::source_amplitude [lindex $levels 0]]]]
 set path [file join $folder beam_model_${corner}_linear.txt]
 model::write_parameters $path [dict merge $settings [dict create f_if $f_if]] $banks $map

@@ -9,13 +9,14 @@ set netlist [element::setting NETLIST]
 set started [clock milliseconds]
 
 # Both elements run at mid trim, because the trim search needs element
-# transients that would make this bench as long as the phase bench.
-set settings [dict create corner $corner f_if 75e6 trim 4 rf_amplitude 0.02]
+# transients that would make this bench as long as the phase bench. Only the
+# null's phase codes are characterised and modelled.
+set settings [dict create corner $corner f_if 75e6 trim 4 rf_amplitude 0.02 codes $model::null_codes]
 
 # phase code map
 puts "null: $corner, control logic for the phase code map"
 set map [dict get [element::ctrl [element::build_ctrl $folder] ""] map]
-foreach code {0 16} {
+foreach code $model::null_codes {
     lassign [dict get $map $code] bank quad
     puts "null: phase code $code is bank code $bank in quadrant $quad"
 }
@@ -53,8 +54,8 @@ if {[element::sample_run]} {
 # phasors and null
 puts "null: element  code  phase (deg)  magnitude (V)"
 foreach name $names results [list $sample_results $nominal_results] {
-    foreach code {0 16} {
-        puts [format "null: %7s  %4d  %11.3f  %13.4e" $name $code {*}[lindex $results $code]]
+    foreach code $model::null_codes phasor $results {
+        puts [format "null: %7s  %4d  %11.3f  %13.4e" $name $code {*}$phasor]
     }
 }
 lassign [model::null_depth $sample_results $nominal_results] depth turned limited

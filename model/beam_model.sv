@@ -28,6 +28,10 @@ module beam_model;
     int  quad_of [CODES];
     bit  bank_seen [CODES];
     bit  phase_seen [CODES];
+    bit  listed [CODES];
+    bit  bank_used [CODES];
+    bit  list_given;
+    int  first_code;
 
     // complex helpers
     function automatic complex_t cx(input real re, input real im);
@@ -158,6 +162,19 @@ module beam_model;
                 bank_seen[index] = 1'b1;
                 continue;
             end
+            if (key == "phase_codes") begin
+                if (list_given || $fscanf(file, "%d", count) != 1 || count < 1 || count > CODES)
+                    $fatal(1, "beam_model: %s: garbled phase code list", path);
+                list_given = 1'b1;
+                for (int entry = 0; entry < count; entry++) begin
+                    if ($fscanf(file, "%d", index) != 1 || index < 0 || index >= CODES || listed[index])
+                        $fatal(1, "beam_model: %s: garbled phase code list", path);
+                    listed[index] = 1'b1;
+                    if (entry == 0)
+                        first_code = index;
+                end
+                continue;
+            end
             if (key == "phase") begin
                 if ($fscanf(file, "%d %d %d", index, first, second) != 3 || index < 0 || index >= CODES)
                     $fatal(1, "beam_model: %s: garbled phase line", path);
@@ -183,16 +200,34 @@ module beam_model;
     endtask
 
     // check that every field arrived
+    // Without a phase code list every code runs and every bank is needed. With
+    // one, exactly the banks of the listed codes must be there, so a file
+    // written for other codes stops the model.
     task automatic check_parameters();
         if (f_lo <= 0.0 || f_if <= 0.0 || r_source <= 0.0 || r_on <= 0.0 || c_bb <= 0.0
                 || input_level <= 0.0 || rf_amplitude <= 0.0 || rapp_smoothness <= 0.0 || rapp_saturation <= 0.0)
             $fatal(1, "beam_model: a scalar field is missing or not positive");
+        if (!list_given) begin
+            first_code = 0;
+            for (int code = 0; code < CODES; code++)
+                listed[code] = 1'b1;
+        end
         for (int code = 0; code < CODES; code++) begin
-            if (!bank_seen[code] || c_sampled[code] <= 0.0)
-                $fatal(1, "beam_model: bank code %0d is missing", code);
+            if (!listed[code]) begin
+                if (phase_seen[code])
+                    $fatal(1, "beam_model: phase code %0d is not in the phase code list", code);
+                continue;
+            end
             if (!phase_seen[code] || bank_of[code] < 0 || bank_of[code] >= CODES
                     || $countones(quad_of[code]) != 1 || quad_of[code] > 8)
                 $fatal(1, "beam_model: phase code %0d is missing or not one-hot", code);
+            bank_used[bank_of[code]] = 1'b1;
+        end
+        for (int code = 0; code < CODES; code++) begin
+            if ((bank_used[code] || !list_given) && (!bank_seen[code] || c_sampled[code] <= 0.0))
+                $fatal(1, "beam_model: bank code %0d is missing", code);
+            if (list_given && bank_seen[code] && !bank_used[code])
+                $fatal(1, "beam_model: bank code %0d is used by no listed phase code", code);
         end
     endtask
 
@@ -204,13 +239,16 @@ module beam_model;
             $fatal(1, "beam_model: give the parameter file as +params=PATH");
         read_parameters(path);
         check_parameters();
-        impedance = z_input(c_sampled[bank_of[0]]);
+        impedance = z_input(c_sampled[bank_of[first_code]]);
         $display("beam_model: %s, R_BB %.1f ohm, Re(Zin) %.1f ohm and RF node %.4e V at bank code %0d", path,
-            r_baseband(c_sampled[bank_of[0]]), impedance.re, rf_node(c_sampled[bank_of[0]]), bank_of[0]);
+            r_baseband(c_sampled[bank_of[first_code]]), impedance.re, rf_node(c_sampled[bank_of[first_code]]),
+            bank_of[first_code]);
         // sweep the source level on phase code 0
         // The level is the available power of the 50 ohm source, so the Rapp
         // factor sees the RF node that each level gives.
         if ($test$plusargs("sweep")) begin
+            if (!listed[0])
+                $fatal(1, "beam_model: %s: the level sweep runs on phase code 0, which is not listed", path);
             for (int step = 0; step <= 1000; step++) begin
                 level_dbm = -30.0 + 0.05 * step;
                 rf_amplitude = $sqrt(8.0 * r_source * 1.0e-3 * $pow(10.0, level_dbm / 10.0));
@@ -220,8 +258,10 @@ module beam_model;
             $finish;
         end
 
-        // print one phasor per phase code
+        // print one phasor per listed phase code
         for (int code = 0; code < CODES; code++) begin
+            if (!listed[code])
+                continue;
             output_phasor = v_output(code);
             $display("model_code %0d %0d %0d %.6f %.6e", code, bank_of[code], quad_of[code],
                 $atan2(output_phasor.im, output_phasor.re) * 180.0 / PI, cx_abs(output_phasor));

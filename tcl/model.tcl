@@ -8,6 +8,7 @@ namespace eval model {
     variable r_source 50.0
     variable rapp_smoothness 2.0
     variable rapp_saturation 1000.0
+    variable null_codes {0 16}
 }
 source [file join $model::root tcl measure.tcl]
 source [file join $model::root benches slice_char.tcl]
@@ -77,36 +78,76 @@ proc model::mixer {folder header netlist f_if {tag ""}} {
 }
 
 # slice characterised at this corner and the searched trim code
-# Returns one dict per bank code with v_ca, v_cb and cs_ff. The buses are held
-# at 0 V. In the element each bus carries the packets of four elements, so a
-# 3/4 capacitor leaves o near the bus level and not near its own, and the
-# residue it keeps after z no longer favours the small side of a code.
-proc model::characterise {folder header netlist trim {tag ""}} {
+# Returns a dict from bank code to v_ca, v_cb and cs_ff, for the bank codes
+# asked for (every code when the list is empty). The buses are held at 0 V. In
+# the element each bus carries the packets of four elements, so a 3/4
+# capacitor leaves o near the bus level and not near its own, and the residue
+# it keeps after z no longer favours the small side of a code.
+proc model::characterise {folder header netlist trim banks {tag ""}} {
     set slicechar::trim $trim
     set slicechar::buses ground
-    set status [catch {slicechar::deck $header $netlist} deck options]
+    set status [catch {
+        set banks [slicechar::bank_list $banks]
+        slicechar::deck $header $netlist $banks
+    } deck options]
     set slicechar::buses capacitor
     if {$status != 0} {
         return -options $options $deck
     }
     set log [ngspice $folder model_slice$tag $deck]
     set names {}
-    for {set code 0} {$code < $slicechar::codes} {incr code} {
+    foreach bank $banks {
         foreach name {vca vcb charge level zca zcb zcharge zlevel} {
-            lappend names $name$code
+            lappend names $name$bank
         }
     }
     set values [slicechar::read_measurements $log $names]
+    set results [dict create]
+    foreach bank $banks {
+        dict set results $bank [slicechar::code_result $values $bank $slicechar::input]
+    }
+    return $results
+}
+
+# phase codes that a run asks for, every code when the list is empty
+proc model::code_list {codes} {
+    if {[llength $codes] == 0} {
+        for {set code 0} {$code < 32} {incr code} {
+            lappend codes $code
+        }
+        return $codes
+    }
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+            error "model: phase code '$code' is not one of 0 to 31"
+        }
+    }
+    if {[llength [lsort -unique -integer $codes]] != [llength $codes]} {
+        error "model: phase codes '$codes' repeat a code"
+    }
+    return $codes
+}
+
+# bank codes that the phase codes use, in the order of first use
+proc model::banks_of {codes map} {
     set banks {}
-    for {set code 0} {$code < $slicechar::codes} {incr code} {
-        lappend banks [slicechar::code_result $values $code $slicechar::input]
+    foreach code [code_list $codes] {
+        if {![dict exists $map $code]} {
+            error "model: phase code $code is not in the map"
+        }
+        set bank [lindex [dict get $map $code] 0]
+        if {$bank ni $banks} {
+            lappend banks $bank
+        }
     }
     return $banks
 }
 
 # write the parameter file of one corner
 # settings: corner f_if trim r_on_ohm c_bb_f rf_amplitude, and rapp_smoothness
-# with rapp_saturation once a compression fit exists. map: phase code to {bank quad}.
+# with rapp_saturation once a compression fit exists. With codes in settings,
+# the file lists those phase codes and holds only the banks they use.
+# banks: bank code to its characterisation. map: phase code to {bank quad}.
 proc model::write_parameters {path settings banks map} {
     variable f_lo
     variable r_source
@@ -122,11 +163,26 @@ proc model::write_parameters {path settings banks map} {
         set note [list "# No compression fit in this run, so the Rapp saturation level lies far above any" \
             "# RF level of the benches and the model does not compress."]
     }
-    if {[llength $banks] != 32} {
-        error "model: [llength $banks] characterised bank codes, not 32"
+    if {[dict exists $settings codes]} {
+        if {[llength [dict get $settings codes]] == 0} {
+            error "model: the phase code list is empty"
+        }
+        set codes [code_list [dict get $settings codes]]
+        set needed [lsort -integer [banks_of $codes $map]]
+    } else {
+        set codes [code_list {}]
+        set needed $codes
+        if {[dict size $banks] != 32} {
+            error "model: [dict size $banks] characterised bank codes, not 32"
+        }
+        if {[dict size $map] != 32} {
+            error "model: [dict size $map] phase codes in the map, not 32"
+        }
     }
-    if {[dict size $map] != 32} {
-        error "model: [dict size $map] phase codes in the map, not 32"
+    foreach bank $needed {
+        if {![dict exists $banks $bank]} {
+            error "model: bank code $bank was not characterised"
+        }
     }
     set lines [list "# Beam element model parameters at [dict get $settings corner]" {*}$note \
         [format "f_lo_hz %.6e" $f_lo] \
@@ -138,16 +194,19 @@ proc model::write_parameters {path settings banks map} {
         [format "input_v %.4f" $slicechar::input] \
         [format "rf_amplitude_v %.4f" [dict get $settings rf_amplitude]] \
         [format "rapp_smoothness %.4f" $smoothness] \
-        [format "rapp_saturation_v %.4f" $saturation] \
-        "# bank code, alpha-side and 1-alpha-side voltage, sampled capacitance"]
-    set code 0
-    foreach bank $banks {
+        [format "rapp_saturation_v %.4f" $saturation]]
+    if {[dict exists $settings codes]} {
+        lappend lines "# phase codes that the model runs, their count first" \
+            "phase_codes [llength $codes] [join $codes]"
+    }
+    lappend lines "# bank code, alpha-side and 1-alpha-side voltage, sampled capacitance"
+    foreach code $needed {
+        set bank [dict get $banks $code]
         lappend lines [format "bank %d %.6e %.6e %.4e" $code [dict get $bank v_ca] [dict get $bank v_cb] \
             [expr {[dict get $bank cs_ff] * 1e-15}]]
-        incr code
     }
     lappend lines "# phase code, bank code, one-hot quadrant"
-    for {set code 0} {$code < 32} {incr code} {
+    foreach code $codes {
         lassign [dict get $map $code] bank quad
         lappend lines "phase $code $bank $quad"
     }
@@ -165,8 +224,10 @@ proc model::build {folder} {
 }
 
 # read the model's output
-# Returns a list of {phase_deg magnitude} in phase-code order.
-proc model::read_output {output} {
+# Returns a list of {phase_deg magnitude} in the order of codes, every phase
+# code when the list is empty. The output must hold those codes and no other.
+proc model::read_output {output {codes ""}} {
+    set wanted [code_list $codes]
     set codes [dict create]
     foreach line [split $output \n] {
         if {[string match FATAL* $line] || [string match *ERROR* $line]} {
@@ -185,14 +246,35 @@ proc model::read_output {output} {
         }
         dict set codes $code [list $phase $magnitude]
     }
-    if {[dict size $codes] != 32} {
-        error "model: the model printed [dict size $codes] phase codes, not 32"
+    foreach code $wanted {
+        if {![dict exists $codes $code]} {
+            error "model: the model printed no phase code $code"
+        }
+    }
+    if {[dict size $codes] != [llength $wanted]} {
+        error "model: the model printed [dict size $codes] phase codes, not [llength $wanted]"
     }
     set results {}
-    for {set code 0} {$code < 32} {incr code} {
+    foreach code $wanted {
         lappend results [dict get $codes $code]
     }
     return $results
+}
+
+# phase codes that a parameter file lists, every code without a list
+proc model::listed_codes {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [regexp -all -inline -line {^phase_codes\s.*$} $text]
+    if {[llength $lines] == 0} {
+        return [code_list {}]
+    }
+    set codes [lassign [lindex $lines 0] - count]
+    if {[llength $lines] > 1 || ![string is integer -strict $count] || $count != [llength $codes] || $count == 0} {
+        error "model: garbled phase code list in $path"
+    }
+    return [code_list $codes]
 }
 
 # run the model on one parameter file
@@ -200,7 +282,7 @@ proc model::run {binary path} {
     if {[catch {exec vvp -n $binary +params=$path 2>@1} output]} {
         error "model: vvp failed on $path: $output"
     }
-    return [read_output $output]
+    return [read_output $output [listed_codes $path]]
 }
 
 # RF node amplitude per volt of source, from the model's first line
@@ -259,8 +341,12 @@ proc model::run_sweep {binary path} {
 }
 
 # model figures against the ideal steps and the transistor codes
-# transistor holds the phases of phase codes 0 to 7 from the sweep.
+# results covers every phase code. transistor holds the phases of phase codes
+# 0 to 7 from the sweep.
 proc model::figures {results transistor} {
+    if {[llength $results] != 32} {
+        error "model: the figures need all 32 phase codes, not [llength $results]"
+    }
     set phases {}
     set magnitudes {}
     set ideal {}
@@ -280,15 +366,22 @@ proc model::figures {results transistor} {
 }
 
 # block runs at one corner and the parameter file written from them
-# settings: corner f_if trim rf_amplitude. The tag keeps the decks and the
-# file of a second element apart from the first.
+# settings: corner f_if trim rf_amplitude, and codes to run only those phase
+# codes. The tag keeps the decks and the file of a second element apart from
+# the first.
 proc model::element {folder header netlist settings map {tag ""}} {
     set corner [dict get $settings corner]
     puts "model: mixer switch and hold capacitance at $corner$tag"
     set mixer [mixer $folder $header $netlist [dict get $settings f_if] $tag]
     puts [format "model: R_on %.2f ohm, C_BB %.3f pF" [dict get $mixer r_on_ohm] [expr {[dict get $mixer c_bb_f] * 1e12}]]
-    puts "model: slice characterisation at trim code [dict get $settings trim]"
-    set banks [characterise $folder $header $netlist [dict get $settings trim] $tag]
+    set banks {}
+    if {[dict exists $settings codes]} {
+        set banks [banks_of [dict get $settings codes] $map]
+        puts "model: slice characterisation of bank codes $banks at trim code [dict get $settings trim]"
+    } else {
+        puts "model: slice characterisation at trim code [dict get $settings trim]"
+    }
+    set banks [characterise $folder $header $netlist [dict get $settings trim] $banks $tag]
     set path [file join $folder beam_model_$corner$tag.txt]
     write_parameters $path [dict merge $settings $mixer] $banks $map
     puts "model: parameters written to $path"
@@ -338,12 +431,13 @@ proc model::nominal_header {text} {
 }
 
 # null of two model elements at phase codes 0 and 16
-# first and second are model outputs from read_output.
+# first and second are model outputs from read_output for the null codes.
 proc model::null_depth {first second} {
+    variable null_codes
     foreach results [list $first $second] {
-        if {[llength $results] != 32} {
-            error "model: [llength $results] phase codes, not 32"
+        if {[llength $results] != [llength $null_codes]} {
+            error "model: [llength $results] phase codes, not the [llength $null_codes] of $null_codes"
         }
     }
-    return [measure::null_depth_db [lindex $first 0] [lindex $first 16] [lindex $second 0] [lindex $second 16]]
+    return [measure::null_depth_db {*}$first {*}$second]
 }

@@ -89,10 +89,10 @@ expect_error "cut sweep" {model::read_sweep "model_level -30.000 2.0e-02 9.2e-04
 
 # parameter file with the fit
 puts "parameter file with the fit"
-set banks {}
+set banks [dict create]
 set map [dict create]
 for {set code 0} {$code < 32} {incr code} {
-    lappend banks [dict create v_ca 0.01 v_cb 0.04 cs_ff 810.0]
+    dict set banks $code [dict create v_ca 0.01 v_cb 0.04 cs_ff 810.0]
     dict set map $code [list $code 1]
 }
 set written [file join $folder model_fitted.txt]

@@ -91,6 +91,20 @@ expect_error "cut output" {model::read_output [read_case model_output_cut.txt]}
 expect_error "garbled phase" {model::read_output [read_case model_output_garbled.txt]}
 expect_error "fatal line" {model::read_output "FATAL: beam_model: bank code 17 is missing\n[read_case model_output_good.txt]"}
 
+# model output for a few codes
+# Codes come back in the order asked for, whatever order the model prints.
+puts "model output for a few codes"
+set few "model_code 3 3 1 40.0 2e-3\nmodel_code 8 0 2 95.0 1e-3\n"
+expect_equal "two codes in the order asked" [model::read_output $few {8 3}] {{95.0 1e-3} {40.0 2e-3}}
+expect_equal "two codes, other order" [model::read_output $few {3 8}] {{40.0 2e-3} {95.0 1e-3}}
+expect_error "two codes read as all 32" {model::read_output $few}
+expect_error "a code asked for is missing" {model::read_output $few {3 9}}
+expect_error "a code printed but not asked for" {model::read_output $few {3}}
+expect_error "32 codes read as two" {model::read_output [read_case model_output_good.txt] {0 16}}
+expect_error "phase code out of range" {model::read_output $few {3 32}}
+expect_error "phase code repeated" {model::read_output $few {3 3}}
+expect_error "garbled phase code" {model::read_output $few {3 8x}}
+
 # model on known parameter files
 # The ideal file puts every code exactly on its step, with equal amplitudes.
 puts "model runs"
@@ -138,22 +152,78 @@ foreach name {garbled no_bank two_quadrants no_ron} {
 }
 expect_error "missing parameter file" [list model::run $binary [file join $cases model_absent.txt]]
 
+# parameter file with a phase code list
+# Codes 16 and 11 of the ideal file use banks 0 and 3, and must read exactly
+# as in the run of all 32 codes: 56.25 deg apart, equal magnitudes.
+puts "phase code list"
+set every [model::run $binary [file join $cases model_ideal.txt]]
+set listed [model::run $binary [file join $cases model_listed.txt]]
+expect_equal "listed codes only" [llength $listed] 2
+expect_equal "code 16 as in the full run" [lindex $listed 0] [lindex $every 16]
+expect_equal "code 11 as in the full run" [lindex $listed 1] [lindex $every 11]
+expect_near "code 16 after code 11" [measure::wrap_deg [expr {[lindex $listed 0 0] - [lindex $listed 1 0]}]] 56.25 1e-4
+expect_equal "codes read from the file" [model::listed_codes [file join $cases model_listed.txt]] {16 11}
+expect_equal "every code without a list" [llength [model::listed_codes [file join $cases model_ideal.txt]]] 32
+foreach {name reason} {
+    listed_no_bank "bank of a listed code absent"
+    listed_extra_bank "bank of no listed code present"
+    listed_extra_phase "phase line of a code not listed"
+    listed_garbled "list shorter than its count"
+    listed_repeated "code listed twice"
+} {
+    expect_error "parameter file with $reason" [list model::run $binary [file join $cases model_$name.txt]]
+}
+expect_error "figures of two codes" {model::figures $listed $transistor}
+
+# level sweep on phase code 0
+# The null file lists codes 0 and 16 with bank 0 alone, and sweeps as the
+# file of all 32 codes does.
+puts "level sweep with a phase code list"
+set full [model::run_sweep $binary [file join $cases model_ideal.txt]]
+set short [model::run_sweep $binary [file join $cases null_params.txt]]
+expect_equal "same levels" [lindex $short 0] [lindex $full 0]
+expect_equal "same gains" [lindex $short 1] [lindex $full 1]
+expect_error "sweep without phase code 0" [list model::run_sweep $binary [file join $cases model_listed.txt]]
+
 # parameter file round trip
 puts "parameter file"
-set banks {}
+set banks [dict create]
 for {set code 0} {$code < 32} {incr code} {
-    lappend banks [dict create v_ca 0.01 v_cb 0.04 cs_ff 810.0]
+    dict set banks $code [dict create v_ca 0.01 v_cb 0.04 cs_ff 810.0]
 }
 set map [dict create]
 for {set code 0} {$code < 32} {incr code} {
-    dict set map $code [list $code 1]
+    dict set map $code [list [expr {$code % 8}] [expr {1 << ($code / 8)}]]
 }
 set settings [dict create corner test f_if 75e6 trim 2 r_on_ohm 6.5 c_bb_f 6.6e-12 rf_amplitude 0.02]
 set written [file join $folder model_written.txt]
 model::write_parameters $written $settings $banks $map
 expect_equal "written file runs" [llength [model::run $binary $written]] 32
-expect_error "31 bank codes" {model::write_parameters $written $settings [lrange $banks 0 30] $map}
+expect_error "31 bank codes" {model::write_parameters $written $settings [dict remove $banks 31] $map}
 expect_error "31 phase codes" {model::write_parameters $written $settings $banks [dict remove $map 31]}
+
+# parameter file for a few phase codes
+# Codes 0 and 16 share bank 0 and code 11 uses bank 3, so the file holds
+# those two banks alone.
+puts "parameter file for a few codes"
+set few [dict merge $settings [dict create codes {0 16 11}]]
+model::write_parameters $written $few [dict filter $banks key 0 3] $map
+set channel [open $written r]
+set text [read $channel]
+close $channel
+expect_equal "code list written" [regexp -all -line {^phase_codes 3 0 16 11$} $text] 1
+expect_equal "bank lines written" [regexp -all -inline -line {^bank \d+} $text] {{bank 0} {bank 3}}
+expect_equal "phase lines written" [regexp -all -inline -line {^phase \d+} $text] {{phase 0} {phase 16} {phase 11}}
+set results [model::run $binary $written]
+expect_equal "written file runs its codes" [llength $results] 3
+expect_near "code 16 half a turn from code 0" [measure::wrap_deg [expr {[lindex $results 1 0] - [lindex $results 0 0]}]] 180.0 1e-4
+expect_error "bank of a listed code not characterised" {
+    model::write_parameters $written $few [dict filter $banks key 0] $map
+}
+expect_error "empty code list" {model::write_parameters $written [dict replace $few codes {}] $banks $map}
+expect_error "code outside the map" {model::write_parameters $written $few $banks [dict remove $map 11]}
+expect_equal "banks of the null codes" [model::banks_of {0 16} $map] 0
+expect_equal "banks in order of first use" [model::banks_of {11 0 19} $map] {3 0}
 
 # characterisation with the buses at 0 V
 # The run cannot start in a folder that does not exist, and the bus load of
@@ -168,8 +238,67 @@ proc model::ngspice {folder name text} {
     set ::deck $text
     error "test: no simulator"
 }
-catch {model::characterise $folder header.spice cells.spice 3}
+catch {model::characterise $folder header.spice cells.spice 3 {}}
 expect_equal "model's characterisation with every bus at 0 V" [regexp -all -line {^v(z)?out\d (z)?out\d 0 0$} $deck] 8
 expect_equal "model's characterisation at the searched trim" [regexp -all -line {^vt[01] t[01]source 0 \{vdd\}$} $deck] 2
+expect_equal "every bank code without a list" [regexp -all -line {^\.meas tran vca\d+ } $deck] 32
+set full $deck
+
+# short characterisation of bank code 0
+# Its measurements, clocks and bank lines must match the full deck up to its
+# last measurement, so bank code 0 sees the same stimulus and is read at the
+# same time. The full deck moves to bank code 1 in the z step after it.
+catch {model::characterise $folder header.spice cells.spice 3 {0}}
+expect_equal "one bank code measured" [regexp -all -inline -line {^\.meas tran vca\d+} $deck] {{.meas tran vca0}}
+expect_equal "same measurements of bank code 0" [regexp -all -inline -line {^\.meas tran \w+0 .*$} $deck] \
+    [regexp -all -inline -line {^\.meas tran [a-z]+0 .*$} $full]
+regexp -line {^\.tran 2p (\S+)p$} $deck -> stop
+expect_near "stopped after six periods" $stop [expr {20.0 + 6 * 416.67}] 1e-3
+set last 0.0
+foreach {- time} [regexp -all -inline {(?:at|to)=(\S+)p} $deck] {
+    set last [expr {max($last, $time)}]
+}
+expect_near "last reading in the o step of the sixth period" $last [expr {20.0 + 5.5 * 416.67}] 1e-3
+foreach name {vs vz va0 vab4} {
+    regexp "(?n)^$name \\S+ 0 pwl\\((\[^)\]*)\\)" [string map {"\n+" ""} $deck] -> short
+    regexp "(?n)^$name \\S+ 0 pwl\\((\[^)\]*)\\)" [string map {"\n+" ""} $full] -> long
+    set points {}
+    foreach {time level} $long {
+        if {[string trimright $time p] <= $last} {
+            lappend points $time $level
+        }
+    }
+    set prefix {}
+    foreach {time level} $short {
+        if {[string trimright $time p] <= $last} {
+            lappend prefix $time $level
+        }
+    }
+    expect_equal "$name as in the full deck up to the last reading" $prefix $points
+}
+catch {model::characterise $folder header.spice cells.spice 3 {5 2}}
+expect_equal "bank codes measured by name" [regexp -all -inline -line {^\.meas tran vca\d+} $deck] \
+    {{.meas tran vca5} {.meas tran vca2}}
+expect_error "bank code out of range" {model::characterise $folder header.spice cells.spice 3 {32}}
+expect_error "bank code repeated" {model::characterise $folder header.spice cells.spice 3 {0 0}}
+expect_error "garbled bank code" {model::characterise $folder header.spice cells.spice 3 {O}}
+expect_equal "bus capacitors back after a refused list" $slicechar::buses capacitor
+
+# results of a short run, keyed by bank code
+# The log holds the measurements of bank codes 5 and 2 only.
+proc model::ngspice {folder name text} {
+    set log ""
+    foreach code {5 2} twin {0.002 -0.001} {
+        append log "vca$code = [expr {0.01 * $code + $twin}]\nvcb$code = 0.03\ncharge$code = 90e-15\n" \
+            "level$code = 0.09\nzca$code = $twin\nzcb$code = 0.0\nzcharge$code = 10e-15\nzlevel$code = -0.01\n"
+    }
+    return $log
+}
+set results [model::characterise $folder header.spice cells.spice 3 {5 2}]
+expect_equal "results of the two bank codes" [dict keys $results] {5 2}
+expect_near "alpha side of bank code 5" [dict get $results 5 v_ca] 0.05 1e-12
+expect_near "alpha side of bank code 2" [dict get $results 2 v_ca] 0.02 1e-12
+expect_near "sampled capacitance of bank code 2" [dict get $results 2 cs_ff] 800.0 1e-6
+expect_error "log short of a bank code" {model::characterise $folder header.spice cells.spice 3 {5 2 7}}
 
 finish
