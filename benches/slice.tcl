@@ -66,27 +66,6 @@ proc slicebench::line_gate {own} {
     return [expr {$mixer + 2.0 * $slice}]
 }
 
-# PWL points of one static line over the mapped codes
-proc slicebench::code_points {bit complement vdd banks} {
-    variable ::slicechar::quarter
-    variable ::slicechar::edge
-    set points {}
-    set last ""
-    set index 0
-    foreach bank $banks {
-        set level [expr {((($bank >> $bit) & 1) ^ $complement) ? $vdd : 0}]
-        if {$index == 0} {
-            lappend points 0 $level
-        } elseif {$level ne $last} {
-            set middle [expr {[slicechar::phase_start [slicechar::first_period $index] 0] - $quarter / 2.0}]
-            lappend points [expr {$middle - $edge / 2.0}] $last [expr {$middle + $edge / 2.0}] $level
-        }
-        set last $level
-        incr index
-    }
-    return $points
-}
-
 # driver input for one step: low while the step is on, with slower edges
 proc slicebench::driver_points {step count vdd} {
     variable input_edge
@@ -140,9 +119,9 @@ proc slicebench::deck {header netlist banks own vdd} {
 
     lappend lines "" "* bank code, trim and quadrant lines"
     for {set bit 0} {$bit < 5} {incr bit} {
-        lappend lines [slicechar::pwl va$bit a${bit}source [code_points $bit 0 $vdd $banks]] \
+        lappend lines [slicechar::pwl va$bit a${bit}source [slicechar::static_points $bit 0 $vdd $banks]] \
             "ra$bit a${bit}source a$bit 1k" \
-            [slicechar::pwl vab$bit ab${bit}source [code_points $bit 1 $vdd $banks]] \
+            [slicechar::pwl vab$bit ab${bit}source [slicechar::static_points $bit 1 $vdd $banks]] \
             "rab$bit ab${bit}source ab$bit 1k"
     }
     set trim $::slicechar::trim
