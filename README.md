@@ -91,8 +91,11 @@ The parameter file (`beam_model_CORNER.txt` in the phase run's folder) holds one
 | input_v | V | the held input of the slice characterisation |
 | rf_amplitude_v | V | the RF source amplitude of the phase sweep |
 | rapp_smoothness, rapp_saturation_v | none, V | the Rapp fit of the compress bench; the phase bench writes 2 and 1000 V, which means no compression at its level |
-| bank CODE V_CA V_CB C_S | V, V, F | the slice characterisation (`benches/slice_char.tcl`) of each of the 32 bank codes with the buses at 0 V, with the 0 V twin subtracted |
+| phase_codes COUNT CODE... | | optional: the phase codes that the model runs, the count first |
+| bank CODE V_CA V_CB C_S | V, V, F | the slice characterisation (`benches/slice_char.tcl`) of each bank code with the buses at 0 V, with the 0 V twin subtracted |
 | phase CODE BANK QUAD | | the map of the control logic, with the quadrant one-hot |
+
+Without a phase_codes line the file must hold all 32 bank codes and all 32 phase codes, and the model prints every code. This is the phase bench's file. With the line, the model prints only the listed codes, and the file must hold a phase line for each of them and a bank line for exactly the bank codes that they use. A missing bank, a bank or phase line that no listed code needs, or a list that is shorter than its count stops the model with an error. The level sweep runs on phase code 0, so a list without code 0 cannot sweep. The null and compress benches write such files, and their slice characterisation runs only the bank codes that the file needs.
 
 The phase bench prints three model figures. `model_rms_phase_err_deg` is the RMS over the 32 codes of the phase error about its mean, against steps of 11.25 degrees, and `model_rms_amp_err_db` is the RMS of the magnitude in dB about its mean. `model_agreement_deg` is the largest difference between the model and the transistors over phase codes 0 to 7, with both sets relative to their own mean. The model rows are judged in the nominal run of each corner, and mismatch samples leave the model out, because no row reads it there.
 
@@ -130,7 +133,7 @@ vvp -n build/beam_model.vvp +params=build/model_tt/spec/phase/tt/beam_model_tt.t
 
 ### Null depth
 
-The null bench (`benches/null.tcl`) sums the outputs of two model elements as phasors. In a mismatch sample, the first element takes its parameter file from a mixer run and a slice characterisation with the header that signoff gives, which carries the sample's draw. The second element takes its file from the same two runs with a nominal header of the same corner, which the bench writes to `header_nominal.spice` in the run folder by loading the kit's nominal sections in place of the `_mismatch` ones. Both elements use the code map of the control logic and mid trim code 4, because the trim search needs element transients. Phase code 0 is 0 degrees and phase code 16 is 180 degrees. `null_depth_db` is 20 log10 of the sum with both elements at code 0 over the sum with one at code 0 and the other at code 16. Each element is turned to code 16 in turn, and the shallower null is printed.
+The null bench (`benches/null.tcl`) sums the outputs of two model elements as phasors. In a mismatch sample, the first element takes its parameter file from a mixer run and a slice characterisation with the header that signoff gives, which carries the sample's draw. The second element takes its file from the same two runs with a nominal header of the same corner, which the bench writes to `header_nominal.spice` in the run folder by loading the kit's nominal sections in place of the `_mismatch` ones. Both elements use the code map of the control logic and mid trim code 4, because the trim search needs element transients. The parameter files list phase codes 0 and 16 alone, so the slice is characterised only at their bank code (bank code 0 with the present map), in six LO periods instead of 99. Phase code 0 is 0 degrees and phase code 16 is 180 degrees. `null_depth_db` is 20 log10 of the sum with both elements at code 0 over the sum with one at code 0 and the other at code 16. Each element is turned to code 16 in turn, and the shallower null is printed.
 
 The draw reaches the figure through the mixer switch and one slice, whose weights the model applies to all eight slices of the element. The clock path and the other seven slices carry no draw of their own in this bench. The quadrants of the model are exact copies, so the null comes from the difference between the two elements at code 0 alone. In the nominal run of a corner both elements are nominal and cancel to within the resolution of the model's output (about one part in a million), so the bench prints its ceiling of 120 dB and says so. The row reads only its samples, so sign-off never runs that case, but `signoff sim signoff/beam.toml null --samples 0` does.
 
@@ -152,7 +155,7 @@ The element compresses as the RF node swings, and the model holds this as one Ra
 1. One element transient steps the available power of the 50 ohm source through -6, 4, 7, 10, 13 and 16 dBm on phase code 0 at trim code 4, with the RF tone at f_LO + f_LO/8 (an IF of 300 MHz). The rig's RF source is held at zero and a current source of E/50 ohm drives the same node, which is the 50 ohm source with its EMF stepped.
 2. Each level is read over one IF period, 4 ns after its step, and the first level from 7 ns. The baseband settles with a time constant near 1.1 ns. In scratch runs with two windows per level at ss_hot and ff_hot, the second window read within 0.005 dB of the first. With 1 ns of settling and the first read at 6 ns, the windows differed by up to 0.65 dB.
 3. The gain is the differential I output over the source amplitude, so the change of the input impedance with level counts as compression.
-4. A mixer run and a slice characterisation at the corner, as in the phase bench, give the model's parameters. The compression in dB is fitted against the RF node amplitude that the model itself gives at each level without compression, for the smoothness p and the saturation level A_sat with the least RMS error in dB (`tcl/compress.tcl`). That error is `fit_residual_db`. Because the fit uses the model's own node, the model follows the transistors' gain against the source level even where its input impedance differs from theirs.
+4. A mixer run and a slice characterisation at the corner give the model's parameters, as in the phase bench, except that the characterisation runs only the bank code of phase code 0 and the parameter files list phase code 0 alone. The compression in dB is fitted against the RF node amplitude that the model itself gives at each level without compression, for the smoothness p and the saturation level A_sat with the least RMS error in dB (`tcl/compress.tcl`). That error is `fit_residual_db`. Because the fit uses the model's own node, the model follows the transistors' gain against the source level even where its input impedance differs from theirs.
 5. The model sweeps the source from -30 to +20 dBm in steps of 0.05 dB (`+sweep`), once at the IF of the sweep (`model_sweep_p1db_dbm`) and once in band at f_LO/64, the IF of the gain row (`p1db_dbm`, which the row judges). `transistor_p1db_dbm` is interpolated between the six levels of the sweep.
 
 The P1dB finder takes the gain at the lowest level as the small-signal gain and interpolates linearly to the first level at which the gain is 1 dB lower. The run leaves three parameter files in its folder: `beam_model_CORNER.txt` in band with the fit, `beam_model_CORNER_sweep.txt` at 300 MHz with the fit, and `beam_model_CORNER_linear.txt` without compression.
@@ -192,8 +195,8 @@ Every row of the specification is judged by `signoff run signoff/beam.toml` at t
 | startup | deck | 8 ns from a 1.5 ns supply ramp, three runs with lorst released 50 ps before the rising LO edge at 3.125 ns and 5 ps inside both ends of the allowed span | phases_ns, window_shift_ps (it fails if a release inside the span moves ph0) |
 | match | command | trim search through `rtl/beam_ctrl.sv` in Icarus, three S11 pairs, then the final pair, each run 6.2 ns | trim_code, s11_db |
 | phase | command | trim search, eight codes stepped in one 118.7 ns transient at f_LO/32 with 1 ns of settling each, mixer run and slice characterisation at the searched trim, the model on all 32 codes, gain run of 31.7 ns at f_LO/64 on the weakest code (nominal runs only) | a table of the codes, rms_phase_err_deg, rms_amp_err_db, model_rms_phase_err_deg, model_rms_amp_err_db, model_agreement_deg, gain_db |
-| null | command, mismatch samples at every corner | mixer run and slice characterisation at trim code 4 with the sample's header and again with the nominal one, the model of each element at phase codes 0 and 16 | the phasors of both elements, null_depth_db |
-| compress | command | six RF levels stepped in one 47.0 ns transient at f_LO/8, mixer run and slice characterisation at trim code 4, Rapp fit, the model's level sweep at f_LO/8 and in band | p1db_dbm, fit_residual_db, model_sweep_p1db_dbm, transistor_p1db_dbm, rapp_smoothness, rapp_saturation_v, the gain and compression at each level |
+| null | command, mismatch samples at every corner | mixer run and slice characterisation of the bank code of phase codes 0 and 16 at trim code 4, with the sample's header and again with the nominal one, the model of each element at phase codes 0 and 16 | the phasors of both elements, null_depth_db |
+| compress | command | six RF levels stepped in one 47.0 ns transient at f_LO/8, mixer run and slice characterisation of the bank code of phase code 0 at trim code 4, Rapp fit, the model's level sweep at f_LO/8 and in band | p1db_dbm, fit_residual_db, model_sweep_p1db_dbm, transistor_p1db_dbm, rapp_smoothness, rapp_saturation_v, the gain and compression at each level |
 | noise | deck | .noise with mixer path 0 and one slice held in the sample phase | nf_db, an estimate |
 | divider | deck | 6.5 ns of the divider alone with the full supply from the start, lorst released at 1 ns, each output loaded by the phase generator's input inverter and 10 fF | duty_i_pct, duty_q_pct, iq_deg, settle_ns, edge_ps, power_mw |
 | phases | deck | the phase generator alone, 2.6 ns from 56 ps clock edges, loaded with the element's mixer, eight slices and wiring | width_min_ps, gap_min_ps, peak_min_pct, power_mw, gate_ff |
