@@ -234,6 +234,15 @@ The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the fi
 
 The faults check took 863 s: the swapped phases rerun the function bench at tt, the thick-oxide mixer reruns the compress bench at every corner, and the logic fault reruns the logic bench. The layout fault took 5 s.
 
+Since that sign-off, the null and compress benches characterise only bank code 0, the bank of the phase codes that they read, in six LO periods instead of the 99 of all 32 codes. The characterisation of bank code 0 is the same in both decks: all eight of its measurements in `model_slice.log` printed identically at tt and ss_hot, so the largest relative difference of v_ca, v_cb, C_s, phase and amplitude is 0. The short deck took 3.0 and 2.8 s of ngspice time at tt and ss_hot, against 45.5 and 41.9 s for all 32 codes. The table below gives the CPU (user plus system, `time`) of one command before and after the change, at tt, with the extracted slice, on 8 cores shared with two other sessions. The figures printed by each pair are identical.
+
+| Command | Figure | Before | After |
+|---|---|---|---|
+| `signoff sim signoff/beam.toml null --corner tt --samples 2 -j 2` | null_depth_db 48.98 and 52.62 dB (model, with a schematic mixer and the extracted slice) | 170.2 s (81.8 and 85.8 s per run) | 18.8 s (7.6 and 8.5 s per run) |
+| `signoff sim signoff/beam.toml compress --corner tt -j 1` | p1db_dbm 3.15 dBm (model fitted to the element's transistors, extracted slices) | 222.7 s | 180.5 s |
+
+Over a sign-off, with twelve null runs and eight compress runs (four corners and the thick-oxide fault), this should save about 20 CPU minutes. That is an estimate from these runs, and `make check` has not been timed again.
+
 ### Recorded runs
 
 These runs are too long for sign-off and are started by make targets from `benches/records.toml`, which includes `signoff/beam.toml`. `make compress` is the exception: it runs the compress bench of the sign-off at every corner.
