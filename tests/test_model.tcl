@@ -301,4 +301,37 @@ expect_near "alpha side of bank code 2" [dict get $results 2 v_ca] 0.02 1e-12
 expect_near "sampled capacitance of bank code 2" [dict get $results 2 cs_ff] 800.0 1e-6
 expect_error "log short of a bank code" {model::characterise $folder header.spice cells.spice 3 {5 2 7}}
 
+# parameter files of one element, from stand-in runs
+# The stand-in answers each deck with the measurements that it asks for, so
+# the phase bench's file holds all 32 banks and the null's file bank 0 alone.
+puts "element parameter files"
+proc model::ngspice {folder name text} {
+    if {[string match model_mixer* $name]} {
+        return "r_on_ohm = 6.0\nc_bb_f = 6.6e-12\n"
+    }
+    set log ""
+    foreach code [regexp -all -inline -line {^\.meas tran vca(\d+) } $text] {
+        if {![string is integer -strict $code]} {
+            continue
+        }
+        append log "vca$code = 0.01\nvcb$code = 0.04\ncharge$code = 90e-15\nlevel$code = 0.09\n" \
+            "zca$code = 0.0\nzcb$code = 0.0\nzcharge$code = 10e-15\nzlevel$code = -0.01\n"
+    }
+    return $log
+}
+set settings [dict create corner test f_if 75e6 trim 4 rf_amplitude 0.02]
+set path [model::element $folder header.spice cells.spice $settings $map _every]
+set text [read [set channel [open $path r]]]
+close $channel
+expect_equal "phase bench file without a code list" [regexp -line {^phase_codes } $text] 0
+expect_equal "phase bench file with every bank" [regexp -all -line {^bank } $text] 32
+expect_equal "phase bench file runs every code" [llength [model::run $binary $path]] 32
+set path [model::element $folder header.spice cells.spice [dict merge $settings [dict create codes $model::null_codes]] \
+    $map _null]
+set text [read [set channel [open $path r]]]
+close $channel
+expect_equal "null file lists its codes" [regexp -all -inline -line {^phase_codes .*$} $text] {{phase_codes 2 0 16}}
+expect_equal "null file with bank 0 alone" [regexp -all -inline -line {^bank \d+} $text] {{bank 0}}
+expect_equal "null file runs its codes" [llength [model::run $binary $path]] 2
+
 finish
