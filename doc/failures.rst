@@ -173,6 +173,9 @@ Trim search at code 0
 S11 pairs read before the baseband settled, not fixed
    The S11 pair reads four LO periods from 4.5 ns, about 1.1 ns after the clock path runs in order. Both decks of the first search step at tt (trim code 4) were run on to 12.5 ns from the clean-clone sign-off's own decks, and Re(Z_in) read 39.5 ohm in the bench's window, 41.8 ohm from 6.5 ns and 42.0 ohm from 8.5 ns on, while S11 moved from -12.66 to -12.57 dB. The C_BB nodes are still charging in the bench's window, so Re(Z_in) reads about 2.5 ohm low. Every compare of the search reads 37 to 44 ohm against 50 ohm, so no answer changes, and the S11 row moves by 0.1 dB. A later window would add about 3 ns to each of the 32 S11 runs of a sign-off corner set and is left for the trim range, which is the only figure that it would serve.
 
+kT/C spread over the Nyquist band of one slice
+   The first noise estimate spread the sampled kT/C of a path over the Nyquist band of f_LO, as if one slice sampled each baseband node. Slices a and b each sample it once per period, half a period apart, so the node is sampled at 2 f_LO and its kT/C density is half as large, and the kT/C factor was read twice too high (7.68 dB at tt, of which 81% kT/C). The estimate now takes the sample rate as twice f_LO, and its test fails if either factor of 2 is dropped.
+
 Code map from the slice alone
    A map chosen from the slice's own weights left 3.10 degrees RMS at ss_hot in the element, with the alpha end of the quadrant 2.6 degrees shorter than the slice alone predicted. The alpha side of a bus comes from the path that the mixer samples a quarter of an LO period later, which turns it back by 2.8 degrees at f_LO/32. The generator now includes that delay, and the element reads 2.96 degrees at ss_hot.
 

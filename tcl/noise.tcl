@@ -8,6 +8,7 @@ namespace eval noise {
     variable t0 290.0
     variable r_source 50.0
     variable pad_f 150e-15
+    variable slices_per_path 2
 }
 source [file join $noise::root tcl measure.tcl]
 
@@ -86,23 +87,28 @@ proc noise::front_factor {phases} {
 }
 
 # one-sided density of the sampled kT/C noise at the sampled node
-# Sampled once per LO period, the kT/C power spreads over the first Nyquist band.
-proc noise::ktc_density {c_sampled temperature f_lo} {
+# The kT/C power of each sample spreads over the first Nyquist band of the
+# sample rate.
+proc noise::ktc_density {c_sampled temperature sample_rate} {
     variable boltzmann
     positive "sampled capacitance" $c_sampled
     positive "temperature" $temperature
-    positive "LO frequency" $f_lo
-    return [expr {2.0 * $boltzmann * $temperature / ($c_sampled * $f_lo)}]
+    positive "sample rate" $sample_rate
+    return [expr {2.0 * $boltzmann * $temperature / ($c_sampled * $sample_rate)}]
 }
 
 # noise factor added by the sampled kT/C at the differential output
-# Both sidebands of the source reach a baseband node. Two paths make the
-# differential output, so their source noise adds as the signal does (x4) and
-# their kT/C in power (x2).
+# Slices a and b each sample a baseband node once per LO period, half a period
+# apart, so the node is sampled at twice f_LO. Both sidebands of the source
+# reach a baseband node. Two paths make the differential output, so their
+# source noise adds as the signal does (x4) and their kT/C in power (x2).
 proc noise::ktc_factor {c_sampled temperature f_lo gain_bb} {
+    variable slices_per_path
     positive "baseband gain" $gain_bb
+    positive "LO frequency" $f_lo
     set source [expr {2.0 * [source_density $gain_bb]}]
-    return [expr {[ktc_density $c_sampled $temperature $f_lo] / (2.0 * $source)}]
+    set density [ktc_density $c_sampled $temperature [expr {$slices_per_path * $f_lo}]]
+    return [expr {$density / (2.0 * $source)}]
 }
 
 # noise figure in dB from the two factors

@@ -21,31 +21,31 @@ expect_near "unequal phases swapped" [noise::front_factor [list $weak $strong]] 
 expect_near "noiseless devices" [noise::front_factor [list {0.0 0.8} {0.0 0.9}]] 1.0 1e-12
 
 # sampled kT/C
-# 1 pF at T0 and 2.4 GHz with a baseband gain of 0.5 gives
-# 1 / (8 C f_LO R_s G^2) = 25/6.
+# 1 pF at T0, sampled at twice 2.4 GHz, with a baseband gain of 0.5 gives
+# 1 / (16 C f_LO R_s G^2) = 25/12.
 puts "sampled kT/C"
 set sampled [dict get [noise::read_log [read_case noise_sampled.log] c_sampled] c_sampled]
-expect_near "kT/C density" [noise::ktc_density $sampled 290.0 2.4e9] [expr {2.0 * 1.380649e-23 * 290.0 / 2.4e-3}] 1e-30
-expect_near "kT/C factor" [noise::ktc_factor $sampled 290.0 2.4e9 0.5] [expr {25.0 / 6.0}] 1e-9
-expect_near "kT/C factor at twice the temperature" [noise::ktc_factor $sampled 580.0 2.4e9 0.5] [expr {25.0 / 3.0}] 1e-9
-expect_near "kT/C factor at twice the capacitance" [noise::ktc_factor 2e-12 290.0 2.4e9 0.5] [expr {25.0 / 12.0}] 1e-9
+expect_near "kT/C density" [noise::ktc_density $sampled 290.0 4.8e9] [expr {2.0 * 1.380649e-23 * 290.0 / 4.8e-3}] 1e-30
+expect_near "kT/C factor" [noise::ktc_factor $sampled 290.0 2.4e9 0.5] [expr {25.0 / 12.0}] 1e-9
+expect_near "kT/C factor at twice the temperature" [noise::ktc_factor $sampled 580.0 2.4e9 0.5] [expr {25.0 / 6.0}] 1e-9
+expect_near "kT/C factor at twice the capacitance" [noise::ktc_factor 2e-12 290.0 2.4e9 0.5] [expr {25.0 / 24.0}] 1e-9
 
 # whole estimate
-# 10 log10(1.25 + 25/6) = 7.337 dB; the baseband gains 0.4 and 0.6 average to 0.5.
-# At 0.1 to the output, sqrt(5.417 x 2 x 4 k T0 50 ohm) x 0.1 is 0.2945 nV/sqrt(Hz).
+# 10 log10(1.25 + 25/12) = 5.229 dB; the baseband gains 0.4 and 0.6 average to 0.5.
+# At 0.1 to the output, sqrt(3.333 x 2 x 4 k T0 50 ohm) x 0.1 is 0.2311 nV/sqrt(Hz).
 puts "whole estimate"
-expect_near "noise figure" [noise::figure_db 1.25 [expr {25.0 / 6.0}]] 7.3373 1e-4
+expect_near "noise figure" [noise::figure_db 1.25 [expr {25.0 / 12.0}]] 5.2288 1e-4
 set phases [list $phase $phase $phase $phase]
 set figures [noise::estimate $phases $sampled 290.0 2.4e9 0.1 0.4 0.6]
-expect_near "nf_db" [dict get $figures nf_db] 7.3373 1e-4
+expect_near "nf_db" [dict get $figures nf_db] 5.2288 1e-4
 expect_near "nf_front_db" [dict get $figures nf_front_db] 0.9691 1e-4
-expect_near "ktc_share" [dict get $figures ktc_share] [expr {(25.0 / 6.0) / (1.25 + 25.0 / 6.0)}] 1e-9
+expect_near "ktc_share" [dict get $figures ktc_share] [expr {(25.0 / 12.0) / (1.25 + 25.0 / 12.0)}] 1e-9
 expect_near "g_c_db" [dict get $figures g_c_db] -20.0 1e-9
 expect_near "g_bb_db" [dict get $figures g_bb_db] [expr {20.0 * log10(0.5)}] 1e-9
 expect_near "c_sampled_ff" [dict get $figures c_sampled_ff] 1000.0 1e-6
-expect_near "output noise" [dict get $figures output_noise_nv_rthz] 0.29453 1e-5
+expect_near "output noise" [dict get $figures output_noise_nv_rthz] 0.23105 1e-5
 set swapped [noise::estimate $phases $sampled 290.0 2.4e9 0.1 0.6 0.4]
-expect_near "baseband gains swapped" [dict get $swapped nf_db] 7.3373 1e-4
+expect_near "baseband gains swapped" [dict get $swapped nf_db] 5.2288 1e-4
 
 # gain from a window of a run
 puts "gain from a run"

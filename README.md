@@ -212,19 +212,9 @@ The noise figure is an estimate, referred to the differential I output. For each
 
     F_front = sum_k (S_dev,k + 4 k T0 R_s |H_k|^2) / sum_k 4 k T0 R_s |H_k|^2, with T0 = 290 K and R_s = 50 ohm.
 
-Each path is sampled once per LO period, so the kT/C noise of the capacitance C_s that a slice samples spreads over the first Nyquist band, with the density S_ktc = 2 k T / (C_s f_LO) at the sampled node at the corner's temperature T. C_s is Im(Y)/(2 pi f) of one held slice from an .ac at f_LO/64. Both sidebands of the source reach a baseband node, so the source density there is S_src = 2 x 4 k T0 R_s G_bb^2, where G_bb is the mean gain from the source EMF to bb0 and bb2 in the gain run. The differential I output takes two paths, whose source noise adds like the signal and whose kT/C adds in power, so F_ktc = S_ktc / (2 S_src), and nf_db = 10 log10(F_front + F_ktc). The output noise density is sqrt((F_front + F_ktc) x 2 x 4 k T0 R_s) G_c, where G_c is the gain from the source EMF to the differential I output in the same run. The .noise decks include the cells without the rig, because the rig's KLU breaks .noise.
+Slices a and b each sample a path's baseband node once per LO period, half a period apart, so the kT/C noise of the capacitance C_s that a slice samples spreads over the first Nyquist band of 2 f_LO, with the density S_ktc = k T / (C_s f_LO) at the sampled node at the corner's temperature T. C_s is Im(Y)/(2 pi f) of one held slice from an .ac at f_LO/64. Both sidebands of the source reach a baseband node, so the source density there is S_src = 2 x 4 k T0 R_s G_bb^2, where G_bb is the mean gain from the source EMF to bb0 and bb2 in the gain run. The differential I output takes two paths, whose source noise adds like the signal and whose kT/C adds in power, so F_ktc = S_ktc / (2 S_src), and nf_db = 10 log10(F_front + F_ktc). The output noise density is sqrt((F_front + F_ktc) x 2 x 4 k T0 R_s) G_c, where G_c is the gain from the source EMF to the differential I output in the same run. The .noise decks include the cells without the rig, because the rig's KLU breaks .noise.
 
-The estimate leaves out the harmonic folding of source and switch noise, the kT/C of the output and empty transfers, the charge sharing on the buses, flicker noise and clock jitter, so the clocked element reads higher. `signoff sim signoff/beam.toml noise --corner tt --samples 0 -j 2` printed 7.68 dB at tt, and the same command at ss_hot 8.02 dB:
-
-| Figure | tt | ss_hot |
-|---|---|---|
-| nf_db | 7.68 dB | 8.02 dB |
-| front end held in each phase, nf_front_db | 0.52 dB | 0.90 dB |
-| share of the kT/C in the noise factor, ktc_share | 0.81 | 0.81 |
-| EMF to differential I output, g_c_db | -25.33 dB | -26.14 dB |
-| EMF to bb0 and bb2 (mean), g_bb_db | -7.29 dB | -6.91 dB |
-| sampled capacitance of one slice, c_sampled_ff | 1222 fF | 1306 fF |
-| output noise density, output_noise_nv_rthz | 0.166 nV/sqrt(Hz) | 0.157 nV/sqrt(Hz) |
+The estimate leaves out the harmonic folding of source and switch noise, the kT/C of the output and empty transfers, the charge sharing on the buses, flicker noise and clock jitter, so the clocked element reads higher. The datasheet gives nf_db at every corner from the sign-off, and each run folder's command.log holds the parts.
 
 The logic testbench writes every phase code and checks the bank code and quadrant lines against those that its target phase of 5.625 + 11.25 n degrees asks for through the generated map, and checks that alpha and quad change on the same clock. The landing phase of each map entry is judged by the model in the phase bench (`model_rms_phase_err_deg` over the 32 codes), so this bench stops at the map. It runs the trim search from every start code that trim_load can write, against a compare that is 1 while the trim code lies below a threshold, for every threshold from 0 to 8. The answers come 16 to 55 clocks after the code moves, trim_cmp holds the opposite level between them, and trim_valid stays high for 4 to 15 clocks. The bench checks the end code, trim_done, and that only the bit under test moves while trim_valid is high. It also writes every trim code through trim_load, and repeats a search with a new phase code in every step, which must leave the trim lines exactly as they were. The reset test powers up with every input unknown and looks at every output in reset, before and after five clock edges, and ten edges after the release.
 
