@@ -176,6 +176,9 @@ S11 pairs read before the baseband settled, not fixed
 kT/C spread over the Nyquist band of one slice
    The first noise estimate spread the sampled kT/C of a path over the Nyquist band of f_LO, as if one slice sampled each baseband node. Slices a and b each sample it once per period, half a period apart, so the node is sampled at 2 f_LO and its kT/C density is half as large, and the kT/C factor was read twice too high (7.68 dB at tt, of which 81% kT/C). The estimate now takes the sample rate as twice f_LO, and its test fails if either factor of 2 is dropped.
 
+Decks side by side that ran one at a time
+   element::run started the two decks of an S11 pair (and the four quadrants of the 32-code bench) at once but read their output through pipes, one after another. An element log is about 74 kB, more than a pipe holds, so every run after the first stopped writing until the runs ahead of it had ended and been read. In the 32-code bench at ss_cold the second quadrant ended 9.6 minutes after the first. Each ngspice now writes its log to a file, and the runs overlap. The CPU and every figure are unchanged, and the wall time of the S11 pairs is shorter.
+
 Code map from the slice alone
    A map chosen from the slice's own weights left 3.10 degrees RMS at ss_hot in the element, with the alpha end of the quadrant 2.6 degrees shorter than the slice alone predicted. The alpha side of a bus comes from the path that the mixer samples a quarter of an LO period later, which turns it back by 2.8 degrees at f_LO/32. The generator now includes that delay, and the element reads 2.96 degrees at ss_hot.
 

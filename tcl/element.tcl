@@ -111,24 +111,31 @@ proc element::deck {folder name settings {rig element_rig.inc}} {
 }
 
 # run decks side by side, one ngspice each
+# Each ngspice writes its log straight to a file. Read through pipes one after
+# another, a run whose log outgrew the pipe's buffer stopped until the runs
+# ahead of it had ended, so the decks ran one at a time.
 proc element::run {folder decks} {
     set pipes {}
     set here [pwd]
     cd $folder
     foreach deck $decks {
-        lappend pipes [open "|ngspice -b [list $deck] 2>@1" r]
+        lappend pipes [open "|ngspice -b [list $deck] >& [list [file rootname $deck].log]" w]
     }
     cd $here
     set failures {}
     foreach pipe $pipes deck $decks {
-        set log [read $pipe]
         set status [catch {close $pipe} message]
-        set channel [open [file rootname $deck].log w]
-        puts -nonewline $channel $log
-        close $channel
         if {$status != 0} {
             lappend failures "[file tail $deck]: ngspice exited with '$message'"
         }
+        set path [file rootname $deck].log
+        if {![file exists $path]} {
+            lappend failures "[file tail $deck]: no log"
+            continue
+        }
+        set channel [open $path r]
+        set log [read $channel]
+        close $channel
         foreach line [split $log \n] {
             if {[regexp {^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|Unable to open} $line]} {
                 lappend failures "[file tail $deck]: $line"
