@@ -69,6 +69,6 @@ set path [model::element $folder [element::setting HEADER] [element::setting NET
     [dict create corner $corner f_if $element::sweep_f_if trim $trim rf_amplitude 0.02] $map]
 set results [model::run [model::build $folder] $path]
 set model_phases [lmap result $results {lindex $result 0}]
-lassign [measure::largest_phase_difference $model_phases $phases] largest where
+lassign [measure::largest_difference_about_mean $model_phases $phases] largest where
 puts [format "codes: model and transistors differ most at code %d" $where]
 puts [format "model_agreement32_deg = %.3f" $largest]

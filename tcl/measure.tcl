@@ -390,6 +390,33 @@ proc measure::largest_phase_difference {first second} {
     return [list $largest $where]
 }
 
+# largest difference of two sets of phases about their mean difference
+# Serves sets that go round the whole circle, such as all 32 codes, which
+# have no mean direction of their own. Returns {largest position}.
+proc measure::largest_difference_about_mean {first second} {
+    if {[llength $first] != [llength $second]} {
+        error "measure: [llength $first] phases against [llength $second]"
+    }
+    set differences {}
+    foreach a $first b $second {
+        if {![string is double -strict $a] || ![string is double -strict $b]} {
+            error "measure: '$a' against '$b' is not a pair of phases"
+        }
+        lappend differences [wrap_deg [expr {$a - $b}]]
+    }
+    set largest -1.0
+    set where -1
+    set index 0
+    foreach difference [relative_phases $differences] {
+        if {abs($difference) > $largest} {
+            set largest [expr {abs($difference)}]
+            set where $index
+        }
+        incr index
+    }
+    return [list $largest $where]
+}
+
 # null depth of two elements from their phasors at 0 and 180 degrees
 # Each phasor is {phase_deg magnitude}. Either element can be the one turned
 # to 180 degrees, so both are tried and the shallower null is returned as

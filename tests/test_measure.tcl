@@ -169,4 +169,24 @@ expect_near "edge offset of the same train" [measure::edge_offset $reference $re
 expect_error "edge offset with no reference edge after the time" {measure::edge_offset $reference $late 3e-9}
 expect_error "edge offset against an empty train" {measure::edge_offset $reference {} 1.5e-9}
 
+# largest difference about the mean difference, over the whole circle
+# Every code 10 deg late but code 5 at 13 deg: the mean difference is
+# 10.094 deg, so code 5 stands 2.906 deg off and every other code 0.094 deg.
+set ideal {}
+set late {}
+for {set code 0} {$code < 32} {incr code} {
+    set phase [expr {5.625 + 11.25 * $code}]
+    lappend ideal $phase
+    lappend late [expr {$phase + ($code == 5 ? 13.0 : 10.0)}]
+}
+lassign [measure::largest_difference_about_mean $late $ideal] largest where
+expect_near "largest difference over 32 codes" $largest 2.906 0.001
+expect_equal "largest difference at code 5" $where 5
+lassign [measure::largest_difference_about_mean $ideal $late] largest where
+expect_near "largest difference, sets swapped" $largest 2.906 0.001
+expect_equal "largest difference swapped at code 5" $where 5
+expect_equal "same phases over 32 codes" [measure::largest_difference_about_mean $ideal $ideal] {0.0 0}
+expect_error "largest difference of unequal sets" {measure::largest_difference_about_mean $ideal [lrange $late 0 30]}
+expect_error "largest difference of a garbled phase" {measure::largest_difference_about_mean {1.0 x2} {1.0 2.0}}
+
 finish
