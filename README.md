@@ -261,8 +261,12 @@ These runs are too long for sign-off and are started by make targets from `bench
 | make mismatch-slow | the phase bench at ss_hot on three mismatch seeds | 3.07, 3.28 and 3.06 deg RMS (2.96 deg without mismatch), so all three seeds miss 3.0 deg at ss_hot; amplitude 0.21 to 0.30 dB; 69.5 CPU minutes with the nominal run, beside another sign-off |
 | make codemap-char | the extracted slice at all four corners, all 32 bank codes, then the code map | end phases 8.0 and 81.8 deg at tt, 10.0 and 80.0 deg at ss_hot, 6.5 CPU minutes |
 | make compress | the compress bench of the sign-off at every corner, two at a time | P1dB in band (model) 3.20, 7.55, 6.46 and 2.17 dBm at tt, ss_cold, ss_hot and ff_hot, fit residual 0.086 to 0.146 dB RMS, 3.8 to 5.1 CPU minutes per corner |
+| make mismatch-30 | the phase bench at tt on 30 mismatch seeds | 1.955 to 2.940 deg RMS (mean 2.261, standard deviation 0.220, worst at seed 12), amplitude 0.046 to 0.138 dB, trim code 0 in every sample, so every seed is within 3.0 deg; 62 minutes on 8 cores and 367 CPU minutes, with the 32-code run on the same machine |
+| make codes-32 | all 32 phase codes on transistors, one quadrant per transient, at every corner, and the model on the same parameters | RMS error about the mean 2.06, 2.27, 2.87 and 2.35 deg at tt, ss_cold, ss_hot and ff_hot, worst code 4.12, 4.98, 6.63 and 5.39 deg, amplitude 0.076, 0.122, 0.201 and 0.056 dB, quadrant steps 87.5 to 92.5 deg; model against transistors over the 32 codes 1.49, 2.33, 1.32 and 0.67 deg; 67 minutes and 140 CPU minutes |
 | make crossed | the divider, phases and function benches at the nine crossed corners below, from `benches/crossed.toml` | every block figure met, gap 3.8 ps or more; 29 CPU minutes on 3 cores; it ends in an error because `signoff sim` holds the power row at every corner |
 | make crossed-slice | the slice bench at the same corners, from `benches/crossed_slice.toml` | 1.45 to 2.74 deg, and 3.77 deg at ss_hot_bcs, which misses |
+
+In the 32-code run the bench stopped at its last step, the comparison with the model, because the 32 codes go round the whole circle and have no mean direction. The comparison was then made by the bench's corrected procedure (`measure::largest_difference_about_mean`) on the model parameter files and transistor codes that the run had written, and the bench now uses it. The runs of both targets began before element::run wrote its logs to files, so the quadrants at tt and ss_cold ran one after another; the decks and figures are the same either way.
 
 #### Crossed corners
 
