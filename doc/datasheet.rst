@@ -268,13 +268,13 @@ The table gives every row of the specification at each corner, as printed by the
      - A
    * - Noise figure at the I output, estimate, stretch row (``noise_figure``)
      - 20 dB or less
-     - 7.68 dB
-     - not run
-     - 8.02 dB
-     - not run
+     - 5.43 dB
+     - 4.23 dB
+     - 5.78 dB
+     - 6.48 dB
      - stretch, see the notes
      - .noise of the held front end and a transistor gain run, extracted slices
-     - C
+     - A
    * - RMS phase error of the slice's own weights, eight codes (``slice_phase_error``)
      - 3.0 deg or less
      - 1.53 deg
@@ -334,13 +334,13 @@ The runs are:
 
 - A: ``signoff run signoff/beam.toml`` in ``bash .ci/run`` on a clean clone of this landing (CI=true, empty HOME).
 - B: ``signoff run signoff/slice.toml`` in the same CI run.
-- C: ``signoff sim signoff/beam.toml noise --corner tt --samples 0 -j 2`` at this landing, and the same command with ``--corner ss_hot``.
 
 Notes on the table:
 
 - The phase generator takes 45.3 mW of the supply power at tt and the divider 6.2 mW, each in its own bench (``make blocks``).
 - The search keeps trim code 0 at every corner, because Re(Z_in) at f_LO stays below 50 ohm at every code. S11 still meets its row there, but no code is left to correct the MIM spread.
-- The noise figure is an estimate at the differential I output. The mixer and the slices of each path are held still in each phase for a .noise run, and the kT/C noise that the slices sample once per LO period is added, referred to the output through the gains of one transistor run. At tt the held front end gives 0.52 dB, each slice samples 1222 fF, the kT/C makes up 81% of the noise factor, and the output noise density is 0.166 nV/sqrt(Hz) at -25.3 dB from the source EMF to the I output of one element (run C). The estimate leaves out the harmonic folding of source and switch noise, the kT/C of the output and empty transfers, the charge sharing on the buses, flicker noise and clock jitter, so you should expect the clocked element to read higher. The 65 nm original measured 18 dB. The README gives the method and the figures at ss_hot.
+- All 32 codes on transistors (``make codes-32``, a recorded run) read 2.06, 2.27, 2.87 and 2.35 deg RMS about the mean at tt, ss_cold, ss_hot and ff_hot, with the worst code 4.12 to 6.63 deg off, and the model stays within 1.49, 2.33, 1.32 and 0.67 deg of them. Thirty mismatch seeds at tt (``make mismatch-30``) read 1.96 to 2.94 deg RMS over the eight codes, mean 2.26 deg. The README lists both runs.
+- The noise figure is an estimate at the differential I output. The mixer and the slices of each path are held still in each phase for a .noise run, and the kT/C noise that slices a and b sample from each baseband node, twice per LO period, is added, referred to the output through the gains of one transistor run. At tt the held front end gives 0.52 dB, each slice samples 1222 fF, the kT/C makes up 68% of the noise factor, and the output noise density is 0.128 nV/sqrt(Hz) at -25.3 dB from the source EMF to the I output of one element (run A). The estimate leaves out the harmonic folding of source and switch noise, the kT/C of the output and empty transfers, the charge sharing on the buses, flicker noise and clock jitter, so you should expect the clocked element to read higher. The 65 nm original measured 18 dB.
 
 The control logic has no corner of the element. Its testbench and reset test run in Icarus, and the flow times the routed block at the kit's slow and fast Liberty corners. These figures were printed by run A:
 

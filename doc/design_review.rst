@@ -111,7 +111,7 @@ The plan of the element was reviewed before design work by reviewers who had no 
      - The noise estimate was read at bb0, ahead of the weights and the averaging, and gave 1.7 dB against 18 dB on the 65 nm original.
      - medium
      - The front end is held in each phase for .noise, the sampled kT/C of the slices is added, and both are referred to the I output through the gains of one transistor run.
-     - ``noise`` bench, a stretch row: 7.68 dB at tt and 8.02 dB at ss_hot.
+     - ``noise`` bench, a stretch row: 5.43, 4.23, 5.78 and 6.48 dB at tt, ss_cold, ss_hot and ff_hot in the clean-clone sign-off.
    * - 21
      - A fixed part made of junctions alone does not follow the MIM corner, so code 0 read 7.73 degrees at ff_hot against 6.84 at tt.
      - medium

@@ -187,7 +187,9 @@ proc element::ctrl {binary answers} {
 
 # one S11 pair at exactly f_LO
 # The RF source runs at 0 and 180 degrees; whole LO periods once the
-# baseband nodes have settled.
+# baseband nodes have settled. The two decks run one after the other, because
+# in a sign-off that already runs four benches at a time a second ngspice per
+# pair cost more CPU than it saved in wall time.
 proc element::s11_pair {folder tag bank quad trim} {
     variable f_lo
     variable s11_start
@@ -202,7 +204,9 @@ proc element::s11_pair {folder tag bank quad trim} {
             vectors {v(rf) i(vrfsense)}]
         lappend decks [deck $folder ${tag}_$phase $settings]
     }
-    run $folder $decks
+    foreach deck $decks {
+        run $folder [list $deck]
+    }
     set bins {}
     foreach phase {0 180} {
         set rows [table $folder ${tag}_$phase 3]
