@@ -224,32 +224,29 @@ The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the fi
 
 ### Cost
 
-`bash .ci/run` (CI=true, empty HOME) on a clean clone of this landing took 54 minutes of wall time and 175.6 CPU minutes (174.7 user and 0.8 system, `time`) on 8 cores, with `make check` running at most four benches at a time. That is over the 150 CPU minutes that a 2-core CI machine allows, and it stands in `signoff/pending` as `cpu_budget`. The previous landing's sign-off took 210 CPU minutes with every bench at once and without the model, null, compress, logic and flow benches; at four at a time each element run took 40 to 60% of the wall time that it took then, when more runs than cores shared the machine. Wall time of each run in that sign-off, from the times of its run folder's files:
+`bash .ci/run` (CI=true, empty HOME) on a clean clone of this landing took 56.1 minutes of wall time and 180.2 CPU minutes (179.2 user and 1.0 system, `time`) on 8 cores, with `make check` running at most four benches at a time. That is over the 150 CPU minutes that a 2-core CI machine allows, and it stands in `signoff/pending` as `cpu_budget`. The machine's speed moved during the work: the first S11 deck at tt took 17.7 s of CPU alone at the start and 31.5 s alone right after this sign-off (Design failures). Wall time of each run in this sign-off, from the times of its run folder's files, with one ngspice per run:
 
 | Bench | Element time per run | tt | ss_cold | ss_hot | ff_hot | Mismatch samples |
 |---|---|---|---|---|---|---|
-| function | 34.2 ns | 156 s | 153 s | 131 s | 167 s | |
-| startup | 3 x 8 ns | 103 s | 93 s | 84 s | 109 s | |
-| match | 8 x 6.2 ns, the S11 pairs two at a time | 214 s | 246 s | 176 s | 223 s | |
-| phase | 6 x 6.2 + 118.7 + 31.7 ns, mixer run, slice characterisation and model (samples without the gain run) | 914 s | 880 s | 787 s | 911 s | 648 to 661 s at tt |
-| noise | 31.7 ns, four .noise decks and an .ac of one slice, not in that sign-off | 112 s | | 117 s | | |
-| compress | 47.0 ns, mixer run, slice characterisation, fit and model | 226 s | 186 s | 200 s | 209 s | |
-| null | two mixer runs and two slice characterisations, model | | | | | 83 to 95 s, three at every corner |
-| logic, flow | Icarus; OpenROAD flow on two threads | 0 s; 66 s | | | | |
-| slice (signoff/slice.toml) | slice alone, 11.3 ns | 30 s | 22 s | 22 s | 27 s | |
+| function | 34.2 ns | 167 s | 172 s | 148 s | 185 s | |
+| startup | 3 x 8 ns | 102 s | 85 s | 89 s | 104 s | |
+| match | 8 x 6.2 ns, the decks of each S11 pair one after the other | 249 s | 351 s | 223 s | 259 s | |
+| phase | 6 x 6.2 + 118.7 + 31.7 ns, mixer run, slice characterisation and model (samples without the gain run) | 917 s | 904 s | 774 s | 970 s | 789 to 814 s at tt |
+| noise | 31.7 ns, four .noise decks and an .ac of one slice | 130 s | 114 s | 104 s | 137 s | |
+| compress | 47.0 ns, mixer run, characterisation of bank code 0, fit and model | 230 s | 246 s | 187 s | 176 s | |
+| null | two mixer runs and two characterisations of bank code 0, model | | | | | 6 to 12 s, three at every corner |
+| logic, flow | Icarus; OpenROAD flow on two threads | 0 s; 85 s | | | | |
 
-The noise bench of this landing was run by `signoff sim` alone at tt and ss_hot, where it took 112 and 118 s of CPU (user and system). Over four corners it adds about 8 CPU minutes to a sign-off.
+The faults check took 858 s: the swapped phases rerun the function bench at tt, the thick-oxide mixer reruns the compress bench at every corner, and the logic fault reruns the logic bench. The slice configuration took 47 s for its spec and 8 s for its layout fault.
 
-The faults check took 863 s: the swapped phases rerun the function bench at tt, the thick-oxide mixer reruns the compress bench at every corner, and the logic fault reruns the logic bench. The layout fault took 5 s.
-
-Since that sign-off, the null and compress benches characterise only bank code 0, the bank of the phase codes that they read, in six LO periods instead of the 99 of all 32 codes. The characterisation of bank code 0 is the same in both decks: all eight of its measurements in `model_slice.log` printed identically at tt and ss_hot, so the largest relative difference of v_ca, v_cb, C_s, phase and amplitude is 0. The short deck took 3.0 and 2.8 s of ngspice time at tt and ss_hot, against 45.5 and 41.9 s for all 32 codes. The table below gives the CPU (user plus system, `time`) of one command before and after the change, at tt, with the extracted slice, on 8 cores shared with two other sessions. The figures printed by each pair are identical.
+The null and compress benches characterise only bank code 0, the bank of the phase codes that they read, in six LO periods instead of the 99 of all 32 codes. The characterisation of bank code 0 is the same in both decks: all eight of its measurements in `model_slice.log` printed identically at tt and ss_hot, so the largest relative difference of v_ca, v_cb, C_s, phase and amplitude is 0. The short deck took 3.0 and 2.8 s of ngspice time at tt and ss_hot, against 45.5 and 41.9 s for all 32 codes. The table below gives the CPU (user plus system, `time`) of one command before and after the change, at tt, with the extracted slice, on 8 cores shared with two other sessions. The figures printed by each pair are identical.
 
 | Command | Figure | Before | After |
 |---|---|---|---|
 | `signoff sim signoff/beam.toml null --corner tt --samples 2 -j 2` | null_depth_db 48.98 and 52.62 dB (model, with a schematic mixer and the extracted slice) | 170.2 s (81.8 and 85.8 s per run) | 18.8 s (7.6 and 8.5 s per run) |
 | `signoff sim signoff/beam.toml compress --corner tt -j 1` | p1db_dbm 3.15 dBm (model fitted to the element's transistors, extracted slices) | 222.7 s | 180.5 s |
 
-Over a sign-off, with twelve null runs and eight compress runs (four corners and the thick-oxide fault), this should save about 20 CPU minutes. That is an estimate from these runs, and `make check` has not been timed again.
+Over a sign-off, with twelve null runs and eight compress runs (four corners and the thick-oxide fault), this saves about 20 CPU minutes at the speed of these runs.
 
 ### Recorded runs
 
