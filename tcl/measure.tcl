@@ -376,13 +376,21 @@ proc measure::largest_phase_difference {first second} {
     if {[llength $first] != [llength $second]} {
         error "measure: [llength $first] phases against [llength $second]"
     }
+    set differences {}
+    foreach a [relative_phases $first] b [relative_phases $second] {
+        lappend differences [wrap_deg [expr {$a - $b}]]
+    }
+    return [largest_size $differences]
+}
+
+# largest size in a list, with its position
+proc measure::largest_size {values} {
     set largest -1.0
     set where -1
     set index 0
-    foreach a [relative_phases $first] b [relative_phases $second] {
-        set difference [expr {abs([wrap_deg [expr {$a - $b}]])}]
-        if {$difference > $largest} {
-            set largest $difference
+    foreach value $values {
+        if {abs($value) > $largest} {
+            set largest [expr {abs($value)}]
             set where $index
         }
         incr index
@@ -404,17 +412,7 @@ proc measure::largest_difference_about_mean {first second} {
         }
         lappend differences [wrap_deg [expr {$a - $b}]]
     }
-    set largest -1.0
-    set where -1
-    set index 0
-    foreach difference [relative_phases $differences] {
-        if {abs($difference) > $largest} {
-            set largest [expr {abs($difference)}]
-            set where $index
-        }
-        incr index
-    }
-    return [list $largest $where]
+    return [largest_size [relative_phases $differences]]
 }
 
 # null depth of two elements from their phasors at 0 and 180 degrees

@@ -11,11 +11,11 @@ namespace eval noise {
     variable slices_per_path 2
 }
 source [file join $noise::root tcl measure.tcl]
+source [file join $noise::root benches slice_char.tcl]
 
 # a finite number, or an error naming it
 proc noise::number {name value} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]
-            || [string match -nocase *inf* $value]} {
+    if {![slicechar::finite $value]} {
         error "noise: $name is '$value', not a number"
     }
     return $value
