@@ -351,21 +351,11 @@ proc measure::edge_offset {reference others after} {
 # mean direction; the circular mean of the errors is taken out instead.
 proc measure::rms_phase_error_about_mean {phases ideal} {
     variable pi
-    if {[llength $phases] != [llength $ideal]} {
-        error "measure: [llength $phases] phases against [llength $ideal] ideal points"
-    }
     if {[llength $phases] < 2} {
         error "measure: an RMS error about the mean needs two or more codes"
     }
-    set errors {}
-    foreach measured $phases wanted $ideal {
-        if {![string is double -strict $measured] || ![string is double -strict $wanted]} {
-            error "measure: '$measured' against '$wanted' is not a pair of phases"
-        }
-        lappend errors [wrap_deg [expr {$measured - $wanted}]]
-    }
     set sum 0.0
-    foreach error [relative_phases $errors] {
+    foreach error [differences_about_mean $phases $ideal] {
         set sum [expr {$sum + $error * $error}]
     }
     return [expr {sqrt($sum / [llength $phases])}]
@@ -402,6 +392,11 @@ proc measure::largest_size {values} {
 # Serves sets that go round the whole circle, such as all 32 codes, which
 # have no mean direction of their own. Returns {largest position}.
 proc measure::largest_difference_about_mean {first second} {
+    return [largest_size [differences_about_mean $first $second]]
+}
+
+# differences of two sets of phases, each about the mean difference
+proc measure::differences_about_mean {first second} {
     if {[llength $first] != [llength $second]} {
         error "measure: [llength $first] phases against [llength $second]"
     }
@@ -412,7 +407,7 @@ proc measure::largest_difference_about_mean {first second} {
         }
         lappend differences [wrap_deg [expr {$a - $b}]]
     }
-    return [largest_size [relative_phases $differences]]
+    return [relative_phases $differences]
 }
 
 # null depth of two elements from their phasors at 0 and 180 degrees
