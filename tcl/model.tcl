@@ -9,6 +9,7 @@ namespace eval model {
     variable rapp_smoothness 2.0
     variable rapp_saturation 1000.0
     variable null_codes {0 16}
+    variable low_if 1e6
 }
 source [file join $model::root tcl measure.tcl]
 source [file join $model::root benches slice_char.tcl]
@@ -215,6 +216,25 @@ proc model::write_parameters {path settings banks map} {
     close $channel
 }
 
+# copy of a parameter file at another IF
+# Every other line stays, so the copy runs the same characterised element.
+proc model::at_if {path f_if target} {
+    if {![slicechar::finite $f_if] || $f_if <= 0.0} {
+        error "model: IF '$f_if' is not a positive number"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set count [regsub -all -line {^f_if_hz\s.*$} $text [format "f_if_hz %.6e" $f_if] text]
+    if {$count != 1} {
+        error "model: $path holds $count IF lines, not one"
+    }
+    set channel [open $target w]
+    puts -nonewline $channel $text
+    close $channel
+    return $target
+}
+
 # compile the model
 proc model::build {folder} {
     variable root
@@ -395,7 +415,8 @@ proc model::bench {folder header netlist settings map transistor} {
 
     # block runs, parameter file and model
     set path [element $folder $header $netlist $settings $map]
-    set results [run [build $folder] $path]
+    set binary [build $folder]
+    set results [run $binary $path]
 
     # per-code table and figures
     set relative [measure::relative_phases [lrange [lmap result $results {lindex $result 0}] 0 7]]
@@ -407,8 +428,15 @@ proc model::bench {folder header netlist settings map transistor} {
         puts [format "model_phase_code%d_deg = %.3f" $code [lindex $relative $code]]
     }
     set figures [figures $results $transistor]
+
+    # same element at the low end of the IF band
+    variable low_if
+    set low [run $binary [at_if $path $low_if [file rootname $path]_low_if.txt]]
+    set low_figures [figures $low $transistor]
+    dict set figures rms_phase_low_if [dict get $low_figures rms_phase]
     puts [format "model: largest difference at code %d" [dict get $figures agreement_code]]
     puts [format "model_rms_phase_err_deg = %.3f" [dict get $figures rms_phase]]
+    puts [format "model_rms_phase_err_1mhz_deg = %.3f" [dict get $figures rms_phase_low_if]]
     puts [format "model_rms_amp_err_db = %.3f" [dict get $figures rms_amp]]
     puts [format "model_agreement_deg = %.3f" [dict get $figures agreement]]
     puts [format "model: %.1f s of wall time for the block runs and the model" \

@@ -334,4 +334,43 @@ expect_equal "null file lists its codes" [regexp -all -inline -line {^phase_code
 expect_equal "null file with bank 0 alone" [regexp -all -inline -line {^bank \d+} $text] {{bank 0}}
 expect_equal "null file runs its codes" [llength [model::run $binary $path]] 2
 
+
+# parameter file moved to the low end of the IF band
+# Only the IF line changes. The quarter-period turn of the alpha side falls
+# from 2.8125 to 0.0375 deg, so the quadrant from code 0 to code 7 widens by
+# less than that difference and by more than half of it.
+puts "parameter file at another IF"
+set ideal_path [file join $cases model_ideal.txt]
+set low_path [model::at_if $ideal_path 1e6 [file join $folder model_low_if.txt]]
+set channel [open $ideal_path r]
+set before [split [read $channel] \n]
+close $channel
+set channel [open $low_path r]
+set after [split [read $channel] \n]
+close $channel
+set changed {}
+foreach old $before new $after {
+    if {$old ne $new} {
+        lappend changed $new
+    }
+}
+expect_equal "only the IF line changes" $changed {{f_if_hz 1.000000e+06}}
+set high [model::run $binary $ideal_path]
+set low [model::run $binary $low_path]
+set widening [expr {[measure::wrap_deg [expr {[lindex $low 7 0] - [lindex $low 0 0]}]]
+    - [measure::wrap_deg [expr {[lindex $high 7 0] - [lindex $high 0 0]}]]}]
+puts [format "quadrant widened by %.3f deg at 1 MHz" $widening]
+report [expr {$widening > 0.5 * 2.775 && $widening < 2.775}] "quadrant widens at the low IF" "widened by $widening deg"
+expect_error "IF of zero" [list model::at_if $ideal_path 0 [file join $folder model_zero_if.txt]]
+expect_error "garbled IF" [list model::at_if $ideal_path 1e6x [file join $folder model_garbled_if.txt]]
+set channel [open [file join $folder model_no_if.txt] w]
+puts $channel [join [lsearch -all -inline -not -glob $before f_if_hz*] \n]
+close $channel
+expect_error "file without an IF line" [list model::at_if [file join $folder model_no_if.txt] 1e6 [file join $folder model_cut_if.txt]]
+set channel [open [file join $folder model_two_if.txt] w]
+puts $channel "[join $before \n]\nf_if_hz 5.0e+06"
+close $channel
+expect_error "file with two IF lines" [list model::at_if [file join $folder model_two_if.txt] 1e6 [file join $folder model_twice_if.txt]]
+expect_error "missing parameter file" [list model::at_if [file join $cases model_absent.txt] 1e6 [file join $folder model_absent_if.txt]]
+
 finish
