@@ -12,7 +12,7 @@ RUN ?= build/signoff/beam
 # sign-off runs at most four benches at a time.
 JOBS ?= 4
 
-.PHONY: sim check test blocks codemap codemap-char idle-check compress mismatch-slow mismatch-30 codes-32 crossed crossed-slice lock layout layout-draw picture datasheet
+.PHONY: sim check test blocks codemap codemap-char idle-check compress mismatch-slow mismatch-30 codes-32 low-if crossed crossed-slice lock layout layout-draw picture datasheet
 
 # the element at tt: trim search, then the phase and amplitude of each code
 sim:
@@ -36,6 +36,7 @@ test:
 	$(PYTHON) tests/test_datasheet.py
 	$(TCLSH) tests/test_compress.tcl
 	$(TCLSH) tests/test_noise.tcl
+	$(TCLSH) tests/test_low_if.tcl
 
 # slice characterised at every corner, then the code map chosen from all four
 codemap-char:
@@ -70,6 +71,10 @@ mismatch-30:
 # all 32 phase codes on transistors at every corner, with the model beside them
 codes-32:
 	signoff sim benches/records.toml codes --corner $(CORNERS) --samples 0 -j 2 --out build/codes_32
+
+# codes 0 and 7 at the low end of the IF band, transistors against the model
+low-if:
+	signoff sim benches/records.toml lowif --corner tt,ss_hot --samples 0 -j 2 --out build/low_if
 
 # shortest bench of each block at the crossed corners
 crossed:
