@@ -182,18 +182,6 @@ Decks side by side that ran one at a time
 CPU time that moved with the machine
    The same S11 deck (the first search step at tt) took 17.7 s of CPU alone on the idle machine at the start of the session and 31.5 s alone on the idle machine right after the last sign-off, and 26 to 30 s inside both of the last two sign-offs. The CPU minutes of ``make check`` therefore move by more than any change of the benches in between: 155.6 minutes at the start of the session (before the noise bench's gain run and the short characterisations) and 180.2 minutes at the end. At the speed measured first, the last sign-off would have taken about 100 CPU minutes. The budget is judged on the measured figure, so it stays open.
 
-kT/C spread over the Nyquist band of one slice
-   The first noise estimate spread the sampled kT/C of a path over the Nyquist band of f_LO, as if one slice sampled each baseband node. Slices a and b each sample it once per period, half a period apart, so the node is sampled at 2 f_LO and its kT/C density is half as large, and the kT/C factor was read twice too high (7.68 dB at tt, of which 81% kT/C). The estimate now takes the sample rate as twice f_LO, and its test fails if either factor of 2 is dropped.
-
-Decks side by side that ran one at a time
-   element::run started the two decks of an S11 pair (and the four quadrants of the 32-code bench) at once but read their output through pipes, one after another. An element log is about 74 kB, more than a pipe holds, so every run after the first stopped writing until the runs ahead of it had ended and been read. In the 32-code bench at ss_cold the second quadrant ended 9.6 minutes after the first. Each ngspice now writes its log to a file, and the quadrants of the 32-code bench overlap. With the S11 pairs also side by side, the clean-clone sign-off took 182.9 CPU minutes and 53.4 minutes of wall time, against 155.6 and 49.8 minutes before, with the noise bench's gain run (about 12 CPU minutes) and the short characterisations (about 17 fewer) in between. Eight ngspice runs at once take about 1.5 times the CPU of one run alone (26 to 28 s for an S11 deck at tt against 17.7 s), so a second run per pair cost more CPU than it saved, and the sign-off's wall time did not fall either. The decks of a pair now run one after the other.
-
-kT/C spread over the Nyquist band of one slice
-   The first noise estimate spread the sampled kT/C of a path over the Nyquist band of f_LO, as if one slice sampled each baseband node. Slices a and b each sample it once per period, half a period apart, so the node is sampled at 2 f_LO and its kT/C density is half as large, and the kT/C factor was read twice too high (7.68 dB at tt, of which 81% kT/C). The estimate now takes the sample rate as twice f_LO, and its test fails if either factor of 2 is dropped.
-
-Decks side by side that ran one at a time
-   element::run started the two decks of an S11 pair (and the four quadrants of the 32-code bench) at once but read their output through pipes, one after another. An element log is about 74 kB, more than a pipe holds, so every run after the first stopped writing until the runs ahead of it had ended and been read. In the 32-code bench at ss_cold the second quadrant ended 9.6 minutes after the first. Each ngspice now writes its log to a file, and the runs overlap. The CPU and every figure are unchanged, and the wall time of the S11 pairs is shorter.
-
 Code map from the slice alone
    A map chosen from the slice's own weights left 3.10 degrees RMS at ss_hot in the element, with the alpha end of the quadrant 2.6 degrees shorter than the slice alone predicted. The alpha side of a bus comes from the path that the mixer samples a quarter of an LO period later, which turns it back by 2.8 degrees at f_LO/32. The generator now includes that delay, and the element reads 2.96 degrees at ss_hot.
 
