@@ -8,10 +8,15 @@ source [file join $root tcl measure.tcl]
 
 namespace eval slicebench {
     variable root $::root
-    variable input_edge 30e-12
     variable line_wire 60f
     variable finger 5.0
+    variable f_lo 2.4e9
+    variable lorst_off 2.023e-9
+    variable lead 6
+    variable periods 4
+    variable skew [expr {90.0 / 32.0}]
 }
+source [file join $root tcl codemap.tcl]
 
 proc slicebench::setting {name} {
     if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
@@ -66,62 +71,100 @@ proc slicebench::line_gate {own} {
     return [expr {$mixer + 2.0 * $slice}]
 }
 
-# driver input for one step: low while the step is on, with slower edges
-proc slicebench::driver_points {step count vdd} {
-    variable input_edge
-    set saved $::slicechar::edge
-    set ::slicechar::edge $input_edge
-    set points [slicechar::clock_points $step $count 1]
-    set ::slicechar::edge $saved
-    set inverted {}
-    foreach {time level} $points {
-        lappend inverted $time [expr {$level ? 0 : $vdd}]
-    }
-    return $inverted
+# time at which the bank lines move to the code at this place
+# The clock path runs about 1.3 ns after lorst falls, so the lines move on a
+# grid of whole LO periods from the release, and each code is read in the last
+# of its periods, well after the move.
+proc slicebench::move_time {index} {
+    variable f_lo
+    variable lorst_off
+    variable lead
+    variable periods
+    return [expr {$lorst_off + ($lead + $index * $periods) / $f_lo}]
 }
 
-# transient deck of the slice and its 0 V twin
+# PWL points of one static line that follows a bit of the codes
+proc slicebench::static_points {bit complement vdd banks} {
+    set points {}
+    set last ""
+    set index 0
+    foreach bank $banks {
+        set level [expr {((($bank >> $bit) & 1) ^ $complement) ? $vdd : 0}]
+        if {$index == 0} {
+            lappend points 0 $level
+        } elseif {$level ne $last} {
+            set time [move_time $index]
+            lappend points $time $last [expr {$time + 20e-12}] $level
+        }
+        set last $level
+        incr index
+    }
+    return $points
+}
+
+# transient deck of the slice and its 0 V twin, clocked as in the element
+# The divider and phase generator run from the element's LO sources, each
+# phase line carries the element's wire and the gates of the mixer switch and
+# the slices that are not simulated, and the buses carry the summing wires,
+# the next stage and the idle elements, as in the element benches.
 proc slicebench::deck {header netlist banks own vdd} {
     variable root
     variable line_wire
     variable finger
+    variable f_lo
+    variable lorst_off
+    variable periods
     set codes [llength $banks]
-    set count [slicechar::first_period $codes]
+    set stop [move_time $codes]
     set lines [list "* Drawn slice phase error" \
         ".include [file normalize $header]" \
         ".include [file normalize $netlist]" \
+        ".include [file join $root spice beam_divider.spice]" \
         ".include [file join $root spice beam_phases.spice]" \
+        ".include [file join $root spice beam_sum.spice]" \
+        ".include [file join $root spice beam_idle.spice]" \
         "" \
-        "* supply and held inputs" \
-        "vsupply vdd 0 $vdd" \
+        "* supply, ramped from zero as in the element benches" \
+        "vsupply vdd 0 pwl(0 0 0.5n $vdd)" \
+        "" \
+        "* LO, reset and clock path" \
+        "vlop lop_source 0 sin(0 0.3 [expr {2.0 * $f_lo}] 0 0 0)" \
+        "rlop lop_source lop 50" \
+        "vlon lon_source 0 sin(0 0.3 [expr {2.0 * $f_lo}] 0 0 180)" \
+        "rlon lon_source lon 50" \
+        [format "vlorst lorst_source 0 pwl(0 %s %.4gn %s %.4gn 0)" $vdd [expr {$lorst_off * 1e9}] $vdd [expr {$lorst_off * 1e9 + 0.02}]] \
+        "rlorst lorst_source lorst 1k" \
+        "xdivider lop lon lorst i ib q qb vdd 0 beam_divider" \
+        "xphases i ib q qb ph0 ph1 ph2 ph3 vdd 0 beam_phases" \
+        "xcwi i 0 cparasitic c=10f" "xcwib ib 0 cparasitic c=10f" \
+        "xcwq q 0 cparasitic c=10f" "xcwqb qb 0 cparasitic c=10f" \
+        "" \
+        "* held input and its 0 V twin" \
         "vinput input 0 $::slicechar::input" \
         "rinput input bb 50" \
         "xcbb bb 0 cap_cmim w=66.28u l=66.28u" \
-        "vcharge bb bbslice 0" \
         "vzero zeroinput 0 0" \
         "rzero zeroinput bbzero 50" \
         "xcbbzero bbzero 0 cap_cmim w=66.28u l=66.28u" \
-        "vzerocharge bbzero bbzeroslice 0" \
         "" \
-        "* step lines through the final phase driver"]
+        "* load of each phase line"]
 
-    # The other slices and the mixer switch make up the gate of one phase line.
-    # The twin counts as one of them.
+    # Slice a of path 0 samples on ph1, redistributes on ph2, dumps on ph3 and
+    # empties on ph0. It and its twin take their own gate; the rest of the
+    # line's gate is one device.
     set line_gate [line_gate $own]
-    foreach step {0 1 2 3} clock {s r o z} {
+    foreach line {ph1 ph2 ph3 ph0} clock {s r o z} {
         set rest [expr {$line_gate - 2.0 * [dict get $own $clock]}]
         set fingers [expr {max(1, round($rest / $finger))}]
-        lappend lines [slicechar::pwl v$clock ${clock}input [driver_points $step $count $vdd]] \
-            "xdrive$clock ${clock}input $clock vdd 0 beam_phases_final" \
-            "xgate$clock 0 $clock 0 0 sg13_lv_nmos w=[format %.2f $rest]u l=0.13u ng=$fingers" \
-            "xwire$clock $clock 0 cparasitic c=$line_wire"
+        lappend lines "xgate$line 0 $line 0 0 sg13_lv_nmos w=[format %.2f $rest]u l=0.13u ng=$fingers" \
+            "xwire$line $line 0 cparasitic c=$line_wire"
     }
 
     lappend lines "" "* bank code, trim and quadrant lines"
     for {set bit 0} {$bit < 5} {incr bit} {
-        lappend lines [slicechar::pwl va$bit a${bit}source [slicechar::static_points $bit 0 $vdd $banks]] \
+        lappend lines [slicechar::pwl va$bit a${bit}source [static_points $bit 0 $vdd $banks]] \
             "ra$bit a${bit}source a$bit 1k" \
-            [slicechar::pwl vab$bit ab${bit}source [slicechar::static_points $bit 1 $vdd $banks]] \
+            [slicechar::pwl vab$bit ab${bit}source [static_points $bit 1 $vdd $banks]] \
             "rab$bit ab${bit}source ab$bit 1k"
     }
     set trim $::slicechar::trim
@@ -134,39 +177,35 @@ proc slicebench::deck {header netlist banks own vdd} {
         lappend lines "vqs$bit qs${bit}source 0 [expr {$bit == 0 ? $vdd : 0}]" "rqs$bit qs${bit}source qs$bit 1k"
     }
 
-    lappend lines "" "* slice, its 0 V twin and their bus loads" \
-        "xslice bbslice s r o z a4 a3 a2 a1 a0 ab4 ab3 ab2 ab1 ab0 t2 t1 t0 tb2 tb1 tb0" \
+    lappend lines "" "* slice, its 0 V twin and their buses" \
+        "xslice bb ph1 ph2 ph3 ph0 a4 a3 a2 a1 a0 ab4 ab3 ab2 ab1 ab0 t2 t1 t0 tb2 tb1 tb0" \
         "+ qs3 qs2 qs1 qs0 out0 out1 out2 out3 vdd 0 beam_slice" \
-        "xzero bbzeroslice s r o z a4 a3 a2 a1 a0 ab4 ab3 ab2 ab1 ab0 t2 t1 t0 tb2 tb1 tb0" \
+        "xzero bbzero ph1 ph2 ph3 ph0 a4 a3 a2 a1 a0 ab4 ab3 ab2 ab1 ab0 t2 t1 t0 tb2 tb1 tb0" \
         "+ qs3 qs2 qs1 qs0 zout0 zout1 zout2 zout3 vdd 0 beam_slice"
-    for {set bus 0} {$bus < 4} {incr bus} {
-        lappend lines "xcout$bus out$bus 0 cap_cmim w=14.09u l=14.09u" \
-            "xczout$bus zout$bus 0 cap_cmim w=14.09u l=14.09u"
+    foreach prefix {"" z} {
+        lappend lines "x${prefix}sum ${prefix}out0 ${prefix}out1 ${prefix}out2 ${prefix}out3 ${prefix}bbip ${prefix}bbqp ${prefix}bbin ${prefix}bbqn 0 beam_sum" \
+            "x${prefix}idle ${prefix}bbip ${prefix}bbqp ${prefix}bbin ${prefix}bbqn ph0 ph1 ph2 ph3 vdd 0 beam_idle"
+        foreach bus {bbip bbqp bbin bbqn} {
+            lappend lines "x${prefix}next$bus ${prefix}$bus 0 cap_cmim w=14.1u l=14.1u"
+        }
     }
 
-    # Read the 3/4 capacitors as o starts to rise, after r has let go.
+    # Read the 3/4 capacitors as o rises in the last period of each code,
+    # after r has let go.
     set threshold [format %.4f [expr {0.2 * $vdd}]]
     lappend lines "" "* last period of every code"
     for {set code 0} {$code < $codes} {incr code} {
-        set number [expr {[slicechar::first_period [expr {$code + 1}]] - 1}]
-        set from [slicechar::at [expr {[slicechar::phase_start $number 0] - $::slicechar::quarter / 2.0}]]
-        set to [slicechar::at [expr {[slicechar::phase_start $number 1] + $::slicechar::quarter / 2.0}]]
-        set sampled [slicechar::at [expr {[slicechar::phase_start $number 1] + $::slicechar::quarter / 2.0}]]
-        set rise [expr {$number + 1}]
+        set after [slicechar::at [expr {[move_time [expr {$code + 1}]] - 1.0 / $f_lo}]]
         lappend lines \
-            ".meas tran vca$code find v(xslice.ca) when v(o)=$threshold rise=$rise" \
-            ".meas tran vcb$code find v(xslice.cb) when v(o)=$threshold rise=$rise" \
-            ".meas tran charge$code integ i(vcharge) from=$from to=$to" \
-            ".meas tran level$code find v(bb) at=$sampled" \
-            ".meas tran zca$code find v(xzero.ca) when v(o)=$threshold rise=$rise" \
-            ".meas tran zcb$code find v(xzero.cb) when v(o)=$threshold rise=$rise" \
-            ".meas tran zcharge$code integ i(vzerocharge) from=$from to=$to" \
-            ".meas tran zlevel$code find v(bbzero) at=$sampled"
+            ".meas tran vca$code find v(xslice.ca) when v(ph3)=$threshold rise=1 td=$after" \
+            ".meas tran vcb$code find v(xslice.cb) when v(ph3)=$threshold rise=1 td=$after" \
+            ".meas tran zca$code find v(xzero.ca) when v(ph3)=$threshold rise=1 td=$after" \
+            ".meas tran zcb$code find v(xzero.cb) when v(ph3)=$threshold rise=1 td=$after"
     }
     lappend lines "" \
-        ".options reltol=1e-4" \
-        ".save v(xslice.ca) v(xslice.cb) v(bb) i(vcharge) v(xzero.ca) v(xzero.cb) v(bbzero) i(vzerocharge) v(o)" \
-        ".tran 2p [slicechar::at [slicechar::phase_start $count 0]]" \
+        ".options klu reltol=1e-4" \
+        ".save v(xslice.ca) v(xslice.cb) v(xzero.ca) v(xzero.cb) v(ph3)" \
+        ".tran 2p [slicechar::at $stop]" \
         ".end"
     return [join $lines \n]
 }
@@ -178,13 +217,16 @@ proc slicebench::fixed_deck {header netlist} {
         ".include [file normalize $netlist]" \
         "vna na 0 dc 0 ac 1" \
         "vnb nb 0 dc 0 ac 1" \
+        "vunit unit 0 dc 0 ac 1" \
+        "xunit unit 0 cap_cmim w=3.6u l=3.6u" \
         "vsupply vdd 0 {vdd}" \
         "xslice na nb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 beam_slice_probe" \
         ".control" \
         "ac lin 1 1g 1g" \
         "let fixed_na = abs(imag(i(vna))) / (2 * pi * 1e9) * 1e15" \
         "let fixed_nb = abs(imag(i(vnb))) / (2 * pi * 1e9) * 1e15" \
-        "print fixed_na fixed_nb" \
+        "let unit_c = abs(imag(i(vunit))) / (2 * pi * 1e9) * 1e15" \
+        "print fixed_na fixed_nb unit_c" \
         ".endc" \
         ".end"]
     return [join $lines \n]
@@ -242,7 +284,7 @@ proc slicebench::main {} {
     puts $channel [fixed_deck $header [file join $folder slice_probe.spice]]
     close $channel
     set log [ngspice $folder slice_fixed.sp]
-    set fixed [slicechar::read_measurements $log {fixed_na fixed_nb}]
+    set fixed [slicechar::read_measurements $log {fixed_na fixed_nb unit_c}]
 
     # eight codes in one transient
     set channel [open [file join $folder slice.sp] w]
@@ -251,23 +293,29 @@ proc slicebench::main {} {
     set log [ngspice $folder slice.sp]
     set names {}
     for {set code 0} {$code < 8} {incr code} {
-        foreach name {vca vcb charge level zca zcb zcharge zlevel} {
+        foreach name {vca vcb zca zcb} {
             lappend names $name$code
         }
     }
     set values [slicechar::read_measurements $log $names]
 
-    # phase of every code against the ideal steps, both about their mean
+    # phase of every code with the delay that the map assumes, against the
+    # ideal steps, both about their mean
     set phases {}
     set ideal {}
     for {set code 0} {$code < 8} {incr code} {
-        set result [slicechar::code_result $values $code $::slicechar::input]
-        lappend phases [dict get $result phase]
+        set v_ca [expr {[dict get $values vca$code] - [dict get $values zca$code]}]
+        set v_cb [expr {[dict get $values vcb$code] - [dict get $values zcb$code]}]
+        set phase [turned_phase $v_ca $v_cb $slicebench::skew]
+        lappend phases $phase
         lappend ideal [expr {5.625 + 11.25 * $code}]
-        puts [format "phase_code%d_deg = %.3f" $code [dict get $result phase]]
+        puts [format "phase_code%d_deg = %.3f" $code $phase]
     }
     puts [format "fixed_na_ff = %.2f" [dict get $fixed fixed_na]]
     puts [format "fixed_nb_ff = %.2f" [dict get $fixed fixed_nb]]
+    puts [format "unit_ff = %.2f" [dict get $fixed unit_c]]
+    puts [format "fixed_na_units = %.3f" [expr {[dict get $fixed fixed_na] / [dict get $fixed unit_c]}]]
+    puts [format "fixed_nb_units = %.3f" [expr {[dict get $fixed fixed_nb] / [dict get $fixed unit_c]}]]
     puts [format "rms_phase_err_deg = %.3f" [measure::rms_phase_error $phases $ideal]]
 }
 

@@ -39,7 +39,6 @@ proc output_phases {path skew} {
     set channel [open $path r]
     set lines [split [read $channel] \n]
     close $channel
-    set radians [expr {$skew * acos(-1.0) / 180.0}]
     set phases [dict create]
     foreach line $lines {
         set fields [split [string trim $line] ,]
@@ -50,12 +49,26 @@ proc output_phases {path skew} {
         if {![string is double -strict $v_ca] || ![string is double -strict $v_cb]} {
             error "gen_codemap: $path: code $code has no voltages"
         }
-        dict set phases $code [expr {atan2($v_ca * cos($radians), $v_cb + $v_ca * sin($radians)) * 180.0 / acos(-1.0)}]
+        dict set phases $code [turned_phase $v_ca $v_cb $skew]
     }
     if {[dict size $phases] != 32} {
         error "gen_codemap: $path holds [dict size $phases] codes, not 32"
     }
     return $phases
+}
+
+# output phase of one code from its two 3/4 capacitor voltages
+proc turned_phase {v_ca v_cb skew} {
+    foreach value [list $v_ca $v_cb $skew] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "gen_codemap: '$value' is not a number"
+        }
+    }
+    if {$v_ca == 0.0 && $v_cb == 0.0} {
+        error "gen_codemap: both 3/4 capacitors are empty, so the phase is undefined"
+    }
+    set radians [expr {$skew * acos(-1.0) / 180.0}]
+    return [expr {atan2($v_ca * cos($radians), $v_cb + $v_ca * sin($radians)) * 180.0 / acos(-1.0)}]
 }
 
 # pick the code nearest each target

@@ -60,6 +60,15 @@ expect_near "delay turns the alpha side back" [dict get $skewed 31] [expr {atan2
 report [expr {[dict get $skewed 31] < [dict get $plain 31] - 1.0 && abs([dict get $skewed 0] - [dict get $plain 0]) < 1.0}] "delay compresses the alpha end more than the other" "[dict get $skewed 31] and [dict get $skewed 0]"
 expect_error "output phases of a cut table" {output_phases [file join $cases slice_cut.csv] 2.8125}
 
+# phase of one code with the delay
+expect_near "equal sides without delay" [turned_phase 0.02 0.02 0.0] 45.0 1e-9
+expect_near "alpha side alone reads 90 less the delay" [turned_phase 0.02 0.0 2.8125] [expr {90.0 - 2.8125}] 1e-9
+expect_near "1-alpha side alone is not turned" [turned_phase 0.0 0.02 2.8125] 0.0 1e-9
+expect_near "sides swapped" [turned_phase 0.01 0.03 0.0] [expr {atan2(0.01, 0.03) * 180.0 / $pi}] 1e-9
+expect_near "sides swapped, other order" [turned_phase 0.03 0.01 0.0] [expr {atan2(0.03, 0.01) * 180.0 / $pi}] 1e-9
+expect_error "both sides empty" {turned_phase 0.0 0.0 2.8125}
+expect_error "garbled voltage" {turned_phase 0.01x 0.02 2.8125}
+
 expect_error "characterisation with 20 codes" {read_characterisation [file join $cases slice_cut.csv]}
 expect_error "missing characterisation" {read_characterisation [file join $cases no_such_slice.csv]}
 
