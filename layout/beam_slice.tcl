@@ -9,66 +9,78 @@ set channel_pitch 1.5
 # switches in row order: name, width, fingers, gate, outer net, inner net, side
 # Side b is the mirror of side a, so its terminals are taken from the other end.
 set switches {
-    xmqa0      24  6  qs1  out0   xa    a
-    xmqa1      24  6  qs2  out1   xa    a
-    xmqa2      24  6  qs3  out2   xa    a
-    xmqa3      24  6  qs0  out3   xa    a
-    xmoa       30  6  o    ca     xa    a
-    xmzca      12  4  z    ca     vss   a
-    xmra       10  2  r    ca     na    a
-    xmza       2   2  z    vss    na    a
-    xmsa       20  4  s    bb     na    a
-    xmba4      9.6 2  a4   bit4   na    a
-    xmba3      4.8 2  a3   bit3   na    a
-    xmba2      2.4 2  a2   bit2   na    a
-    xmba1      1.2 2  a1   bit1   na    a
-    xmba0      0.6 2  a0   bit0   na    a
-    xmtrimoff2 1   2  tb2  trim2  vss   c
-    xmtrim2    24  6  t2   trim2  nt    c
-    xmtrimoff1 1   2  tb1  trim1  vss   c
-    xmtrim1    12  4  t1   trim1  nt    c
-    xmst       24  6  s    bb     nt    c
-    xmzt       12  4  z    vss    nt    c
-    xmtrim0    6   2  t0   trim0  nt    c
-    xmtrimoff0 1   2  tb0  trim0  vss   c
-    xmbb0      0.6 2  ab0  bit0   nb    b
-    xmbb1      1.2 2  ab1  bit1   nb    b
-    xmbb2      2.4 2  ab2  bit2   nb    b
-    xmbb3      4.8 2  ab3  bit3   nb    b
-    xmbb4      9.6 2  ab4  bit4   nb    b
-    xmsb       20  4  s    bb     nb    b
-    xmzb       2   2  z    vss    nb    b
-    xmrb       10  2  r    cb     nb    b
-    xmzcb      12  4  z    cb     vss   b
-    xmob       30  6  o    cb     xb    b
-    xmqb3      24  6  qs3  out3   xb    b
-    xmqb2      24  6  qs2  out2   xb    b
-    xmqb1      24  6  qs1  out1   xb    b
-    xmqb0      24  6  qs0  out0   xb    b
+    xmqa0      24   6  qs1  out0   xa    a
+    xmqa1      24   6  qs2  out1   xa    a
+    xmqa2      24   6  qs3  out2   xa    a
+    xmqa3      24   6  qs0  out3   xa    a
+    xmoa       30   6  o    ca     xa    a
+    xmzca      12   4  z    ca     vss   a
+    xmra       15.6 4  r    ca     na    a
+    xmza       0.6  2  z    vss    na    a
+    xmsa       1.1  2  s    bb     na    a
+    xmba4      9.6  2  a4   bit4   na    a
+    xmba3      4.8  2  a3   bit3   na    a
+    xmba2      2.4  2  a2   bit2   na    a
+    xmba1      1.2  2  a1   bit1   na    a
+    xmba0      0.6  2  a0   bit0   na    a
+    xmsbit4    12.8 4  s    bb     bit4  c
+    xmzbit4    6.4  2  z    vss    bit4  c
+    xmsbit3    6.4  2  s    bb     bit3  c
+    xmzbit3    3.2  2  z    vss    bit3  c
+    xmsbit2    3.2  2  s    bb     bit2  c
+    xmzbit2    1.6  2  z    vss    bit2  c
+    xmsbit1    1.6  2  s    bb     bit1  c
+    xmzbit1    0.8  2  z    vss    bit1  c
+    xmsbit0    0.8  2  s    bb     bit0  c
+    xmzbit0    0.4  2  z    vss    bit0  c
+    xmtrimoff2 1    2  tb2  trim2  vss   c
+    xmtrim2    24   6  t2   trim2  nt    c
+    xmtrimoff1 1    2  tb1  trim1  vss   c
+    xmtrim1    12   4  t1   trim1  nt    c
+    xmst       24   6  s    bb     nt    c
+    xmzt       12   4  z    vss    nt    c
+    xmtrim0    6    2  t0   trim0  nt    c
+    xmtrimoff0 1    2  tb0  trim0  vss   c
+    xmbb0      0.6  2  ab0  bit0   nb    b
+    xmbb1      1.2  2  ab1  bit1   nb    b
+    xmbb2      2.4  2  ab2  bit2   nb    b
+    xmbb3      4.8  2  ab3  bit3   nb    b
+    xmbb4      9.6  2  ab4  bit4   nb    b
+    xmsb       1.1  2  s    bb     nb    b
+    xmzb       0.6  2  z    vss    nb    b
+    xmrb       15.6 4  r    cb     nb    b
+    xmzcb      12   4  z    cb     vss   b
+    xmob       30   6  o    cb     xb    b
+    xmqb3      24   6  qs3  out3   xb    b
+    xmqb2      24   6  qs2  out2   xb    b
+    xmqb1      24   6  qs1  out1   xb    b
+    xmqb0      24   6  qs0  out0   xb    b
 }
 
 # unit map, top row first, inside a ring of dummies
 # Every net is symmetric about the centre cell, and ca and cb are mirror images.
+# The spare cells of the middle row are dummies too.
 set units {
-    cb    cb    cb    trim2 trim1 trim2 ca    ca    ca
-    cb    cb    cb    bit4  trim1 bit4  ca    ca    ca
-    cb    cb    cb    bit4  bit2  bit4  ca    ca    ca
-    cb    cb    bit3  bit4  bit2  bit4  bit3  ca    ca
-    cb    cb    bit3  bit4  bit1  bit4  bit3  ca    ca
-    nt    trim0 trim2 trim2 bit0  trim2 trim2 trim0 nt
-    ca    ca    bit3  bit4  bit1  bit4  bit3  cb    cb
-    ca    ca    bit3  bit4  bit2  bit4  bit3  cb    cb
-    ca    ca    ca    bit4  bit2  bit4  cb    cb    cb
-    ca    ca    ca    bit4  trim1 bit4  cb    cb    cb
-    ca    ca    ca    trim2 trim1 trim2 cb    cb    cb
+    cb    cb    cb    trim2 trim1 nt    trim1 trim2 ca    ca    ca
+    cb    cb    cb    trim2 bit4  trim1 bit4  trim2 ca    ca    ca
+    cb    cb    cb    trim2 bit4  trim1 bit4  trim2 ca    ca    ca
+    cb    cb    trim2 bit3  bit4  bit2  bit4  bit3  trim2 ca    ca
+    cb    cb    trim0 bit3  bit4  bit2  bit4  bit3  trim0 ca    ca
+    dummy dummy dummy dummy bit1  bit0  bit1  dummy dummy dummy dummy
+    ca    ca    trim0 bit3  bit4  bit2  bit4  bit3  trim0 cb    cb
+    ca    ca    trim2 bit3  bit4  bit2  bit4  bit3  trim2 cb    cb
+    ca    ca    ca    trim2 bit4  trim1 bit4  trim2 cb    cb    cb
+    ca    ca    ca    trim2 bit4  trim1 bit4  trim2 cb    cb    cb
+    ca    ca    ca    trim2 trim1 nt    trim1 trim2 cb    cb    cb
 }
-set columns 9
+set columns 11
 set rows 11
 
 # bus tracks above the switches, lowest first
 # Each side's own nets share a track, because their spans never overlap.
 # The capacitor nets are spread further and alternate bank and trim, to
-# keep the coupling between bank bits down. na and nb stay on their bars.
+# keep the coupling between bank bits down, and the channel beside each
+# column keeps the same order. na and nb stay on their bars.
 set tracks {
     bb s r z o {xa xb} qs0 qs1 qs2 qs3 out0 out1 out2 out3
 }
@@ -105,6 +117,13 @@ proc vline {layer x y1 y2 {width ""}} {
     }
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# finger pitch of the nmos generator
+# Fingers under 0.3 um get a wider diffusion around their contacts, which
+# spreads the gates apart.
+proc pitch {finger} {
+    return [expr {$finger < 0.3 ? 0.57 : 0.51}]
 }
 
 proc place {cell x y} {
@@ -152,7 +171,7 @@ set stubs [dict create]
 # switch row
 set row_width 0.0
 foreach {name w nf gate outer inner side} $switches {
-    set row_width [expr {$row_width + $nf * 0.51 + 0.3 + $switch_gap}]
+    set row_width [expr {$row_width + $nf * [pitch [expr {double($w) / $nf}]] + 0.3 + $switch_gap}]
 }
 set x [expr {-($row_width - $switch_gap) / 2.0}]
 set rail_bottom -2.0
@@ -163,15 +182,16 @@ foreach {name w nf gate outer inner side} $switches {
     set finger [expr {double($w) / $nf}]
     magic::gencell sg13g2::sg13_lv_nmos $name w [format %g $finger] l 0.13 nf $nf \
         viagate 0 viasrc 0 viadrn 0 conn_gates 1 topc 1 botc 0
-    set width [expr {$nf * 0.51 + 0.3}]
+    set step [pitch $finger]
+    set width [expr {$nf * $step + 0.3}]
     place $name $x -0.18
 
     # contact columns, gate bar and terminal sides
     set first [expr {$x + 0.15}]
-    set last [expr {$first + $nf * 0.51}]
-    set bottom 0.07
-    set top [expr {$finger - 0.07}]
-    set gate_y [expr {$finger + 0.14}]
+    set last [expr {$first + $nf * $step}]
+    set bottom [expr {min(0.07, $finger / 2.0 - 0.08)}]
+    set top [expr {max($finger - 0.07, $finger / 2.0 + 0.08)}]
+    set gate_y [expr {max($finger, 0.25) + 0.14}]
     if {$side eq "b"} {
         set sign -1
         set near $last
@@ -181,13 +201,13 @@ foreach {name w nf gate outer inner side} $switches {
         set near $first
         set far $last
     }
-    set gate_x [expr {$near + $sign * 0.255}]
+    set gate_x [expr {$near + $sign * $step / 2.0}]
     set inner_x [expr {$near - $sign * 0.6}]
     set outer_x $far
 
     # join the outer columns on metal2, end columns widened for the minimum area
     for {set column 0} {$column <= $nf} {incr column 2} {
-        set cx [expr {$first + $column * 0.51}]
+        set cx [expr {$first + $column * $step}]
         set left [expr {$cx - ($column == 0 ? 0.23 : 0.13)}]
         set right [expr {$cx + ($column == $nf ? 0.23 : 0.13)}]
         rect m1 $left [expr {$bottom - 0.15}] $right $top
@@ -199,11 +219,11 @@ foreach {name w nf gate outer inner side} $switches {
     set bar_low [expr {$bottom - 0.65}]
     set bar_high [expr {$bottom - 0.35}]
     for {set column 1} {$column < $nf} {incr column 2} {
-        set cx [expr {$first + $column * 0.51}]
+        set cx [expr {$first + $column * $step}]
         rect m1 [expr {$cx - 0.13}] $bar_high [expr {$cx + 0.13}] [expr {$bottom + 0.05}]
     }
-    set bar_from [expr {$first + 0.51 - 0.13}]
-    set bar_to [expr {$last - 0.51 + 0.13}]
+    set bar_from [expr {$first + $step - 0.13}]
+    set bar_to [expr {$last - $step + 0.13}]
     if {$inner eq "vss"} {
         rect m1 $bar_from $bar_low $bar_to $bar_high
         rect m1 $bar_from $rail_top $bar_to $bar_low
@@ -260,10 +280,12 @@ set plate [expr {$unit / 2.0 + 0.6}]
 set track_nets [dict create]
 for {set column 0} {$column < $columns} {incr column} {
     set nets {}
-    for {set row 0} {$row < $rows} {incr row} {
-        set net [lindex $units [expr {($rows - 1 - $row) * $columns + $column}]]
-        if {$net ni $nets} {
-            lappend nets $net
+    foreach net $array_tracks {
+        for {set row 0} {$row < $rows} {incr row} {
+            if {[lindex $units [expr {$row * $columns + $column}]] eq $net} {
+                lappend nets $net
+                break
+            }
         }
     }
     dict set track_nets $column $nets
@@ -285,12 +307,15 @@ for {set ring_column 0} {$ring_column < $ring_columns} {incr ring_column} {
 
         set column [expr {$ring_column - 1}]
         set row [expr {$ring_row - 1}]
-        if {$column < 0 || $column >= $columns || $row < 0 || $row >= $rows} {
-            # dummy, both plates on vss
+        set net dummy
+        if {$column >= 0 && $column < $columns && $row >= 0 && $row < $rows} {
+            set net [lindex $units [expr {($rows - 1 - $row) * $columns + $column}]]
+        }
+        if {$net eq "dummy"} {
+            # both plates on vss
             rect m5 [expr {$cx + $plate - 0.1}] [expr {$cy - 0.31}] [expr {$cx + 3.62}] [expr {$cy + 0.31}]
             continue
         }
-        set net [lindex $units [expr {($rows - 1 - $row) * $columns + $column}]]
         set index [lsearch [dict get $track_nets $column] $net]
         set track_x [expr {$cx + 4.3 + $index * $channel_pitch}]
         rect m5 [expr {$cx + 3.0}] [expr {$cy - 0.31}] [expr {$track_x + 0.15}] [expr {$cy + 0.31}]
