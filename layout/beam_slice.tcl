@@ -16,13 +16,13 @@ set switches {
     xmoa       30   6  o    ca     xa    a
     xmzca      12   4  z    ca     vss   a
     xmra       15.6 4  r    ca     na    a
-    xmza       0.6  2  z    vss    na    a
-    xmsa       1.1  2  s    bb     na    a
-    xmba4      9.6  2  a4   bit4   na    a
-    xmba3      4.8  2  a3   bit3   na    a
-    xmba2      2.4  2  a2   bit2   na    a
-    xmba1      1.2  2  a1   bit1   na    a
     xmba0      0.6  2  a0   bit0   na    a
+    xmza       0.6  2  z    vss    na    a
+    xmba1      1.2  2  a1   bit1   na    a
+    xmsa       1.1  2  s    bb     na    a
+    xmba2      2.4  2  a2   bit2   na    a
+    xmba3      4.8  2  a3   bit3   na    a
+    xmba4      9.6  2  a4   bit4   na    a
     xmsbit4    12.8 4  s    bb     bit4  c
     xmzbit4    6.4  2  z    vss    bit4  c
     xmsbit3    6.4  2  s    bb     bit3  c
@@ -41,13 +41,13 @@ set switches {
     xmzt       12   4  z    vss    nt    c
     xmtrim0    6    2  t0   trim0  nt    c
     xmtrimoff0 1    2  tb0  trim0  vss   c
-    xmbb0      0.6  2  ab0  bit0   nb    b
-    xmbb1      1.2  2  ab1  bit1   nb    b
-    xmbb2      2.4  2  ab2  bit2   nb    b
-    xmbb3      4.8  2  ab3  bit3   nb    b
     xmbb4      9.6  2  ab4  bit4   nb    b
+    xmbb3      4.8  2  ab3  bit3   nb    b
+    xmbb2      2.4  2  ab2  bit2   nb    b
     xmsb       1.1  2  s    bb     nb    b
+    xmbb1      1.2  2  ab1  bit1   nb    b
     xmzb       0.6  2  z    vss    nb    b
+    xmbb0      0.6  2  ab0  bit0   nb    b
     xmrb       15.6 4  r    cb     nb    b
     xmzcb      12   4  z    cb     vss   b
     xmob       30   6  o    cb     xb    b
@@ -91,6 +91,9 @@ set array_pitch 1.5
 set wire 0.3
 set thin 0.2
 set switch_gap 1.4
+set bar_gap 0.6
+set bar_nets {na nb}
+set node_bar {-0.68 -0.48}
 
 set ports {bb s r o z a4 a3 a2 a1 a0 ab4 ab3 ab2 ab1 ab0 t2 t1 t0 tb2 tb1 tb0
     qs3 qs2 qs1 qs0 out0 out1 out2 out3 vdd vss}
@@ -168,22 +171,37 @@ box 0 0 0 0
 set reaches [dict create]
 set stubs [dict create]
 
-# switch row
-set row_width 0.0
+# place the switch row, closer together along the na and nb bars
+# Bank switches that face each other keep the full gap, so the bars get
+# shorter without coupling the bank bits.
+set lefts {}
+set x 0.0
+set previous {"" ""}
 foreach {name w nf gate outer inner side} $switches {
-    set row_width [expr {$row_width + $nf * [pitch [expr {double($w) / $nf}]] + 0.3 + $switch_gap}]
+    lassign $previous previous_outer previous_inner
+    if {$previous_inner ne ""} {
+        set close [expr {$inner in $bar_nets && $previous_inner in $bar_nets}]
+        if {[string match bit* $outer] && [string match bit* $previous_outer]} {
+            set close 0
+        }
+        set x [expr {$x + ($close ? $bar_gap : $switch_gap)}]
+    }
+    lappend lefts $x
+    set x [expr {$x + $nf * [pitch [expr {double($w) / $nf}]] + 0.3}]
+    set previous [list $outer $inner]
 }
-set x [expr {-($row_width - $switch_gap) / 2.0}]
+set row_left [expr {-$x / 2.0}]
+set row_right [expr {$x / 2.0}]
 set rail_bottom -2.0
 set rail_top -1.4
 set bars [dict create]
 
-foreach {name w nf gate outer inner side} $switches {
+foreach {name w nf gate outer inner side} $switches left $lefts {
+    set x [expr {$row_left + $left}]
     set finger [expr {double($w) / $nf}]
     magic::gencell sg13g2::sg13_lv_nmos $name w [format %g $finger] l 0.13 nf $nf \
         viagate 0 viasrc 0 viadrn 0 conn_gates 1 topc 1 botc 0
     set step [pitch $finger]
-    set width [expr {$nf * $step + 0.3}]
     place $name $x -0.18
 
     # contact columns, gate bar and terminal sides
@@ -218,6 +236,9 @@ foreach {name w nf gate outer inner side} $switches {
     # join the inner columns on a metal1 bar below
     set bar_low [expr {$bottom - 0.65}]
     set bar_high [expr {$bottom - 0.35}]
+    if {$inner in $bar_nets} {
+        lassign $node_bar bar_low bar_high
+    }
     for {set column 1} {$column < $nf} {incr column 2} {
         set cx [expr {$first + $column * $step}]
         rect m1 [expr {$cx - 0.13}] $bar_high [expr {$cx + 0.13}] [expr {$bottom + 0.05}]
@@ -257,19 +278,18 @@ foreach {name w nf gate outer inner side} $switches {
         vline m2 $gate_x $gate_y [expr {$gate_track + 0.15}]
         reach $gate $gate_x
     }
-    set x [expr {$x + $width + $switch_gap}]
 }
 
 # alpha and 1-alpha nodes on one metal1 bar each, to keep their fixed part small
 dict for {net ends} $bars {
     set from [tcl::mathfunc::min {*}$ends]
     set to [tcl::mathfunc::max {*}$ends]
-    rect m1 $from -0.58 $to -0.28
-    box [grid [expr {($from + $to) / 2.0}]]um -0.43um [grid [expr {($from + $to) / 2.0}]]um -0.43um
+    lassign $node_bar low high
+    rect m1 $from $low $to $high
+    set middle [grid [expr {($low + $high) / 2.0}]]
+    box [grid [expr {($from + $to) / 2.0}]]um ${middle}um [grid [expr {($from + $to) / 2.0}]]um ${middle}um
     label $net c m1
 }
-set row_left [expr {-($row_width - $switch_gap) / 2.0}]
-set row_right [expr {-$row_left}]
 
 # capacitor array with its dummy ring
 set array_y [expr {[track_y [lindex $array_tracks end]] + 2.0}]
