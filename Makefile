@@ -7,12 +7,13 @@ TCLSH ?= tclsh
 PYTHON ?= python3
 VENV := build/venv
 RUN ?= build/signoff/beam
+FIXED ?= build/fixed_part
 
 # An element run takes about 1.5 times the CPU when every core is busy, so the
 # sign-off runs at most four benches at a time.
 JOBS ?= 4
 
-.PHONY: sim check test blocks codemap codemap-char idle-check compress mismatch-slow mismatch-30 codes-32 crossed crossed-slice lock layout layout-draw picture datasheet
+.PHONY: sim check test blocks codemap codemap-char idle-check compress mismatch-slow mismatch-30 codes-32 crossed crossed-slice lock layout layout-draw fixed-part picture datasheet
 
 # the element at tt: trim search, then the phase and amplitude of each code
 sim:
@@ -36,6 +37,7 @@ test:
 	$(PYTHON) tests/test_datasheet.py
 	$(TCLSH) tests/test_compress.tcl
 	$(TCLSH) tests/test_noise.tcl
+	$(TCLSH) tests/test_fixed_part.tcl
 
 # slice characterised at every corner, then the code map chosen from all four
 codemap-char:
@@ -87,6 +89,10 @@ layout-draw:
 layout: layout-draw
 	signoff extract layout/extract.toml beam_slice
 	$(TCLSH) tcl/merge_fingers.tcl build/extracted/beam_slice.spice build/extracted/beam_slice_merged.spice
+
+# capacitance of na and nb in the merged extraction at tt, written to FIXED
+fixed-part: layout
+	$(TCLSH) tcl/fixed_part.tcl build/extracted/beam_slice_merged.spice $(FIXED)
 
 # picture of the slice from the GDS that the extraction writes
 picture: layout
