@@ -92,6 +92,9 @@ set wire 0.3
 set thin 0.2
 set switch_gap 1.4
 set bar_gap 0.6
+
+# na and nb bars, narrow and 0.4 um below the contact columns, which cuts
+# their coupling to the bit and ca columns above
 set bar_nets {na nb}
 set node_bar {-0.68 -0.48}
 
