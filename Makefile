@@ -7,12 +7,13 @@ TCLSH ?= tclsh
 PYTHON ?= python3
 VENV := build/venv
 RUN ?= build/signoff/beam
+NAME ?= the sign-off in $(RUN)
 
 # An element run takes about 1.5 times the CPU when every core is busy, so the
 # sign-off runs at most four benches at a time.
 JOBS ?= 4
 
-.PHONY: sim check test blocks codemap codemap-char idle-check compress mismatch-slow mismatch-30 codes-32 low-if crossed crossed-slice lock layout layout-draw picture datasheet
+.PHONY: sim check test blocks codemap codemap-char idle-check compress mismatch-slow mismatch-30 codes-32 low-if crossed crossed-slice lock layout layout-draw picture datasheet results
 
 # the element at tt: trim search, then the phase and amplitude of each code
 sim:
@@ -37,6 +38,7 @@ test:
 	$(TCLSH) tests/test_compress.tcl
 	$(TCLSH) tests/test_noise.tcl
 	$(TCLSH) tests/test_low_if.tcl
+	$(PYTHON) tests/test_results_table.py
 
 # slice characterised at every corner, then the code map chosen from all four
 codemap-char:
@@ -100,6 +102,10 @@ picture: layout
 # plots of the datasheet from one sign-off run folder (RUN=...)
 datasheet: $(VENV)/matplotlib
 	$(VENV)/bin/python doc/plot_datasheet.py $(RUN)
+
+# results tables of the README and the datasheet from one sign-off run folder
+results:
+	$(PYTHON) doc/results_table.py $(RUN) "$(NAME)"
 
 # matplotlib in its own environment, because the Python of the machine has none
 $(VENV)/matplotlib:
