@@ -23,7 +23,6 @@
 * trivial, and the clock path runs in order about 1.3 ns after lorst falls
 * at every corner, 50 ps before the rising LO edge at 2.083 ns.
 Vdd vdd 0 pwl(0 {vdd_start} {vdd_ramp} {vdd})
-Vddidle vddidle 0 pwl(0 {vdd_start} {vdd_ramp} {vdd})
 
 * LO from two 50 ohm sources in antiphase
 Vlop lop_source 0 sin(0 0.3 {2*f_lo} 0 0 0)
@@ -68,7 +67,7 @@ xdut rf lop lon lorst a4 a3 a2 a1 a0 ab4 ab3 ab2 ab1 ab0 t2 t1 t0 tb2 tb1 tb0
 + quad3 quad2 quad1 quad0 bbip bbin bbqp bbqn vdd 0 beam_element
 
 * three idle elements and the next stage on each bus
-xidle bbip bbqp bbin bbqn lop lon lorst vddidle 0 beam_idle
+xidle bbip bbqp bbin bbqn xdut.ph0 xdut.ph1 xdut.ph2 xdut.ph3 vdd 0 beam_idle
 xnext0 bbip 0 cap_cmim w=14.1u l=14.1u  $ 300 fF of the next stage
 xnext1 bbqp 0 cap_cmim w=14.1u l=14.1u
 xnext2 bbin 0 cap_cmim w=14.1u l=14.1u

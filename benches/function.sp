@@ -46,10 +46,9 @@ Bpower power_mw 0 v=-i(Vdd)*v(vdd)*1e3
 
 .control
 set wr_singlescale
-save v(bbip) v(bbin) v(power_mw) v(xdut.ph0) v(xidle.iph0)
+save v(bbip) v(bbin) v(power_mw)
 tran 5p 34.2n 5n
 let bb_i = v(bbip) - v(bbin)
 wrdata function_i.txt bb_i
-wrdata function_ph0.txt v(xdut.ph0) v(xidle.iph0)
 .endc
 .end

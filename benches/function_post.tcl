@@ -18,11 +18,3 @@ foreach start $windows code {0 8} {
     puts [format "function: code %d amplitude %.3f mV phase %.2f deg" $code [expr {1e3 * [measure::magnitude $bin]}] [lindex $phases end]]
 }
 puts [format "quad_step_deg = %.3f" [measure::quad_step {*}$phases]]
-
-# ph0 of the idle elements against the element's
-set rows [measure::read_table [file join $folder function_ph0.txt] 3]
-set times [measure::column $rows 0]
-set threshold [expr {$::env(SIGNOFF_VDD) / 2.0}]
-set element [lindex [measure::crossings $times [measure::column $rows 1] $threshold] 0]
-set idle [lindex [measure::crossings $times [measure::column $rows 2] $threshold] 0]
-puts [format "idle_skew_ps = %.1f" [expr {1e12 * [measure::edge_offset $element $idle 30e-9]}]]
