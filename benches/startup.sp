@@ -42,18 +42,39 @@ Vquad2 quad2_source 0 0
 Vquad1 quad1_source 0 0
 Vquad0 quad0_source 0 pwl(0 0 1.5n {vdd})
 
+* clock path of the other elements on its own supply
+* The other elements of the array run their own divider from the same LO and
+* lorst, so both rings must start on the same LO edge. Each line of the copy
+* carries its wire and a fixed stand-in for the element's gate at ss_cold.
+Vddarray vddarray 0 pwl(0 {vdd_start} {vdd_ramp} {vdd})
+xarraydivider lop lon lorst array_i array_ib array_q array_qb vddarray 0 beam_divider
+xarrayphases array_i array_ib array_q array_qb array_ph0 array_ph1 array_ph2 array_ph3
++ vddarray 0 beam_phases
+xarraywi array_i 0 cparasitic c=10f
+xarraywib array_ib 0 cparasitic c=10f
+xarraywq array_q 0 cparasitic c=10f
+xarraywqb array_qb 0 cparasitic c=10f
+xarraywph0 array_ph0 0 cparasitic c=60f
+xarraywph1 array_ph1 0 cparasitic c=60f
+xarraywph2 array_ph2 0 cparasitic c=60f
+xarraywph3 array_ph3 0 cparasitic c=60f
+Carrayph0 array_ph0 0 760f
+Carrayph1 array_ph1 0 760f
+Carrayph2 array_ph2 0 760f
+Carrayph3 array_ph3 0 760f
+
 .control
 set wr_singlescale
-save v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
+save v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(array_ph0)
 tran 5p 8n
-wrdata startup_phases.txt v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
+wrdata startup_phases.txt v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(array_ph0)
 alterparam lorst_off=3.035n
 reset
 tran 5p 8n
-wrdata startup_early.txt v(xdut.ph0)
+wrdata startup_early.txt v(xdut.ph0) v(array_ph0)
 alterparam lorst_off=3.138n
 reset
 tran 5p 8n
-wrdata startup_late.txt v(xdut.ph0)
+wrdata startup_late.txt v(xdut.ph0) v(array_ph0)
 .endc
 .end
