@@ -15,8 +15,8 @@ JOBS ?= 4
 
 .PHONY: sim check test blocks codemap codemap-char idle-check compress mismatch-slow mismatch-30 codes-32 low-if crossed crossed-slice lock layout layout-draw picture datasheet results
 
-# the element at tt: trim search, then the phase and amplitude of each code
-sim:
+# the element at tt on the extracted slice: trim search, then the phase and amplitude of each code
+sim: layout
 	signoff sim signoff/beam.toml phase --corner tt --samples 0
 
 # measurement tests, the drawn slice, then the sign-off of every configuration
@@ -39,6 +39,7 @@ test:
 	$(TCLSH) tests/test_noise.tcl
 	$(TCLSH) tests/test_low_if.tcl
 	$(PYTHON) tests/test_results_table.py
+	$(TCLSH) tests/test_startup.tcl
 
 # slice characterised at every corner, then the code map chosen from all four
 codemap-char:
