@@ -153,6 +153,9 @@ Operating point at ss_cold
 
    The DC-coupled converters left nothing else to settle, but the ss_cold operating point at 70% of the supply then fell back to a transient start, and the bus output of the function run carried a 5 mV offset that decayed over 10 ns (quadrant step 143 degrees). Every element run now ramps from zero in 0.5 ns, where the operating point is trivial, and releases lorst at 2.02 ns (see the divider entry on the clock-input bias).
 
+Control lines high before the supply
+   The element rig ramps vdd from 0 V, but the bank, trim and quadrant lines of the function deck and of the command benches were driven at their full level from time zero. Those gates leak into the capacitor nodes of the slices, which no conducting device ties to a rail while the supply is at 0 V. At tt the operating point still converged, with the buses at 0.20 V and nb at 0.13 V. At ss_cold the leakage to the rails is so small that dynamic gmin stepping, true gmin stepping and source stepping all failed, and ngspice fell back to a transient start that left the buses at 97 mV (function run at ss_cold, ``signoff sim signoff/beam.toml function --corner tt,ss_cold --schematic``). Ramping lorst with the supply did not help, while lines at 0 V at time zero made the operating point converge. Each line of the rig is now its source scaled by v(vdd)/vdd, as the output of logic on vdd would be, and the operating point converges at tt, ss_cold, ss_hot, ff_hot and the nine crossed corners, with every node but lorst and the line sources within 1 uV of 0 V. The start-up deck ramps its own lines with the supply and converged before and after. The function run at ss_cold now starts from its operating point and reads a quadrant step of 90.35 degrees and 37.63 mW, against 90.33 degrees and 37.62 mW from the transient start.
+
 Quadrant step at a higher IF
    The function run at f_LO/16 read 83.8 degrees at tt against 90.3 degrees at f_LO/32. Moving to the next quadrant hands each bus to the path one quarter of an LO period later, which adds 5.6 degrees at 150 MHz. The function and phase runs stay at f_LO/32; only the compression sweep, which reads gain alone, runs at f_LO/16.
 
@@ -161,6 +164,8 @@ Extracted slice with one device a finger
 
 Idle load with its own clock path
    The second divider and phase generator of the idle load doubled the CPU of an element run, from about 5 to 10.5 s per ns at tt with the first phase generator, and the first full sign-off with the extracted slices took 276 CPU minutes. The runs were cut: S11 pairs over four LO periods from 4.5 ns, 1 ns of settling per code in the sweep, reltol 2e-3 in the element rig, and the compression sweep moved to the recorded runs until the model needs it.
+
+   The idle switches are now gated from the element's own phase lines through ideal voltage-controlled sources, which load neither the lines nor vdd, and the second clock path left every element bench. Run side by side on the same machine, the function deck at tt took 110.9 s of analysis time against 139.3 s, and the first S11 deck of the trim search at tt 17.9 s against 22.9 s (schematic decks, ngspice's own analysis time). The second clock path was about a fifth of an element run, not half. The check that two dividers released by one lorst start on the same LO edge moved to the start-up bench (``array_skew_ps``).
 
 Looser time step for the CPU budget
    The transient print step of 5 ps also caps the internal step, and an element run takes about 2,150 time points in 10 ns, almost all at that cap. Lifting the cap to 20 ps with trtol=10 cut the function run at tt from 171 to 114 s of CPU with the quadrant step within 0.02 degrees, but the phase bench at ss_hot then read 3.19 degrees RMS against 2.96, and trtol=20 moved the phase of code 8 by 3.5 degrees. A cap of 10 or 20 ps with the default trtol saved only 9 to 13%. The time step stays at 5 ps. The last clean-clone sign-off spent 7.6 s of CPU per nanosecond of element with every core busy, against 5.0 s for the function run at tt on a lightly loaded machine, so ``make check`` now runs at most four benches at a time.
