@@ -51,9 +51,9 @@ codemap-char:
 codemap:
 	$(TCLSH) rtl/gen_codemap.tcl
 
-# four live elements against one element with the idle load, at tt
+# four live elements against one element with the idle load, at tt and ss_hot
 idle-check:
-	signoff sim benches/records.toml idle_check --corner tt --out build/idle_check
+	signoff sim benches/records.toml idle_check --corner tt,ss_hot -j 2 --out build/idle_check
 
 # block benches of the clock path at every corner, which no locked row reads
 blocks:
