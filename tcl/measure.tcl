@@ -218,6 +218,44 @@ proc measure::s11_db {impedance {reference 50.0}} {
     return [expr {20.0 * log10($size)}]
 }
 
+# true when every value is a finite number
+proc measure::finite {args} {
+    foreach value $args {
+        if {![string is double -strict $value] || [catch {expr {abs(double($value))}} size] || $size > 1.7976931348623157e308} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# input admittance {G B} in siemens from an impedance {re im} in ohm
+proc measure::admittance {impedance} {
+    if {[llength $impedance] != 2 || ![finite {*}$impedance]} {
+        error "measure: '$impedance' is not an impedance {re im}"
+    }
+    return [divide {1.0 0.0} $impedance]
+}
+
+# conductance of the lowest |S11| for the susceptance of the same reading
+proc measure::conductance_threshold {admittance {reference 0.02}} {
+    lassign $admittance conductance susceptance
+    return [expr {hypot($reference, $susceptance)}]
+}
+
+# trim compare, 1 while the conductance lies below its threshold
+# More sampled charge raises the conductance, so a 1 keeps the bit under test.
+# A reading exactly on the threshold gives 0.
+proc measure::trim_compare {admittance {reference 0.02}} {
+    if {[llength $admittance] != 2 || ![finite {*}$admittance]} {
+        error "measure: '$admittance' is not an admittance {G B}"
+    }
+    if {![finite $reference] || $reference <= 0.0} {
+        error "measure: reference admittance $reference is not positive"
+    }
+    lassign $admittance conductance
+    return [expr {$conductance < [conductance_threshold $admittance $reference] ? 1 : 0}]
+}
+
 # quadrant step, phase of code 8 minus phase of code 0
 proc measure::quad_step {phase_code0 phase_code8} {
     return [wrap_deg [expr {$phase_code8 - $phase_code0}]]

@@ -107,6 +107,44 @@ expect_near "s11 of 50 + j50 ohm" [measure::s11_db {50.0 50.0}] [expr {20.0 * lo
 expect_error "s11 of a perfect match" {measure::s11_db {50.0 0.0}}
 expect_error "impedance with no current difference" {measure::input_impedance {1 0} {0.1 0} {1 0} {0.1 0}}
 
+# admittance and the trim compare
+# 50 ohm is exactly Y0 with no susceptance, which lies on the threshold, and a
+# reading on the threshold must not keep the bit.
+set matched [measure::admittance {50.0 0.0}]
+expect_near "conductance of 50 ohm" [lindex $matched 0] 0.02 1e-15
+expect_near "susceptance of 50 ohm" [lindex $matched 1] 0.0 1e-15
+expect_near "threshold of 50 ohm" [measure::conductance_threshold $matched] 0.02 1e-15
+expect_equal "compare of 50 ohm" [measure::trim_compare $matched] 0
+
+# 40 - j20 ohm is 20 + j10 mS, so the threshold is sqrt(500) mS
+set capacitive [measure::admittance {40.0 -20.0}]
+expect_near "conductance of 40 - j20 ohm" [lindex $capacitive 0] 0.020 1e-12
+expect_near "susceptance of 40 - j20 ohm is positive" [lindex $capacitive 1] 0.010 1e-12
+expect_near "threshold of 40 - j20 ohm" [measure::conductance_threshold $capacitive] [expr {sqrt(500.0) * 1e-3}] 1e-12
+expect_equal "compare of 40 - j20 ohm" [measure::trim_compare $capacitive] 1
+expect_near "threshold against 25 mS" [measure::conductance_threshold {0.02 0.0} 0.025] 0.025 1e-15
+
+# readings either side of the threshold, and the same with B of either sign
+set threshold [expr {hypot(0.02, 0.0097)}]
+foreach susceptance {0.0097 -0.0097} {
+    expect_near "threshold with B $susceptance" [measure::conductance_threshold [list 0.021 $susceptance]] $threshold 1e-15
+    expect_equal "compare 1 uS below, B $susceptance" [measure::trim_compare [list [expr {$threshold - 1e-6}] $susceptance]] 1
+    expect_equal "compare 1 uS above, B $susceptance" [measure::trim_compare [list [expr {$threshold + 1e-6}] $susceptance]] 0
+}
+expect_equal "compare of half the threshold" [measure::trim_compare [list [expr {0.5 * $threshold}] 0.0097]] 1
+expect_equal "compare of twice the threshold" [measure::trim_compare [list [expr {2.0 * $threshold}] 0.0097]] 0
+
+expect_error "admittance of a garbled impedance" {measure::admittance {50.0 x}}
+expect_error "admittance of one number" {measure::admittance {50.0}}
+expect_error "admittance of nan" {measure::admittance {nan 0.0}}
+expect_error "admittance of an infinite part" {measure::admittance {50.0 1e400}}
+expect_error "admittance of zero ohm" {measure::admittance {0.0 0.0}}
+expect_error "compare of a garbled admittance" {measure::trim_compare {0.02 B}}
+expect_error "compare of three numbers" {measure::trim_compare {0.02 0.01 0.0}}
+expect_error "compare of nan" {measure::trim_compare {nan 0.01}}
+expect_error "compare of inf" {measure::trim_compare {0.02 -inf}}
+expect_error "compare against no reference" {measure::trim_compare {0.02 0.01} 0.0}
+
 # worst of a list, in both orders
 expect_equal "lowest of 3 then 1" [measure::lowest {3.0 1.0}] {1 1.0}
 expect_equal "lowest of 1 then 3" [measure::lowest {1.0 3.0}] {0 1.0}
