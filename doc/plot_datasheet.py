@@ -15,7 +15,8 @@ FIRST_DEG = 5.625
 STEP_DEG = 11.25
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SEARCH_LINE = re.compile(
-    rf"^trim search: step (\d+) code (\d+) Re\(Zin\) ({NUMBER}) ohm Im\(Zin\) ({NUMBER}) ohm compare ([01])\s*$",
+    rf"^trim search: step (\d+) code (\d+) Re\(Zin\) ({NUMBER}) ohm Im\(Zin\) ({NUMBER}) ohm "
+    rf"G ({NUMBER}) mS B ({NUMBER}) mS threshold ({NUMBER}) mS compare ([01])\s*$",
     re.MULTILINE)
 
 
@@ -78,9 +79,11 @@ def read_phase_codes(text, where):
 def read_trim_search(text, where):
     steps = []
     for match in SEARCH_LINE.finditer(text):
-        step, code, real, imaginary, compare = match.groups()
+        step, code, real, imaginary, conductance, susceptance, threshold, compare = match.groups()
         steps.append({"step": int(step), "code": int(code), "re_ohm": float(real),
-                      "im_ohm": float(imaginary), "compare": int(compare)})
+                      "im_ohm": float(imaginary), "g_ms": float(conductance),
+                      "b_ms": float(susceptance), "threshold_ms": float(threshold),
+                      "compare": int(compare)})
     garbled = [line for line in text.splitlines()
                if line.startswith("trim search:") and not SEARCH_LINE.match(line)]
     if garbled:
@@ -222,14 +225,15 @@ def plot_all(run, target, transistors, model, searches, search_bench):
     else:
         print("plot_datasheet: no corner ran the model, so datasheet_model.png is not written")
 
-    # Re(Zin) of the search steps
+    # conductance of the search steps against each step's threshold
     figure, axes = plt.subplots(figsize=(4.0, 2.6))
     for corner, steps in searches.items():
-        axes.plot([step["code"] for step in steps], [step["re_ohm"] for step in steps],
-                  marker="o", markersize=3, label=corner)
-    axes.axhline(50.0, color="black", linewidth=0.8, linestyle="--")
-    axes.set(xlabel="trim code", ylabel="Re(Zin) at f_LO (ohm)", xlim=(-0.5, 7.5),
-             title=f"Trim search, {search_bench} bench")
+        codes = [step["code"] for step in steps]
+        line, = axes.plot(codes, [step["g_ms"] for step in steps], marker="o", markersize=3, label=corner)
+        axes.plot(codes, [step["threshold_ms"] for step in steps], marker="_", markersize=8,
+                  linestyle="none", color=line.get_color())
+    axes.set(xlabel="trim code", ylabel="Re(Yin) at f_LO (mS)", xlim=(-0.5, 7.5),
+             title=f"Trim search, {search_bench} bench (bars: threshold)")
     axes.legend(fontsize=7)
     save(figure, "datasheet_trim.png")
     return written

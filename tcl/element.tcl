@@ -6,11 +6,11 @@ namespace eval element {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable edge 20e-12
     variable f_lo 2.4e9
-    variable s11_start 4.5e-9
-    variable s11_periods 4
+    variable s11_start 9e-9
+    variable s11_periods 1
     variable sweep_f_if 75e6
     variable sweep_settle 1e-9
-    variable sweep_first 5e-9
+    variable sweep_first 8e-9
 }
 source [file join $element::root tcl measure.tcl]
 
@@ -187,7 +187,9 @@ proc element::ctrl {binary answers} {
 
 # one S11 pair at exactly f_LO
 # The RF source runs at 0 and 180 degrees; whole LO periods once the
-# baseband nodes have settled. The two decks run one after the other, because
+# baseband nodes have settled. At ss_hot a window from 8 ns still read the
+# conductance 0.08 mS above its settled value, a sixth of one trim step, so
+# the window opens at 9 ns. The two decks run one after the other, because
 # in a sign-off that already runs four benches at a time a second ngspice per
 # pair cost more CPU than it saved in wall time.
 proc element::s11_pair {folder tag bank quad trim} {
@@ -220,18 +222,26 @@ proc element::s11_pair {folder tag bank quad trim} {
 }
 
 # trim search on transistors, through the control logic
+# Returns {code readings}, with the impedance read at each code of the search.
 proc element::trim_search {folder binary bank quad} {
     set answers ""
+    set readings [dict create]
     for {set step 0} {$step < 4} {incr step} {
         set result [ctrl $binary $answers]
         if {[dict exists $result code]} {
-            return [dict get $result code]
+            return [list [dict get $result code] $readings]
         }
         set trim [dict get $result request]
-        lassign [s11_pair $folder search$step $bank $quad $trim] impedance s11
-        set compare [expr {[lindex $impedance 0] > 50.0 ? 1 : 0}]
-        puts [format "trim search: step %d code %d Re(Zin) %.1f ohm Im(Zin) %.1f ohm compare %d" \
-            [expr {$step + 1}] $trim {*}$impedance $compare]
+        lassign [s11_pair $folder search$step $bank $quad $trim] impedance
+        dict set readings $trim $impedance
+
+        # compare the conductance with its threshold
+        set admittance [measure::admittance $impedance]
+        lassign $admittance conductance susceptance
+        set threshold [measure::conductance_threshold $admittance]
+        set compare [measure::trim_compare $admittance]
+        puts [format "trim search: step %d code %d Re(Zin) %.1f ohm Im(Zin) %.1f ohm G %.2f mS B %.2f mS threshold %.2f mS compare %d" \
+            [expr {$step + 1}] $trim {*}$impedance [expr {$conductance * 1e3}] [expr {$susceptance * 1e3}] [expr {$threshold * 1e3}] $compare]
         append answers $compare
     }
     error "element: the trim search did not end after three answers"
@@ -242,8 +252,8 @@ proc element::trimmed {folder} {
     set binary [build_ctrl $folder]
     set map [dict get [ctrl $binary ""] map]
     lassign [dict get $map 0] bank quad
-    set trim [trim_search $folder $binary $bank $quad]
-    return [dict create binary $binary map $map trim $trim bank $bank quad $quad]
+    lassign [trim_search $folder $binary $bank $quad] trim readings
+    return [dict create binary $binary map $map trim $trim bank $bank quad $quad readings $readings]
 }
 
 # true in a mismatch sample, false in the nominal run of a corner
@@ -261,6 +271,8 @@ proc element::sweep_stop {count} {
 
 # deck of one sweep over a list of phase codes
 # Each code holds for a settling time and then for one IF period, which is read.
+# The first code is held from the start and read from 8 ns, once the baseband
+# has settled (from 5 ns it read 0.8 degrees off at tt).
 proc element::sweep_deck {folder name map codes trim} {
     variable sweep_f_if
     variable sweep_settle

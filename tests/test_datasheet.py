@@ -65,9 +65,13 @@ expect_error("phases with no mean direction", lambda: plot.relative_phases([0.0,
 # trim search
 steps = plot.read_trim_search(case("datasheet_phase.log"), "datasheet_phase.log")
 expect_equal("codes of the search steps", [step["code"] for step in steps], [4, 2, 3])
-expect_near("Re(Zin) of step 3", steps[2]["re_ohm"], 52.6, 1e-9)
-expect_near("Im(Zin) of step 1 keeps its sign", steps[0]["im_ohm"], -18.5, 1e-9)
-expect_equal("compare of step 3", steps[2]["compare"], 1)
+expect_near("Re(Zin) of step 3", steps[2]["re_ohm"], 36.9, 1e-9)
+expect_near("Im(Zin) of step 1 keeps its sign", steps[0]["im_ohm"], -15.2, 1e-9)
+expect_near("G of step 2", steps[1]["g_ms"], 21.84, 1e-9)
+expect_near("B of step 2", steps[1]["b_ms"], 9.89, 1e-9)
+expect_near("threshold of step 3", steps[2]["threshold_ms"], 22.42, 1e-9)
+expect_equal("compare of step 2", steps[1]["compare"], 1)
+expect_equal("compare of step 3", steps[2]["compare"], 0)
 expect_error("search with two steps",
              lambda: plot.read_trim_search(case("datasheet_search_two.log"), "two"))
 expect_error("search with a garbled step",
