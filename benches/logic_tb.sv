@@ -72,10 +72,12 @@ module logic_tb;
     endtask
 
     // one search against a compare threshold
-    // The compare is 1 while the trim code lies below the threshold, since more
-    // trim capacitance lowers Re(Z_in). Each answer comes many clocks after
-    // the code moves, and trim_cmp holds the opposite level between answers,
-    // so a search that reads it outside trim_valid keeps the wrong bits. With
+    // The element's compare is 1 while the input conductance lies below its
+    // threshold, and more trim capacitance raises the conductance, so here it
+    // is 1 while the trim code lies below a threshold code, and the search
+    // must end one code under it. Each answer comes many clocks after the code
+    // moves, and trim_cmp holds the opposite level between answers, so a
+    // search that reads it outside trim_valid keeps the wrong bits. With
     // moving set, a new phase code is written in every step. Only the bit
     // under test may move while trim_valid is high.
     task automatic search(input int threshold, input int start, input bit moving, output logic [11:0] trace);

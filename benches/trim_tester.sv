@@ -24,9 +24,10 @@ module trim_tester;
     always #10 clk = ~clk;
 
     // print the map, then search with the answers given so far
-    // A real tester answers microseconds after the code moves, and trim_cmp
-    // holds a stale level in between, so the answers come late and the idle
-    // level is the opposite of the coming answer.
+    // Each answer is the transistors' compare, 1 while the input conductance
+    // lies below its threshold. A real tester answers microseconds after the
+    // code moves, and trim_cmp holds a stale level in between, so the answers
+    // come late and the idle level is the opposite of the coming answer.
     initial begin
         if (!$value$plusargs("answers=%s", answers))
             answers = "";

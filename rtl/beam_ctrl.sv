@@ -55,6 +55,8 @@ module beam_ctrl (
     wire valid_low  = ~valid_sync[1] & ~valid_seen;
 
     // successive approximation from the MSB
+    // trim_cmp is 1 while the input conductance lies below its threshold, which
+    // asks for more sampled charge, so the bit under test is kept.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= IDLE;
