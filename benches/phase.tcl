@@ -12,7 +12,6 @@ puts "phase: trim code $trim"
 
 # eight codes of one quadrant in one transient
 set f_if $element::sweep_f_if
-set first $element::sweep_first
 set sweep [element::sweep_deck $folder sweep $map {0 1 2 3 4 5 6 7} $trim]
 puts "phase: eight-code sweep of [format %.1f [expr {[element::sweep_stop 8] * 1e9}]] ns"
 element::run $folder [list $sweep]
@@ -47,11 +46,12 @@ model::bench $folder [element::setting HEADER] [element::setting NETLIST] \
     [dict create corner [element::setting CORNER] f_if $f_if trim $trim rf_amplitude 0.02] $map $phases
 
 # gain in band on the weakest code
+# The window opens at 5 ns, as in the noise bench's gain run.
 lassign [measure::lowest $amplitudes] weakest
 lassign [dict get $map $weakest] bank quad
 set f_gain [expr {$element::f_lo / 64.0}]
 set gain_period [expr {1.0 / $f_gain}]
-set gain_start $first
+set gain_start 5e-9
 set gain [element::deck $folder gain [dict create \
     params [dict create f_if $f_gain rf_amp 0.02] \
     schedule [list [list 0 $bank $quad $trim]] \
