@@ -170,8 +170,32 @@ Trim search at code 0
 
    Second attempt (element S11 pairs through element::s11_pair on copies of the extracted netlist), every capacitor of the slice (bank, 3/4 capacitors, trim base and trim bits) scaled to 62% of its area in the extracted netlist, which by R_BB = 1/(2 f_LO C_s) should have raised Re(Z_in) by about 10 ohm: S11 pair at tt, trim code 4, 38.7 ohm went to 42.0 ohm. Third attempt, the sampling switches scaled instead: xmst at half and a quarter width read 38.7 and 39.2 ohm, xmsa and xmsb at half width 39.5 ohm. With every sampling switch removed, so that the slices draw no charge at all, the pin still reads 65.7 - j44.2 ohm. The mixer, the pad and the LO drive alone put 10.5 mS and 467 fF across the pin, and the slices add 10.8 mS and 2.8 mS of susceptance at code 4. Re(Z_in) reaches 50 ohm only when the slices draw about half of their present charge, and because the large side of each slice settles partially, the charge drawn follows the capacitance weakly (62% of the capacitance gave 3.2 ohm). That would take capacitors far below the fixed part that the end phases need, so a compare at 50 ohm cannot sit in the middle of the trim range with this mixer. Out of reach within the plan; the review table has the case.
 
-S11 pairs read before the baseband settled, not fixed
+S11 pairs read before the baseband settled
    The S11 pair reads four LO periods from 4.5 ns, about 1.1 ns after the clock path runs in order. Both decks of the first search step at tt (trim code 4) were run on to 12.5 ns from the clean-clone sign-off's own decks, and Re(Z_in) read 39.5 ohm in the bench's window, 41.8 ohm from 6.5 ns and 42.0 ohm from 8.5 ns on, while S11 moved from -12.66 to -12.57 dB. The C_BB nodes are still charging in the bench's window, so Re(Z_in) reads about 2.5 ohm low. Every compare of the search reads 37 to 44 ohm against 50 ohm, so no answer changes, and the S11 row moves by 0.1 dB. A later window would add about 3 ns to each of the 32 S11 runs of a sign-off corner set and is left for the trim range, which is the only figure that it would serve.
+
+   The compare on the conductance needs the settled reading, because one trim code moves G by only 0.5 mS at ss_hot. Both decks of a pair at trim codes 3 and 4 were run to 11.7 ns at tt and ss_hot (schematic slice, bank code 0) and read in windows of one LO period. The old window, four periods from 4.5 ns, read G 0.7 to 0.9 mS high at tt and 2.5 to 2.6 mS high at ss_hot. A window from 8 ns still read up to 0.09 mS above the window from 10 ns at ss_hot, a sixth of the 0.51 mS between codes 3 and 4. From 9 ns the window 2 ns later moved G by at most 0.006 mS at tt and 0.028 mS at ss_hot, against 0.89 and 0.51 mS between the codes, so the pair now reads one LO period from 9 ns. One and four periods from the same start differ by less than 0.02 mS once the baseband has settled.
+
+Sweep code 0 read before the baseband settled
+   The eight-code sweep read code 0 from 5 ns, 1.6 ns after the clock path runs in order. Code 0 held alone at trim code 4 for 23.3 ns (schematic slice) read one IF period from 5, 8 and 10 ns at 98.36, 97.57 and 97.56 degrees at tt, and at -118.30, -118.87 and -118.90 degrees at ss_hot. The old window was 0.80 and 0.60 degrees off, and a window from 8 ns is within 0.03 degrees of one 2 ns later, so the sweep now reads its first code from 8 ns. Appending code 0 to the end of the sweep would have cost 14.3 ns of element time against 3 ns for the later start.
+
+Shunt conductance at the pin with no slice sampling, not fixed
+   With no slice sampling, the first drawn element read 10.5 mS at the pin, against about 4 mS that the harmonic shunt of 4.3 (R_s + R_on) explains. Most of the rest comes from the element's own phase lines. At tt they cross at 47% of vdd and are 102 ps wide at half supply, not 32 to 35% and 94 ps as in the phase generator's block bench, so two neighbouring mixer switches are both above 0.4 V for about 10 ps at every handover, and neighbouring baseband nodes share charge through the RF node. The pairs below ran at tt (schematic slice, bank code 0, trim code 4, read over two LO periods from 12 ns) on scratch copies of the element and its rig:
+
+   ================================================================= ====== ======
+   Run                                                               G (mS) B (mS)
+   ================================================================= ====== ======
+   slices sample a 0 V source in place of bb, lines keep their load  6.63   6.63
+   as above, mixer gates driven by stiff copies of those lines       6.43   6.65
+   s lines held low                                                  6.90   6.62
+   s lines held low, no pad                                          6.28   4.50
+   s lines held low, kickback of a run without RF subtracted         6.86   6.52
+   slices removed                                                    7.66   6.63
+   s lines held low, ideal gates, 40 ps edges crossing at 48% of vdd 6.81   6.80
+   s lines held low, ideal gates, 40 ps edges crossing at 33% of vdd 4.38   6.53
+   s lines held low, ideal gates, 10 ps edges with a 3 ps gap        4.29   6.16
+   ================================================================= ====== ======
+
+   The pad estimate adds 0.6 mS through the harmonic shunt, the drive impedance of the lines 0.2 mS, and the kickback cancels in the pair to within 0.04 mS. Ideal gates with the element's crossing read 6.81 mS and with a crossing at 33% of vdd 4.38 mS, so the crossing accounts for about 2.4 mS. With ideal lines that do not overlap, the pin reads close to the harmonic shunt itself (4.15 mS with R_on of 5.99 ohm). Holding s low or removing the slices takes gate off the lines, which then cross higher (49% with s low), so both ways of stopping the sampling read more than the element's own shunt. The 10.5 mS of the first drawn element came from its drawn slice and the earlier phase generator, which these runs do not repeat. The crossing is set by the phase generator and is not moved here.
 
 kT/C spread over the Nyquist band of one slice
    The first noise estimate spread the sampled kT/C of a path over the Nyquist band of f_LO, as if one slice sampled each baseband node. Slices a and b each sample it once per period, half a period apart, so the node is sampled at 2 f_LO and its kT/C density is half as large, and the kT/C factor was read twice too high (7.68 dB at tt, of which 81% kT/C). The estimate now takes the sample rate as twice f_LO, and its test fails if either factor of 2 is dropped.

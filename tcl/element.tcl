@@ -187,9 +187,9 @@ proc element::ctrl {binary answers} {
 
 # one S11 pair at exactly f_LO
 # The RF source runs at 0 and 180 degrees; whole LO periods once the
-# baseband nodes have settled. At ss_hot a window from 8 ns still read the
-# conductance 0.08 mS above its settled value, a sixth of one trim step, so
-# the window opens at 9 ns. The two decks run one after the other, because
+# baseband nodes have settled. At ss_hot a window from 8 ns read the
+# conductance up to 0.09 mS above a window 2 ns later, a sixth of one trim
+# step, so the window opens at 9 ns. The two decks run one after the other, because
 # in a sign-off that already runs four benches at a time a second ngspice per
 # pair cost more CPU than it saved in wall time.
 proc element::s11_pair {folder tag bank quad trim} {
