@@ -82,7 +82,7 @@ The static lines are driven by ``beam_ctrl``, which is synthesised from ``rtl/be
    * - trim_cmp
      - in
      -
-     - tester compare, 1 when Re(Z_in) at f_LO is above 50 ohm
+     - tester compare, 1 when Re(Y_in) at f_LO is below sqrt(Y0^2 + Im(Y_in)^2), with Y0 = 20 mS
    * - trim_valid
      - in
      -
@@ -136,11 +136,11 @@ Trim
 The capacitance C_s that the slices sample sets the baseband resistance R_BB = 1/(2 f_LO C_s) and with it the input match. A 3-bit trim adds capacitance on its own node of each slice, so it moves R_BB without moving the weights. The trim code is set once at test by a successive-approximation search from the MSB:
 
 1. Assert trim_start. The search sets the shadow register to 4 (100) and trim follows.
-2. Measure Re(Z_in) at exactly f_LO with the present trim code, and drive trim_cmp to 1 if it is above 50 ohm.
+2. Measure Y_in at exactly f_LO with the present trim code, and drive trim_cmp to 1 if its conductance Re(Y_in) is below sqrt(Y0^2 + Im(Y_in)^2), with Y0 = 20 mS. This is the conductance of the lowest S11 for the susceptance of the same reading, and more trim capacitance raises the conductance.
 3. Raise trim_valid, then drop it. On a compare of 1 the bit under test is kept, and on 0 it is cleared. The next lower bit is then set and trim moves to the next code.
 4. Repeat steps 2 and 3 for the remaining two bits. When trim_valid falls after the third answer, trim_done is asserted and trim holds the searched code.
 
-A code found earlier can be written directly with trim_in and trim_load. trim_load is ignored while a search runs. The benches run the search at phase code 0 and read Z_in from the difference of two measurements with the RF source at 0 and 180 degrees, which cancels the LO kickback at the pin.
+A code found earlier can be written directly with trim_in and trim_load. trim_load is ignored while a search runs. The benches run the search at phase code 0 and read Y_in over one LO period from 9 ns, once the baseband has settled, from the difference of two measurements with the RF source at 0 and 180 degrees, which cancels the LO kickback at the pin.
 
 Divider reset
 ~~~~~~~~~~~~~
@@ -388,7 +388,7 @@ The plots below are written by ``doc/plot_datasheet.py`` (``make datasheet RUN=F
 
 .. figure:: datasheet_trim.png
 
-   Re(Z_in) at f_LO at the three codes that the trim search tried at each corner, against the 50 ohm threshold of the compare (transistors, extracted slices).
+   Re(Y_in) at f_LO at the three codes that the trim search tried at each corner, with the threshold of each reading as a bar (transistors).
 
 Slice layout
 ~~~~~~~~~~~~

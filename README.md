@@ -193,8 +193,8 @@ Every row of the specification is judged by `signoff run signoff/beam.toml` at t
 |---|---|---|---|
 | function | deck | 34.2 ns, codes 0 and 8 at trim 4, IF f_LO/32 | quad_step_deg, power_mw, idle_skew_ps |
 | startup | deck | 8 ns from a 1.5 ns supply ramp, three runs with lorst released 50 ps before the rising LO edge at 3.125 ns and 5 ps inside both ends of the allowed span | phases_ns, window_shift_ps (it fails if a release inside the span moves ph0) |
-| match | command | trim search through `rtl/beam_ctrl.sv` in Icarus, three S11 pairs, then the final pair, each run 6.2 ns | trim_code, s11_db |
-| phase | command | trim search, eight codes stepped in one 118.7 ns transient at f_LO/32 with 1 ns of settling each, mixer run and slice characterisation at the searched trim, the model on all 32 codes, gain run of 31.7 ns at f_LO/64 on the weakest code (nominal runs only) | a table of the codes, rms_phase_err_deg, rms_amp_err_db, model_rms_phase_err_deg, model_rms_amp_err_db, model_agreement_deg, gain_db |
+| match | command | trim search through `rtl/beam_ctrl.sv` in Icarus, three S11 pairs, each run 9.4 ns, and a final pair only when the search keeps code 0, the one code that it has not read | trim_code, s11_db, g_ms, b_ms |
+| phase | command | trim search, eight codes stepped in one 121.7 ns transient at f_LO/32 with 1 ns of settling each and the first code read from 8 ns, mixer run and slice characterisation at the searched trim, the model on all 32 codes, gain run of 31.7 ns at f_LO/64 on the weakest code (nominal runs only) | a table of the codes, rms_phase_err_deg, rms_amp_err_db, model_rms_phase_err_deg, model_rms_amp_err_db, model_agreement_deg, gain_db |
 | null | command, mismatch samples at every corner | mixer run and slice characterisation of the bank code of phase codes 0 and 16 at trim code 4, with the sample's header and again with the nominal one, the model of each element at phase codes 0 and 16 | the phasors of both elements, null_depth_db |
 | compress | command | six RF levels stepped in one 47.0 ns transient at f_LO/8, mixer run and slice characterisation of the bank code of phase code 0 at trim code 4, Rapp fit, the model's level sweep at f_LO/8 and in band | p1db_dbm, fit_residual_db, model_sweep_p1db_dbm, transistor_p1db_dbm, rapp_smoothness, rapp_saturation_v, the gain and compression at each level |
 | noise | command | .noise of the mixer and both slices of bb_k held in each phase k, an .ac of one held slice, and a gain run of 31.7 ns at f_LO/64, all at phase code 0 and trim code 4 | nf_db (an estimate), nf_front_db, ktc_share, g_c_db, g_bb_db, c_sampled_ff, output_noise_nv_rthz |
@@ -204,7 +204,7 @@ Every row of the specification is judged by `signoff run signoff/beam.toml` at t
 | flow | command, no corners | beam_ctrl through the stock OpenROAD flow of the ihp-sg13g2 platform | route_violations, slack_slow_ns, slack_fast_ns |
 | slice | command (signoff/slice.toml) | the extracted slice alone, eight mapped codes, three periods each | rms_phase_err_deg, the phase of each code, fixed_na_ff, fixed_nb_ff |
 
-S11 is read at exactly f_LO with the baseband at DC, from the difference of two runs with the RF source at 0 and 180 degrees, which cancels the LO kickback, over four LO periods from 4.5 ns. Phase and amplitude are single-bin DFTs of the differential I output over one IF period, taken relative to the mean over the eight codes of the same run. The trim search runs the control logic in Icarus (`benches/trim_tester.sv`), which answers each step many clocks late and holds the opposite level of trim_cmp between answers, so the trim code always comes from the transistors' compare.
+S11 is read at exactly f_LO with the baseband at DC, from the difference of two runs with the RF source at 0 and 180 degrees, which cancels the LO kickback, over one LO period from 9 ns, once the baseband has settled. The trim compare is 1 while Re(Y_in) lies below sqrt(Y0^2 + Im(Y_in)^2) of the same reading, with Y0 = 20 mS, and the search prints G, B and this threshold at every step. Phase and amplitude are single-bin DFTs of the differential I output over one IF period, taken relative to the mean over the eight codes of the same run. The trim search runs the control logic in Icarus (`benches/trim_tester.sv`), which answers each step many clocks late and holds the opposite level of trim_cmp between answers, so the trim code always comes from the transistors' compare.
 
 The element rig runs ngspice at reltol 2e-3 with a 5 ps step cap. The phase row at ss_hot passes by 0.04 degrees, so it was rerun once at reltol 1e-3 (`signoff sim signoff/beam.toml phase --corner ss_hot --samples 0` with the rig's tolerance changed in a scratch copy): 2.968 degrees against 2.963, amplitude 0.233 dB, gain -8.18 dB. A looser step (20 ps cap, trtol 10) read 3.19 degrees and is not used.
 
