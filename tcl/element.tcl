@@ -189,9 +189,9 @@ proc element::ctrl {binary answers} {
 # The RF source runs at 0 and 180 degrees; whole LO periods once the
 # baseband nodes have settled. At ss_hot a window from 8 ns read the
 # conductance up to 0.09 mS above a window 2 ns later, a sixth of one trim
-# step, so the window opens at 9 ns. The two decks run one after the other, because
-# in a sign-off that already runs four benches at a time a second ngspice per
-# pair cost more CPU than it saved in wall time.
+# step, so the window opens at 9 ns. The two decks run one after the other,
+# because in a sign-off that already runs four benches at a time a second
+# ngspice per pair cost more CPU than it saved in wall time.
 proc element::s11_pair {folder tag bank quad trim} {
     variable f_lo
     variable s11_start
