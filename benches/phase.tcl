@@ -46,12 +46,12 @@ model::bench $folder [element::setting HEADER] [element::setting NETLIST] \
     [dict create corner [element::setting CORNER] f_if $f_if trim $trim rf_amplitude 0.02] $map $phases
 
 # gain in band on the weakest code
-# The window opens at 5 ns, as in the noise bench's gain run.
+# The window opens with the sweep's first code, once the baseband has settled.
 lassign [measure::lowest $amplitudes] weakest
 lassign [dict get $map $weakest] bank quad
 set f_gain [expr {$element::f_lo / 64.0}]
 set gain_period [expr {1.0 / $f_gain}]
-set gain_start 5e-9
+set gain_start $element::sweep_first
 set gain [element::deck $folder gain [dict create \
     params [dict create f_if $f_gain rf_amp 0.02] \
     schedule [list [list 0 $bank $quad $trim]] \

@@ -34,12 +34,12 @@ set switches {
     xmsbit0    0.8  2  s    bb     bit0  c
     xmzbit0    0.4  2  z    vss    bit0  c
     xmtrimoff2 1    2  tb2  trim2  vss   c
-    xmtrim2    24   6  t2   trim2  nt    c
+    xmtrim2    48   12 t2   trim2  nt    c
     xmtrimoff1 1    2  tb1  trim1  vss   c
-    xmtrim1    12   4  t1   trim1  nt    c
-    xmst       24   6  s    bb     nt    c
-    xmzt       12   4  z    vss    nt    c
-    xmtrim0    6    2  t0   trim0  nt    c
+    xmtrim1    24   6  t1   trim1  nt    c
+    xmst       48   12 s    bb     nt    c
+    xmzt       24   6  z    vss    nt    c
+    xmtrim0    12   4  t0   trim0  nt    c
     xmtrimoff0 1    2  tb0  trim0  vss   c
     xmbb4      9.6  2  ab4  bit4   nb    b
     xmbb3      4.8  2  ab3  bit3   nb    b
@@ -59,9 +59,9 @@ set switches {
 
 # unit map, top row first, inside a ring of dummies
 # Every net is symmetric about the centre cell, and ca and cb are mirror images.
-# The spare cells of the middle row are dummies too.
+# The spare cells, on the middle row and above and below the centre, are dummies too.
 set units {
-    cb    cb    cb    trim2 trim1 nt    trim1 trim2 ca    ca    ca
+    cb    cb    cb    trim2 trim1 dummy trim1 trim2 ca    ca    ca
     cb    cb    cb    trim2 bit4  trim1 bit4  trim2 ca    ca    ca
     cb    cb    cb    trim2 bit4  trim1 bit4  trim2 ca    ca    ca
     cb    cb    trim2 bit3  bit4  bit2  bit4  bit3  trim2 ca    ca
@@ -71,7 +71,7 @@ set units {
     ca    ca    trim2 bit3  bit4  bit2  bit4  bit3  trim2 cb    cb
     ca    ca    ca    trim2 bit4  trim1 bit4  trim2 cb    cb    cb
     ca    ca    ca    trim2 bit4  trim1 bit4  trim2 cb    cb    cb
-    ca    ca    ca    trim2 trim1 nt    trim1 trim2 cb    cb    cb
+    ca    ca    ca    trim2 trim1 dummy trim1 trim2 cb    cb    cb
 }
 set columns 11
 set rows 11

@@ -16,8 +16,8 @@ xmza na z vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2         $ 0.4 um per unit of 
 xmzb nb z vss vss sg13_lv_nmos w=0.6u l=0.13u ng=2         $ as xmza
 
 * sample and empty the trim node
-xmst nt s bb vss sg13_lv_nmos w=24u l=0.13u ng=6           $ about 3 tau at ss_hot on all 30 trim units, the search absorbs the rest
-xmzt nt z vss vss sg13_lv_nmos w=12u l=0.13u ng=4          $ 3 tau at ss_hot
+xmst nt s bb vss sg13_lv_nmos w=48u l=0.13u ng=12          $ 1.6 um per trim unit, so code 7 settles like code 1 at ss_hot
+xmzt nt z vss vss sg13_lv_nmos w=24u l=0.13u ng=6          $ 0.8 um per trim unit, as the bank
 
 * redistribute onto the 3/4 capacitors
 * R times the 26-unit capacitor equals a 0.6 um steering switch times a unit,
@@ -104,15 +104,14 @@ xcbank4_13 bit4 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 xcbank4_14 bit4 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 xcbank4_15 bit4 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 
-* trim base, 2 units
+* trim
 * The trim node is sampled with the bank and emptied at z, so trim moves R_BB
-* and never alpha. Each code step is 4 units, so that three codes either side
-* of mid code cover the corner spread of the pin conductance.
-xctbase_0 nt vss cap_cmim w=3.6u l=3.6u                    $ matched unit
-xctbase_1 nt vss cap_cmim w=3.6u l=3.6u                    $ matched unit
+* and never alpha. Each code step is 4 units, and the node carries no base
+* capacitor, because the pin's conductance at the slow corners needs every
+* unit that code 7 adds.
 
 * trim bit 0, 4 units
-xmtrim0 nt t0 trim0 vss sg13_lv_nmos w=6u l=0.13u ng=2     $ 1.5 um per unit, 13 ps into its bit at ss_hot
+xmtrim0 nt t0 trim0 vss sg13_lv_nmos w=12u l=0.13u ng=4    $ 3 um per unit, static, so only its junction costs
 xmtrimoff0 trim0 tb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 $ 1 um holds an unused bit at vss
 xctrim0_0 trim0 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 xctrim0_1 trim0 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
@@ -120,7 +119,7 @@ xctrim0_2 trim0 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 xctrim0_3 trim0 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 
 * trim bit 1, 8 units
-xmtrim1 nt t1 trim1 vss sg13_lv_nmos w=12u l=0.13u ng=4    $ as xmtrim0
+xmtrim1 nt t1 trim1 vss sg13_lv_nmos w=24u l=0.13u ng=6    $ as xmtrim0
 xmtrimoff1 trim1 tb1 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 $ 1 um holds an unused bit at vss
 xctrim1_0 trim1 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 xctrim1_1 trim1 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
@@ -132,7 +131,7 @@ xctrim1_6 trim1 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 xctrim1_7 trim1 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 
 * trim bit 2, 16 units
-xmtrim2 nt t2 trim2 vss sg13_lv_nmos w=24u l=0.13u ng=6    $ as xmtrim0
+xmtrim2 nt t2 trim2 vss sg13_lv_nmos w=48u l=0.13u ng=12   $ as xmtrim0
 xmtrimoff2 trim2 tb2 vss vss sg13_lv_nmos w=1u l=0.13u ng=2 $ 1 um holds an unused bit at vss
 xctrim2_0 trim2 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
 xctrim2_1 trim2 vss cap_cmim w=3.6u l=3.6u                 $ matched unit
