@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the element was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and ran no simulation. The table keeps every finding, the fix that the plan and the circuits carry, and the test or run in this project that covers it. A second review of the plan added rows 12 to 14, and a review of the first element, made by reading its netlists and running its benches at four corners, added rows 15 to 26.
+The plan of the element was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and ran no simulation. The table keeps every finding, the fix that the plan and the circuits carry, and the test or run in this project that covers it. A second review of the plan added rows 12 to 14, and a review of the first element, made by reading its netlists and running its benches at four corners, added rows 15 to 26. A review of the landed element added rows 30 to 37, and a review of the plan revised for them added rows 38 to 42.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ The plan of the element was reviewed before design work by reviewers who had no 
    * - 8
      - A fixed capacitor or one slow switch as the idle load leaves idle charge behind, so the single-element gain reads 0.3 to 0.8 dB high.
      - high
-     - pre0 to pre3 leave the element; the idle load has three 3/4 capacitors per bus and phase, each with its own slice-sized switches, driven by a copy of the final driver stage on vddidle.
+     - pre0 to pre3 leave the element; the idle load has three 3/4 capacitors per bus and phase, each with its own slice-sized switches, whose gates follow the element's own phase lines through ideal sources, so they load neither the lines nor vdd.
      - ``spice/beam_idle.spice`` in every element bench; ``make idle-check`` compares four live elements with one element and the idle load at tt and read 11.89 dB, inside 12.0 +- 0.2 dB (extracted slices, recorded in the README).
    * - 9
      - R_on of about 17 ohm at ss_hot and the baseband pole at 75 MHz were not booked, which leaves -9.7 dB coherent gain at ss_hot.
@@ -90,8 +90,8 @@ The plan of the element was reviewed before design work by reviewers who had no 
    * - 16
      - The element paid for the idle load's gates through pre0 to pre3, about a third of its phase-generator power.
      - high
-     - The idle load runs its own copy of the divider and phase generator on vddidle, fed by the same LO and lorst; pre0 to pre3 left the element.
-     - ``function`` bench power at tt, and ``idle_skew_ps``, the time between the element's and the idle load's ph0 edges.
+     - pre0 to pre3 left the element. The idle load first ran its own copy of the divider and phase generator on vddidle, which doubled the CPU of every element run; its gates now follow the element's phase lines through ideal sources, which draw nothing from vdd.
+     - ``function`` bench power at tt. The check that two clock paths released by one lorst start on the same LO edge is in the ``startup`` bench (``array_skew_ps``).
    * - 17
      - Stages tapered by 1.5 to 2.5 took 99 mW for 14 mW of C V^2 f on the phase lines.
      - high

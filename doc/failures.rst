@@ -28,8 +28,11 @@ Quadrant ends of the drawn slice at ss_hot
 
    The fourth attempt drew that step: xmzca and xmzcb at 36 um and xmra and xmrb at 14 um, each phase line at 580 um of gate instead of 468 um, the phase generator scaled by about 1.24 for it, and the code map chosen again. The slice bench then read 1.56, 2.31, 2.96 and 1.58 degrees at tt, ss_cold, ss_hot and ff_hot and 2.96 at ss_hot_bcs, so the slice row was met. The element went the other way (phase bench at the four corners, transistors with the extracted slices): 3.06 degrees RMS at ss_hot against 2.96 before, conversion gain -9.42 dB at ss_hot against -8.18, model agreement 2.20 degrees at ss_cold, and 60.3 mW at tt against 51.3. The element's quadrant at ss_hot spanned 67.7 degrees against 68.0 before, so the residue on ca and cb was not what compressed the element's ends. Emptying ca and cb fully also removed the bus charge that the residue carried into the next period, which is where the gain went. The slice, the phase generator and the code map went back to the 468 um lines, and the slice row stays on the pending list. The slice bench alone, with its DC input and a fixed load on its buses, does not show the element's compression at ss_hot, so a mend of the slice row must be judged in the element too.
 
+Ratio-exact slice
+   Both quadrant ends moved inward at ss_hot because each side charged through one shared s switch in series with the bank switches, so the side that carried the bank settled to about 55% while the side with the fixed part alone settled fully. Every bank bit and each shared node now has its own sampling and emptying switch scaled to its units (0.8 and 0.4 um per unit), and xmra and xmrb are 15.6 um, 26 times a 0.6 um steering switch, so the bank, its node and the 3/4 capacitor share one time constant at r. In the characterisation of the extracted slice at trim code 4 (``make codemap-char``), bank code 0 reads 5.64 degrees at tt and 6.18 at ss_hot, and code 31 reads 83.97 and 83.52, against 8.04 and 10.03, and 81.83 and 79.96 before. The code map's error at the worst corner and IF fell from 2.89 to 1.47 degrees. The extracted fixed part of each side is 29.6 fF, 1.48 units at tt, with no drawn offset capacitor. Junctions do not follow the MIM corner, so in units of the corner's own capacitor it reads 1.35 at ss_cold and 1.64 at ff_hot.
+
 Fast corner worse than typical at the quadrant ends
-   cap_bcs shrinks the units but not the junctions, so the fixed part is relatively larger at ff_hot (7.73 degrees at code 0 against 6.84 at tt). No fix yet; the end phases stay on the pending list.
+   cap_bcs shrinks the units but not the junctions, so the fixed part is relatively larger at ff_hot (7.73 degrees at code 0 against 6.84 at tt). With the ratio-exact slice the difference is 0.42 degrees (6.06 against 5.64), and the code map is chosen from all four corners.
 
 Capacitor nets of the drawn slice at minimum pitch
    The first drawing ran every capacitor net on 0.3 um tracks at 0.6 um pitch, in the array channels and in the bus, and took na and nb up to a bus track. The extracted fixed part of each side came to 58 fF (3.0 units) against 36 fF in the schematic, neighbouring bank bits coupled by up to 23 fF, code 0 read 13.8 degrees and the slice bench gave 5.2 degrees RMS at tt. The capacitor nets now run on 0.2 um tracks at 1.5 um pitch, bank and trim nets alternate in the bus, and na and nb stay on one metal1 bar under their own switches. That gave 47.5 fF and 2.0 degrees.
