@@ -3,7 +3,7 @@ madrona-beam datasheet
 
 madrona-beam is one element of an all-passive switched-capacitor beamforming receiver at 2.4 GHz, built as a hard IP macro on IHP SG13G2. It steers the phase of the received signal in 32 steps of 11.25 degrees and delivers its share of the signal as charge onto four summing buses (I+, Q+, I-, Q-) that every element of the array shares. The RF pin is matched to 50 ohm by a 4-path 25% passive mixer. Each baseband path of the mixer feeds two charge-redistribution slices, which weight it by an approximate sine and cosine and dump their packets onto the buses. No biased gm-stage sits ahead of the buses, so a strong interferer reaches the point where the beam cancels it without being compressed first.
 
-The element runs from 1.08 to 1.32 V and from -40 to 105 C. The LO is applied at twice the carrier (4.8 GHz) and divided inside the element. A small control block (``rtl/beam_ctrl.sv``) on a 50 MHz clock maps the phase code to the switch lines of the slices and runs the trim search that centres the input match at test.
+The element runs from 1.08 to 1.32 V and from -40 to 105 C. The LO is applied at twice the carrier (4.8 GHz) and divided inside the element. A small control block (``rtl/beam_ctrl.sv``) on a 50 MHz clock maps the phase code to the switch lines of the slices and runs a trim search at test that sets the sampled capacitance for the lowest reflection at the pin.
 
 ::
 
@@ -26,7 +26,7 @@ Pins
      - Function
    * - rf
      - in
-     - RF input, matched to 50 ohm after trim
+     - RF input, S11 -8 dB or less at 2.4 GHz after the trim search
    * - lop, lon
      - in
      - differential LO at twice the carrier (4.8 GHz), AC coupled inside the divider, 3.0 to 6.0 GHz
@@ -397,7 +397,7 @@ Slice layout
 
    The drawn slice, rendered by ``doc/render_slice.py`` from the GDS that ``make layout`` writes (``make picture``, drawn layout at this landing).
 
-The slice covers 133 by 103 um (13,744 um2 in sign-off, run B). Its 99 unit capacitors of about 20 fF (cap_cmim) sit in a common-centroid array of 9 by 11 cells inside a ring of dummies, and the switches form one row under the array.
+The slice covers 16,796 um2 in sign-off (run B). Its 111 unit capacitors of about 20 fF (cap_cmim) sit in a common-centroid array of 11 by 11 cells inside a ring of dummies, and the switches form one row under the array. Every bank bit has its own sampling and emptying switch, so both sides of a code settle to the same fraction at every corner.
 
 Changes from the 65 nm original
 -------------------------------
@@ -432,10 +432,14 @@ The element follows the resistor-to-slice transformation of the 65 nm receiver o
      - uniform steps of alpha
      - a code map from the characterised slice, eight of 32 bank codes per quadrant
      - Uniform alpha leaves 3 degrees RMS before any parasitic.
+   * - Bank switches
+     - one binary bank that serves both sides, with NMOS switches
+     - every bank bit and each shared node sampled and emptied through its own switch scaled to its units, and the redistribution switch matched to the steering switches
+     - The switches settle only partly in a phase of about 85 ps at ss_hot. A switch that one side shares and the other does not turns that into a phase error at the quadrant ends, while scaled switches turn it into a loss of gain alone.
    * - Offset capacitors
      - 1/16 offset capacitors
-     - the fixed part of each side held near 2 units, node capacitance included
-     - The switch junctions and wiring of the alpha nodes already fill the 2 units (41.5 fF, 2.1 units, per side at tt in the drawn slice, run B), so no offset capacitor is drawn.
+     - the fixed part of each side held at 1.5 units or less, node capacitance included
+     - The switch junctions and wiring of the alpha nodes already make up the fixed part (29.6 fF, 1.48 units, per side at tt in the drawn slice, run B), so no offset capacitor is drawn.
    * - Divider reset
      - none described
      - lorst retimed on the LO input

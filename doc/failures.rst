@@ -178,6 +178,9 @@ Trim search at code 0
 
    Second attempt (element S11 pairs through element::s11_pair on copies of the extracted netlist), every capacitor of the slice (bank, 3/4 capacitors, trim base and trim bits) scaled to 62% of its area in the extracted netlist, which by R_BB = 1/(2 f_LO C_s) should have raised Re(Z_in) by about 10 ohm: S11 pair at tt, trim code 4, 38.7 ohm went to 42.0 ohm. Third attempt, the sampling switches scaled instead: xmst at half and a quarter width read 38.7 and 39.2 ohm, xmsa and xmsb at half width 39.5 ohm. With every sampling switch removed, so that the slices draw no charge at all, the pin still reads 65.7 - j44.2 ohm. The mixer, the pad and the LO drive alone put 10.5 mS and 467 fF across the pin, and the slices add 10.8 mS and 2.8 mS of susceptance at code 4. Re(Z_in) reaches 50 ohm only when the slices draw about half of their present charge, and because the large side of each slice settles partially, the charge drawn follows the capacitance weakly (62% of the capacitance gave 3.2 ohm). That would take capacitors far below the fixed part that the end phases need, so a compare at 50 ohm cannot sit in the middle of the trim range with this mixer. Out of reach within the plan; the review table has the case.
 
+Trim search out of range at the slow corners
+   With the compare on the conductance and the trim step widened from 2 to 4 units (base 2, bits 4, 8 and 16), the search kept codes 2, 7, 7 and 1 at tt, ss_cold, ss_hot and ff_hot (match bench, schematic slice). Code 7 read 21.90 and 20.95 mS at ss_cold and ss_hot against thresholds of 22.60 and 22.32 mS, and one code moved G by only 0.26 to 0.5 mS there, against about 1.1 mS at tt. xmst and xmzt were still the 24 and 12 um sized for 16 trim units, so the 30 units of code 7 neither charged nor emptied in the slow phases. Second attempt, xmst and xmzt at 48 and 24 um and the bit switches at 3 um per unit: codes 1, 5, 6 and 0, with code 1 at ff_hot 0.24 mS above its threshold. Third attempt, the same without the 2-unit base: codes 2, 6, 7 and 1, with code 7 at ss_hot 0.03 mS below its threshold. At code 4, G spans 20.5 to 25.6 mS over the four corners, more than the six codes from 1 to 6 cover at the slow corners' step, because the shunt of the crossing phase lines (see below) is largest at the fast corners. The third attempt is the design, and the trim range stays on the pending list until the crossing is moved.
+
 S11 pairs read before the baseband settled
    The S11 pair reads four LO periods from 4.5 ns, about 1.1 ns after the clock path runs in order. Both decks of the first search step at tt (trim code 4) were run on to 12.5 ns from the clean-clone sign-off's own decks, and Re(Z_in) read 39.5 ohm in the bench's window, 41.8 ohm from 6.5 ns and 42.0 ohm from 8.5 ns on, while S11 moved from -12.66 to -12.57 dB. The C_BB nodes are still charging in the bench's window, so Re(Z_in) reads about 2.5 ohm low. Every compare of the search reads 37 to 44 ohm against 50 ohm, so no answer changes, and the S11 row moves by 0.1 dB. A later window would add about 3 ns to each of the 32 S11 runs of a sign-off corner set and is left for the trim range, which is the only figure that it would serve.
 

@@ -54,7 +54,7 @@ The divider's converters are DC coupled to the CML ring, so while lorst is high 
 | phase generator power | 45.3 mW | 33.5 mW | 32.6 mW | 59.0 mW |
 | gate per phase line, from the charge of one edge | 816 fF | 759 fF | 704 fF | 836 fF |
 
-The phases of neighbouring lines cross at 32 to 35% of vdd, so two mixer switches conduct together for a few picoseconds at each handover. The idle load of the bench runs its own divider and phase generator on vddidle, and its ph0 edges land within 3 ps of the element's at every corner (`idle_skew_ps` of the function bench).
+The phases of neighbouring lines cross near half supply in the element (47% of vdd at tt), so two mixer switches conduct together for a few picoseconds at each handover, which adds about 2.4 mS of shunt conductance at the pin at tt (Design failures). The startup bench releases a second divider and phase generator on its own supply with the same lorst, as the other elements of an array would be, and checks that both start on the same LO edge (`array_skew_ps`).
 
 ## Slice layout
 
@@ -62,9 +62,9 @@ The phases of neighbouring lines cross at 32 to 35% of vdd, so two mixer switche
 
 ![Drawn slice](doc/beam_slice.png)
 
-The 99 unit capacitors sit in an array of 9 by 11 cells inside a ring of dummies, whose two plates are both on vss. Every net of the array is symmetric about the centre cell, and ca and cb are mirror images of each other. Each unit has its own track in the channel beside its column, and the capacitor nets run to the switches on 0.2 um tracks at 1.5 um pitch, with bank and trim nets alternating to keep the bank bits apart. The switches form one row under the array: alpha-side switches on the left, their mirror images on the right and the trim switches in the middle. na and nb stay on one metal1 bar under their own switches, because every micron of track adds to the fixed part. The slice covers 133 by 103 um (13,744 um2 in sign-off).
+The 111 unit capacitors sit in an array of 11 by 11 cells inside a ring of dummies, whose two plates are both on vss, and the ten spare cells are dummies too. Every net of the array is symmetric about the centre cell, and ca and cb are mirror images of each other. Each unit has its own track in the channel beside its column, and the capacitor nets run to the switches on 0.2 um tracks at 1.5 um pitch, with bank and trim nets alternating to keep the bank bits apart. The switches form one row under the array: alpha-side switches on the left, their mirror images on the right and the trim switches in the middle. Every bank bit has its own sampling and emptying switch, so each side of a code charges and empties to the same fraction of bb however far the phase lets it settle. na and nb stay on one metal1 bar under their own switches, because every micron of track adds to the fixed part of each side, which the slice bench reads as 29.6 fF (1.48 units) at tt. The slice covers 16,796 um2 in sign-off.
 
-`signoff run signoff/slice.toml` judges the drawn slice alone: DRC, LVS, the extracted netlist and the RMS phase error of its own weights. Its bench (`benches/slice.tcl`) runs the extracted slice beside a 0 V twin, fed through 50 ohm onto a held capacitance, and clocks s, r, o and z through copies of `beam_phases_final`, each line loaded with the rest of the element's gate on that phase and 60 fF of wire. It reads the eight bank codes of one quadrant from `benches/beam_codemap.inc` and prints the fixed part of each side, the capacitance of na and nb with every switch open.
+`signoff run signoff/slice.toml` judges the drawn slice alone: DRC, LVS, the extracted netlist and the RMS phase error of its own weights. Its bench (`benches/slice.tcl`) runs the extracted slice beside a 0 V twin, fed through 50 ohm onto a held capacitance, and clocks it as the element does: the divider runs from the element's LO sources, the phase generator drives the four phase lines, and each line carries the gates of the mixer switch and of the slices that are not simulated, with 60 fF of wire. The buses carry the summing wires, the idle load and 300 fF each, as in the element benches. It reads the eight bank codes of one quadrant from `benches/beam_codemap.inc`, each in the last of its four LO periods, turns the alpha side back by the 2.8 degrees that the map assumes at f_LO/32, and prints the fixed part of each side, the capacitance of na and nb with every switch open, in fF and in units of the corner's own unit capacitor.
 
 ## Model
 
@@ -187,14 +187,14 @@ The one-finger slip ran before the fit moved to the model's own RF node, and its
 
 ## Verification
 
-Every row of the specification is judged by `signoff run signoff/beam.toml` at tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C). The phase row with mismatch runs on three fixed seeds at tt, and the null row on three fixed seeds at every corner. The slice's own row and its DRC, LVS and extraction are judged by `signoff run signoff/slice.toml`. Each bench drives the element through 50 ohm sources with real edges: the LO as two 0.3 V sines at 4.8 GHz, the RF with 150 fF of pad and ESD capacitance at the pin, the static lines through 1 kohm. Each bus carries the idle load of three elements (`spice/beam_idle.spice`, with its own divider and phase generator on its own supply) and 300 fF for the next stage. The RF tone is always above the LO. Every element run ramps the supply from zero in 0.5 ns, which gives a trivial operating point, and releases lorst 50 ps before the rising edge of lop at 2.083 ns. The operating point of the whole element at the full supply still fails at ss_cold, and ngspice's transient fallback left a decaying bus offset there, so no run starts from it.
+Every row of the specification is judged by `signoff run signoff/beam.toml` at tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C). The phase row with mismatch runs on three fixed seeds at tt, and the null row on three fixed seeds at every corner. The slice's own row and its DRC, LVS and extraction are judged by `signoff run signoff/slice.toml`. Each bench drives the element through 50 ohm sources with real edges: the LO as two 0.3 V sines at 4.8 GHz, the RF with 150 fF of pad and ESD capacitance at the pin, the static lines through 1 kohm. Each bus carries the idle load of three elements (`spice/beam_idle.spice`) and 300 fF for the next stage. The idle switches' gates follow the element's own phase lines through ideal sources, so they see the element's edges and load neither its lines nor vdd. The RF tone is always above the LO. Every element run ramps the supply from zero in 0.5 ns with the static lines rising with it, which gives an operating point that converges at every corner, and releases lorst 50 ps before the rising edge of lop at 2.083 ns.
 
 | Bench | Kind | What it runs | Prints |
 |---|---|---|---|
-| function | deck | 34.2 ns, codes 0 and 8 at trim 4, IF f_LO/32 | quad_step_deg, power_mw, idle_skew_ps |
-| startup | deck | 8 ns from a 1.5 ns supply ramp, three runs with lorst released 50 ps before the rising LO edge at 3.125 ns and 5 ps inside both ends of the allowed span | phases_ns, window_shift_ps (it fails if a release inside the span moves ph0) |
+| function | deck | 34.2 ns, codes 0 and 8 at trim 4, IF f_LO/32 | quad_step_deg, power_mw |
+| startup | deck | 8 ns from a 1.5 ns supply ramp, three runs with lorst released 50 ps before the rising LO edge at 3.125 ns and 5 ps inside both ends of the allowed span | phases_ns, window_shift_ps, array_skew_ps (it fails if a release inside the span moves ph0, or if a second clock path released by the same lorst starts on another LO edge) |
 | match | command | trim search through `rtl/beam_ctrl.sv` in Icarus, three S11 pairs, each run 9.4 ns, and a final pair only when the search keeps code 0, the one code that it has not read | trim_code, s11_db, g_ms, b_ms |
-| phase | command | trim search, eight codes stepped in one 121.7 ns transient at f_LO/32 with 1 ns of settling each and the first code read from 8 ns, mixer run and slice characterisation at the searched trim, the model on all 32 codes, gain run of 31.7 ns at f_LO/64 on the weakest code (nominal runs only) | a table of the codes, rms_phase_err_deg, rms_amp_err_db, model_rms_phase_err_deg, model_rms_amp_err_db, model_agreement_deg, gain_db |
+| phase | command | trim search, eight codes stepped in one 121.7 ns transient at f_LO/32 with 1 ns of settling each and the first code read from 8 ns, mixer run and slice characterisation at the searched trim, the model on all 32 codes, gain run of 34.7 ns at f_LO/64 on the weakest code, read from 8 ns (nominal runs only) | a table of the codes, rms_phase_err_deg, rms_amp_err_db, model_rms_phase_err_deg, model_rms_phase_err_1mhz_deg, model_rms_amp_err_db, model_agreement_deg, gain_db |
 | null | command, mismatch samples at every corner | mixer run and slice characterisation of the bank code of phase codes 0 and 16 at trim code 4, with the sample's header and again with the nominal one, the model of each element at phase codes 0 and 16 | the phasors of both elements, null_depth_db |
 | compress | command | six RF levels stepped in one 47.0 ns transient at f_LO/8, mixer run and slice characterisation of the bank code of phase code 0 at trim code 4, Rapp fit, the model's level sweep at f_LO/8 and in band | p1db_dbm, fit_residual_db, model_sweep_p1db_dbm, transistor_p1db_dbm, rapp_smoothness, rapp_saturation_v, the gain and compression at each level |
 | noise | command | .noise of the mixer and both slices of bb_k held in each phase k, an .ac of one held slice, and a gain run of 31.7 ns at f_LO/64, all at phase code 0 and trim code 4 | nf_db (an estimate), nf_front_db, ktc_share, g_c_db, g_bb_db, c_sampled_ff, output_noise_nv_rthz |
@@ -202,11 +202,11 @@ Every row of the specification is judged by `signoff run signoff/beam.toml` at t
 | phases | deck | the phase generator alone, 2.6 ns from 56 ps clock edges, loaded with the element's mixer, eight slices and wiring | width_min_ps, gap_min_ps, peak_min_pct, power_mw, gate_ff |
 | logic | command, no corners | `benches/logic_tb.sv` and `benches/reset_tb.sv` around `rtl/beam_ctrl.sv` in Icarus | failures, unknown_outputs |
 | flow | command, no corners | beam_ctrl through the stock OpenROAD flow of the ihp-sg13g2 platform | route_violations, slack_slow_ns, slack_fast_ns |
-| slice | command (signoff/slice.toml) | the extracted slice alone, eight mapped codes, three periods each | rms_phase_err_deg, the phase of each code, fixed_na_ff, fixed_nb_ff |
+| slice | command (signoff/slice.toml) | the extracted slice and its 0 V twin clocked by the divider and phase generator, eight mapped codes of four LO periods each | rms_phase_err_deg, the phase of each code, fixed_na_ff, fixed_nb_ff, fixed_na_units, fixed_nb_units |
 
 S11 is read at exactly f_LO with the baseband at DC, from the difference of two runs with the RF source at 0 and 180 degrees, which cancels the LO kickback, over one LO period from 9 ns, once the baseband has settled. The trim compare is 1 while Re(Y_in) lies below sqrt(Y0^2 + Im(Y_in)^2) of the same reading, with Y0 = 20 mS, and the search prints G, B and this threshold at every step. Phase and amplitude are single-bin DFTs of the differential I output over one IF period, taken relative to the mean over the eight codes of the same run. The trim search runs the control logic in Icarus (`benches/trim_tester.sv`), which answers each step many clocks late and holds the opposite level of trim_cmp between answers, so the trim code always comes from the transistors' compare.
 
-The element rig runs ngspice at reltol 2e-3 with a 5 ps step cap. The phase row at ss_hot passes by 0.04 degrees, so it was rerun once at reltol 1e-3 (`signoff sim signoff/beam.toml phase --corner ss_hot --samples 0` with the rig's tolerance changed in a scratch copy): 2.968 degrees against 2.963, amplitude 0.233 dB, gain -8.18 dB. A looser step (20 ps cap, trtol 10) read 3.19 degrees and is not used.
+The element rig runs ngspice at reltol 2e-3 with a 5 ps step cap. With the first drawn slice the phase row at ss_hot passed by 0.04 degrees, and a rerun at reltol 1e-3 read 2.968 against 2.963 degrees; a looser step (20 ps cap, trtol 10) read 3.19 degrees and is not used.
 
 The noise figure is an estimate, referred to the differential I output. For each phase k, `benches/noise.tcl` holds mixer path k on, the other paths off and both slices of bb_k in their sampling step, and runs .noise at bb_k at f_LO/64 with a noiseless source resistor. This gives the device noise density S_dev,k and the held gain H_k from the source EMF. The phases hold the network for equal times, so the front end contributes
 
