@@ -65,7 +65,7 @@ compress:
 
 # three mismatch samples of the phase bench at the slow hot corner
 mismatch-slow:
-	signoff sim signoff/beam.toml phase --corner ss_hot --samples 3 --out build/mismatch_slow
+	signoff sim signoff/beam.toml phase --corner ss_hot --samples 3 -j 3 --out build/mismatch_slow
 
 # thirty mismatch samples of the phase bench at tt
 mismatch-30:

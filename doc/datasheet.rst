@@ -179,156 +179,11 @@ At the ss corners a release from 157 to 178 ps before an edge starts one output 
 Performance
 -----------
 
-The table gives every row of the specification at each corner, as printed by the sign-off of this landing, with the name of each row in the sign-off in parentheses. Most rows come from transistors: the schematic of the divider, phase generator, mixer, buses and idle load, with estimated wire loads, and the eight slices as extracted from their layout. The slice row comes from the drawn slice alone, extracted, and the model rows come from the real-number model (``model/beam_model.sv``) with its parameters from block runs at the same corner. The conditions of each bench are given under Verification in the README. Rows that are not met are listed with their cause in ``signoff/pending``.
+The table gives every row of the specification at each corner under its name in the sign-off, as printed by the sign-off of this landing, and the trim code that the search kept. It is written by ``doc/results_table.py`` (``make results``) from the run's own table of values and match logs. Most rows come from transistors: the schematic of the divider, phase generator, mixer, buses and idle load, with estimated wire loads, and the eight slices as extracted from their layout. The model rows come from the real-number model (``model/beam_model.sv``) with its parameters from block runs at the same corner. The drawn slice alone is judged by its own configuration (run B). The conditions of each bench are given under Verification in the README. Rows that are not met are listed with their cause in ``signoff/pending``.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 20 10 9 9 9 9 8 13 13
+.. results table: begin (written by doc/results_table.py from a sign-off run; do not edit)
 
-   * - Row
-     - Limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-     - Met
-     - From
-     - Run
-   * - Quadrant step, codes 0 to 8 (``function_tt``, ``function``)
-     - 80 to 100 deg
-     - 88.2 deg
-     - 90.6 deg
-     - 89.1 deg
-     - 90.2 deg
-     - yes
-     - transistors, extracted slices
-     - A
-   * - Start-up to four ordered phases (``startup``)
-     - 20 ns or less
-     - 3.75 ns
-     - 4.34 ns
-     - 4.34 ns
-     - 3.65 ns
-     - yes
-     - transistors, extracted slices
-     - A
-   * - S11 at 2.4 GHz after trim (``s11``)
-     - -8 dB or less
-     - -12.6 dB
-     - -11.4 dB
-     - -12.2 dB
-     - -12.9 dB
-     - yes, at trim code 0 everywhere
-     - transistors, extracted slices
-     - A
-   * - RMS phase error, eight codes (``phase_error``)
-     - 3.0 deg or less
-     - 2.23 deg
-     - 2.18 deg
-     - 2.94 deg
-     - 2.25 deg
-     - yes
-     - transistors, extracted slices
-     - A
-   * - RMS phase error with mismatch, three seeds (``phase_error_mismatch``)
-     - 3.0 deg or less
-     - 1.96 to 2.32 deg
-     -
-     -
-     -
-     - yes
-     - transistors, extracted slices
-     - A
-   * - RMS amplitude error, eight codes (``amplitude_error``)
-     - 0.5 dB or less
-     - 0.07 dB
-     - 0.12 dB
-     - 0.23 dB
-     - 0.06 dB
-     - yes
-     - transistors, extracted slices
-     - A
-   * - Conversion gain, four coherent elements (``conversion_gain``)
-     - -9 dB or more
-     - -6.67 dB
-     - -7.73 dB
-     - -8.22 dB
-     - -6.21 dB
-     - yes
-     - transistors, extracted slices
-     - A
-   * - Supply power (``power``)
-     - 40 mW or less at tt
-     - 51.8 mW
-     -
-     -
-     -
-     - no
-     - transistors, extracted slices
-     - A
-   * - Noise figure at the I output, estimate, stretch row (``noise_figure``)
-     - 20 dB or less
-     - 5.43 dB
-     - 4.23 dB
-     - 5.78 dB
-     - 6.48 dB
-     - stretch, see the notes
-     - .noise of the held front end and a transistor gain run, extracted slices
-     - A
-   * - RMS phase error of the slice's own weights, eight codes (``slice_phase_error``)
-     - 3.0 deg or less
-     - 1.53 deg
-     - 2.51 deg
-     - 3.78 deg
-     - 1.49 deg
-     - no, at ss_hot
-     - drawn slice alone, extracted
-     - B
-   * - Model RMS phase error, 32 codes (``model_phase_error``)
-     - 3.0 deg or less
-     - 1.87 deg
-     - 2.22 deg
-     - 2.59 deg
-     - 2.08 deg
-     - yes
-     - model
-     - A
-   * - Model RMS amplitude error, 32 codes (``model_amplitude_error``)
-     - 0.5 dB or less
-     - 0.076 dB
-     - 0.053 dB
-     - 0.056 dB
-     - 0.073 dB
-     - yes
-     - model
-     - A
-   * - Model against transistors, largest phase difference over codes 0 to 7 (``model_agreement``)
-     - 1.5 deg or less
-     - 1.19 deg
-     - 2.27 deg
-     - 1.20 deg
-     - 0.55 deg
-     - no, at ss_cold
-     - model and transistors
-     - A
-   * - Input P1dB, in band (``p1db``)
-     - -3 dBm or more
-     - 3.15 dBm
-     - 8.31 dBm
-     - 7.42 dBm
-     - 1.99 dBm
-     - yes
-     - model with the Rapp fit to a transistor sweep
-     - A
-   * - Two-element null depth, three seeds (``null_depth``)
-     - 25 dB or more
-     - 48.0 to 52.6 dB
-     - 49.1 to 53.6 dB
-     - 46.2 to 49.2 dB
-     - 44.7 to 58.4 dB
-     - yes
-     - model, with mismatch draws
-     - A
+.. results table: end
 
 The runs are:
 

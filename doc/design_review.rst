@@ -30,7 +30,7 @@ The plan of the element was reviewed before design work by reviewers who had no 
    * - 4
      - Without the N-path harmonic shunt in Z_in, the planned sampling capacitance gives 42 to 45 ohm and the search returns code 0 at every corner.
      - high
-     - C_s of about 0.82 pF at mid trim, trim units of 2, 4 and 8 spanning -19% to +14%.
+     - C_s of about 0.82 pF at mid trim, trim units of 2, 4 and 8 spanning -19% to +14%; the trim step is now 4 units (rows 31 and 41).
      - ``match`` bench prints the trim code at every corner, which must move away from 0 and 7 with the capacitor corners.
    * - 5
      - Each phase drives 24 slice switches and one mixer switch, not 20.
@@ -115,12 +115,12 @@ The plan of the element was reviewed before design work by reviewers who had no 
    * - 21
      - A fixed part made of junctions alone does not follow the MIM corner, so code 0 read 7.73 degrees at ff_hot against 6.84 at tt.
      - medium
-     - The extracted fixed part of each side is reported, and an offset cap_cmim is drawn for what the node leaves short of 2 units.
-     - ``slice`` bench of the drawn slice at every corner.
+     - The extracted fixed part of each side is reported at every corner. No offset cap_cmim is drawn, because the node alone makes up the fixed part (29.6 fF, 1.48 units at tt, row 39).
+     - ``slice`` bench of the drawn slice at every corner (``fixed_na_units``, ``fixed_nb_units``).
    * - 22
      - A generator that reaches 95% at ss_hot within 30 mW is tight, because the phase lines alone take 14.1 mW.
      - high
-     - The trim node's s and z switches were halved (48 to 24 um and 24 to 12 um), since the trim search absorbs their partial settling; the generator is budgeted from the final stage up.
+     - The trim node's s and z switches were first halved (48 to 24 um and 24 to 12 um), since the trim search absorbs their partial settling. With the trim step widened to 4 units they are back at 48 and 24 um, because at 24 and 12 um one code moved the pin's conductance by only 0.26 to 0.5 mS at the slow corners (Design failures, "Trim search out of range at the slow corners"). The generator is budgeted from the final stage up.
      - ``phases`` bench power and gate capacitance at tt.
    * - 23
      - A divider at 48% duty and 2 degrees late leaves 93.6 ps of the quarter, and the gap and erosion then leave 60 to 70 ps.
@@ -150,10 +150,75 @@ The plan of the element was reviewed before design work by reviewers who had no 
    * - 28
      - At ss_hot the side of a slice that carries the bank settles to about 55% through s, and ca and cb keep 23 to 27% of the dumped voltage after z, so both quadrant ends of the slice alone move inward (13.1 and 76.7 degrees) and the slice row reads 4.02 degrees.
      - high
-     - None landed. Emptying ca and cb at 36 um with xmra and xmrb at 14 um met the slice row (2.96 degrees) but cost the element 1.2 dB of gain and 0.1 degrees of phase error at ss_hot, where both rows then missed, so it was taken back (Design failures, "Quadrant ends of the drawn slice at ss_hot"). The element row at ss_hot passes (2.96 degrees) because the quarter-period delay between the two sides of a bus widens the quadrant. The slice row stays on the pending list.
-     - ``slice`` bench of signoff/slice.toml at every corner, and the ``phase`` bench of the element.
+     - The first fix tried, emptying ca and cb at 36 um with xmra and xmrb at 14 um, met the slice row (2.96 degrees) but cost the element 1.2 dB of gain at ss_hot and was taken back (Design failures, "Quadrant ends of the drawn slice at ss_hot"). The residue on ca and cb was not what compressed the element's quadrant, and the quarter-period delay between the sides of a bus narrows the quadrant rather than widening it. The ratio-exact slice of row 30 fixed the cause.
+     - ``slice`` bench of signoff/slice.toml at every corner and at the nine crossed corners (``make crossed-slice``), and the ``phase`` bench of the element.
    * - 29
      - At sf_cold_hv (sf, 1.32 V, -40 C), a crossing that the supply and temperature ranges allow but no locked corner holds, the gap between neighbouring phases was 1.08 ps, because the clock buffers deliver the end of a phase through their NMOS and the start of the next through their PMOS.
      - medium
      - The third buffer stage's NMOS went from 60 to 81 um and the second stage's PMOS from 40 to 36 um (Design failures, "Gap closed at slow NMOS and fast PMOS").
      - ``make crossed``, the block benches at nine crossed corners, recorded in the README.
+   * - 30
+     - At ss_hot the mapped code 0 was +5.86 and code 7 -5.58 degrees off while the inner codes were within 0.83, and the quadrant spanned 68.0 degrees, because the side that carried the bank charged through one shared s switch and the bank switches in series while the side with the fixed part alone settled fully. All three mismatch seeds at ss_hot missed 3.0 degrees.
+     - high
+     - Ratio-exact slice: every bank bit and each shared node is sampled and emptied through its own switch scaled to its units (0.8 and 0.4 um per unit), so both sides of a code reach the same fraction of bb at every corner. Bank code 0 and code 31 of the extracted slice read 5.64 and 83.97 degrees at tt and 6.18 and 83.52 at ss_hot (Design failures, "Ratio-exact slice").
+     - ``phase`` bench at every corner (1.17, 1.82, 1.76 and 0.98 degrees at tt, ss_cold, ss_hot and ff_hot in the sign-off of this landing); ``make mismatch-slow``; ``make codemap-char``, which prints the end phases of the characterised slice.
+   * - 31
+     - A compare at Re(Z_in) > 50 ohm can never be 1, because Re(Z_in) = G/(G^2 + B^2) is at most 1/(2B), 48.7 to 53.3 ohm with the pin's susceptance, so the search kept code 0 at every corner.
+     - high
+     - The compare is 1 while Re(Y_in) lies below sqrt(Y0^2 + Im(Y_in)^2) of the same reading, and the trim step is 4 units. The search still keeps code 7 at ss_cold and ss_hot and code 0 at ff_hot, because the pin's conductance spreads over more than the six middle codes cover (row 41).
+     - ``match`` bench, which prints code, G, B, threshold and compare for every step at every corner; the measurement tests of ``measure::admittance``, ``measure::conductance_threshold`` and ``measure::trim_compare``; ``trim_range`` in the pending list.
+   * - 32
+     - The gain row was read at the most favourable trim code, and the +12.0 dB of four coherent elements was checked at tt only.
+     - medium
+     - The gain run uses the code that the search keeps (7 at the slow corners, where the gain reads -8.43 and -8.49 dB). ``make idle-check`` runs at tt and ss_hot and reads 11.46 and 11.30 dB, outside 12.0 +- 0.2 dB, so the row's convention overstates the coherent gain by 0.5 to 0.7 dB. Not fixed here (``idle_equivalence`` in the pending list).
+     - ``phase`` bench gain at every corner; ``make idle-check``.
+   * - 33
+     - The drawn-slice bench clocked the slice with ideal 30 ps pulses into one copy of the final stage, gave each bus a private 300 fF and read phase at 90 degrees while the map assumes 87.19, so it read 3.78 degrees against the element's 2.94.
+     - medium
+     - The slice bench runs the divider from the element's LO sources and the phase generator into lines loaded as in the element, loads the buses with the summing wires, the idle load and the next stage, and turns the alpha side back by the map's 2.8 degrees. Its eight code phases were compared once with the element's at ss_hot (README, Slice layout).
+     - ``slice`` bench of signoff/slice.toml.
+   * - 34
+     - Code 0 of the sweep was read 1.6 ns after the clocks ran, with a 1.1 ns baseband time constant, and the S11 window from 4.5 ns read Re(Z_in) 2.5 ohm low.
+     - medium
+     - The sweep reads code 0 from 8 ns (within 0.03 degrees of a window 2 ns later), the gain run from 8 ns, and the S11 pair one LO period from 9 ns (a window 2 ns later moves G by at most 0.03 mS). The idle check reads two windows 2 ns apart.
+     - Design failures, "S11 pairs read before the baseband settled" and "Sweep code 0 read before the baseband settled"; ``make idle-check`` prints both windows.
+   * - 35
+     - 33 mW of drivers for 12.1 mW of line load, and the phase line at ss_hot stays above 90% of vdd for 43 ps of the quarter.
+     - high
+     - Not fixed here; the ratio-exact slice and the wider trim switches add gate to every line. The power row stays on the pending list.
+     - ``function`` bench power at tt; ``phases`` bench.
+   * - 36
+     - The null bench cannot see the clock path's mismatch, which alone can limit the null to 30 dB.
+     - medium
+     - Not fixed here. The null row is met with the mixer's and the slice's draws, and the clock path's draw stands in the pending list (``null_clock_draw``).
+     - ``null`` bench.
+   * - 37
+     - The code map held at one IF, with the 2.8 degree turn of f_LO/32 built in.
+     - medium
+     - The map is chosen for the least error over the corners at both ends of the band from 1 MHz to f_LO/32 (1.47 degrees at the worst corner and IF in the characterisation), and the phase bench prints the model's error at 1 MHz beside the one at f_LO/32.
+     - ``phase`` bench (``model_rms_phase_err_1mhz_deg``); ``make low-if``, which runs codes 0 and 7 on transistors with the RF at f_LO against the model at 1 MHz.
+   * - 38
+     - Per-bit sampling alone moves the end compression from s to r, because the side with the bank shares its charge with its 3/4 capacitor through the steering switches and the r switch in series.
+     - high
+     - xmra and xmrb are 15.6 um, 26 times a 0.6 um steering switch, so the bank, its node and the 3/4 capacitor share one time constant.
+     - ``make codemap-char`` end phases at ss_hot (row 30).
+   * - 39
+     - Two drawn offset units on top of the node's own 1.45 to 1.8 units make about 3.5 units of fixed part.
+     - high
+     - No offset capacitor is drawn; the node is the fixed part.
+     - ``slice`` bench: 29.6 fF, 1.48 units at tt, and 1.35 to 1.64 units of each corner's own unit capacitor.
+   * - 40
+     - The phase budget booked the map without the turn of f_LO/32.
+     - high
+     - The map is chosen with the turn, at both ends of the IF band.
+     - ``phase`` bench at every corner.
+   * - 41
+     - A conductance compare still lands at the ends while the trim step is smaller than the corner spread of the pin's conductance.
+     - high
+     - Step widened to 4 units and the trim switches scaled to it. The search lands on codes 1, 7, 7 and 0, because G at code 4 spans 18.7 to 26.3 mS over the corners. The shunt of the crossing phase lines (about 2.4 mS at tt) is the part that moves the most, so the range waits for the crossing to move.
+     - ``match`` bench at every corner; ``trim_range`` in the pending list.
+   * - 42
+     - A self-timed gap would add a sensing gate and the final stage to the gap and leave about 30 ps of pulse at ss_hot.
+     - high
+     - The gap stays open loop; the phase generator is unchanged here.
+     - ``phases`` bench at every corner.

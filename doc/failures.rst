@@ -170,6 +170,9 @@ Idle load with its own clock path
 
    The idle switches are now gated from the element's own phase lines through ideal voltage-controlled sources, which load neither the lines nor vdd, and the second clock path left every element bench. Run side by side on the same machine, the function deck at tt took 110.9 s of analysis time against 139.3 s, and the first S11 deck of the trim search at tt 17.9 s against 22.9 s (schematic decks, ngspice's own analysis time). The second clock path was about a fifth of an element run, not half. The check that two dividers released by one lorst start on the same LO edge moved to the start-up bench (``array_skew_ps``).
 
+Idle load against extracted slices, not fixed
+   ``make idle-check`` reads four live elements 11.46 dB above one element with the idle load at tt and 11.30 dB at ss_hot with the ratio-exact slices extracted, outside 12.0 +- 0.2 dB. A window from 5 ns read 11.65 and 11.36 dB, and windows from 9 and 11 ns agree within 0.01 dB, so the check now reads the settled windows. With schematic slices the same check reads 11.97 dB at tt, and 11.65 dB before the window moved. Emptying ca, cb and the idle capacitors at 48 um instead of 12 um (schematic slices, tt) moved it to 12.15 dB, so the residue after z is not the cause. 1.2 pF more on each bus of the idle load, the out-net wiring of three elements' extracted slices, moved it by less than 0.01 dB, because a fixed capacitor on a charge-averaged bus slows it but does not move its level. The extracted slice couples each bus to its neighbour (about 20 fF from out0 to out1 per slice) and to the quadrant lines, and four live elements carry four times that coupling where the idle load carries none; that is the next case to test. Until then the conversion-gain row's +12.0 dB overstates the coherent gain of four elements by about 0.5 dB at tt and 0.7 dB at ss_hot.
+
 Looser time step for the CPU budget
    The transient print step of 5 ps also caps the internal step, and an element run takes about 2,150 time points in 10 ns, almost all at that cap. Lifting the cap to 20 ps with trtol=10 cut the function run at tt from 171 to 114 s of CPU with the quadrant step within 0.02 degrees, but the phase bench at ss_hot then read 3.19 degrees RMS against 2.96, and trtol=20 moved the phase of code 8 by 3.5 degrees. A cap of 10 or 20 ps with the default trtol saved only 9 to 13%. The time step stays at 5 ps. The last clean-clone sign-off spent 7.6 s of CPU per nanosecond of element with every core busy, against 5.0 s for the function run at tt on a lightly loaded machine, so ``make check`` now runs at most four benches at a time.
 

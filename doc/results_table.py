@@ -85,16 +85,23 @@ def limit_text(row):
 
 
 def source_of(name, entries):
+    """Where a row's figures come from
+
+    The element's blocks are schematics and its slices are extracted, which
+    the values table writes as schematic or layout.
+    """
     if name in MODEL_ROWS:
         return "model"
     if name in LOGIC_ROWS:
         return "logic"
     if name == "model_agreement":
         return "model and transistors"
+    if name == "noise_figure":
+        return "estimate from .noise and a transistor gain run"
     netlists = {netlist for _, _, _, netlist in entries}
-    if netlists == {"layout"}:
+    if netlists <= {"schematic", "layout"}:
         return "transistors, extracted slices"
-    return "transistors, " + ", ".join(sorted(netlists))
+    raise ValueError(f"row {name} comes from {', '.join(sorted(netlists))}, which the table cannot name")
 
 
 def trim_codes(run):

@@ -74,6 +74,9 @@ expect_equal("phase row", rows[0], ["phase_error", "3 deg or less", "2.230 deg",
                                     "2.250 deg", "transistors, extracted slices"])
 expect_equal("power at tt alone", rows[1][2:6], ["51.83 mW", "", "", ""])
 expect_equal("model row", rows[2][-1], "model")
+expect_equal("schematic blocks with extracted slices", results.source_of("power", [("tt", "54.4", "mW", "schematic")]),
+             "transistors, extracted slices")
+expect_error("unknown netlist", lambda: results.source_of("power", [("tt", "54.4", "mW", "gds")]))
 expect_equal("trim row", rows[-1][2:6], [4, 4, 4, 4])
 expect_error("row with no value", lambda: results.table_rows(limits, {"phase_error": values["phase_error"]}, codes))
 odd = dict(values)

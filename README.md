@@ -23,6 +23,11 @@ madrona-beam is a hard IP macro on IHP SG13G2: one element of an all-passive swi
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is written for a user of the element. It gives the pins and their timing, the operation with the trim sequence and the divider reset, every row of the specification at each corner, the main curves and the changes from the 65 nm original.
 
+## Results
+
+<!-- results table: begin (written by doc/results_table.py from a sign-off run; do not edit) -->
+<!-- results table: end -->
+
 ## Getting started
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Icarus Verilog, Magic, tclsh 8.6, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys (with read_slang) and KLayout, and `signoff`, the sign-off command of this machine. `signoff` judges every row of the specification. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -252,16 +257,16 @@ Over a sign-off, with twelve null runs and eight compress runs (four corners and
 
 These runs are too long for sign-off and are started by make targets from `benches/records.toml`, which includes `signoff/beam.toml`. `make compress` is the exception: it runs the compress bench of the sign-off at every corner.
 
-| Target | What it runs | Result at this landing |
+| Target | What it runs | Result |
 |---|---|---|
-| make idle-check | four live elements on shared buses against one element with the idle load, at tt, code 0, trim 4, f_LO/64 | 11.89 dB (4.239 mV against 1.078 mV), inside 12.0 +- 0.2 dB, extracted slices, 19 CPU minutes |
+| make idle-check | four live elements on shared buses against one element with the idle load, at tt and ss_hot, code 0, trim 4, f_LO/64, read in two windows from 9 and 11 ns | 11.46 dB at tt (3.729 mV against 0.997 mV) and 11.30 dB at ss_hot, outside 12.0 +- 0.2 dB (extracted slices; `idle_equivalence` in the pending list); 11.97 dB at tt with schematic slices; 23 CPU minutes for both corners |
 | make mismatch-slow | the phase bench at ss_hot on three mismatch seeds | 3.07, 3.28 and 3.06 deg RMS (2.96 deg without mismatch), so all three seeds miss 3.0 deg at ss_hot; amplitude 0.21 to 0.30 dB; 69.5 CPU minutes with the nominal run, beside another sign-off |
-| make codemap-char | the extracted slice at all four corners, all 32 bank codes, then the code map | end phases 8.0 and 81.8 deg at tt, 10.0 and 80.0 deg at ss_hot, 6.5 CPU minutes |
-| make compress | the compress bench of the sign-off at every corner, two at a time | P1dB in band (model) 3.20, 7.55, 6.46 and 2.17 dBm at tt, ss_cold, ss_hot and ff_hot, fit residual 0.086 to 0.146 dB RMS, 3.8 to 5.1 CPU minutes per corner |
-| make mismatch-30 | the phase bench at tt on 30 mismatch seeds | 1.955 to 2.940 deg RMS (mean 2.261, standard deviation 0.220, worst at seed 12), amplitude 0.046 to 0.138 dB, trim code 0 in every sample, so every seed is within 3.0 deg; 62 minutes on 8 cores and 367 CPU minutes, with the 32-code run on the same machine |
-| make codes-32 | all 32 phase codes on transistors, one quadrant per transient, at every corner, and the model on the same parameters | RMS error about the mean 2.06, 2.27, 2.87 and 2.35 deg at tt, ss_cold, ss_hot and ff_hot, worst code 4.12, 4.98, 6.63 and 5.39 deg, amplitude 0.076, 0.122, 0.201 and 0.056 dB, quadrant steps 87.5 to 92.5 deg; model against transistors over the 32 codes 1.49, 2.33, 1.32 and 0.67 deg; 67 minutes and 140 CPU minutes |
-| make crossed | the divider, phases and function benches at the nine crossed corners below, from `benches/crossed.toml` | every block figure met, gap 3.8 ps or more; 29 CPU minutes on 3 cores; it ends in an error because `signoff sim` holds the power row at every corner |
-| make crossed-slice | the slice bench at the same corners, from `benches/crossed_slice.toml` | 1.45 to 2.74 deg, and 3.77 deg at ss_hot_bcs, which misses |
+| make codemap-char | the extracted slice at all four corners, all 32 bank codes, then the code map | end phases 5.64 and 83.97 deg at tt, 5.60 and 83.96 at ss_cold, 6.18 and 83.52 at ss_hot, 6.06 and 83.57 at ff_hot; map error 1.47 deg RMS at the worst corner and IF; 4.4 CPU minutes |
+| make compress | the compress bench of the sign-off at every corner, two at a time | not rerun with the ratio-exact slice; with the first drawn slice: P1dB in band (model) 3.20, 7.55, 6.46 and 2.17 dBm at tt, ss_cold, ss_hot and ff_hot, fit residual 0.086 to 0.146 dB RMS, 3.8 to 5.1 CPU minutes per corner |
+| make mismatch-30 | the phase bench at tt on 30 mismatch seeds | not rerun with the ratio-exact slice; with the first drawn slice: 1.955 to 2.940 deg RMS (mean 2.261, standard deviation 0.220, worst at seed 12), amplitude 0.046 to 0.138 dB, trim code 0 in every sample, so every seed is within 3.0 deg; 62 minutes on 8 cores and 367 CPU minutes, with the 32-code run on the same machine |
+| make codes-32 | all 32 phase codes on transistors, one quadrant per transient, at every corner, and the model on the same parameters | not rerun with the ratio-exact slice; with the first drawn slice: RMS error about the mean 2.06, 2.27, 2.87 and 2.35 deg at tt, ss_cold, ss_hot and ff_hot, worst code 4.12, 4.98, 6.63 and 5.39 deg, amplitude 0.076, 0.122, 0.201 and 0.056 dB, quadrant steps 87.5 to 92.5 deg; model against transistors over the 32 codes 1.49, 2.33, 1.32 and 0.67 deg; 67 minutes and 140 CPU minutes |
+| make crossed | the divider, phases and function benches at the nine crossed corners below, from `benches/crossed.toml` | not rerun with the ratio-exact slice; with the first drawn slice: every block figure met, gap 3.8 ps or more; 29 CPU minutes on 3 cores; it ends in an error because `signoff sim` holds the power row at every corner |
+| make crossed-slice | the slice bench at the same corners, from `benches/crossed_slice.toml` | 1.13 to 1.69 deg RMS, the largest at ss_hot_bcs; fixed part 1.35 to 1.67 units of each corner's unit capacitor; 15 CPU minutes (run before the trim switches were widened, which no slice figure reads) |
 
 In the 32-code run the bench stopped at its last step, the comparison with the model, because the 32 codes go round the whole circle and have no mean direction. The comparison was then made by the bench's corrected procedure (`measure::largest_difference_about_mean`) on the model parameter files and transistor codes that the run had written, and the bench now uses it. The runs of both targets began before element::run wrote its logs to files, so the quadrants at tt and ss_cold ran one after another; the decks and figures are the same either way.
 
@@ -281,7 +286,7 @@ The locked corners move process, supply, temperature and passives together. The 
 | sf_cold_hv | sf | 1.32 V | -40 C | typ |
 | fs_hot_lv | fs | 1.08 V | 105 C | wcs |
 
-The last two were added after the first seven had run. The gap between phases was smallest at ff_cold and shrank again with the fast PMOS of sf_cold, so sf at the high supply and cold is where it is thinnest. The phase peak is lowest with a slow PMOS at the hot end of the low supply, and fs also gives the narrowest phases, hence fs_hot_lv. The figures below come from the schematic blocks with extracted slices, printed by `make crossed` and `make crossed-slice` at this landing:
+The last two were added after the first seven had run. The gap between phases was smallest at ff_cold and shrank again with the fast PMOS of sf_cold, so sf at the high supply and cold is where it is thinnest. The phase peak is lowest with a slow PMOS at the hot end of the low supply, and fs also gives the narrowest phases, hence fs_hot_lv. The block figures below were printed by `make crossed` with the first drawn slice, while the idle load still ran its own clock path, and have not been rerun. The last row was printed by `make crossed-slice` with the ratio-exact slice:
 
 | Figure | ss_cold_bcs | ss_hot_bcs | ff_hot_lv | ff_hot_lv_wcs | ff_cold | sf_cold | fs_cold | sf_cold_hv | fs_hot_lv |
 |---|---|---|---|---|---|---|---|---|---|
@@ -297,9 +302,9 @@ The last two were added after the first seven had run. The gap between phases wa
 | quadrant step, codes 0 to 8 (80 to 100 deg) | 90.3 deg | 89.8 deg | 88.8 deg | 88.2 deg | 90.5 deg | 89.1 deg | 88.4 deg | 89.7 deg | 89.2 deg |
 | element supply power | 38.3 mW | 37.9 mW | 43.4 mW | 43.3 mW | 67.2 mW | 40.5 mW | 40.9 mW | 63.9 mW | 40.7 mW |
 | idle load ph0 against the element's | -3.0 ps | -3.3 ps | -2.0 ps | -2.0 ps | -1.2 ps | -2.5 ps | -2.6 ps | -1.5 ps | -2.7 ps |
-| drawn slice alone, RMS phase error (3.0 deg or less) | 2.66 deg | 3.77 deg | 2.14 deg | 1.98 deg | 1.45 deg | 1.92 deg | 1.93 deg | 1.49 deg | 2.74 deg |
+| drawn slice alone, RMS phase error (3.0 deg or less) | 1.56 deg | 1.69 deg | 1.39 deg | 1.30 deg | 1.41 deg | 1.39 deg | 1.29 deg | 1.13 deg | 1.43 deg |
 
-The first run of these corners missed two figures. At sf_cold_hv the phases were 1.1 ps apart and crossed at 48% of vdd. The end of a phase passes the clock buffer through xn1, xp2 and xn3 of `beam_phases_buffer`, and the start of the next phase through xp1, xn2 and xp3, so with slow NMOS and fast PMOS the ending clock line reached the NAND 13.7 ps after the starting one, and the NAND and the final stage won back only 14.9 ps at the high supply. xn3 now has 81 um instead of 60 um and xp2 36 um instead of 40 um, and the gap there is 3.8 ps. At ss_hot_bcs the drawn slice reads 3.77 deg, as it misses at ss_hot, so the fast passives do not help. The z switches of the 3/4 capacitors (xmzca, xmzcb) leave 23 to 27% of the dumped voltage on ca and cb at 105 C, against 15 to 20% at -40 C, and that residue, shared again at the next r phase, counts for more on the small side of a code, so both ends of the quadrant move inward. Emptying them at 36 um met the slice row but cost the element its gain and phase rows at ss_hot (see Design failures), so it stands in `signoff/pending` as crossed_slice_ss_hot_bcs. The table holds the figures of the present design.
+The first run of these corners missed two figures. At sf_cold_hv the phases were 1.1 ps apart and crossed at 48% of vdd. The end of a phase passes the clock buffer through xn1, xp2 and xn3 of `beam_phases_buffer`, and the start of the next phase through xp1, xn2 and xp3, so with slow NMOS and fast PMOS the ending clock line reached the NAND 13.7 ps after the starting one, and the NAND and the final stage won back only 14.9 ps at the high supply. xn3 now has 81 um instead of 60 um and xp2 36 um instead of 40 um, and the gap there is 3.8 ps. The first drawn slice read 3.77 deg at ss_hot_bcs, as it missed at ss_hot, because the side that carried the bank settled less than the side with the fixed part alone; the ratio-exact slice reads 1.69 deg there.
 
 Power is only limited at tt, but `signoff sim` judges the power row at every corner that it is given, so `make crossed` prints it as missed and exits with an error. At ss_cold_bcs, sf_cold and sf_cold_hv the operating point fails in the function bench, whose supply starts at zero, and in the phases bench, whose supply starts at 70%, and ngspice falls back to a transient start. Those figures are kept, because the divider of the element is held in reset through the start, the phases bench is driven from sources, and every figure is read several periods later.
 
