@@ -262,13 +262,14 @@ These runs are too long for sign-off and are started by make targets from `bench
 | Target | What it runs | Result |
 |---|---|---|
 | make idle-check | four live elements on shared buses against one element with the idle load, at tt and ss_hot, code 0, trim 4, f_LO/64, read in two windows from 9 and 11 ns | 11.46 dB at tt (3.729 mV against 0.997 mV) and 11.30 dB at ss_hot, outside 12.0 +- 0.2 dB (extracted slices; `idle_equivalence` in the pending list); 11.97 dB at tt with schematic slices; 23 CPU minutes for both corners |
-| make mismatch-slow | the phase bench at ss_hot on three mismatch seeds | 3.07, 3.28 and 3.06 deg RMS (2.96 deg without mismatch), so all three seeds miss 3.0 deg at ss_hot; amplitude 0.21 to 0.30 dB; 69.5 CPU minutes with the nominal run, beside another sign-off |
+| make mismatch-slow | the phase bench at ss_hot on three mismatch seeds | 3.23, 2.13 and 1.61 deg RMS (1.76 deg without mismatch), so the first seed misses 3.0 deg (`mismatch_slow` in the pending list); amplitude 0.33, 0.19 and 0.08 dB; trim code 7 in each; 31.7 CPU minutes with the nominal run, three at a time |
 | make codemap-char | the extracted slice at all four corners, all 32 bank codes, then the code map | end phases 5.64 and 83.97 deg at tt, 5.60 and 83.96 at ss_cold, 6.18 and 83.52 at ss_hot, 6.06 and 83.57 at ff_hot; map error 1.47 deg RMS at the worst corner and IF; 4.4 CPU minutes |
 | make compress | the compress bench of the sign-off at every corner, two at a time | not rerun with the ratio-exact slice; with the first drawn slice: P1dB in band (model) 3.20, 7.55, 6.46 and 2.17 dBm at tt, ss_cold, ss_hot and ff_hot, fit residual 0.086 to 0.146 dB RMS, 3.8 to 5.1 CPU minutes per corner |
 | make mismatch-30 | the phase bench at tt on 30 mismatch seeds | not rerun with the ratio-exact slice; with the first drawn slice: 1.955 to 2.940 deg RMS (mean 2.261, standard deviation 0.220, worst at seed 12), amplitude 0.046 to 0.138 dB, trim code 0 in every sample, so every seed is within 3.0 deg; 62 minutes on 8 cores and 367 CPU minutes, with the 32-code run on the same machine |
 | make codes-32 | all 32 phase codes on transistors, one quadrant per transient, at every corner, and the model on the same parameters | not rerun with the ratio-exact slice; with the first drawn slice: RMS error about the mean 2.06, 2.27, 2.87 and 2.35 deg at tt, ss_cold, ss_hot and ff_hot, worst code 4.12, 4.98, 6.63 and 5.39 deg, amplitude 0.076, 0.122, 0.201 and 0.056 dB, quadrant steps 87.5 to 92.5 deg; model against transistors over the 32 codes 1.49, 2.33, 1.32 and 0.67 deg; 67 minutes and 140 CPU minutes |
 | make crossed | the divider, phases and function benches at the nine crossed corners below, from `benches/crossed.toml` | not rerun with the ratio-exact slice; with the first drawn slice: every block figure met, gap 3.8 ps or more; 29 CPU minutes on 3 cores; it ends in an error because `signoff sim` holds the power row at every corner |
 | make crossed-slice | the slice bench at the same corners, from `benches/crossed_slice.toml` | 1.13 to 1.69 deg RMS, the largest at ss_hot_bcs; fixed part 1.35 to 1.67 units of each corner's unit capacitor; 15 CPU minutes (run before the trim switches were widened, which no slice figure reads) |
+| make low-if | codes 0 and 7 on transistors at tt and ss_hot with the RF at f_LO in four phases (the limit of a low IF), against the model at 1 MHz | quadrant span 79.07 deg at tt and 78.39 deg at ss_hot, model 78.59 and 78.44 deg (78.75 deg ideal); 10 CPU minutes |
 
 In the 32-code run the bench stopped at its last step, the comparison with the model, because the 32 codes go round the whole circle and have no mean direction. The comparison was then made by the bench's corrected procedure (`measure::largest_difference_about_mean`) on the model parameter files and transistor codes that the run had written, and the bench now uses it. The runs of both targets began before element::run wrote its logs to files, so the quadrants at tt and ss_cold ran one after another; the decks and figures are the same either way.
 
