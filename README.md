@@ -26,7 +26,36 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is written for a user of 
 ## Results
 
 <!-- results table: begin (written by doc/results_table.py from a sign-off run; do not edit) -->
+
+Figures of run A, the sign-off of this landing in the CI script on a clean clone.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
+|---|---|---|---|---|---|---|
+| function_tt | 80 to 100 deg | 89.173 deg |  |  |  | transistors, extracted slices |
+| function | 80 to 100 deg | 89.173 deg | 90.879 deg | 89.652 deg | 90.2 deg | transistors, extracted slices |
+| startup | 20 ns or less | 3.751 ns | 4.342 ns | 4.35 ns | 3.657 ns | transistors, extracted slices |
+| s11 | -8 dB or less | -12.43 dB | -12.23 dB | -12.52 dB | -12.55 dB | transistors, extracted slices |
+| phase_error | 3 deg or less | 1.174 deg | 1.821 deg | 1.758 deg | 0.977 deg | transistors, extracted slices |
+| phase_error_mismatch | 3 deg or less | 1.091 to 1.495 deg |  |  |  | transistors, extracted slices |
+| amplitude_error | 0.5 dB or less | 0.055 dB | 0.057 dB | 0.059 dB | 0.057 dB | transistors, extracted slices |
+| conversion_gain | -9 dB or more | -6.215 dB | -8.432 dB | -8.485 dB | -5.826 dB | transistors, extracted slices |
+| model_phase_error | 3 deg or less | 1.04 deg | 1.298 deg | 1.42 deg | 1.109 deg | model |
+| model_amplitude_error | 0.5 dB or less | 0.092 dB | 0.077 dB | 0.07 dB | 0.099 dB | model |
+| model_agreement | 1.5 deg or less | 1.772 deg | 1.82 deg | 1.702 deg | 1.78 deg | model and transistors |
+| p1db | -3 dBm or more | 4.01 dBm | 6.86 dBm | 5.63 dBm | 3.44 dBm | model |
+| null_depth | 25 dB or more | 52.26 to 62.39 dB | 55.25 to 59.17 dB | 51.9 to 55.49 dB | 48.2 to 65.83 dB | model |
+| power | 40 mW or less | 54.39763 mW |  |  |  | transistors, extracted slices |
+| noise_figure (stretch) | 20 dB or less | 6.182 dB | 5.08 dB | 6.647 dB | 7.244 dB | estimate from .noise and a transistor gain run |
+| logic_bench | 0 or less | 0.0 |  |  |  | logic |
+| logic_reset | 0 or less | 0.0 |  |  |  | logic |
+| flow_violations | 0 or less | 0.0 |  |  |  | logic |
+| flow_slack_slow | 0 ns or more | 0.5442 ns |  |  |  | logic |
+| flow_slack_fast | 0 ns or more | 0.0805 ns |  |  |  | logic |
+| trim code kept by the search | codes 1 to 6 wanted | 1 | 7 | 7 | 0 | transistors, extracted slices |
+
 <!-- results table: end -->
+
+The power and model-agreement rows are not met, the trim search ends at code 7 at the slow corners and at code 0 at ff_hot, and the planted thick-oxide mixer fault is no longer caught. These and the other open items are listed with their figures and reasons in `signoff/pending`, so the sign-off ends in SIGNOFF OPEN. The datasheet gives the same table with its notes.
 
 ## Getting started
 
@@ -106,30 +135,7 @@ Without a phase_codes line the file must hold all 32 bank codes and all 32 phase
 
 The phase bench prints three model figures. `model_rms_phase_err_deg` is the RMS over the 32 codes of the phase error about its mean, against steps of 11.25 degrees, and `model_rms_amp_err_db` is the RMS of the magnitude in dB about its mean. `model_agreement_deg` is the largest difference between the model and the transistors over phase codes 0 to 7, with both sets relative to their own mean. The model rows are judged in the nominal run of each corner, and mismatch samples leave the model out, because no row reads it there.
 
-The figures below are model figures, printed by `signoff sim signoff/beam.toml phase --corner tt,ss_cold --samples 0 -j 2`, on the extracted slice at this landing. The search kept trim code 0 at both corners. The transistor figures of the same run are given beside them.
-
-| Figure | Limit | tt | ss_cold |
-|---|---|---|---|
-| model RMS phase error, 32 codes | 3.0 deg or less | 1.87 deg | 2.22 deg |
-| model RMS amplitude error, 32 codes | 0.5 dB or less | 0.08 dB | 0.05 dB |
-| model against transistors, largest difference over codes 0 to 7 | 1.5 deg or less | 1.19 deg (code 1) | 2.27 deg (code 0), missed |
-| transistors: RMS phase error, RMS amplitude error, gain | | 2.23 deg, 0.07 dB, -6.67 dB | 2.18 deg, 0.12 dB, -7.73 dB |
-| R_on and C_BB from the mixer run | | 5.99 ohm, 6.62 pF | 6.75 ohm, 7.28 pF |
-
-Phase of each code relative to the mean of the eight, in degrees:
-
-| Code | Bank | tt model | tt transistors | ss_cold model | ss_cold transistors |
-|---|---|---|---|---|---|
-| 0 | 0 | -37.00 | -36.21 | -36.52 | -38.79 |
-| 1 | 2 | -29.05 | -30.24 | -29.30 | -29.97 |
-| 2 | 6 | -17.56 | -17.97 | -17.92 | -17.29 |
-| 3 | 12 | -4.90 | -4.74 | -5.00 | -3.83 |
-| 4 | 19 | 6.59 | 6.93 | 6.87 | 7.57 |
-| 5 | 25 | 18.16 | 18.51 | 18.56 | 18.63 |
-| 6 | 29 | 28.22 | 28.25 | 28.39 | 28.22 |
-| 7 | 31 | 35.13 | 35.03 | 34.48 | 34.48 |
-
-The quadrants of the model are exact copies, so its 32-code phase error equals the error of one quadrant. The agreement row misses at ss_cold, where the transistors' quadrant is not symmetric about its middle and the model's is. At ss_hot the same command printed 1.20 deg (code 3), with a model RMS phase error of 2.59 deg and amplitude error of 0.06 dB. ff_hot has not been run through signoff since the buses of the characterisation were held at 0 V, and a model rerun on the transistor sweep of the previous run read 0.55 deg there. The attempts are in the Model section of [doc/failures.rst](doc/failures.rst).
+The model's rows at each corner are in the results table above. The phase bench's log (`command.log` of each corner's run folder) holds a table of the eight codes with the model's and the transistors' phase about their mean. In run A the model agrees within 1.70 to 1.82 degrees at every corner, with the largest difference at code 0 each time: the transistors' code 0 sits further from the middle of the quadrant than the model's, so the agreement row stays on the pending list. With the first drawn slice the row missed at ss_cold alone (2.27 degrees), and the three attempts of Design failures, Model, were made on that slice. The model's phase error at 1 MHz, the low end of the IF band, is printed beside the one at f_LO/32 (`model_rms_phase_err_1mhz_deg`).
 
 The mixer run and the slice characterisation add about 50 s of CPU to each phase run (47 and 49 s at tt and ss_cold), or about 3.5 CPU minutes over the four nominal phase runs of a sign-off. You can run the model on its own:
 
@@ -144,7 +150,7 @@ The null bench (`benches/null.tcl`) sums the outputs of two model elements as ph
 
 The draw reaches the figure through the mixer switch and one slice, whose weights the model applies to all eight slices of the element. The clock path and the other seven slices carry no draw of their own in this bench. The quadrants of the model are exact copies, so the null comes from the difference between the two elements at code 0 alone. In the nominal run of a corner both elements are nominal and cancel to within the resolution of the model's output (about one part in a million), so the bench prints its ceiling of 120 dB and says so. The row reads only its samples, so sign-off never runs that case, but `signoff sim signoff/beam.toml null --samples 0` does.
 
-The figures below are model figures from the extracted slice and the mixer schematic, printed by `signoff run signoff/beam.toml` in `bash .ci/run` on a clean clone of this landing. The difference of the sample's output from the nominal one at code 0 is given beside each depth.
+The figures below are model figures from the extracted first drawn slice and the mixer schematic, printed by the clean-clone sign-off of the previous landing; the null depths of the ratio-exact slice in run A, 48.2 to 65.8 dB, are in the results table. The difference of the sample's output from the nominal one at code 0 is given beside each depth.
 
 | Corner | Sample 1 | Sample 2 | Sample 3 | Met (25 dB or more) |
 |---|---|---|---|---|
@@ -167,7 +173,7 @@ The element compresses as the RF node swings, and the model holds this as one Ra
 
 The P1dB finder takes the gain at the lowest level as the small-signal gain and interpolates linearly to the first level at which the gain is 1 dB lower. The run leaves three parameter files in its folder: `beam_model_CORNER.txt` in band with the fit, `beam_model_CORNER_sweep.txt` at 300 MHz with the fit, and `beam_model_CORNER_linear.txt` without compression.
 
-The figures below were printed by `signoff run signoff/beam.toml` in `bash .ci/run` on a clean clone of this landing, on the schematic blocks with the extracted slices. At ss_cold and ss_hot the gain rises by up to 0.10 dB between -6 and 10 dBm before it compresses, so the sweep there is monotonic only above 10 dBm. The gain is referred to the source amplitude:
+The figures below were printed by the clean-clone sign-off of the previous landing, with the first drawn slice, and have not been rewritten for the ratio-exact slice; the P1dB of every corner in run A, 3.44 to 6.86 dBm in band, is in the results table. At ss_cold and ss_hot the gain rises by up to 0.10 dB between -6 and 10 dBm before it compresses, so the sweep there is monotonic only above 10 dBm. The gain is referred to the source amplitude:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -231,20 +237,12 @@ The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the fi
 
 ### Cost
 
-`bash .ci/run` (CI=true, empty HOME) on a clean clone of this landing took 56.1 minutes of wall time and 180.2 CPU minutes (179.2 user and 1.0 system, `time`) on 8 cores, with `make check` running at most four benches at a time. That is over the 150 CPU minutes that a 2-core CI machine allows, and it stands in `signoff/pending` as `cpu_budget`. The machine's speed moved during the work: the first S11 deck at tt took 17.7 s of CPU alone at the start and 31.5 s alone right after this sign-off (Design failures). Wall time of each run in this sign-off, from the times of its run folder's files, with one ngspice per run:
+Run A, `bash .ci/run` (CI=true, empty HOME) on a clean clone of this landing with nothing else running, took 52.9 minutes of wall time and 167.2 CPU minutes (166.7 user and 0.5 system, `time`) on 8 cores, with `make check` running at most four benches at a time. That is over the 150 CPU minutes that a 2-core CI machine allows, and it stands in `signoff/pending` as `cpu_budget`. The previous landing took 180.2 CPU minutes. Two changes pulled in opposite directions:
 
-| Bench | Element time per run | tt | ss_cold | ss_hot | ff_hot | Mismatch samples |
-|---|---|---|---|---|---|---|
-| function | 34.2 ns | 167 s | 172 s | 148 s | 185 s | |
-| startup | 3 x 8 ns | 102 s | 85 s | 89 s | 104 s | |
-| match | 8 x 6.2 ns, the decks of each S11 pair one after the other | 249 s | 351 s | 223 s | 259 s | |
-| phase | 6 x 6.2 + 118.7 + 31.7 ns, mixer run, slice characterisation and model (samples without the gain run) | 917 s | 904 s | 774 s | 970 s | 789 to 814 s at tt |
-| noise | 31.7 ns, four .noise decks and an .ac of one slice | 130 s | 114 s | 104 s | 137 s | |
-| compress | 47.0 ns, mixer run, characterisation of bank code 0, fit and model | 230 s | 246 s | 187 s | 176 s | |
-| null | two mixer runs and two characterisations of bank code 0, model | | | | | 6 to 12 s, three at every corner |
-| logic, flow | Icarus; OpenROAD flow on two threads | 0 s; 85 s | | | | |
+- The idle load's gates now follow the element's own phase lines instead of a second divider and phase generator. At tt the function deck took 110.9 s of ngspice analysis time against 139.3 s, and one S11 deck 17.9 s against 22.9 s (schematic slice, the same decks run before and after).
+- The S11 pair now reads one LO period from 9 ns instead of four from 4.5 ns, and the sweep and gain run read from 8 ns instead of 5 ns, so the match and phase benches simulate about 13% more element time.
 
-The faults check took 858 s: the swapped phases rerun the function bench at tt, the thick-oxide mixer reruns the compress bench at every corner, and the logic fault reruns the logic bench. The slice configuration took 47 s for its spec and 8 s for its layout fault.
+The phase bench is the longest, with a trim search, the eight-code sweep, the gain run, a slice characterisation and the model in each nominal run, and a trim search and sweep in each of its three mismatch samples.
 
 The null and compress benches characterise only bank code 0, the bank of the phase codes that they read, in six LO periods instead of the 99 of all 32 codes. The characterisation of bank code 0 is the same in both decks: all eight of its measurements in `model_slice.log` printed identically at tt and ss_hot, so the largest relative difference of v_ca, v_cb, C_s, phase and amplitude is 0. The short deck took 3.0 and 2.8 s of ngspice time at tt and ss_hot, against 45.5 and 41.9 s for all 32 codes. The table below gives the CPU (user plus system, `time`) of one command before and after the change, at tt, with the extracted slice, on 8 cores shared with two other sessions. The figures printed by each pair are identical.
 
