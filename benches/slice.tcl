@@ -83,25 +83,6 @@ proc slicebench::move_time {index} {
     return [expr {$lorst_off + ($lead + $index * $periods) / $f_lo}]
 }
 
-# PWL points of one static line that follows a bit of the codes
-proc slicebench::static_points {bit complement vdd banks} {
-    set points {}
-    set last ""
-    set index 0
-    foreach bank $banks {
-        set level [expr {((($bank >> $bit) & 1) ^ $complement) ? $vdd : 0}]
-        if {$index == 0} {
-            lappend points 0 $level
-        } elseif {$level ne $last} {
-            set time [move_time $index]
-            lappend points $time $last [expr {$time + 20e-12}] $level
-        }
-        set last $level
-        incr index
-    }
-    return $points
-}
-
 # transient deck of the slice and its 0 V twin, clocked as in the element
 # The divider and phase generator run from the element's LO sources, each
 # phase line carries the element's wire and the gates of the mixer switch and
@@ -162,9 +143,9 @@ proc slicebench::deck {header netlist banks own vdd} {
 
     lappend lines "" "* bank code, trim and quadrant lines"
     for {set bit 0} {$bit < 5} {incr bit} {
-        lappend lines [slicechar::pwl va$bit a${bit}source [static_points $bit 0 $vdd $banks]] \
+        lappend lines [slicechar::pwl va$bit a${bit}source [slicechar::static_points $bit 0 $vdd $banks slicebench::move_time]] \
             "ra$bit a${bit}source a$bit 1k" \
-            [slicechar::pwl vab$bit ab${bit}source [static_points $bit 1 $vdd $banks]] \
+            [slicechar::pwl vab$bit ab${bit}source [slicechar::static_points $bit 1 $vdd $banks slicebench::move_time]] \
             "rab$bit ab${bit}source ab$bit 1k"
     }
     set trim $::slicechar::trim

@@ -171,11 +171,16 @@ proc slicechar::clock_points {step count vdd} {
     return $points
 }
 
-# PWL points of one static line that follows a bit of the code
-# Lines change in the middle of the z step ahead of the code's first
-# period, while every node is being emptied.
-proc slicechar::static_points {bit complement vdd banks} {
+# middle of the z step ahead of the first period of the code at this place
+proc slicechar::move_centre {index} {
     variable quarter
+    return [expr {[phase_start [first_period $index] 0] - $quarter / 2.0}]
+}
+
+# PWL points of one static line that follows a bit of the code
+# Each line changes in one edge centred on the time that centre gives for the
+# code's place in the run, by default while every node is being emptied.
+proc slicechar::static_points {bit complement vdd banks {centre slicechar::move_centre}} {
     variable edge
     set points {}
     set last ""
@@ -185,7 +190,7 @@ proc slicechar::static_points {bit complement vdd banks} {
         if {$index == 0} {
             lappend points 0 $level
         } elseif {$level ne $last} {
-            set middle [expr {[phase_start [first_period $index] 0] - $quarter / 2.0}]
+            set middle [{*}$centre $index]
             lappend points [expr {$middle - $edge / 2.0}] $last [expr {$middle + $edge / 2.0}] $level
         }
         set last $level

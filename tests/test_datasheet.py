@@ -7,36 +7,12 @@ import tempfile
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "doc"))
 import plot_datasheet as plot  # noqa: E402
+from harness import expect_equal, expect_near, expect_raises, finish  # noqa: E402
 
-passed = 0
-failed = 0
-
-
-def report(ok, name, detail):
-    global passed, failed
-    if ok:
-        passed += 1
-        print(f"pass: {name}")
-    else:
-        failed += 1
-        print(f"FAIL: {name} ({detail})")
-
-
-def expect_near(name, value, wanted, tolerance):
-    report(abs(value - wanted) <= tolerance, name, f"got {value}, want {wanted} within {tolerance}")
-
-
-def expect_equal(name, value, wanted):
-    report(value == wanted, name, f"got {value!r}, want {wanted!r}")
 
 
 def expect_error(name, action):
-    try:
-        result = action()
-    except plot.TableError:
-        report(True, name, "")
-    else:
-        report(False, name, f"no error, returned {result!r}")
+    expect_raises(name, action, plot.TableError)
 
 
 def case(name):
@@ -112,5 +88,4 @@ with tempfile.TemporaryDirectory() as scratch:
     (run / "spec" / "match" / "tt" / "command.log").write_text(case("datasheet_phase.log"))
     expect_error("model parameter file without the compiled model", lambda: plot.collect(run))
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()

@@ -8,32 +8,12 @@ HERE = pathlib.Path(__file__).resolve().parent
 CASES = HERE / "cases"
 sys.path.insert(0, str(HERE.parent / "doc"))
 import results_table as results  # noqa: E402
+from harness import expect_equal, expect_raises, finish  # noqa: E402
 
-passed = 0
-failed = 0
-
-
-def report(ok, name, detail):
-    global passed, failed
-    if ok:
-        passed += 1
-        print(f"pass: {name}")
-    else:
-        failed += 1
-        print(f"FAIL: {name} ({detail})")
-
-
-def expect_equal(name, value, wanted):
-    report(value == wanted, name, f"got {value!r}, want {wanted!r}")
 
 
 def expect_error(name, action):
-    try:
-        action()
-    except (ValueError, OSError, KeyError):
-        report(True, name, "")
-        return
-    report(False, name, "no error")
+    expect_raises(name, action, (ValueError, OSError, KeyError))
 
 
 def run_folder(root, codes):
@@ -106,5 +86,4 @@ expect_equal("block replaced", new, "intro\n<!-- results table: begin -->\n\nnew
 expect_error("no block", lambda: results.replace_between("intro\n", "x", results.BEGIN, results.END, "readme"))
 expect_error("two blocks", lambda: results.replace_between(text + text, "x", results.BEGIN, results.END, "readme"))
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+finish()
