@@ -100,7 +100,7 @@ The 111 unit capacitors sit in an array of 11 by 11 cells inside a ring of dummi
 
 `signoff run signoff/slice.toml` judges the drawn slice alone: DRC, LVS, the extracted netlist and the RMS phase error of its own weights. Its bench (`benches/slice.tcl`) runs the extracted slice beside a 0 V twin, fed through 50 ohm onto a held capacitance, and clocks it as the element does: the divider runs from the element's LO sources, the phase generator drives the four phase lines, and each line carries the gates of the mixer switch and of the slices that are not simulated, with 60 fF of wire. The buses carry the summing wires, the idle load and 300 fF each, as in the element benches. It reads the eight bank codes of one quadrant from `benches/beam_codemap.inc`, each in the last of its four LO periods, turns the alpha side back by the 2.8 degrees that the map assumes at f_LO/32, and prints the fixed part of each side, the capacitance of na and nb with every switch open, in fF and in units of the corner's own unit capacitor.
 
-Its eight code phases were compared once with the element's at ss_hot, each about its own mean (`signoff sim signoff/slice.toml slice --corner ss_hot` against the phase bench of the sign-off in `make check`, both on the extracted slice). The slice alone spans 74.1 degrees from code 0 to code 7 and the element 78.3 degrees, so the slice bench reads code 0 2.47 degrees and code 7 1.71 degrees inside the element's, with 1.30 degrees RMS over the eight codes. Both read 1.75 and 1.76 degrees RMS against the ideal steps. The slice bench therefore judges the slice's own weights, and the element's rows are judged by the element.
+Its eight code phases were compared once with the element's at ss_hot, each about its own mean (`signoff sim signoff/slice.toml slice --corner ss_hot` against the phase bench of run A, both on the extracted slice). The slice alone spans 74.1 degrees from code 0 to code 7 and the element 78.3 degrees, so the slice bench reads code 0 2.47 degrees and code 7 1.71 degrees inside the element's, with 1.30 degrees RMS over the eight codes. Both read 1.75 and 1.76 degrees RMS against the ideal steps. The slice bench therefore judges the slice's own weights, and the element's rows are judged by the element.
 
 ## Model
 
