@@ -14,7 +14,6 @@ namespace eval slicebench {
     variable lorst_off 2.023e-9
     variable lead 6
     variable periods 4
-    variable skew [expr {90.0 / 32.0}]
 }
 source [file join $root tcl codemap.tcl]
 
@@ -280,14 +279,13 @@ proc slicebench::main {} {
     }
     set values [slicechar::read_measurements $log $names]
 
-    # phase of every code with the delay that the map assumes, against the
-    # ideal steps, both about their mean
+    # phase of every code against the ideal steps, both about their mean
     set phases {}
     set ideal {}
     for {set code 0} {$code < 8} {incr code} {
         set v_ca [expr {[dict get $values vca$code] - [dict get $values zca$code]}]
         set v_cb [expr {[dict get $values vcb$code] - [dict get $values zcb$code]}]
-        set phase [turned_phase $v_ca $v_cb $slicebench::skew]
+        set phase [side_phase $v_ca $v_cb]
         lappend phases $phase
         lappend ideal [expr {5.625 + 11.25 * $code}]
         puts [format "phase_code%d_deg = %.3f" $code $phase]

@@ -150,7 +150,7 @@ The plan of the element was reviewed before design work by reviewers who had no 
    * - 28
      - At ss_hot the side of a slice that carries the bank settles to about 55% through s, and ca and cb keep 23 to 27% of the dumped voltage after z, so both quadrant ends of the slice alone move inward (13.1 and 76.7 degrees) and the slice row reads 4.02 degrees.
      - high
-     - The first fix tried, emptying ca and cb at 36 um with xmra and xmrb at 14 um, met the slice row (2.96 degrees) but cost the element 1.2 dB of gain at ss_hot and was taken back (Design failures, "Quadrant ends of the drawn slice at ss_hot"). The residue on ca and cb was not what compressed the element's quadrant, and the quarter-period delay between the sides of a bus narrows the quadrant rather than widening it. The ratio-exact slice of row 30 fixed the cause.
+     - The first fix tried, emptying ca and cb at 36 um with xmra and xmrb at 14 um, met the slice row (2.96 degrees) but cost the element 1.2 dB of gain at ss_hot and was taken back (Design failures, "Quadrant ends of the drawn slice at ss_hot"). The residue on ca and cb was not what compressed the element's quadrant. The ratio-exact slice of row 30 fixed the cause.
      - ``slice`` bench of signoff/slice.toml at every corner and at the nine crossed corners (``make crossed-slice``), and the ``phase`` bench of the element.
    * - 29
      - At sf_cold_hv (sf, 1.32 V, -40 C), a crossing that the supply and temperature ranges allow but no locked corner holds, the gap between neighbouring phases was 1.08 ps, because the clock buffers deliver the end of a phase through their NMOS and the start of the next through their PMOS.
@@ -175,7 +175,7 @@ The plan of the element was reviewed before design work by reviewers who had no 
    * - 33
      - The drawn-slice bench clocked the slice with ideal 30 ps pulses into one copy of the final stage, gave each bus a private 300 fF and read phase at 90 degrees while the map assumes 87.19, so it read 3.78 degrees against the element's 2.94.
      - medium
-     - The slice bench runs the divider from the element's LO sources and the phase generator into lines loaded as in the element, loads the buses with the summing wires, the idle load and the next stage, and turns the alpha side back by the map's 2.8 degrees. Its eight code phases were compared once with the element's at ss_hot (README, Slice layout).
+     - The slice bench runs the divider from the element's LO sources and the phase generator into lines loaded as in the element, loads the buses with the summing wires, the idle load and the next stage, and puts the two sides at 90 degrees as the map does (row 43). Its eight code phases were compared once with the element's at ss_hot (README, Slice layout).
      - ``slice`` bench of signoff/slice.toml.
    * - 34
      - Code 0 of the sweep was read 1.6 ns after the clocks ran, with a 1.1 ns baseband time constant, and the S11 window from 4.5 ns read Re(Z_in) 2.5 ohm low.
@@ -195,7 +195,7 @@ The plan of the element was reviewed before design work by reviewers who had no 
    * - 37
      - The code map held at one IF, with the 2.8 degree turn of f_LO/32 built in.
      - medium
-     - The map is chosen for the least error over the corners at both ends of the band from 1 MHz to f_LO/32 (1.47 degrees at the worst corner and IF in the characterisation), and the phase bench prints the model's error at 1 MHz beside the one at f_LO/32.
+     - The map was chosen at both ends of the band from 1 MHz to f_LO/32. The turn itself does not exist in the element (row 43), so the weights and the map hold over the whole band, and the phase bench prints the model's error at 1 MHz beside the one at f_LO/32.
      - ``phase`` bench (``model_rms_phase_err_1mhz_deg``); ``make low-if``, which runs codes 0 and 7 on transistors with the RF at f_LO against the model at 1 MHz.
    * - 38
      - Per-bit sampling alone moves the end compression from s to r, because the side with the bank shares its charge with its 3/4 capacitor through the steering switches and the r switch in series.
@@ -210,7 +210,7 @@ The plan of the element was reviewed before design work by reviewers who had no 
    * - 40
      - The phase budget booked the map without the turn of f_LO/32.
      - high
-     - The map is chosen with the turn, at both ends of the IF band.
+     - The map was chosen with the turn for one landing. The element has no such turn (row 43), so the budget without it stands.
      - ``phase`` bench at every corner.
    * - 41
      - A conductance compare still lands at the ends while the trim step is smaller than the corner spread of the pin's conductance.
@@ -222,3 +222,8 @@ The plan of the element was reviewed before design work by reviewers who had no 
      - high
      - The gap stays open loop; the phase generator is unchanged here.
      - ``phases`` bench at every corner.
+   * - 43
+     - The model and the code map turned the alpha side back by the quarter-period delay between the paths (87.19 degrees at f_LO/32), while the alpha side's slice both samples and dumps a quarter period after the 1-alpha side's, so the delay cancels on the bus. The transistors' quadrant spans 79.29 degrees at f_LO/32 and 79.07 degrees at a low IF at tt, and the model missed its agreement row by 1.70 to 1.82 degrees at every corner.
+     - high
+     - The model and the map generator put the sides at 90 degrees, and the map was chosen again (codes 0 3 7 12 19 24 28 31). With the sign-off's parameter files the model agrees within 0.34 to 0.69 degrees (Design failures, "Quarter-period turn that the element does not have").
+     - ``phase`` bench at every corner (``model_agreement_deg``); ``make low-if``; the model tests, which hold the quadrant of an ideal file at 78.75 degrees at f_LO/32 and at 1 MHz.

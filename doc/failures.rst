@@ -221,7 +221,7 @@ CPU time that moved with the machine
    The same S11 deck (the first search step at tt) took 17.7 s of CPU alone on the idle machine at the start of the session and 31.5 s alone on the idle machine right after the last sign-off, and 26 to 30 s inside both of the last two sign-offs. The CPU minutes of ``make check`` therefore move by more than any change of the benches in between: 155.6 minutes at the start of the session (before the noise bench's gain run and the short characterisations) and 180.2 minutes at the end. At the speed measured first, the last sign-off would have taken about 100 CPU minutes. The budget is judged on the measured figure, so it stays open.
 
 Code map from the slice alone
-   A map chosen from the slice's own weights left 3.10 degrees RMS at ss_hot in the element, with the alpha end of the quadrant 2.6 degrees shorter than the slice alone predicted. The alpha side of a bus comes from the path that the mixer samples a quarter of an LO period later, which turns it back by 2.8 degrees at f_LO/32. The generator now includes that delay, and the element reads 2.96 degrees at ss_hot.
+   A map chosen from the slice's own weights left 3.10 degrees RMS at ss_hot in the element, with the alpha end of the quadrant 2.6 degrees shorter than the slice alone predicted. The alpha side of a bus comes from the path that the mixer samples a quarter of an LO period later, which was taken to turn it back by 2.8 degrees at f_LO/32, and the generator included that delay, after which the element read 2.96 degrees at ss_hot. The short alpha end came from the shared switch of the first drawn slice, and the delay does not exist in the element (Model, "Quarter-period turn that the element does not have"), so the generator now chooses the map from the slice's own weights again.
 
 Compression
 -----------
@@ -277,4 +277,18 @@ Alpha side scaled in the model
    ======= ===== ===== ===== ===== ===== =====
 
    A share of the 1-alpha side added to the alpha side reads 1.48, 2.60, 1.10 and 0.63 degrees at +1%, and 1.02, 2.05, 1.26 and 0.87 at -1%, and 1.29, 1.77, 1.50 and 1.14 at -2%, so it never brings ss_cold within the row. At ss_cold the transistors behave as if the alpha side carried 9 to 12% more than the slice characterisation gives, and at tt at most 7% more, so no correction of the model's own terms meets 1.5 degrees at every corner. The difference lies between the slice characterised alone and the slice in the element at ss_cold, and it has not been found. Three attempts are recorded for this row.
+
+Quarter-period turn that the element does not have
+   With the ratio-exact slice, the model missed its agreement row by about the same amount at every corner (1.77, 1.82, 1.70 and 1.78 degrees at tt, ss_cold, ss_hot and ff_hot in the clean-clone sign-off of the last landing), and its differences grew in a straight line from code 0 to code 7. The transistors' quadrant spanned 79.29 degrees at tt with the IF at f_LO/32 and 79.07 degrees with the RF at f_LO in four phases (``make low-if``), so it does not depend on the IF, while the model's spanned 76.11 and 78.59 degrees. The alpha side of a bus comes from the next path, whose slice samples it a quarter of an LO period after the 1-alpha side's slice samples its own path, and dumps it a quarter period after the other dumps. The bus adds each side's packets at the time they are dumped, so the sampling delay cancels against the dump delay, and the sides meet at exactly 90 degrees at every IF. The model's equations rerun on that sign-off's parameter files against its transistor codes read the largest difference below:
+
+   ======= ========================= ============ ===========================
+   Corner  turned back by the delay  no turn      turned on by the delay
+   ======= ========================= ============ ===========================
+   tt      1.76                      0.34         1.24
+   ss_cold 1.80                      0.45         1.49
+   ss_hot  1.68                      0.69         1.59
+   ff_hot  1.77                      0.35         1.33
+   ======= ========================= ============ ===========================
+
+   The model and the code map generator now put the sides at 90 degrees, and the map was chosen again from the committed characterisations (codes 0 3 7 12 19 24 28 31, 1.28 degrees RMS at the worst corner, against 1.47 with the turn). The phase bench at ss_hot with the new map (``signoff sim signoff/beam.toml phase --corner ss_hot --samples 0``, extracted slices) reads 1.02 degrees RMS against 1.76, the model agrees within 0.44 degrees, and the gain stays at -8.485 dB.
 

@@ -113,15 +113,16 @@ module beam_model;
         return cx_scale(switched, rapp(rf_node(c_s)) * 2.0 * $sqrt(2.0) / PI);
     endfunction
 
-    // slice weights and the quarter-period delay between the sides of a bus
+    // slice weights, the alpha side a quarter of the LO ahead
     // The weights are read in the last of three periods with the input held, so
     // they include the charge that the bank carries from one period to the next.
+    // The alpha side of a bus comes from the next path, which is sampled a
+    // quarter of an LO period later and also dumped a quarter period later, so
+    // the two sides meet at exactly 90 degrees at every IF.
     function automatic complex_t v_packets(input int bank);
-        real skew;
         complex_t rest, alpha;
-        skew = 2.0 * PI * f_if / (PATHS * f_lo);
         rest = cx(v_rest[bank] / input_level, 0.0);
-        alpha = cx_scale(cx_turn(PI / 2.0 - skew), v_alpha[bank] / input_level);
+        alpha = cx_scale(cx_turn(PI / 2.0), v_alpha[bank] / input_level);
         return cx_mul(v_path(c_sampled[bank]), cx_add(rest, alpha));
     endfunction
 

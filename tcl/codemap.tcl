@@ -30,36 +30,12 @@ proc read_characterisation {path} {
     return $phases
 }
 
-# phase of every bank code at the output, from the redistributed voltages
-# The alpha side of path k is summed with the 1-alpha side of path k+1, which
-# the mixer samples a quarter of an LO period later. At the IF of the phase
-# measurement that delay turns the alpha-side vector back by skew degrees,
-# so a code that is all alpha reads 90 - skew.
-proc output_phases {path skew} {
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set phases [dict create]
-    foreach line $lines {
-        set fields [split [string trim $line] ,]
-        if {![string is integer -strict [lindex $fields 0]]} {
-            continue
-        }
-        lassign $fields code v_ca v_cb
-        if {![string is double -strict $v_ca] || ![string is double -strict $v_cb]} {
-            error "gen_codemap: $path: code $code has no voltages"
-        }
-        dict set phases $code [turned_phase $v_ca $v_cb $skew]
-    }
-    if {[dict size $phases] != 32} {
-        error "gen_codemap: $path holds [dict size $phases] codes, not 32"
-    }
-    return $phases
-}
-
 # output phase of one code from its two 3/4 capacitor voltages
-proc turned_phase {v_ca v_cb skew} {
-    foreach value [list $v_ca $v_cb $skew] {
+# The alpha side of a bus comes from the next path, which is sampled and also
+# dumped a quarter of an LO period later, so the two sides meet at 90 degrees
+# at every IF.
+proc side_phase {v_ca v_cb} {
+    foreach value [list $v_ca $v_cb] {
         if {![string is double -strict $value] || [string match -nocase *n* $value]} {
             error "gen_codemap: '$value' is not a number"
         }
@@ -67,8 +43,7 @@ proc turned_phase {v_ca v_cb skew} {
     if {$v_ca == 0.0 && $v_cb == 0.0} {
         error "gen_codemap: both 3/4 capacitors are empty, so the phase is undefined"
     }
-    set radians [expr {$skew * acos(-1.0) / 180.0}]
-    return [expr {atan2($v_ca * cos($radians), $v_cb + $v_ca * sin($radians)) * 180.0 / acos(-1.0)}]
+    return [expr {atan2($v_ca, $v_cb) * 180.0 / acos(-1.0)}]
 }
 
 # pick the code nearest each target

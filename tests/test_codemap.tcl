@@ -44,30 +44,15 @@ foreach order {{first second} {second first}} {
 }
 expect_error "no corner to choose from" {choose_map_corners [dict create]}
 
-# output phases with the interleaving delay
-set skewed [output_phases [file join $cases slice_ideal_f2.csv] 2.8125]
-set plain [output_phases [file join $cases slice_ideal_f2.csv] 0.0]
-expect_near "output phase without delay equals the characterised phase" [dict get $plain 31] [dict get $phases 31] 1e-6
-set channel [open [file join $cases slice_ideal_f2.csv]]
-foreach line [split [read $channel] \n] {
-    set fields [split $line ,]
-    if {[lindex $fields 0] eq "31"} { lassign $fields - v_ca v_cb }
-}
-close $channel
+# phase of one code from its two sides
 set pi [expr {acos(-1.0)}]
-set delay [expr {2.8125 * $pi / 180.0}]
-expect_near "delay turns the alpha side back" [dict get $skewed 31] [expr {atan2($v_ca * cos($delay), $v_cb + $v_ca * sin($delay)) * 180.0 / $pi}] 1e-9
-report [expr {[dict get $skewed 31] < [dict get $plain 31] - 1.0 && abs([dict get $skewed 0] - [dict get $plain 0]) < 1.0}] "delay compresses the alpha end more than the other" "[dict get $skewed 31] and [dict get $skewed 0]"
-expect_error "output phases of a cut table" {output_phases [file join $cases slice_cut.csv] 2.8125}
-
-# phase of one code with the delay
-expect_near "equal sides without delay" [turned_phase 0.02 0.02 0.0] 45.0 1e-9
-expect_near "alpha side alone reads 90 less the delay" [turned_phase 0.02 0.0 2.8125] [expr {90.0 - 2.8125}] 1e-9
-expect_near "1-alpha side alone is not turned" [turned_phase 0.0 0.02 2.8125] 0.0 1e-9
-expect_near "sides swapped" [turned_phase 0.01 0.03 0.0] [expr {atan2(0.01, 0.03) * 180.0 / $pi}] 1e-9
-expect_near "sides swapped, other order" [turned_phase 0.03 0.01 0.0] [expr {atan2(0.03, 0.01) * 180.0 / $pi}] 1e-9
-expect_error "both sides empty" {turned_phase 0.0 0.0 2.8125}
-expect_error "garbled voltage" {turned_phase 0.01x 0.02 2.8125}
+expect_near "equal sides" [side_phase 0.02 0.02] 45.0 1e-9
+expect_near "alpha side alone reads 90" [side_phase 0.02 0.0] 90.0 1e-9
+expect_near "1-alpha side alone reads 0" [side_phase 0.0 0.02] 0.0 1e-9
+expect_near "sides unequal" [side_phase 0.01 0.03] [expr {atan2(0.01, 0.03) * 180.0 / $pi}] 1e-9
+expect_near "sides unequal, other order" [side_phase 0.03 0.01] [expr {atan2(0.03, 0.01) * 180.0 / $pi}] 1e-9
+expect_error "both sides empty" {side_phase 0.0 0.0}
+expect_error "garbled voltage" {side_phase 0.01x 0.02}
 
 expect_error "characterisation with 20 codes" {read_characterisation [file join $cases slice_cut.csv]}
 expect_error "missing characterisation" {read_characterisation [file join $cases no_such_slice.csv]}

@@ -336,9 +336,10 @@ expect_equal "null file runs its codes" [llength [model::run $binary $path]] 2
 
 
 # parameter file moved to the low end of the IF band
-# Only the IF line changes. The quarter-period turn of the alpha side falls
-# from 2.8125 to 0.0375 deg, so the quadrant from code 0 to code 7 widens by
-# less than that difference and by more than half of it.
+# Only the IF line changes. The two sides meet at 90 deg at every IF and every
+# bank of the ideal file samples the same capacitance, so the quadrant from
+# code 0 to code 7 keeps its width. A turn of the alpha side by the
+# quarter-period delay would narrow it by 2.8 deg at f_LO/32.
 puts "parameter file at another IF"
 set ideal_path [file join $cases model_ideal.txt]
 set low_path [model::at_if $ideal_path 1e6 [file join $folder model_low_if.txt]]
@@ -360,7 +361,8 @@ set low [model::run $binary $low_path]
 set widening [expr {[measure::wrap_deg [expr {[lindex $low 7 0] - [lindex $low 0 0]}]]
     - [measure::wrap_deg [expr {[lindex $high 7 0] - [lindex $high 0 0]}]]}]
 puts [format "quadrant widened by %.3f deg at 1 MHz" $widening]
-report [expr {$widening > 0.5 * 2.775 && $widening < 2.775}] "quadrant widens at the low IF" "widened by $widening deg"
+expect_near "quadrant keeps its width at the low IF" $widening 0.0 0.01
+expect_near "quadrant spans seven steps" [measure::wrap_deg [expr {[lindex $high 7 0] - [lindex $high 0 0]}]] 78.75 1e-3
 expect_error "IF of zero" [list model::at_if $ideal_path 0 [file join $folder model_zero_if.txt]]
 expect_error "garbled IF" [list model::at_if $ideal_path 1e6x [file join $folder model_garbled_if.txt]]
 set channel [open [file join $folder model_no_if.txt] w]

@@ -98,7 +98,7 @@ The phases of neighbouring lines cross near half supply in the element (47% of v
 
 The 111 unit capacitors sit in an array of 11 by 11 cells inside a ring of dummies, whose two plates are both on vss, and the ten spare cells are dummies too. Every net of the array is symmetric about the centre cell, and ca and cb are mirror images of each other. Each unit has its own track in the channel beside its column, and the capacitor nets run to the switches on 0.2 um tracks at 1.5 um pitch, with bank and trim nets alternating to keep the bank bits apart. The switches form one row under the array: alpha-side switches on the left, their mirror images on the right and the trim switches in the middle. Every bank bit has its own sampling and emptying switch, so each side of a code charges and empties to the same fraction of bb however far the phase lets it settle. na and nb stay on one metal1 bar under their own switches, because every micron of track adds to the fixed part of each side, which the slice bench reads as 29.6 fF (1.48 units) at tt. The slice covers 16,796 um2 in sign-off.
 
-`signoff run signoff/slice.toml` judges the drawn slice alone: DRC, LVS, the extracted netlist and the RMS phase error of its own weights. Its bench (`benches/slice.tcl`) runs the extracted slice beside a 0 V twin, fed through 50 ohm onto a held capacitance, and clocks it as the element does: the divider runs from the element's LO sources, the phase generator drives the four phase lines, and each line carries the gates of the mixer switch and of the slices that are not simulated, with 60 fF of wire. The buses carry the summing wires, the idle load and 300 fF each, as in the element benches. It reads the eight bank codes of one quadrant from `benches/beam_codemap.inc`, each in the last of its four LO periods, turns the alpha side back by the 2.8 degrees that the map assumes at f_LO/32, and prints the fixed part of each side, the capacitance of na and nb with every switch open, in fF and in units of the corner's own unit capacitor.
+`signoff run signoff/slice.toml` judges the drawn slice alone: DRC, LVS, the extracted netlist and the RMS phase error of its own weights. Its bench (`benches/slice.tcl`) runs the extracted slice beside a 0 V twin, fed through 50 ohm onto a held capacitance, and clocks it as the element does: the divider runs from the element's LO sources, the phase generator drives the four phase lines, and each line carries the gates of the mixer switch and of the slices that are not simulated, with 60 fF of wire. The buses carry the summing wires, the idle load and 300 fF each, as in the element benches. It reads the eight bank codes of one quadrant from `benches/beam_codemap.inc`, each in the last of its four LO periods, takes each code's phase from the two sides at 90 degrees as the map does, and prints the fixed part of each side, the capacitance of na and nb with every switch open, in fF and in units of the corner's own unit capacitor.
 
 Its eight code phases were compared once with the element's at ss_hot, each about its own mean (`signoff sim signoff/slice.toml slice --corner ss_hot` against the phase bench of run A, both on the extracted slice). The slice alone spans 74.1 degrees from code 0 to code 7 and the element 78.3 degrees, so the slice bench reads code 0 2.47 degrees and code 7 1.71 degrees inside the element's, with 1.30 degrees RMS over the eight codes. Both read 1.75 and 1.76 degrees RMS against the ideal steps. The slice bench therefore judges the slice's own weights, and the element's rows are judged by the element.
 
@@ -112,7 +112,7 @@ The model follows the signal from the RF source to the buses:
 2. Seen from the RF node, the four paths are 2 Z_BB/pi^2 in series with R_on, in parallel with the harmonic shunt of 4.3 (R_s + R_on). The RF node is the source amplitude divided between R_s = 50 ohm and this input impedance.
 3. The baseband voltage of a path is 2 sqrt(2)/pi times the part of the RF node across 2 Z_BB/pi^2, times the Rapp factor 1/(1 + (A/A_sat)^2p)^(1/2p) of the RF node amplitude A.
 4. The slice weights its path by v_cb/v_in on the 1-alpha side and v_ca/v_in on the alpha side, as characterised at the same corner with the input held and every bus at 0 V. Each code is read in the last of three periods, so the weights include the charge that the bank carries from one period to the next, as it stands with a held input. The buses are held at 0 V because in the element each bus carries the packets of four elements, so a 3/4 capacitor leaves o near the bus level, not near its own. With a capacitor of its own on each bus, the residue that z leaves on the 3/4 capacitors favoured the small side of a code and narrowed the model's quadrant.
-5. The alpha side reaches its bus beside a path that the mixer sampled a quarter of an LO period apart, so it is turned by 90 - 90 f_IF/f_LO degrees against the 1-alpha side (87.19 degrees at f_LO/32), as in the code map.
+5. The alpha side of a bus comes from the next path, 90 degrees ahead in the LO. Its slice samples that path a quarter of an LO period later than the 1-alpha side's slice samples its own, and also dumps it a quarter period later, so the delay cancels and the two sides meet at exactly 90 degrees at every IF, as in the code map.
 6. The quadrant q turns both sides by 90 q degrees. Each bus averages the 16 packets of four elements in every period, of which this element gives two on each side, and the I- bus carries the inverted paths, so the differential I output is twice the I+ bus.
 
 The parameter file (`beam_model_CORNER.txt` in the phase run's folder) holds one field per line, with lines that start with # as comments:
@@ -261,7 +261,7 @@ These runs are too long for sign-off and are started by make targets from `bench
 |---|---|---|
 | make idle-check | four live elements on shared buses against one element with the idle load, at tt and ss_hot, code 0, trim 4, f_LO/64, read in two windows from 9 and 11 ns | 11.46 dB at tt (3.729 mV against 0.997 mV) and 11.30 dB at ss_hot, outside 12.0 +- 0.2 dB (extracted slices; `idle_equivalence` in the pending list); 11.97 dB at tt with schematic slices; 23 CPU minutes for both corners |
 | make mismatch-slow | the phase bench at ss_hot on three mismatch seeds | 3.23, 2.13 and 1.61 deg RMS (1.76 deg without mismatch), so the first seed misses 3.0 deg (`mismatch_slow` in the pending list); amplitude 0.33, 0.19 and 0.08 dB; trim code 7 in each; 31.7 CPU minutes with the nominal run, three at a time |
-| make codemap-char | the extracted slice at all four corners, all 32 bank codes, then the code map | end phases 5.64 and 83.97 deg at tt, 5.60 and 83.96 at ss_cold, 6.18 and 83.52 at ss_hot, 6.06 and 83.57 at ff_hot; map error 1.47 deg RMS at the worst corner and IF; 4.4 CPU minutes |
+| make codemap-char | the extracted slice at all four corners, all 32 bank codes, then the code map | end phases 5.64 and 83.97 deg at tt, 5.60 and 83.96 at ss_cold, 6.18 and 83.52 at ss_hot, 6.06 and 83.57 at ff_hot; map error 1.47 deg RMS at the worst corner and IF with the quarter-period turn that the generator then assumed, 1.28 deg from the same characterisations without it (`make codemap`); 4.4 CPU minutes |
 | make compress | the compress bench of the sign-off at every corner, two at a time | not rerun with the ratio-exact slice; with the first drawn slice: P1dB in band (model) 3.20, 7.55, 6.46 and 2.17 dBm at tt, ss_cold, ss_hot and ff_hot, fit residual 0.086 to 0.146 dB RMS, 3.8 to 5.1 CPU minutes per corner |
 | make mismatch-30 | the phase bench at tt on 30 mismatch seeds | not rerun with the ratio-exact slice; with the first drawn slice: 1.955 to 2.940 deg RMS (mean 2.261, standard deviation 0.220, worst at seed 12), amplitude 0.046 to 0.138 dB, trim code 0 in every sample, so every seed is within 3.0 deg; 62 minutes on 8 cores and 367 CPU minutes, with the 32-code run on the same machine |
 | make codes-32 | all 32 phase codes on transistors, one quadrant per transient, at every corner, and the model on the same parameters | not rerun with the ratio-exact slice; with the first drawn slice: RMS error about the mean 2.06, 2.27, 2.87 and 2.35 deg at tt, ss_cold, ss_hot and ff_hot, worst code 4.12, 4.98, 6.63 and 5.39 deg, amplitude 0.076, 0.122, 0.201 and 0.056 dB, quadrant steps 87.5 to 92.5 deg; model against transistors over the 32 codes 1.49, 2.33, 1.32 and 0.67 deg; 67 minutes and 140 CPU minutes |
