@@ -46,9 +46,10 @@ Bpower power_mw 0 v=-i(Vdd)*v(vdd)*1e3
 
 .control
 set wr_singlescale
-save v(bbip) v(bbin) v(power_mw)
+save v(bbip) v(bbin) v(power_mw) v(vdd) v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
 tran 5p 34.2n 5n
 let bb_i = v(bbip) - v(bbin)
 wrdata function_i.txt bb_i
+wrdata function_phases.txt v(vdd) v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3)
 .endc
 .end

@@ -18,3 +18,17 @@ foreach start $windows code {0 8} {
     puts [format "function: code %d amplitude %.3f mV phase %.2f deg" $code [expr {1e3 * [measure::magnitude $bin]}] [lindex $phases end]]
 }
 puts [format "quad_step_deg = %.3f" [measure::quad_step {*}$phases]]
+
+# shape of the element's own phase lines, two LO periods from 6 ns
+# The mixer switch conducts from about 0.4 V with rf and bb near 0 V.
+set rows [measure::read_table [file join $folder function_phases.txt] 6]
+set times [measure::column $rows 0]
+set supply [lindex [measure::column $rows 1] end]
+set lines {}
+foreach index {2 3 4 5} {
+    lappend lines [measure::column $rows $index]
+}
+set figures [measure::phase_figures $times $lines $supply 0.4 6e-9 [expr {1.0 / 2.4e9}]]
+dict for {name value} $figures {
+    puts [format "phase_%s = %.2f" $name $value]
+}

@@ -13,11 +13,17 @@ Phase generator at the switch gates
 * 93 ps has the same 20 to 80% time, and it is used at every corner.
 .param period={1/2.4g} ramp=93.3p lead=100p start={lead+4*period}
 
-* supplies, the block's own and the static lines
+* switch threshold
+* The lv NMOS of the mixer conducts from about 0.4 V with rf and bb near 0 V.
+.param vth=0.4
+
+* supplies, one for each stage of the block and one for the static lines
 * The operating point fails at ss_cold with the full supply, and at
-* sf_cold_hv even from 70%, so the block supply ramps from zero in 0.5 ns, as
+* sf_cold_hv even from 70%, so every supply ramps from zero in 0.5 ns, as
 * in the element rig.
-Vdd vdd 0 pwl(0 0 0.5n {vdd})
+Vbuffer vbuffer 0 pwl(0 0 0.5n {vdd})
+Vgate vgate 0 pwl(0 0 0.5n {vdd})
+Vfinal vfinal 0 pwl(0 0 0.5n {vdd})
 Vhigh high 0 {vdd}
 
 * quadrature clock from 50 ohm, ib and qb starting high
@@ -35,7 +41,8 @@ xwireq q 0 cparasitic c=10f
 xwireqb qb 0 cparasitic c=10f
 
 * block under test with the wire of each phase line
-xphases i ib q qb ph0 ph1 ph2 ph3 vdd 0 beam_phases
+* beam_phases ties the three stage supplies of beam_phases_stages to vdd.
+xphases i ib q qb ph0 ph1 ph2 ph3 vbuffer vgate vfinal 0 beam_phases_stages
 xwire0 ph0 0 cparasitic c=60f
 xwire1 ph1 0 cparasitic c=60f
 xwire2 ph2 0 cparasitic c=60f
@@ -77,8 +84,18 @@ xnext1 out1 0 cap_cmim w=14.1u l=14.1u
 xnext2 out2 0 cap_cmim w=14.1u l=14.1u
 xnext3 out3 0 cap_cmim w=14.1u l=14.1u
 
-* block supply power and the overlap of neighbouring phases
-Bpower power 0 v=-i(Vdd)*v(vdd)*1e3
+* power of each stage, the overlap of neighbouring phases and the time above each level
+Bpower_buffer power_buffer 0 v=-i(Vbuffer)*v(vbuffer)*1e3
+Bpower_gate power_gate 0 v=-i(Vgate)*v(vgate)*1e3
+Bpower_final power_final 0 v=-i(Vfinal)*v(vfinal)*1e3
+Bover_th0 over_th0 0 v=min(max((v(gate0)-vth)/0.02+0.5,0),1)
+Bover_th1 over_th1 0 v=min(max((v(gate1)-vth)/0.02+0.5,0),1)
+Bover_th2 over_th2 0 v=min(max((v(gate2)-vth)/0.02+0.5,0),1)
+Bover_th3 over_th3 0 v=min(max((v(gate3)-vth)/0.02+0.5,0),1)
+Bover_top0 over_top0 0 v=min(max((v(gate0)-0.9*vdd)/0.02+0.5,0),1)
+Bover_top1 over_top1 0 v=min(max((v(gate1)-0.9*vdd)/0.02+0.5,0),1)
+Bover_top2 over_top2 0 v=min(max((v(gate2)-0.9*vdd)/0.02+0.5,0),1)
+Bover_top3 over_top3 0 v=min(max((v(gate3)-0.9*vdd)/0.02+0.5,0),1)
 Boverlap overlap 0 v=max(max(min(v(gate0),v(gate1)),min(v(gate1),v(gate2))),max(min(v(gate2),v(gate3)),min(v(gate3),v(gate0))))
 
 .options klu
@@ -121,7 +138,24 @@ Boverlap overlap 0 v=max(max(min(v(gate0),v(gate1)),min(v(gate1),v(gate2))),max(
 .meas tran charge0 integ par('max(i(Vsense0),0)') from={start} to={start+period}
 .meas tran gate_ff param='charge0/vdd*1e15'
 
+* time above the switch threshold and above 90% of vdd
+* Each level is a ramp 20 mV wide, integrated over one period, so a line that
+* never reaches a level reads 0 ps instead of failing a crossing measure.
+.meas tran above_th0 integ v(over_th0) from={start} to={start+period}
+.meas tran above_th1 integ v(over_th1) from={start} to={start+period}
+.meas tran above_th2 integ v(over_th2) from={start} to={start+period}
+.meas tran above_th3 integ v(over_th3) from={start} to={start+period}
+.meas tran above_th_min_ps param='min(min(above_th0,above_th1),min(above_th2,above_th3))*1e12'
+.meas tran above_top0 integ v(over_top0) from={start} to={start+period}
+.meas tran above_top1 integ v(over_top1) from={start} to={start+period}
+.meas tran above_top2 integ v(over_top2) from={start} to={start+period}
+.meas tran above_top3 integ v(over_top3) from={start} to={start+period}
+.meas tran above_90_min_ps param='min(min(above_top0,above_top1),min(above_top2,above_top3))*1e12'
+
 * power over whole periods
-.meas tran power_mw avg v(power) from={start} to={start+2*period}
+.meas tran power_buffer_mw avg v(power_buffer) from={start} to={start+2*period}
+.meas tran power_gate_mw avg v(power_gate) from={start} to={start+2*period}
+.meas tran power_final_mw avg v(power_final) from={start} to={start+2*period}
+.meas tran power_mw param='power_buffer_mw+power_gate_mw+power_final_mw'
 
 .end

@@ -133,6 +133,27 @@ Gap closed at slow NMOS and fast PMOS
 Heavier phase lines after the slice change
    With 580 um of gate on each line, the generator reached 91.4% of vdd at ss_hot. Scaling the final stage, the NAND and the clock buffers by about 1.24 gave 97.3% at ss_hot and 54.9 mW at tt, and a final 275/240 um stage with 104 um stacks 96.0% and 53.8 mW. The slice change was taken back (see the quadrant ends of the drawn slice), and the generator with it.
 
+Phase generator within the 40 mW row, not fixed
+   Budgeted from the load backwards at tt, each phase line carries 1027 fF of switch gate (the phases bench's charge of one edge) and 60 fF of wire, so its C V^2 f is 3.76 mW and the four lines take 15.0 mW. Driven by ideal gate pulses 84 ps wide with 20 ps edges in the phases bench, a final stage of 170 um PMOS and 120 um NMOS reached 92.3% of vdd at ss_hot and one of 250 um PMOS 104.4%, so 95% needs about 190 um and 210 um leaves a margin. That stage drew 17.9 mW at tt with its line, and its 330 um of gate adds about 7.8 mW, so 25.7 mW are spent before any predriver. Predrivers at a taper of 3 and the clock buffers need about 6 mW more, estimated from their gate and drain capacitance, so the generator cannot go much below 32 mW, or 38 mW for the element with the divider's 6.2 mW. The 36 mW aim is below that floor and the 40 mW row only 2 mW above it.
+
+   The attempts below were sized in the phases bench and then run in the function deck of the element cut to 7.3 ns (scratch copies, schematic generator with the extracted slices), with the lines read over two LO periods from 6 ns. Element supply power at tt is given where the element was run, and the block's own power otherwise. Crossing is the level in % of vdd at which neighbouring phases cross:
+
+   ========================================================================== ========= ========= ============ ============= ===========
+   Structure                                                                  Power, tt Cross, tt Peak, ss_hot Width, ss_hot Gap, ss_hot
+   ========================================================================== ========= ========= ============ ============= ===========
+   NAND pair per line, one for each final gate, two-stage buffers (block)     32.5 mW   40%       70%          62 ps         43 ps
+   NAND on the final PMOS, final NMOS from a 50% clock chain (element)        41.1 mW   32%       67%          53 ps         51 ps
+   as above, 80 um stacks (element)                                           45.5 mW   43%       78%          71 ps         33 ps
+   PMOS gate pulled low through an NMOS held on by the ending clock (element) 40.0 mW   39%       62%          55 ps         49 ps
+   as above, four-stage clock chains (element)                                45.2 mW   45%       81%          86 ps         18 ps
+   as above, sized for ss_hot (element)                                       52.9 mW   46%       94%          98 ps         6 ps
+   present generator (element, function bench)                                54.4 mW   41%       95%          96 ps         8 ps
+   ========================================================================== ========= ========= ============ ============= ===========
+
+   The first structure ran 129 ps wide with neighbours crossing at 70% of vdd until its NAND PMOS were widened, because the buffered lines had 60 ps edges and the PMOS that ends a phase turned on later in its input edge than the stack that starts the next. A small NAND followed by two inverters to the final gates (18.9 mW in the phases bench) lost the pulse in its four nodes of 50 to 60 ps edges, reaching 72% of vdd at tt and no pulse at ss_hot. In every other structure the pulse is formed through two NMOS in series, a NAND stack or a pass device with the driver of its source line, and the phase is ended by one PMOS and one NMOS. The series path slows more at ss_hot than the path that ends the phase, so the element's gap grew from 16 ps at tt to 51 ps at ss_hot with the 50% clock chain and from 5 to 18 ps with four-stage chains, against 6 and 8 ps for the present generator, and the pulse at ss_hot became a runt. The only sizing that held 94% at ss_hot took 52.9 mW at tt, about what the present generator takes. A crowbar-free final stage saves little here: the present 200/230 um final stage draws 18.4 mW at tt, and the ideally driven 210/120 um stage 17.9 mW.
+
+   The generator is unchanged. Its stages now sit in beam_phases_stages with their own supply ports, which beam_phases ties to vdd, so the phases bench prints the power of each stage (buffers 15.7, NAND 13.8 and final stages 18.4 mW at tt). The crossing depth, the time above 0.4 V and the time above 90% of vdd are printed by the phases bench and, for the element's own lines, by the function bench.
+
 Element benches
 ---------------
 

@@ -495,3 +495,147 @@ proc measure::null_depth_db {first_zero first_half second_zero second_half {ceil
     }
     return $worst
 }
+
+# shape of four phase lines over one period
+# lines holds the values of ph0 to ph3 on the times given. Each line's pulse is
+# the first rise through half supply at or after start and its next fall.
+# Widths and times above a level are read between the crossings of that pulse,
+# the gap from the fall of ph_k to the nearest rise of ph_(k+1), and the
+# crossing depth is the highest point at which two neighbours are both up in
+# the period from start. The lines must cover half a period before start. A line that never reaches 90% of the supply reads
+# 0 ps there; a line with no whole pulse fails.
+proc measure::phase_figures {times lines supply threshold start period} {
+    if {[llength $lines] != 4} {
+        error "measure: phase figures need four lines, not [llength $lines]"
+    }
+    foreach line $lines {
+        if {[llength $line] != [llength $times]} {
+            error "measure: a phase line holds [llength $line] values against [llength $times] times"
+        }
+    }
+    if {![string is double -strict $supply] || $supply <= 0.0} {
+        error "measure: supply '$supply' is not a positive voltage"
+    }
+    set first [expr {$start - 0.5 * $period}]
+    set stop [expr {$start + 2.0 * $period}]
+    if {[lindex $times 0] > $first || [lindex $times end] < $stop} {
+        error "measure: the lines do not cover half a period before and two after [format %.4g $start] s"
+    }
+
+    # half a period before start to two periods after
+    set window {}
+    foreach time $times {
+        lappend window [expr {$time >= $first && $time <= $stop}]
+    }
+    set cut_times {}
+    foreach time $times inside $window {
+        if {$inside} { lappend cut_times $time }
+    }
+    set cut_lines {}
+    foreach line $lines {
+        set values {}
+        foreach value $line inside $window {
+            if {$inside} { lappend values $value }
+        }
+        lappend cut_lines $values
+    }
+
+    # pulse of each line at half supply and at the other two levels
+    set pulses {}
+    set peaks {}
+    set above_threshold {}
+    set above_top {}
+    foreach values $cut_lines index {0 1 2 3} {
+        lassign [measure::crossings $cut_times $values [expr {0.5 * $supply}]] rises falls
+        set pulse [measure::first_pulse $rises $falls $start]
+        if {$pulse eq ""} {
+            error "measure: ph$index has no whole pulse at half supply"
+        }
+        lappend pulses $pulse
+        lassign $pulse rise fall
+        set peak {}
+        foreach time $cut_times value $values {
+            if {$time >= $rise && $time <= $fall && ($peak eq "" || $value > $peak)} {
+                set peak $value
+            }
+        }
+        lappend peaks $peak
+        foreach level [list $threshold [expr {0.9 * $supply}]] name {above_threshold above_top} {
+            if {$peak < $level} {
+                lappend $name 0.0
+                continue
+            }
+            lassign [measure::crossings $cut_times $values $level] level_rises level_falls
+            set level_pulse [measure::first_pulse $level_rises $level_falls [expr {$rise - 0.25 * $period}]]
+            if {$level_pulse eq ""} {
+                error "measure: ph$index has no whole pulse at [format %.3f $level] V"
+            }
+            lappend $name [expr {[lindex $level_pulse 1] - [lindex $level_pulse 0]}]
+        }
+    }
+
+    # gaps to the next line
+    set gaps {}
+    foreach index {0 1 2 3} {
+        set fall [lindex $pulses $index 1]
+        lassign [measure::crossings $cut_times [lindex $cut_lines [expr {($index + 1) % 4}]] [expr {0.5 * $supply}]] rises falls
+        set nearest {}
+        foreach rise $rises {
+            if {$nearest eq "" || abs($rise - $fall) < abs($nearest - $fall)} {
+                set nearest $rise
+            }
+        }
+        if {$nearest eq ""} {
+            error "measure: ph[expr {($index + 1) % 4}] never rises through half supply"
+        }
+        lappend gaps [expr {$nearest - $fall}]
+    }
+
+    # crossing depth of neighbours
+    set overlap 0.0
+    for {set sample 0} {$sample < [llength $cut_times]} {incr sample} {
+        set time [lindex $cut_times $sample]
+        if {$time < $start} {
+            continue
+        }
+        if {$time > $start + $period} {
+            break
+        }
+        foreach index {0 1 2 3} {
+            set here [lindex $cut_lines $index $sample]
+            set next [lindex $cut_lines [expr {($index + 1) % 4}] $sample]
+            set low [expr {min($here, $next)}]
+            if {$low > $overlap} {
+                set overlap $low
+            }
+        }
+    }
+
+    set widths {}
+    foreach pulse $pulses {
+        lappend widths [expr {[lindex $pulse 1] - [lindex $pulse 0]}]
+    }
+    return [dict create \
+        width_min_ps [expr {1e12 * [tcl::mathfunc::min {*}$widths]}] \
+        gap_min_ps [expr {1e12 * [tcl::mathfunc::min {*}$gaps]}] \
+        peak_min_pct [expr {100.0 * [tcl::mathfunc::min {*}$peaks] / $supply}] \
+        overlap_max_pct [expr {100.0 * $overlap / $supply}] \
+        above_threshold_min_ps [expr {1e12 * [tcl::mathfunc::min {*}$above_threshold]}] \
+        above_90_min_ps [expr {1e12 * [tcl::mathfunc::min {*}$above_top]}]]
+}
+
+# first rise at or after a time and the fall that ends it
+proc measure::first_pulse {rises falls after} {
+    foreach rise $rises {
+        if {$rise < $after} {
+            continue
+        }
+        foreach fall $falls {
+            if {$fall > $rise} {
+                return [list $rise $fall]
+            }
+        }
+        return ""
+    }
+    return ""
+}

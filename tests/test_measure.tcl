@@ -227,4 +227,94 @@ expect_equal "same phases over 32 codes" [measure::largest_difference_about_mean
 expect_error "largest difference of unequal sets" {measure::largest_difference_about_mean $ideal [lrange $late 0 30]}
 expect_error "largest difference of a garbled phase" {measure::largest_difference_about_mean {1.0 x2} {1.0 2.0}}
 
+# four trapezoid phase lines on an uneven grid
+# Each pulse crosses half supply at its rise and fall times, with linear edges
+# of the given length from 0 V to the peak, repeated every period.
+proc phase_lines {period rises falls edge peak supply} {
+    set times {}
+    set stop [expr {3.0 * $period}]
+    set points 3000
+    for {set n 0} {$n <= $points} {incr n} {
+        set fraction [expr {($n + 0.3 * sin(1.3 * $n)) / $points}]
+        if {$n == 0} { set fraction 0.0 }
+        if {$n == $points} { set fraction 1.0 }
+        lappend times [expr {$fraction * $stop}]
+    }
+    set lines {}
+    foreach rise $rises fall $falls {
+        set values {}
+        foreach time $times {
+            set value 0.0
+            foreach shift [list [expr {-$period}] 0.0 $period [expr {2.0 * $period}]] {
+                set up [expr {$rise + $shift - 0.5 * $supply / $peak * $edge}]
+                set down [expr {$fall + $shift + 0.5 * $supply / $peak * $edge}]
+                if {$time > $up && $time < $down} {
+                    set value [expr {min($peak, $peak * ($time - $up) / $edge, $peak * ($down - $time) / $edge)}]
+                }
+            }
+            lappend values $value
+        }
+        lappend lines $values
+    }
+    return [list $times $lines]
+}
+
+set lo_period [expr {1.0 / 2.4e9}]
+set quarter [expr {$lo_period / 4.0}]
+set rises {}
+set falls {}
+# gaps after ph0 to ph3 of 8, 5, 12 and 9 ps, widths set by the gaps
+set start_at 0.0
+foreach gap {8e-12 5e-12 12e-12 9e-12} {
+    lappend rises $start_at
+    lappend falls [expr {$start_at + $quarter - $gap}]
+    set start_at [expr {$start_at + $quarter}]
+}
+lassign [phase_lines $lo_period $rises $falls 40e-12 1.2 1.2] times lines
+set figures [measure::phase_figures $times $lines 1.2 0.4 $lo_period $lo_period]
+expect_near "narrowest phase, the one before the 12 ps gap" [dict get $figures width_min_ps] [expr {1e12 * $quarter - 12.0}] 0.3
+expect_near "smallest gap of four" [dict get $figures gap_min_ps] 5.0 0.3
+expect_near "peak of full lines" [dict get $figures peak_min_pct] 100.0 0.1
+expect_near "neighbours cross at 50 - 50 gap/edge" [dict get $figures overlap_max_pct] 43.75 0.5
+expect_near "time above 0.4 V, width + edge/3" [dict get $figures above_threshold_min_ps] [expr {1e12 * $quarter - 12.0 + 40.0 / 3.0}] 0.3
+expect_near "time above 90%, width - 0.8 edge" [dict get $figures above_90_min_ps] [expr {1e12 * $quarter - 12.0 - 32.0}] 0.3
+
+# the same gaps in the other order
+set rises {}
+set falls {}
+set start_at 0.0
+foreach gap {9e-12 12e-12 5e-12 8e-12} {
+    lappend rises $start_at
+    lappend falls [expr {$start_at + $quarter - $gap}]
+    set start_at [expr {$start_at + $quarter}]
+}
+lassign [phase_lines $lo_period $rises $falls 40e-12 1.2 1.2] times lines
+set figures [measure::phase_figures $times $lines 1.2 0.4 $lo_period $lo_period]
+expect_near "smallest gap, order reversed" [dict get $figures gap_min_ps] 5.0 0.3
+expect_near "narrowest phase, order reversed" [dict get $figures width_min_ps] [expr {1e12 * $quarter - 12.0}] 0.3
+
+# overlapping lines that stop short of 90%
+set rises {}
+set falls {}
+set start_at 0.0
+foreach gap {-10e-12 -10e-12 -10e-12 -10e-12} {
+    lappend rises $start_at
+    lappend falls [expr {$start_at + $quarter - $gap}]
+    set start_at [expr {$start_at + $quarter}]
+}
+lassign [phase_lines $lo_period $rises $falls 40e-12 1.0 1.2] times lines
+set figures [measure::phase_figures $times $lines 1.2 0.4 $lo_period $lo_period]
+expect_near "overlap reads as a negative gap" [dict get $figures gap_min_ps] -10.0 0.3
+expect_near "peak of 1.0 V at 1.2 V supply" [dict get $figures peak_min_pct] 83.33 0.1
+expect_near "never above 90%" [dict get $figures above_90_min_ps] 0.0 1e-9
+expect_near "overlapping neighbours cross above half supply" [dict get $figures overlap_max_pct] [expr {100.0 * (0.6 + 1.0 * 5.0 / 40.0) / 1.2}] 0.5
+
+# broken inputs
+expect_error "three phase lines" {measure::phase_figures $times [lrange $lines 0 2] 1.2 0.4 $lo_period $lo_period}
+set flat [lreplace $lines 2 2 [lrepeat [llength $times] 0.0]]
+expect_error "a line that never rises" {measure::phase_figures $times $flat 1.2 0.4 $lo_period $lo_period}
+expect_error "lines shorter than their times" {measure::phase_figures $times [list [lrange [lindex $lines 0] 1 end] {*}[lrange $lines 1 end]] 1.2 0.4 $lo_period $lo_period}
+expect_error "window past the end" {measure::phase_figures $times $lines 1.2 0.4 [expr {2.0 * $lo_period}] $lo_period}
+expect_error "no supply" {measure::phase_figures $times $lines 0.0 0.4 $lo_period $lo_period}
+
 finish

@@ -74,7 +74,7 @@ make datasheet RUN=build/signoff/beam   # the datasheet's plots from a sign-off 
 
 ## Clock path
 
-The divider's converters are DC coupled to the CML ring, so while lorst is high they hold the state of the ring, and nothing is left to settle after the release. The LO inputs are biased through 1 kohm from a copy of the tail reference, which charges the coupling capacitors within about 1 ns of a supply ramp. The phase generator buffers each clock line in three stages and forms each 25% phase in a NAND placed directly ahead of the final inverter, so only the last two nodes of each path carry the narrow pulse. Both blocks are judged in their own benches, the divider into the phase generator's input inverter and the phase generator into the element's mixer, eight extracted slices and wiring. No locked row reads them, so `signoff run` leaves them out and `make blocks` runs them (schematic blocks, `signoff sim` at this landing):
+The divider's converters are DC coupled to the CML ring, so while lorst is high they hold the state of the ring, and nothing is left to settle after the release. The LO inputs are biased through 1 kohm from a copy of the tail reference, which charges the coupling capacitors within about 1 ns of a supply ramp. The phase generator buffers each clock line in three stages and forms each 25% phase in a NAND placed directly ahead of the final inverter, so only the last two nodes of each path carry the narrow pulse. Both blocks are judged in their own benches, the divider into the phase generator's input inverter and the phase generator into the element's mixer, eight extracted slices and wiring. No locked row reads them, so `signoff run` leaves them out and `make blocks` runs them. The divider figures below are from `signoff sim` at this landing (schematic divider):
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -82,13 +82,29 @@ The divider's converters are DC coupled to the CML ring, so while lorst is high 
 | i to q (90 +- 1 deg) | 89.98 deg | 89.95 deg | 89.95 deg | 89.99 deg |
 | settled after the release | 0.90 ns | 1.40 ns | 1.41 ns | 0.44 ns |
 | divider power | 6.22 mW | 4.06 mW | 4.23 mW | 9.00 mW |
-| phase width at half supply (80 ps or more) | 94.4 ps | 90.1 ps | 85.6 ps | 95.9 ps |
-| gap between phases (3 ps or more) | 9.8 ps | 14.0 ps | 18.6 ps | 8.3 ps |
-| phase peak (95% of vdd or more) | 104.5% | 99.8% | 95.2% | 103.6% |
-| phase generator power | 45.3 mW | 33.5 mW | 32.6 mW | 59.0 mW |
-| gate per phase line, from the charge of one edge | 816 fF | 759 fF | 704 fF | 836 fF |
 
-The phases of neighbouring lines cross near half supply in the element (47% of vdd at tt), so two mixer switches conduct together for a few picoseconds at each handover, which adds about 2.4 mS of shunt conductance at the pin at tt (Design failures). The startup bench releases a second divider and phase generator on its own supply with the same lorst, as the other elements of an array would be, and checks that both start on the same LO edge (`array_skew_ps`).
+The phases bench drives the generator's three stages (clock buffers, NAND and final stages) from their own supplies through `beam_phases_stages`, which `beam_phases` ties to vdd, and prints the power of each. It also prints the crossing depth of neighbouring phases, the time above 0.4 V (where the mixer switch conducts with rf and bb near 0 V) and the time above 90% of vdd. The function bench prints the same figures for the element's own ph0 to ph3 over two LO periods from 6 ns. The figures below come from the schematic phase generator with the extracted slices, the block from `signoff sim signoff/beam.toml phases --corner tt,ss_cold,ss_hot,ff_hot` and the element from `signoff sim signoff/beam.toml function --corner tt,ss_hot,ff_hot,ss_cold`:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| block: phase width at half supply (80 ps or more) | 92.0 ps | 85.8 ps | 80.6 ps | 94.4 ps |
+| block: gap between phases (3 ps or more) | 12.1 ps | 18.4 ps | 23.6 ps | 9.7 ps |
+| block: phase peak (95% of vdd or more) | 103.3% | 93.4% | 88.4% | 103.1% |
+| block: neighbouring phases cross at | 33.9% | 32.0% | 29.4% | 34.9% |
+| block: time above 0.4 V | 104.8 ps | 99.4 ps | 95.7 ps | 107.8 ps |
+| block: time above 90% of vdd | 48.9 ps | 21.9 ps | 0 ps | 59.9 ps |
+| block: clock buffers, NAND, final stages | 15.7, 13.8, 18.4 mW | 12.2, 9.5, 12.8 mW | 12.0, 9.4, 12.2 mW | 20.6, 18.1, 23.7 mW |
+| block: phase generator power | 47.8 mW | 34.6 mW | 33.6 mW | 62.4 mW |
+| block: gate per phase line, from the charge of one edge | 1027 fF | 895 fF | 826 fF | 1055 fF |
+| element: phase width at half supply | 97.8 ps | 96.7 ps | 95.8 ps | 97.6 ps |
+| element: gap between phases | 6.4 ps | 7.4 ps | 8.2 ps | 6.5 ps |
+| element: phase peak | 103.3% | 98.3% | 95.3% | 102.6% |
+| element: neighbouring phases cross at | 40.9% | 42.6% | 43.2% | 39.7% |
+| element: time above 0.4 V | 111.5 ps | 110.6 ps | 111.5 ps | 111.2 ps |
+| element: time above 90% of vdd | 53.4 ps | 36.8 ps | 29.5 ps | 61.5 ps |
+| element supply power | 54.4 mW | 39.7 mW | 39.2 mW | 71.7 mW |
+
+The block bench drives the generator from 93 ps linear ramps at every corner and reads a lower peak and a wider gap than the element at every corner, so the element's own lines are the ones that count. The phases of neighbouring lines cross near 41% of vdd in the element, so two mixer switches conduct together for a few picoseconds at each handover, which adds about 2.4 mS of shunt conductance at the pin at tt (Design failures). The generator takes about 48 mW of the element's 54.4 mW at tt, and the power row is not met. The budget of the line load and the structures tried against it are recorded in Design failures. The startup bench releases a second divider and phase generator on its own supply with the same lorst, as the other elements of an array would be, and checks that both start on the same LO edge (`array_skew_ps`).
 
 ## Slice layout
 
@@ -306,6 +322,8 @@ The last two were added after the first seven had run. The gap between phases wa
 | drawn slice alone, RMS phase error (3.0 deg or less) | 1.56 deg | 1.69 deg | 1.39 deg | 1.30 deg | 1.41 deg | 1.39 deg | 1.29 deg | 1.13 deg | 1.43 deg |
 
 The first run of these corners missed two figures. At sf_cold_hv the phases were 1.1 ps apart and crossed at 48% of vdd. The end of a phase passes the clock buffer through xn1, xp2 and xn3 of `beam_phases_buffer`, and the start of the next phase through xp1, xn2 and xp3, so with slow NMOS and fast PMOS the ending clock line reached the NAND 13.7 ps after the starting one, and the NAND and the final stage won back only 14.9 ps at the high supply. xn3 now has 81 um instead of 60 um and xp2 36 um instead of 40 um, and the gap there is 3.8 ps. The first drawn slice read 3.77 deg at ss_hot_bcs, as it missed at ss_hot, because the side that carried the bank settled less than the side with the fixed part alone; the ratio-exact slice reads 1.69 deg there.
+
+The phases bench was run again at sf_cold_hv, ff_cold and fs_hot_lv with the present slices (`signoff sim benches/crossed.toml phases --corner sf_cold_hv,ff_cold,fs_hot_lv`, schematic phase generator with the extracted slices). The gap is 4.9, 7.6 and 24.4 ps, the peak 105.1%, 104.4% and 93.5% of vdd, neighbouring phases cross at 41.5%, 36.7% and 26.2% of vdd, and the generator takes 59.2, 61.6 and 36.5 mW. The peak at fs_hot_lv, like the 88.4% at ss_hot, misses 95% in the block bench, which reads a lower peak than the element at every corner where both ran. The element's own lines at the same corners (`signoff sim benches/crossed.toml function --corner fs_hot_lv,sf_cold_hv,ff_cold`) are 3.1, 4.9 and 11.8 ps apart at sf_cold_hv, ff_cold and fs_hot_lv, peak at 104.4%, 103.9% and 97.6% of vdd and cross at 45.2%, 40.9% and 37.5% of vdd, for an element supply power of 67.3, 70.7 and 42.3 mW.
 
 Power is only limited at tt, but `signoff sim` judges the power row at every corner that it is given, so `make crossed` prints it as missed and exits with an error. At ss_cold_bcs, sf_cold and sf_cold_hv the operating point fails in the function bench, whose supply starts at zero, and in the phases bench, whose supply starts at 70%, and ngspice falls back to a transient start. Those figures are kept, because the divider of the element is held in reset through the start, the phases bench is driven from sources, and every figure is read several periods later.
 
