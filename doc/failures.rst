@@ -150,7 +150,7 @@ Phase generator within the 40 mW row, not fixed
    present generator (element, function bench)                                54.4 mW   41%       95%          96 ps         8 ps
    ========================================================================== ========= ========= ============ ============= ===========
 
-   The first structure ran 129 ps wide with neighbours crossing at 70% of vdd until its NAND PMOS were widened, because the buffered lines had 60 ps edges and the PMOS that ends a phase turned on later in its input edge than the stack that starts the next. A small NAND followed by two inverters to the final gates (18.9 mW in the phases bench) lost the pulse in its four nodes of 50 to 60 ps edges, reaching 72% of vdd at tt and no pulse at ss_hot. In every other structure the pulse is formed through two NMOS in series, a NAND stack or a pass device with the driver of its source line, and the phase is ended by one PMOS and one NMOS. The series path slows more at ss_hot than the path that ends the phase, so the element's gap grew from 16 ps at tt to 51 ps at ss_hot with the 50% clock chain and from 5 to 18 ps with four-stage chains, against 6 and 8 ps for the present generator, and the pulse at ss_hot became a runt. The only sizing that held 94% at ss_hot took 52.9 mW at tt, about what the present generator takes. A crowbar-free final stage saves little here: the present 200/230 um final stage draws 18.4 mW at tt, and the ideally driven 210/120 um stage 17.9 mW.
+   The first structure ran 129 ps wide with neighbours crossing at 70% of vdd until its NAND PMOS were widened, because the buffered lines had 60 ps edges and the PMOS that ends a phase turned on later in its input edge than the stack that starts the next. A small NAND followed by two inverters to the final gates (18.9 mW in the phases bench) lost the pulse in its four nodes of 50 to 60 ps edges, reaching 72% of vdd at tt and no pulse at ss_hot. In every other structure the pulse is formed through two NMOS in series, a NAND stack or a pass device with the driver of its source line, and the phase is ended by one PMOS and one NMOS. In the element with four-stage chains, from the clock line to half supply of the next node, the pass device took 28 ps at tt and 44 ps at ss_hot, the final PMOS 41 and 62 ps, the PMOS that drives the final NMOS 30 and 44 ps, and the final NMOS 34 and 44 ps. The final NMOS slows least, so the phase that it ends stays on time while the next one starts late, and the element's gap grew from 16 ps at tt to 51 ps at ss_hot with the 50% clock chain and from 5 to 18 ps with four-stage chains, against 6 and 8 ps for the present generator, and the pulse at ss_hot became a runt. The only sizing that held 94% at ss_hot took 52.9 mW at tt, about what the present generator takes. A crowbar-free final stage saves little here: the present 200/230 um final stage draws 18.4 mW at tt, and the ideally driven 210/120 um stage 17.9 mW.
 
    The generator is unchanged. Its stages now sit in beam_phases_stages with their own supply ports, which beam_phases ties to vdd, so the phases bench prints the power of each stage (buffers 15.7, NAND 13.8 and final stages 18.4 mW at tt). The crossing depth, the time above 0.4 V and the time above 90% of vdd are printed by the phases bench and, for the element's own lines, by the function bench.
 
