@@ -104,7 +104,7 @@ The phases bench drives the generator's three stages (clock buffers, NAND and fi
 | element: time above 90% of vdd | 53.4 ps | 36.8 ps | 29.5 ps | 61.5 ps |
 | element supply power | 54.4 mW | 39.7 mW | 39.2 mW | 71.7 mW |
 
-The block bench drives the generator from 93 ps linear ramps at every corner and reads a lower peak and a wider gap than the element at every corner, so the element's own lines are the ones that count. The phases of neighbouring lines cross near 41% of vdd in the element, so two mixer switches conduct together for a few picoseconds at each handover, which adds about 2.4 mS of shunt conductance at the pin at tt (Design failures). The generator takes about 48 mW of the element's 54.4 mW at tt, and the power row is not met. The budget of the line load and the structures tried against it are recorded in Design failures. The startup bench releases a second divider and phase generator on its own supply with the same lorst, as the other elements of an array would be, and checks that both start on the same LO edge (`array_skew_ps`).
+The block bench drives the generator from 93 ps linear ramps at every corner. It reads a wider gap than the element at every corner and a lower peak at 1.08 V, so the element's own lines are the ones that count. The phases of neighbouring lines cross near 41% of vdd in the element, so two mixer switches conduct together for a few picoseconds at each handover, which adds about 2.4 mS of shunt conductance at the pin at tt (Design failures). The generator takes about 48 mW of the element's 54.4 mW at tt, and the power row is not met. The budget of the line load and the structures tried against it are recorded in Design failures. The startup bench releases a second divider and phase generator on its own supply with the same lorst, as the other elements of an array would be, and checks that both start on the same LO edge (`array_skew_ps`).
 
 ## Slice layout
 
@@ -323,7 +323,7 @@ The last two were added after the first seven had run. The gap between phases wa
 
 The first run of these corners missed two figures. At sf_cold_hv the phases were 1.1 ps apart and crossed at 48% of vdd. The end of a phase passes the clock buffer through xn1, xp2 and xn3 of `beam_phases_buffer`, and the start of the next phase through xp1, xn2 and xp3, so with slow NMOS and fast PMOS the ending clock line reached the NAND 13.7 ps after the starting one, and the NAND and the final stage won back only 14.9 ps at the high supply. xn3 now has 81 um instead of 60 um and xp2 36 um instead of 40 um, and the gap there is 3.8 ps. The first drawn slice read 3.77 deg at ss_hot_bcs, as it missed at ss_hot, because the side that carried the bank settled less than the side with the fixed part alone; the ratio-exact slice reads 1.69 deg there.
 
-The phases bench was run again at sf_cold_hv, ff_cold and fs_hot_lv with the present slices (`signoff sim benches/crossed.toml phases --corner sf_cold_hv,ff_cold,fs_hot_lv`, schematic phase generator with the extracted slices). The gap is 4.9, 7.6 and 24.4 ps, the peak 105.1%, 104.4% and 93.5% of vdd, neighbouring phases cross at 41.5%, 36.7% and 26.2% of vdd, and the generator takes 59.2, 61.6 and 36.5 mW. The peak at fs_hot_lv, like the 88.4% at ss_hot, misses 95% in the block bench, which reads a lower peak than the element at every corner where both ran. The element's own lines at the same corners (`signoff sim benches/crossed.toml function --corner fs_hot_lv,sf_cold_hv,ff_cold`) are 3.1, 4.9 and 11.8 ps apart at sf_cold_hv, ff_cold and fs_hot_lv, peak at 104.4%, 103.9% and 97.6% of vdd and cross at 45.2%, 40.9% and 37.5% of vdd, for an element supply power of 67.3, 70.7 and 42.3 mW.
+The phases bench was run again at sf_cold_hv, ff_cold and fs_hot_lv with the present slices (`signoff sim benches/crossed.toml phases --corner sf_cold_hv,ff_cold,fs_hot_lv`, schematic phase generator with the extracted slices). The gap is 4.9, 7.6 and 24.4 ps, the peak 105.1%, 104.4% and 93.5% of vdd, neighbouring phases cross at 41.5%, 36.7% and 26.2% of vdd, and the generator takes 59.2, 61.6 and 36.5 mW. The peak at fs_hot_lv, like the 88.4% at ss_hot, misses 95% in the block bench, which reads a lower peak than the element at 1.08 V. The element's own lines at the same corners (`signoff sim benches/crossed.toml function --corner fs_hot_lv,sf_cold_hv,ff_cold`) are 3.1, 4.9 and 11.8 ps apart at sf_cold_hv, ff_cold and fs_hot_lv, peak at 104.4%, 103.9% and 97.6% of vdd and cross at 45.2%, 40.9% and 37.5% of vdd, for an element supply power of 67.3, 70.7 and 42.3 mW.
 
 Power is only limited at tt, but `signoff sim` judges the power row at every corner that it is given, so `make crossed` prints it as missed and exits with an error. At ss_cold_bcs, sf_cold and sf_cold_hv the operating point fails in the function bench, whose supply starts at zero, and in the phases bench, whose supply starts at 70%, and ngspice falls back to a transient start. Those figures are kept, because the divider of the element is held in reset through the start, the phases bench is driven from sources, and every figure is read several periods later.
 
