@@ -276,7 +276,7 @@ These runs are too long for sign-off and are started by make targets from `bench
 | Target | What it runs | Result |
 |---|---|---|
 | make idle-check | four live elements on shared buses against one element with the idle load, at tt and ss_hot, code 0, trim 4, f_LO/64, read in two windows from 9 and 11 ns | 11.46 dB at tt (3.729 mV against 0.997 mV) and 11.30 dB at ss_hot, outside 12.0 +- 0.2 dB (extracted slices; `idle_equivalence` in the pending list); 11.97 dB at tt with schematic slices; 23 CPU minutes for both corners |
-| make mismatch-slow | the phase bench at ss_hot on three mismatch seeds | 3.23, 2.13 and 1.61 deg RMS (1.76 deg without mismatch), so the first seed misses 3.0 deg (`mismatch_slow` in the pending list); amplitude 0.33, 0.19 and 0.08 dB; trim code 7 in each; 31.7 CPU minutes with the nominal run, three at a time |
+| make mismatch-slow | the phase bench at ss_hot on three mismatch seeds | with the map chosen without the quarter-period turn: 2.78, 1.35 and 0.86 deg RMS (1.02 deg without mismatch), amplitude 0.330, 0.179 and 0.075 dB (`signoff sim signoff/beam.toml phase --corner ss_hot --samples 3`, extracted slices); the first seed keeps 0.22 deg to the 3.0 deg limit, and its amplitude falls by 1.0 dB from code 0 to code 6, so the two paths that meet on a bus differ in gain in that draw; with the earlier map the same seeds read 3.23, 2.13 and 1.61 deg |
 | make codemap-char | the extracted slice at all four corners, all 32 bank codes, then the code map | end phases 5.64 and 83.97 deg at tt, 5.60 and 83.96 at ss_cold, 6.18 and 83.52 at ss_hot, 6.06 and 83.57 at ff_hot; map error 1.47 deg RMS at the worst corner and IF with the quarter-period turn that the generator then assumed, 1.28 deg from the same characterisations without it (`make codemap`); 4.4 CPU minutes |
 | make compress | the compress bench of the sign-off at every corner, two at a time | not rerun with the ratio-exact slice; with the first drawn slice: P1dB in band (model) 3.20, 7.55, 6.46 and 2.17 dBm at tt, ss_cold, ss_hot and ff_hot, fit residual 0.086 to 0.146 dB RMS, 3.8 to 5.1 CPU minutes per corner |
 | make mismatch-30 | the phase bench at tt on 30 mismatch seeds | not rerun with the ratio-exact slice; with the first drawn slice: 1.955 to 2.940 deg RMS (mean 2.261, standard deviation 0.220, worst at seed 12), amplitude 0.046 to 0.138 dB, trim code 0 in every sample, so every seed is within 3.0 deg; 62 minutes on 8 cores and 367 CPU minutes, with the 32-code run on the same machine |
