@@ -13,7 +13,7 @@ NAME ?= the sign-off in $(RUN)
 # sign-off runs at most four benches at a time.
 JOBS ?= 4
 
-.PHONY: sim check test blocks codemap codemap-char idle-check compress mismatch-slow mismatch-30 codes-32 low-if crossed crossed-slice lock layout layout-draw picture datasheet results
+.PHONY: sim check test blocks codemap codemap-char idle-check idle-load compress mismatch-slow mismatch-30 codes-32 low-if crossed crossed-slice lock layout layout-draw picture datasheet results
 
 # the element at tt on the extracted slice: trim search, then the phase and amplitude of each code
 sim: layout
@@ -31,6 +31,7 @@ test:
 	$(TCLSH) tests/test_slice_char.tcl
 	$(TCLSH) tests/test_codemap.tcl
 	$(TCLSH) tests/test_merge_fingers.tcl
+	$(TCLSH) tests/test_gen_idle.tcl
 	$(TCLSH) tests/test_reports.tcl
 	$(TCLSH) tests/test_model.tcl
 	$(TCLSH) tests/test_null.tcl
@@ -50,6 +51,10 @@ codemap-char:
 # code map from the committed characterisations
 codemap:
 	$(TCLSH) rtl/gen_codemap.tcl
+
+# idle load from the extracted slice's 3/4 capacitor nodes
+idle-load:
+	$(TCLSH) tcl/gen_idle.tcl build/extracted/beam_slice_merged.spice spice/beam_idle.spice
 
 # four live elements against one element with the idle load, at tt and ss_hot
 idle-check:
@@ -91,10 +96,11 @@ crossed-slice:
 layout-draw:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/beam_slice.tcl
 
-# the drawn slice extracted by Magic, with the fingers of each switch merged
+# the drawn slice extracted by Magic, with the fingers of each switch merged, and the idle load that follows it
 layout: layout-draw
 	signoff extract layout/extract.toml beam_slice
 	$(TCLSH) tcl/merge_fingers.tcl build/extracted/beam_slice.spice build/extracted/beam_slice_merged.spice
+	$(MAKE) idle-load
 
 # picture of the slice from the GDS that the extraction writes
 picture: layout
