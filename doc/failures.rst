@@ -170,8 +170,29 @@ Idle load with its own clock path
 
    The idle switches are now gated from the element's own phase lines through ideal voltage-controlled sources, which load neither the lines nor vdd, and the second clock path left every element bench. Run side by side on the same machine, the function deck at tt took 110.9 s of analysis time against 139.3 s, and the first S11 deck of the trim search at tt 17.9 s against 22.9 s (schematic decks, ngspice's own analysis time). The second clock path was about a fifth of an element run, not half. The check that two dividers released by one lorst start on the same LO edge moved to the start-up bench (``array_skew_ps``).
 
-Idle load against extracted slices, not fixed
-   ``make idle-check`` reads four live elements 11.46 dB above one element with the idle load at tt and 11.30 dB at ss_hot with the ratio-exact slices extracted, outside 12.0 +- 0.2 dB. A window from 5 ns read 11.65 and 11.36 dB, and windows from 9 and 11 ns agree within 0.01 dB, so the check now reads the settled windows. With schematic slices the same check reads 11.97 dB at tt, and 11.65 dB before the window moved. Emptying ca, cb and the idle capacitors at 48 um instead of 12 um (schematic slices, tt) moved it to 12.15 dB, so the residue after z is not the cause. 1.2 pF more on each bus of the idle load, the out-net wiring of three elements' extracted slices, moved it by less than 0.01 dB, because a fixed capacitor on a charge-averaged bus slows it but does not move its level. The extracted slice couples each bus to its neighbour (about 20 fF from out0 to out1 per slice) and to the quadrant lines, and four live elements carry four times that coupling where the idle load carries none; that is the next case to test. Until then the conversion-gain row's +12.0 dB overstates the coherent gain of four elements by about 0.5 dB at tt and 0.7 dB at ss_hot.
+Idle load against extracted slices
+   ``make idle-check`` read four live elements 11.46 dB above one element with the idle load at tt and 11.30 dB at ss_hot with the ratio-exact slices extracted, outside 12.0 +- 0.2 dB. A window from 5 ns read 11.65 and 11.36 dB, and windows from 9 and 11 ns agree within 0.01 dB, so the check reads the settled windows. With schematic slices the same check read 11.97 dB at tt. Each idle device had the size of the one it copies (output switch 30 um, quadrant switch 24 um, empty switch 12 um, a capacitor of three times 26 units), but the idle capacitor carried nothing of what the drawn node adds: the extracted ca and cb carry 79.7 and 77.5 fF of wiring to other nets beside their 520 fF of units, and the 15.6 um steering switch adds its junction.
+
+   The causes were separated by running the single-element deck of the check with a copy of the idle load against the four-element deck of the same run (transistors with the extracted slices):
+
+   ====================================================================== ======== ========
+   Idle load                                                              tt       ss_hot
+   ====================================================================== ======== ========
+   as before                                                              11.46 dB 11.30 dB
+   with the bus-to-bus and bus-to-quadrant-line coupling of 24 slices     11.45 dB
+   as before, with that coupling removed from the live slices             11.48 dB
+   with the node wiring and steering junction on each capacitor           12.03 dB
+   node copied from the extracted slice (units, wiring, junctions)        12.06 dB 11.55 dB
+   as above, with the summing wires of three elements                     11.93 dB 11.45 dB
+   node copy and the bank side met at r                                   12.30 dB 12.24 dB
+   node copy, bank side and summing wires, as generated                   12.14 dB 12.08 dB
+   ====================================================================== ======== ========
+
+   The coupling between buses, about 1 pF on each bus for three elements, moves the check by less than 0.02 dB either way, because each bus is averaged by 16 packets per LO period and its own capacitance only sets its bandwidth. The missing node capacitance was the cause at tt: a packet weighs with its capacitance, and the idle capacitors weighed about 9% less than the live ones. At ss_hot a second cause appears. z empties each 3/4 capacitor in about two time constants at ss_hot, so part of the bus voltage stays on it, and in an element, live or idle, that residue meets the emptied bank side at r and is diluted before the next o. The idle capacitor kept its whole residue, so it pulled the bus less than an idle element would, by about 0.7 dB at ss_hot and 0.2 dB at tt. Each element's packets also pass its own summing wire of 4 ohm, which the idle load skipped, so its packets settled further than the live ones (about 0.1 dB).
+
+   ``tcl/gen_idle.tcl`` now writes the branches of the idle load from the extracted netlist (``make idle-load``, which ``make layout`` runs after the finger merge). It stands for three elements held at bank code 0 with no signal. Each bus and phase gets one and a half elements' alpha side and one and a half elements' 1-alpha side, each with its 26 units as one strip of their area and perimeter, its node wiring as one capacitor to vss, and its extracted steering, output, quadrant and empty switches. Behind the steering switch sits the bank side of code 0 (na alone, or nb with every bit) with its units, wiring and junctions, emptied at z and sampled to 0 V at s. Three copies of the summing wires join the branches to the buses. The gates still follow the element's phase lines through ideal sources, and nothing is drawn from vdd. The check now reads 12.14 dB at tt and 12.08 dB at ss_hot. Three idle elements would give 20 log 4 = 12.04 dB, so the idle load still weighs slightly more than they would, by 0.10 dB at tt and 0.04 dB at ss_hot, and that remainder was not traced. The quadrant step of the function bench at tt moved from 89.173 to 89.183 degrees, and its deck took 135.0 s of analysis time against 137.7 s. The idle load copies the extracted node, so with schematic slices (``--schematic``) it is heavier than the slices it stands for, and the check was not rerun that way.
+
+   The single element now moves less charge onto its buses: 0.921 mV against 0.997 mV at tt and 0.894 mV against 0.978 mV at ss_hot in the check's own window. The conversion-gain row adds 12.0 dB to that single element, so it will read about 0.7 dB lower at tt and 0.8 dB lower at ss_hot than in run A (README, Results), which would put both slow corners below the row's -9 dB. That is the coherent gain that four elements reach, which the old idle load hid, and it is not yet shown by a phase run.
 
 Looser time step for the CPU budget
    The transient print step of 5 ps also caps the internal step, and an element run takes about 2,150 time points in 10 ns, almost all at that cap. Lifting the cap to 20 ps with trtol=10 cut the function run at tt from 171 to 114 s of CPU with the quadrant step within 0.02 degrees, but the phase bench at ss_hot then read 3.19 degrees RMS against 2.96, and trtol=20 moved the phase of code 8 by 3.5 degrees. A cap of 10 or 20 ps with the default trtol saved only 9 to 13%. The time step stays at 5 ps. The last clean-clone sign-off spent 7.6 s of CPU per nanosecond of element with every core busy, against 5.0 s for the function run at tt on a lightly loaded machine, so ``make check`` now runs at most four benches at a time.

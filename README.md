@@ -200,7 +200,7 @@ The one-finger slip ran before the fit moved to the model's own RF node, and its
 
 ## Verification
 
-Every row of the specification is judged by `signoff run signoff/beam.toml` at tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C). The phase row with mismatch runs on three fixed seeds at tt, and the null row on three fixed seeds at every corner. The slice's own row and its DRC, LVS and extraction are judged by `signoff run signoff/slice.toml`. Each bench drives the element through 50 ohm sources with real edges: the LO as two 0.3 V sines at 4.8 GHz, the RF with 150 fF of pad and ESD capacitance at the pin, the static lines through 1 kohm. Each bus carries the idle load of three elements (`spice/beam_idle.spice`) and 300 fF for the next stage. The idle switches' gates follow the element's own phase lines through ideal sources, so they see the element's edges and load neither its lines nor vdd. The RF tone is always above the LO. Every element run ramps the supply from zero in 0.5 ns with the static lines rising with it, which gives an operating point that converges at every corner, and releases lorst 50 ps before the rising edge of lop at 2.083 ns.
+Every row of the specification is judged by `signoff run signoff/beam.toml` at tt, ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_hot (1.32 V, 105 C). The phase row with mismatch runs on three fixed seeds at tt, and the null row on three fixed seeds at every corner. The slice's own row and its DRC, LVS and extraction are judged by `signoff run signoff/slice.toml`. Each bench drives the element through 50 ohm sources with real edges: the LO as two 0.3 V sines at 4.8 GHz, the RF with 150 fF of pad and ESD capacitance at the pin, the static lines through 1 kohm. Each bus carries the idle load of three elements (`spice/beam_idle.spice`) and 300 fF for the next stage. The idle load stands for three elements held at bank code 0 with no signal, and its branches are written from the extracted slice by `tcl/gen_idle.tcl` (`make idle-load`, which `make layout` runs): each 3/4 capacitor with its node wiring and extracted switches, the bank side that it meets at r, and the summing wires of three elements. The idle switches' gates follow the element's own phase lines through ideal sources, so they see the element's edges and load neither its lines nor vdd. The RF tone is always above the LO. Every element run ramps the supply from zero in 0.5 ns with the static lines rising with it, which gives an operating point that converges at every corner, and releases lorst 50 ps before the rising edge of lop at 2.083 ns.
 
 | Bench | Kind | What it runs | Prints |
 |---|---|---|---|
@@ -259,7 +259,7 @@ These runs are too long for sign-off and are started by make targets from `bench
 
 | Target | What it runs | Result |
 |---|---|---|
-| make idle-check | four live elements on shared buses against one element with the idle load, at tt and ss_hot, code 0, trim 4, f_LO/64, read in two windows from 9 and 11 ns | 11.46 dB at tt (3.729 mV against 0.997 mV) and 11.30 dB at ss_hot, outside 12.0 +- 0.2 dB (extracted slices; `idle_equivalence` in the pending list); 11.97 dB at tt with schematic slices; 23 CPU minutes for both corners |
+| make idle-check | four live elements on shared buses against one element with the idle load, at tt and ss_hot, code 0, trim 4, f_LO/64, read in two windows from 9 and 11 ns | 12.14 dB at tt (3.729 mV against 0.921 mV) and 12.08 dB at ss_hot (3.593 mV against 0.894 mV), inside 12.0 +- 0.2 dB, transistors with the extracted slices and the idle load written from them, printed by `signoff sim benches/records.toml idle_check` at this landing, one corner at a time; the idle load before it read 11.46 and 11.30 dB (Design failures, "Idle load against extracted slices"); not rerun with schematic slices |
 | make mismatch-slow | the phase bench at ss_hot on three mismatch seeds | 3.23, 2.13 and 1.61 deg RMS (1.76 deg without mismatch), so the first seed misses 3.0 deg (`mismatch_slow` in the pending list); amplitude 0.33, 0.19 and 0.08 dB; trim code 7 in each; 31.7 CPU minutes with the nominal run, three at a time |
 | make codemap-char | the extracted slice at all four corners, all 32 bank codes, then the code map | end phases 5.64 and 83.97 deg at tt, 5.60 and 83.96 at ss_cold, 6.18 and 83.52 at ss_hot, 6.06 and 83.57 at ff_hot; map error 1.47 deg RMS at the worst corner and IF; 4.4 CPU minutes |
 | make compress | the compress bench of the sign-off at every corner, two at a time | not rerun with the ratio-exact slice; with the first drawn slice: P1dB in band (model) 3.20, 7.55, 6.46 and 2.17 dBm at tt, ss_cold, ss_hot and ff_hot, fit residual 0.086 to 0.146 dB RMS, 3.8 to 5.1 CPU minutes per corner |
