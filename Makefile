@@ -40,6 +40,7 @@ test:
 	$(TCLSH) tests/test_low_if.tcl
 	$(PYTHON) tests/test_results_table.py
 	$(TCLSH) tests/test_startup.tcl
+	$(TCLSH) tests/test_element.tcl
 
 # slice characterised at every corner, then the code map chosen from all four
 codemap-char:

@@ -4,6 +4,10 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] t
 source [file join $element::root tcl model.tcl]
 source [file join $element::root tcl compress.tcl]
 
+# coarse time step, which moves no row by more than a tenth of its margin
+# (Design failures, Looser time step for the CPU budget)
+set element::step coarse
+
 set folder [element::setting DIR]
 set corner [element::setting CORNER]
 puts "compress: $corner, control logic for the map of phase code 0"
@@ -17,14 +21,14 @@ set trim 4
 
 # RF levels stepped in one transient
 # The rig's RF source is set to zero and a current source of E/50 ohm drives
-# the same node, which is the 50 ohm source with its EMF E stepped. The
-# baseband settles with a time constant near 1.1 ns, so each level is read
-# 4 ns after its step, where the next window reads within 0.01 dB of it.
+# the same node, which is the 50 ohm source with its EMF E stepped. Each level
+# is read 3 ns after its step, where a window one IF period later reads within
+# 0.034 dB of it at ss_hot, the slowest corner to settle.
 set f_if [expr {$element::f_lo / 8.0}]
 set period [expr {1.0 / $f_if}]
 set f_rf [expr {$element::f_lo + $f_if}]
 set first 7e-9
-set settle 4e-9
+set settle 3e-9
 set dwell [expr {$settle + $period}]
 set levels {-6 4 7 10 13 16}
 set envelope {}

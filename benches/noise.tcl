@@ -10,13 +10,19 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] t
 source [file join $element::root tcl model.tcl]
 source [file join $element::root tcl noise.tcl]
 
+# coarse time step, which moves no row by more than a tenth of its margin
+# (Design failures, Looser time step for the CPU budget)
+set element::step coarse
+
 set folder [element::setting DIR]
 set corner [element::setting CORNER]
 set header [element::setting HEADER]
 set netlist [element::setting NETLIST]
 set temperature [expr {[element::setting TEMP] + 273.15}]
 set f_lo $element::f_lo
-set f_if [expr {$f_lo / 64.0}]
+
+# IF at the top of the band, where the gain run needs half the window of f_LO/64
+set f_if [expr {$f_lo / 32.0}]
 set trim 4
 
 # map of phase code 0

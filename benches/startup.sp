@@ -63,18 +63,27 @@ Carrayph1 array_ph1 0 760f
 Carrayph2 array_ph2 0 760f
 Carrayph3 array_ph3 0 760f
 
+* looser time step
+* A 20 ps step cap with trtol=20 halves the CPU and moves the edges that the
+* bench reads by 14 ps at most (Design failures, Looser time step for the CPU
+* budget).
+.options trtol=20
+
+* The early and late releases stop at 7 ns, because the bench reads only their
+* first ph0 edge after the nominal phases have run in order for 1 ns, which is
+* 5.8 ns at the latest.
 .control
 set wr_singlescale
 save v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(array_ph0)
-tran 5p 8n
+tran 5p 8n 0 20p
 wrdata startup_phases.txt v(xdut.ph0) v(xdut.ph1) v(xdut.ph2) v(xdut.ph3) v(array_ph0)
 alterparam lorst_off=3.035n
 reset
-tran 5p 8n
+tran 5p 7n 0 20p
 wrdata startup_early.txt v(xdut.ph0) v(array_ph0)
 alterparam lorst_off=3.138n
 reset
-tran 5p 8n
+tran 5p 7n 0 20p
 wrdata startup_late.txt v(xdut.ph0) v(array_ph0)
 .endc
 .end

@@ -174,7 +174,39 @@ Idle load against extracted slices, not fixed
    ``make idle-check`` reads four live elements 11.46 dB above one element with the idle load at tt and 11.30 dB at ss_hot with the ratio-exact slices extracted, outside 12.0 +- 0.2 dB. A window from 5 ns read 11.65 and 11.36 dB, and windows from 9 and 11 ns agree within 0.01 dB, so the check now reads the settled windows. With schematic slices the same check reads 11.97 dB at tt, and 11.65 dB before the window moved. Emptying ca, cb and the idle capacitors at 48 um instead of 12 um (schematic slices, tt) moved it to 12.15 dB, so the residue after z is not the cause. 1.2 pF more on each bus of the idle load, the out-net wiring of three elements' extracted slices, moved it by less than 0.01 dB, because a fixed capacitor on a charge-averaged bus slows it but does not move its level. The extracted slice couples each bus to its neighbour (about 20 fF from out0 to out1 per slice) and to the quadrant lines, and four live elements carry four times that coupling where the idle load carries none; that is the next case to test. Until then the conversion-gain row's +12.0 dB overstates the coherent gain of four elements by about 0.5 dB at tt and 0.7 dB at ss_hot.
 
 Looser time step for the CPU budget
-   The transient print step of 5 ps also caps the internal step, and an element run takes about 2,150 time points in 10 ns, almost all at that cap. Lifting the cap to 20 ps with trtol=10 cut the function run at tt from 171 to 114 s of CPU with the quadrant step within 0.02 degrees, but the phase bench at ss_hot then read 3.19 degrees RMS against 2.96, and trtol=20 moved the phase of code 8 by 3.5 degrees. A cap of 10 or 20 ps with the default trtol saved only 9 to 13%. The time step stays at 5 ps. The last clean-clone sign-off spent 7.6 s of CPU per nanosecond of element with every core busy, against 5.0 s for the function run at tt on a lightly loaded machine, so ``make check`` now runs at most four benches at a time.
+   The transient print step of 5 ps also caps the internal step, and an element run takes about 2,150 time points in 10 ns, almost all at that cap. Lifting the cap to 20 ps with trtol=10 cut the function run at tt from 171 to 114 s of CPU with the quadrant step within 0.02 degrees, but the phase bench at ss_hot then read 3.19 degrees RMS against 2.96, and trtol=20 moved the phase of code 8 by 3.5 degrees. A cap of 10 or 20 ps with the default trtol saved only 9 to 13%. The time step stayed at 5 ps. The last clean-clone sign-off spent 7.6 s of CPU per nanosecond of element with every core busy, against 5.0 s for the function run at tt on a lightly loaded machine, so ``make check`` now runs at most four benches at a time.
+
+   With the ratio-exact slice, run A (the clean-clone sign-off) took 167.2 CPU minutes, and the step was tried again run by run. A coarse run caps the step at 10 ps with trtol=10. A cut was kept only where it moved no row by more than a tenth of the row's margin at the corner where that margin is thinnest. A deck of run A run again unchanged printed exactly its old figures, so run A's figures stand for the 5 ps step where only the coarse deck was run. CPU is the user and system time of the same bench before and after the change, run side by side with ``signoff sim signoff/beam.toml BENCH --corner C -j 1`` on the extracted slice while other sessions loaded the machine, with the run folders under ``/tmp/h_cpu2/runs``.
+
+   In an S11 deck at tt the 10 ps cap alone took 17% of the time points away but only 4 to 12% of the CPU, because the truncation error then holds most steps near 6 ps. With trtol=10 as well it took 32% of the points and 24% of the CPU. Three runs keep the 5 ps step:
+
+   - The trim search. Run again coarse, the 25 S11 pairs of run A (four corners and three tt mismatch samples) moved G by -0.03 to +0.39 mS against its threshold. In the first sample, step 3 at code 3 read 23.33 mS against a threshold of 23.27 mS where run A read 23.04 mS, so the search would have kept code 2 and not 3.
+   - The eight-code sweep of a mismatch sample. The coarse deck of the second tt sample read 1.733 degrees RMS against 1.495 degrees in run A, more than the 0.15 degrees that a tenth of its margin allows.
+   - The nominal eight-code sweep. At ss_hot the coarse deck read 1.788 degrees RMS against 1.758 degrees, inside its 0.124 degrees, and the weakest code stayed code 1, but model agreement moved from 1.702 to 1.751 degrees, and that row is not met.
+
+   The cuts in the table were kept. The compress bench also reads each level 3 ns after its step instead of 4 ns, which shortens its sweep from 47.0 to 42.0 ns, and the noise bench moved from f_LO/64 to f_LO/32, the top of the IF band, which shortens its gain run from 31.7 to 18.3 ns. The startup deck runs at a 20 ps cap with trtol=20 and stops its early and late releases at 7 ns, because the bench reads only their first ph0 edge after 5.8 ns at the latest.
+
+   ============================================= ========= ========= ========= =================
+   Cut and run                                   Figure    Before    After     CPU before, after
+   ============================================= ========= ========= ========= =================
+   phase gain run coarse, phase bench, ss_hot    gain_db   -8.485 dB -8.462 dB 778 s, 609 s (1)
+   phase gain run coarse, deck of run A, ff_hot  gain_db   -5.826 dB -5.838 dB 123 s, 100 s
+   phase gain run coarse, deck of run A, ss_cold gain_db   -8.432 dB -8.420 dB 78 s after
+   compress coarse, 3 ns settling, ff_hot        p1db_dbm  3.44 dBm  3.44 dBm  179 s, 142 s
+   compress coarse, 3 ns settling, ss_hot        p1db_dbm  5.63 dBm  5.77 dBm  147 s, 82 s (2)
+   noise coarse at f_LO/32, ff_hot               nf_db     7.244 dB  7.522 dB  141 s, 64 s (2)
+   noise coarse at f_LO/32, ss_hot               nf_db     6.647 dB  7.142 dB  93 s, 39 s (2)
+   startup 20 ps, trtol=20, 7 ns, ss_hot         phases_ns 4.350 ns  4.364 ns  100 s, 44 s
+   startup 20 ps, trtol=20, 7 ns, ss_cold        phases_ns 4.342 ns  4.352 ns  82 s, 38 s
+   ============================================= ========= ========= ========= =================
+
+   (1) The whole nominal phase run, with the search and the sweep at 5 ps. Its gain run took 129 s against 75 s, and no other figure moved. (2) The runs before and after were made minutes apart, each beside another trial of the same bench, under the same load.
+
+   A tenth of the margin is 0.05 dB for the gain (ss_hot), 0.64 dB for P1dB (ff_hot), 1.28 dB for the noise figure (ff_hot) and 1.56 ns for start-up (ss_hot). The coarse gain run reads higher, so the gain also stays above -8.5 dB at every corner. Start-up's window shift went from 0.0 to 1.2 ps at ss_hot and to 2.7 ps at ss_cold, and its array skew from -1.1 to -1.1 ps and from -0.8 to -1.0 ps, against 52 ps at which the bench fails.
+
+   Each compress level is read after it settled. A scratch sweep held each level for the settling time and two IF periods and read both periods. With 3 ns of settling the two windows of a level agreed within 0.034 dB at ss_hot with the coarse step, the slowest corner. With 2 ns they agreed within 0.011 dB at ff_hot (5 ps step) but only within 0.074 dB at ss_hot, so 2 ns was not kept. The coarse step itself moved the gain at -6 dBm, which is read from 7 ns as before, by -0.08 dB at ss_hot. A 20 ps cap with trtol=20 on the compress sweep read 0.39 dB less gain at -6 dBm at ss_hot and moved P1dB from 5.63 to 6.75 dBm there, so only the startup deck, which reads edges alone, uses it.
+
+   With these ratios applied to the CPU that each bench took in run A (from its decks' own run times), ``make check`` should take about 147.5 CPU minutes, 19.7 minutes less than run A. The phase gain runs save about 176 s, the compress runs 276 s and the thick-oxide fault's copy of them 271 s, the noise runs 269 s and the startup runs 191 s. That is still above 140 CPU minutes. The rest of the element time is in the trim searches of the match and phase benches (about 2,280 s in run A) and the eight-code sweeps (about 3,360 s), which keep the 5 ps step for the reasons above. Coarse nominal sweeps would save about 440 s more, and only at the cost of the model agreement row.
 
 Trim search at code 0
    With the new phase generator and the drawn slice, Re(Z_in) at f_LO reads 37 to 42 ohm at trim code 4 and 40 to 44 ohm at code 1, so every compare is 0 and the search keeps code 0 at every corner. The wider phases settle more of the sampled charge, and the extracted bit nets carry 14 to 42 fF of wiring each, so the sampled capacitance is larger than the trim range was centred for. Not fixed: S11 meets its row at code 0, and the trim range is on the pending list.

@@ -11,6 +11,8 @@ namespace eval element {
     variable sweep_f_if 75e6
     variable sweep_settle 1e-9
     variable sweep_first 8e-9
+    variable step fine
+    variable steps {fine {} coarse {10e-12 10}}
 }
 source [file join $element::root tcl measure.tcl]
 
@@ -69,11 +71,13 @@ proc element::control_sources {schedule vdd} {
 # settings: params (dict), schedule, stop, start (first time that a
 # measurement reads), vectors (expressions written to the table in this order),
 # and optionally lines (extra deck lines after the rig).
-# The rig holds the sources and loads around the element.
+# The rig holds the sources and loads around the element, and the time step
+# is the one that the bench set in element::step.
 # Saving begins half a nanosecond early, because ngspice's first saved point
 # lies a little after the start that it is given.
 proc element::deck {folder name settings {rig element_rig.inc}} {
     variable root
+    variable step
     set vdd [setting VDD]
     set lines [list "* element run $name" \
         ".include [setting HEADER]" \
@@ -91,6 +95,7 @@ proc element::deck {folder name settings {rig element_rig.inc}} {
         lappend lines {*}[dict get $settings lines]
     }
     lappend lines {*}[control_sources [dict get $settings schedule] $vdd]
+    lappend lines {*}[step_options $step]
     set vectors [dict get $settings vectors]
     set saves {}
     foreach vector $vectors {
@@ -100,7 +105,7 @@ proc element::deck {folder name settings {rig element_rig.inc}} {
     }
     lappend lines ".control" "set wr_singlescale" \
         "save [join [lsort -unique $saves] { }]" \
-        "tran 5p [dict get $settings stop] [expr {[dict get $settings start] - 0.5e-9}]" \
+        [tran_line $step [dict get $settings stop] [expr {[dict get $settings start] - 0.5e-9}]] \
         "wrdata $name.txt [join $vectors { }]" \
         ".endc" ".end"
     set path [file join $folder $name.sp]
@@ -108,6 +113,35 @@ proc element::deck {folder name settings {rig element_rig.inc}} {
     puts $channel [join $lines \n]
     close $channel
     return $path
+}
+
+# options and transient line of a time step
+# A fine run keeps the 5 ps print step as its step cap. A coarse run lifts the
+# cap to 10 ps and loosens trtol to 10; the cap alone saves little, because the
+# truncation error then holds most steps near 6 ps.
+proc element::step_setting {step} {
+    variable steps
+    if {![dict exists $steps $step]} {
+        error "element: unknown time step '$step'"
+    }
+    return [dict get $steps $step]
+}
+
+proc element::step_options {step} {
+    set setting [step_setting $step]
+    if {[llength $setting] == 0} {
+        return {}
+    }
+    return [list ".options trtol=[lindex $setting 1]"]
+}
+
+proc element::tran_line {step stop start} {
+    set setting [step_setting $step]
+    set line "tran 5p $stop $start"
+    if {[llength $setting] == 0} {
+        return $line
+    }
+    return "$line [lindex $setting 0]"
 }
 
 # run decks side by side, one ngspice each

@@ -28,7 +28,7 @@ proc phase_level {time phase delay} {
     return 0.0
 }
 
-# tables of one bench run
+# tables of one bench run, the early and late releases to 7 ns as in the deck
 # shifts: ph0 of the early and late releases against the nominal one.
 # skews: ph0 of the other clock path against the element's, per release.
 proc write_tables {shifts skews} {
@@ -49,7 +49,7 @@ proc write_tables {shifts skews} {
     foreach name {early late} {
         set shift [dict get $shifts $name]
         set channel [open [file join $folder startup_$name.txt] w]
-        for {set step 0} {$step <= 1600} {incr step} {
+        for {set step 0} {$step <= 1400} {incr step} {
             set time [expr {$step * 5e-12}]
             puts $channel [list $time [phase_level $time 0 $shift] \
                 [phase_level $time 0 [expr {$shift + [dict get $skews $name]}]]]

@@ -166,7 +166,7 @@ The null is set mostly by the magnitude, which the draw moves by 0.2 to 1.1%, ag
 The element compresses as the RF node swings, and the model holds this as one Rapp factor of the RF node amplitude. The compress bench (`benches/compress.tcl`) fits that factor at every corner from one transistor sweep and prints the P1dB of the model with the fit:
 
 1. One element transient steps the available power of the 50 ohm source through -6, 4, 7, 10, 13 and 16 dBm on phase code 0 at trim code 4, with the RF tone at f_LO + f_LO/8 (an IF of 300 MHz). The rig's RF source is held at zero and a current source of E/50 ohm drives the same node, which is the 50 ohm source with its EMF stepped.
-2. Each level is read over one IF period, 4 ns after its step, and the first level from 7 ns. The baseband settles with a time constant near 1.1 ns. In scratch runs with two windows per level at ss_hot and ff_hot, the second window read within 0.005 dB of the first. With 1 ns of settling and the first read at 6 ns, the windows differed by up to 0.65 dB.
+2. Each level is read over one IF period, 3 ns after its step, and the first level from 7 ns. In a scratch run at ss_hot with a second window one IF period later, the two windows of a level read within 0.034 dB of each other, and within 0.074 dB with 2 ns of settling. With 1 ns of settling and the first read at 6 ns, the windows differed by up to 0.65 dB.
 3. The gain is the differential I output over the source amplitude, so the change of the input impedance with level counts as compression.
 4. A mixer run and a slice characterisation at the corner give the model's parameters, as in the phase bench, except that the characterisation runs only the bank code of phase code 0 and the parameter files list phase code 0 alone. The compression in dB is fitted against the RF node amplitude that the model itself gives at each level without compression, for the smoothness p and the saturation level A_sat with the least RMS error in dB (`tcl/compress.tcl`). That error is `fit_residual_db`. Because the fit uses the model's own node, the model follows the transistors' gain against the source level even where its input impedance differs from theirs.
 5. The model sweeps the source from -30 to +20 dBm in steps of 0.05 dB (`+sweep`), once at the IF of the sweep (`model_sweep_p1db_dbm`) and once in band at f_LO/64, the IF of the gain row (`p1db_dbm`, which the row judges). `transistor_p1db_dbm` is interpolated between the six levels of the sweep.
@@ -205,12 +205,12 @@ Every row of the specification is judged by `signoff run signoff/beam.toml` at t
 | Bench | Kind | What it runs | Prints |
 |---|---|---|---|
 | function | deck | 34.2 ns, codes 0 and 8 at trim 4, IF f_LO/32 | quad_step_deg, power_mw |
-| startup | deck | 8 ns from a 1.5 ns supply ramp, three runs with lorst released 50 ps before the rising LO edge at 3.125 ns and 5 ps inside both ends of the allowed span | phases_ns, window_shift_ps, array_skew_ps (it fails if a release inside the span moves ph0, or if a second clock path released by the same lorst starts on another LO edge) |
+| startup | deck | 8 ns from a 1.5 ns supply ramp with lorst released 50 ps before the rising LO edge at 3.125 ns, and 7 ns each with the release 5 ps inside both ends of the allowed span | phases_ns, window_shift_ps, array_skew_ps (it fails if a release inside the span moves ph0, or if a second clock path released by the same lorst starts on another LO edge) |
 | match | command | trim search through `rtl/beam_ctrl.sv` in Icarus, three S11 pairs, each run 9.4 ns, and a final pair only when the search keeps code 0, the one code that it has not read | trim_code, s11_db, g_ms, b_ms |
 | phase | command | trim search, eight codes stepped in one 121.7 ns transient at f_LO/32 with 1 ns of settling each and the first code read from 8 ns, mixer run and slice characterisation at the searched trim, the model on all 32 codes, gain run of 34.7 ns at f_LO/64 on the weakest code, read from 8 ns (nominal runs only) | a table of the codes, rms_phase_err_deg, rms_amp_err_db, model_rms_phase_err_deg, model_rms_phase_err_1mhz_deg, model_rms_amp_err_db, model_agreement_deg, gain_db |
 | null | command, mismatch samples at every corner | mixer run and slice characterisation of the bank code of phase codes 0 and 16 at trim code 4, with the sample's header and again with the nominal one, the model of each element at phase codes 0 and 16 | the phasors of both elements, null_depth_db |
-| compress | command | six RF levels stepped in one 47.0 ns transient at f_LO/8, mixer run and slice characterisation of the bank code of phase code 0 at trim code 4, Rapp fit, the model's level sweep at f_LO/8 and in band | p1db_dbm, fit_residual_db, model_sweep_p1db_dbm, transistor_p1db_dbm, rapp_smoothness, rapp_saturation_v, the gain and compression at each level |
-| noise | command | .noise of the mixer and both slices of bb_k held in each phase k, an .ac of one held slice, and a gain run of 31.7 ns at f_LO/64, all at phase code 0 and trim code 4 | nf_db (an estimate), nf_front_db, ktc_share, g_c_db, g_bb_db, c_sampled_ff, output_noise_nv_rthz |
+| compress | command | six RF levels stepped in one 42.0 ns transient at f_LO/8, mixer run and slice characterisation of the bank code of phase code 0 at trim code 4, Rapp fit, the model's level sweep at f_LO/8 and in band | p1db_dbm, fit_residual_db, model_sweep_p1db_dbm, transistor_p1db_dbm, rapp_smoothness, rapp_saturation_v, the gain and compression at each level |
+| noise | command | .noise of the mixer and both slices of bb_k held in each phase k, an .ac of one held slice, and a gain run of 18.3 ns, all at f_LO/32, phase code 0 and trim code 4 | nf_db (an estimate), nf_front_db, ktc_share, g_c_db, g_bb_db, c_sampled_ff, output_noise_nv_rthz |
 | divider | deck | 6.5 ns of the divider alone with the full supply from the start, lorst released at 1 ns, each output loaded by the phase generator's input inverter and 10 fF | duty_i_pct, duty_q_pct, iq_deg, settle_ns, edge_ps, power_mw |
 | phases | deck | the phase generator alone, 2.6 ns from 56 ps clock edges, loaded with the element's mixer, eight slices and wiring | width_min_ps, gap_min_ps, peak_min_pct, power_mw, gate_ff |
 | logic | command, no corners | `benches/logic_tb.sv` and `benches/reset_tb.sv` around `rtl/beam_ctrl.sv` in Icarus | failures, unknown_outputs |
@@ -219,13 +219,13 @@ Every row of the specification is judged by `signoff run signoff/beam.toml` at t
 
 S11 is read at exactly f_LO with the baseband at DC, from the difference of two runs with the RF source at 0 and 180 degrees, which cancels the LO kickback, over one LO period from 9 ns, once the baseband has settled. The trim compare is 1 while Re(Y_in) lies below sqrt(Y0^2 + Im(Y_in)^2) of the same reading, with Y0 = 20 mS, and the search prints G, B and this threshold at every step. Phase and amplitude are single-bin DFTs of the differential I output over one IF period, taken relative to the mean over the eight codes of the same run. The trim search runs the control logic in Icarus (`benches/trim_tester.sv`), which answers each step many clocks late and holds the opposite level of trim_cmp between answers, so the trim code always comes from the transistors' compare.
 
-The element rig runs ngspice at reltol 2e-3 with a 5 ps step cap. With the first drawn slice the phase row at ss_hot passed by 0.04 degrees, and a rerun at reltol 1e-3 read 2.968 against 2.963 degrees; a looser step (20 ps cap, trtol 10) read 3.19 degrees and is not used.
+The element rig runs ngspice at reltol 2e-3. The trim search, the phase sweep and the function deck cap the step at 5 ps. The gain runs of the phase and noise benches and the compress sweep cap it at 10 ps with trtol 10, and the startup deck at 20 ps with trtol 20, because their rows have the margin for it (Design failures, Looser time step for the CPU budget). With the first drawn slice the phase row at ss_hot passed by 0.04 degrees, and a rerun at reltol 1e-3 read 2.968 against 2.963 degrees.
 
-The noise figure is an estimate, referred to the differential I output. For each phase k, `benches/noise.tcl` holds mixer path k on, the other paths off and both slices of bb_k in their sampling step, and runs .noise at bb_k at f_LO/64 with a noiseless source resistor. This gives the device noise density S_dev,k and the held gain H_k from the source EMF. The phases hold the network for equal times, so the front end contributes
+The noise figure is an estimate, referred to the differential I output. For each phase k, `benches/noise.tcl` holds mixer path k on, the other paths off and both slices of bb_k in their sampling step, and runs .noise at bb_k at f_LO/32 with a noiseless source resistor. This gives the device noise density S_dev,k and the held gain H_k from the source EMF. The phases hold the network for equal times, so the front end contributes
 
     F_front = sum_k (S_dev,k + 4 k T0 R_s |H_k|^2) / sum_k 4 k T0 R_s |H_k|^2, with T0 = 290 K and R_s = 50 ohm.
 
-Slices a and b each sample a path's baseband node once per LO period, half a period apart, so the kT/C noise of the capacitance C_s that a slice samples spreads over the first Nyquist band of 2 f_LO, with the density S_ktc = k T / (C_s f_LO) at the sampled node at the corner's temperature T. C_s is Im(Y)/(2 pi f) of one held slice from an .ac at f_LO/64. Both sidebands of the source reach a baseband node, so the source density there is S_src = 2 x 4 k T0 R_s G_bb^2, where G_bb is the mean gain from the source EMF to bb0 and bb2 in the gain run. The differential I output takes two paths, whose source noise adds like the signal and whose kT/C adds in power, so F_ktc = S_ktc / (2 S_src), and nf_db = 10 log10(F_front + F_ktc). The output noise density is sqrt((F_front + F_ktc) x 2 x 4 k T0 R_s) G_c, where G_c is the gain from the source EMF to the differential I output in the same run. The .noise decks include the cells without the rig, because the rig's KLU breaks .noise.
+Slices a and b each sample a path's baseband node once per LO period, half a period apart, so the kT/C noise of the capacitance C_s that a slice samples spreads over the first Nyquist band of 2 f_LO, with the density S_ktc = k T / (C_s f_LO) at the sampled node at the corner's temperature T. C_s is Im(Y)/(2 pi f) of one held slice from an .ac at f_LO/32. Both sidebands of the source reach a baseband node, so the source density there is S_src = 2 x 4 k T0 R_s G_bb^2, where G_bb is the mean gain from the source EMF to bb0 and bb2 in the gain run. The differential I output takes two paths, whose source noise adds like the signal and whose kT/C adds in power, so F_ktc = S_ktc / (2 S_src), and nf_db = 10 log10(F_front + F_ktc). The output noise density is sqrt((F_front + F_ktc) x 2 x 4 k T0 R_s) G_c, where G_c is the gain from the source EMF to the differential I output in the same run. The .noise decks include the cells without the rig, because the rig's KLU breaks .noise.
 
 The estimate leaves out the harmonic folding of source and switch noise, the kT/C of the output and empty transfers, the charge sharing on the buses, flicker noise and clock jitter, so the clocked element reads higher. The datasheet gives nf_db at every corner from the sign-off, and each run folder's command.log holds the parts.
 
@@ -243,6 +243,18 @@ Run A, `bash .ci/run` (CI=true, empty HOME) on a clean clone of this landing wit
 - The S11 pair now reads one LO period from 9 ns instead of four from 4.5 ns, and the sweep and gain run read from 8 ns instead of 5 ns, so the match and phase benches simulate about 13% more element time.
 
 The phase bench is the longest, with a trim search, the eight-code sweep, the gain run, a slice characterisation and the model in each nominal run, and a trim search and sweep in each of its three mismatch samples.
+
+Since run A, the runs whose rows have the margin take a looser time step, the compress levels settle for 3 ns instead of 4 ns, the noise estimate is made at f_LO/32 and the startup deck stops its early and late releases at 7 ns. The table gives the CPU of whole benches run before and after the change side by side (`signoff sim signoff/beam.toml BENCH --corner C -j 1`, extracted slices), with the row that each one moves most. Design failures (Looser time step for the CPU budget) gives every run. From these ratios, `make check` should take about 147.5 CPU minutes, which is still above the budget of 140. The trim searches and the eight-code sweeps keep the 5 ps step and hold most of the rest.
+
+| Bench and corner | CPU before | CPU after | Row, before and after |
+|---|---|---|---|
+| phase, ss_hot (coarse gain run) | 778 s | 609 s | conversion_gain -8.485 and -8.462 dB |
+| compress, ff_hot | 179 s | 142 s | p1db 3.44 and 3.44 dBm |
+| compress, ss_hot | 147 s | 82 s | p1db 5.63 and 5.77 dBm |
+| noise, ff_hot | 141 s | 64 s | noise_figure 7.244 and 7.522 dB |
+| noise, ss_hot | 93 s | 39 s | noise_figure 6.647 and 7.142 dB |
+| startup, ss_hot | 100 s | 44 s | startup 4.350 and 4.364 ns |
+| startup, ss_cold | 82 s | 38 s | startup 4.342 and 4.352 ns |
 
 The null and compress benches characterise only bank code 0, the bank of the phase codes that they read, in six LO periods instead of the 99 of all 32 codes. The characterisation of bank code 0 is the same in both decks: all eight of its measurements in `model_slice.log` printed identically at tt and ss_hot, so the largest relative difference of v_ca, v_cb, C_s, phase and amplitude is 0. The short deck took 3.0 and 2.8 s of ngspice time at tt and ss_hot, against 45.5 and 41.9 s for all 32 codes. The table below gives the CPU (user plus system, `time`) of one command before and after the change, at tt, with the extracted slice, on 8 cores shared with two other sessions. The figures printed by each pair are identical.
 
