@@ -244,18 +244,6 @@ Run A, `bash .ci/run` (CI=true, empty HOME) on a clean clone of this landing wit
 
 The phase bench is the longest, with a trim search, the eight-code sweep, the gain run, a slice characterisation and the model in each nominal run, and a trim search and sweep in each of its three mismatch samples.
 
-Since run A, the runs whose rows have the margin take a looser time step, the compress levels settle for 3 ns instead of 4 ns, the noise estimate is made at f_LO/32 and the startup deck stops its early and late releases at 7 ns. The table gives the CPU of whole benches run before and after the change side by side (`signoff sim signoff/beam.toml BENCH --corner C -j 1`, extracted slices), with the row that each one moves most. Design failures (Looser time step for the CPU budget) gives every run. From these ratios, `make check` should take about 147.5 CPU minutes, which is still above the budget of 140. The trim searches and the eight-code sweeps keep the 5 ps step and hold most of the rest.
-
-| Bench and corner | CPU before | CPU after | Row, before and after |
-|---|---|---|---|
-| phase, ss_hot (coarse gain run) | 778 s | 609 s | conversion_gain -8.485 and -8.462 dB |
-| compress, ff_hot | 179 s | 142 s | p1db 3.44 and 3.44 dBm |
-| compress, ss_hot | 147 s | 82 s | p1db 5.63 and 5.77 dBm |
-| noise, ff_hot | 141 s | 64 s | noise_figure 7.244 and 7.522 dB |
-| noise, ss_hot | 93 s | 39 s | noise_figure 6.647 and 7.142 dB |
-| startup, ss_hot | 100 s | 44 s | startup 4.350 and 4.364 ns |
-| startup, ss_cold | 82 s | 38 s | startup 4.342 and 4.352 ns |
-
 The null and compress benches characterise only bank code 0, the bank of the phase codes that they read, in six LO periods instead of the 99 of all 32 codes. The characterisation of bank code 0 is the same in both decks: all eight of its measurements in `model_slice.log` printed identically at tt and ss_hot, so the largest relative difference of v_ca, v_cb, C_s, phase and amplitude is 0. The short deck took 3.0 and 2.8 s of ngspice time at tt and ss_hot, against 45.5 and 41.9 s for all 32 codes. The table below gives the CPU (user plus system, `time`) of one command before and after the change, at tt, with the extracted slice, on 8 cores shared with two other sessions. The figures printed by each pair are identical.
 
 | Command | Figure | Before | After |
@@ -264,6 +252,20 @@ The null and compress benches characterise only bank code 0, the bank of the pha
 | `signoff sim signoff/beam.toml compress --corner tt -j 1` | p1db_dbm 3.15 dBm (model fitted to the element's transistors, extracted slices) | 222.7 s | 180.5 s |
 
 Over a sign-off, with twelve null runs and eight compress runs (four corners and the thick-oxide fault), this saves about 20 CPU minutes at the speed of these runs.
+
+Since run A, the runs whose rows have the margin take a looser time step, the compress levels settle for 3 ns instead of 4 ns, the noise estimate is made at f_LO/32 and the startup deck stops its early and late releases at 7 ns. The table gives the CPU (user plus system) of whole benches run before and after the change on the same loaded machine, side by side or minutes apart (`signoff sim signoff/beam.toml BENCH --corner C -j 1`, extracted slices), and for the gain run at ss_hot the run time of its deck, with the row that each one moves most. Design failures (Looser time step for the CPU budget) gives every run. From these ratios, `make check` should take about 147.8 CPU minutes, which is still above the budget of 140. The trim searches and the eight-code sweeps keep the 5 ps step and hold most of the rest.
+
+| Bench and corner | CPU before | CPU after | Row, before and after |
+|---|---|---|---|
+| phase, tt (coarse gain run) | 763 s | 742 s | conversion_gain -6.215 and -6.147 dB |
+| phase gain run alone, ss_hot | 129 s | 75 s | conversion_gain -8.485 and -8.462 dB |
+| compress, ff_hot | 179 s | 142 s | p1db 3.44 and 3.44 dBm |
+| compress, ss_hot | 147 s | 82 s | p1db 5.63 and 5.77 dBm |
+| noise, ff_hot | 141 s | 64 s | noise_figure 7.244 and 7.522 dB |
+| noise, ss_hot | 93 s | 39 s | noise_figure 6.647 and 7.142 dB |
+| startup, ss_hot | 100 s | 44 s | startup 4.350 and 4.364 ns |
+| startup, ss_cold | 82 s | 38 s | startup 4.342 and 4.352 ns |
+| startup, ff_hot | 122 s | 57 s | startup 3.657 and 3.664 ns |
 
 ### Recorded runs
 
