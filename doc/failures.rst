@@ -194,6 +194,7 @@ Looser time step for the CPU budget
    phase gain run coarse, deck of run A, ff_hot  gain_db   -5.826 dB -5.838 dB 123 s, 100 s
    phase gain run coarse, deck of run A, ss_cold gain_db   -8.432 dB -8.420 dB 78 s after
    compress coarse, 3 ns settling, ff_hot        p1db_dbm  3.44 dBm  3.44 dBm  179 s, 142 s
+   compress coarse, 3 ns settling, tt            p1db_dbm  4.01 dBm  3.97 dBm  176 s, 128 s
    compress coarse, 3 ns settling, ss_hot        p1db_dbm  5.63 dBm  5.77 dBm  147 s, 82 s (3)
    noise coarse at f_LO/32, ff_hot               nf_db     7.244 dB  7.522 dB  141 s, 64 s (3)
    noise coarse at f_LO/32, ss_hot               nf_db     6.647 dB  7.142 dB  93 s, 39 s (3)
@@ -208,7 +209,7 @@ Looser time step for the CPU budget
 
    Each compress level is read after it settled. A scratch sweep held each level for the settling time and two IF periods and read both periods. With 3 ns of settling the two windows of a level agreed within 0.034 dB at ss_hot with the coarse step, the slowest corner. With 2 ns they agreed within 0.011 dB at ff_hot (5 ps step) but only within 0.074 dB at ss_hot, so 2 ns was not kept. The coarse step itself moved the gain at -6 dBm, which is read from 7 ns as before, by -0.08 dB at ss_hot. A 20 ps cap with trtol=20 on the compress sweep read 0.39 dB less gain at -6 dBm at ss_hot and moved P1dB from 5.63 to 6.75 dBm there, so only the startup deck, which reads edges alone, uses it.
 
-   With these ratios applied to the CPU that each bench took in run A (from its decks' own run times), ``make check`` should take about 147.8 CPU minutes, 19.4 minutes less than run A. The phase gain runs save about 164 s, the compress runs 276 s and the thick-oxide fault's copy of them 271 s, the noise runs 269 s and the startup runs 185 s. That is still above 140 CPU minutes. The rest of the element time is in the trim searches of the match and phase benches (about 2,280 s in run A) and the eight-code sweeps (about 3,360 s), which keep the 5 ps step for the reasons above. Coarse nominal sweeps would save about 440 s more, and only at the cost of the model agreement row.
+   With these ratios applied to the CPU that each bench took in run A (from its decks' own run times), ``make check`` should take about 148.1 CPU minutes, 19.1 minutes less than run A. The phase gain runs save about 164 s, the compress runs 265 s and the thick-oxide fault's copy of them 260 s, the noise runs 269 s and the startup runs 185 s. That is still above 140 CPU minutes. The rest of the element time is in the trim searches of the match and phase benches (about 2,280 s in run A) and the eight-code sweeps (about 3,360 s), which keep the 5 ps step for the reasons above. Coarse nominal sweeps would save about 440 s more, and only at the cost of the model agreement row.
 
 Trim search at code 0
    With the new phase generator and the drawn slice, Re(Z_in) at f_LO reads 37 to 42 ohm at trim code 4 and 40 to 44 ohm at code 1, so every compare is 0 and the search keeps code 0 at every corner. The wider phases settle more of the sampled charge, and the extracted bit nets carry 14 to 42 fF of wiring each, so the sampled capacitance is larger than the trim range was centred for. Not fixed: S11 meets its row at code 0, and the trim range is on the pending list.

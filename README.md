@@ -253,13 +253,14 @@ The null and compress benches characterise only bank code 0, the bank of the pha
 
 Over a sign-off, with twelve null runs and eight compress runs (four corners and the thick-oxide fault), this saves about 20 CPU minutes at the speed of these runs.
 
-Since run A, the runs whose rows have the margin take a looser time step, the compress levels settle for 3 ns instead of 4 ns, the noise estimate is made at f_LO/32 and the startup deck stops its early and late releases at 7 ns. The table gives the CPU (user plus system) of whole benches run before and after the change on the same loaded machine, side by side or minutes apart (`signoff sim signoff/beam.toml BENCH --corner C -j 1`, extracted slices), and for the gain run at ss_hot the run time of its deck, with the row that each one moves most. Design failures (Looser time step for the CPU budget) gives every run. From these ratios, `make check` should take about 147.8 CPU minutes, which is still above the budget of 140. The trim searches and the eight-code sweeps keep the 5 ps step and hold most of the rest.
+Since run A, the runs whose rows have the margin take a looser time step, the compress levels settle for 3 ns instead of 4 ns, the noise estimate is made at f_LO/32 and the startup deck stops its early and late releases at 7 ns. The table gives the CPU (user plus system) of whole benches run before and after the change on the same loaded machine, side by side or minutes apart (`signoff sim signoff/beam.toml BENCH --corner C -j 1`, extracted slices), and for the gain run at ss_hot the run time of its deck, with the row that each one moves most. Design failures (Looser time step for the CPU budget) gives every run. From these ratios, `make check` should take about 148.1 CPU minutes, which is still above the budget of 140. The trim searches and the eight-code sweeps keep the 5 ps step and hold most of the rest.
 
 | Bench and corner | CPU before | CPU after | Row, before and after |
 |---|---|---|---|
 | phase, tt (coarse gain run) | 763 s | 742 s | conversion_gain -6.215 and -6.147 dB |
 | phase gain run alone, ss_hot | 129 s | 75 s | conversion_gain -8.485 and -8.462 dB |
 | compress, ff_hot | 179 s | 142 s | p1db 3.44 and 3.44 dBm |
+| compress, tt | 176 s | 128 s | p1db 4.01 and 3.97 dBm |
 | compress, ss_hot | 147 s | 82 s | p1db 5.63 and 5.77 dBm |
 | noise, ff_hot | 141 s | 64 s | noise_figure 7.244 and 7.522 dB |
 | noise, ss_hot | 93 s | 39 s | noise_figure 6.647 and 7.142 dB |
