@@ -51,7 +51,7 @@ The plan of the element was reviewed before design work by reviewers who had no 
      - A fixed capacitor or one slow switch as the idle load leaves idle charge behind, so the single-element gain reads 0.3 to 0.8 dB high.
      - high
      - pre0 to pre3 leave the element; the idle load has three 3/4 capacitors per bus and phase, each with its own slice-sized switches, whose gates follow the element's own phase lines through ideal sources, so they load neither the lines nor vdd.
-     - ``spice/beam_idle.spice`` in every element bench; ``make idle-check`` compares four live elements with one element and the idle load at tt and read 11.89 dB, inside 12.0 +- 0.2 dB (extracted slices, recorded in the README).
+     - ``spice/beam_idle.spice`` in every element bench; ``make idle-check`` compares four live elements with one element and the idle load at tt and ss_hot and reads 12.14 and 12.08 dB, inside 12.0 +- 0.2 dB, since the idle load is written from the extracted slice (row 32).
    * - 9
      - R_on of about 17 ohm at ss_hot and the baseband pole at 75 MHz were not booked, which leaves -9.7 dB coherent gain at ss_hot.
      - high
@@ -170,7 +170,7 @@ The plan of the element was reviewed before design work by reviewers who had no 
    * - 32
      - The gain row was read at the most favourable trim code, and the +12.0 dB of four coherent elements was checked at tt only.
      - medium
-     - The gain run uses the code that the search keeps (7 at the slow corners, where the gain reads -8.43 and -8.49 dB). ``make idle-check`` runs at tt and ss_hot and reads 11.46 and 11.30 dB, outside 12.0 +- 0.2 dB, so the row's convention overstates the coherent gain by 0.5 to 0.7 dB. Not fixed here (``idle_equivalence`` in the pending list).
+     - The gain run uses the code that the search keeps (7 at the slow corners). ``make idle-check`` at tt and ss_hot read 11.46 and 11.30 dB, because the idle capacitors lacked the node wiring and junctions of the drawn slice and kept the residue that an idle element dilutes at r. The idle load is now written from the extracted slice (``tcl/gen_idle.tcl``) and the check reads 12.14 and 12.08 dB. The gain row then reads -9.14 and -9.26 dB at ss_cold and ss_hot, below its -9 dB, and stays on the pending list (Design failures, "Coherent gain below the row at the slow corners").
      - ``phase`` bench gain at every corner; ``make idle-check``.
    * - 33
      - The drawn-slice bench clocked the slice with ideal 30 ps pulses into one copy of the final stage, gave each bus a private 300 fF and read phase at 90 degrees while the map assumes 87.19, so it read 3.78 degrees against the element's 2.94.

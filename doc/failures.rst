@@ -213,7 +213,10 @@ Idle load against extracted slices
 
    ``tcl/gen_idle.tcl`` now writes the branches of the idle load from the extracted netlist (``make idle-load``, which ``make layout`` runs after the finger merge). It stands for three elements held at bank code 0 with no signal. Each bus and phase gets one and a half elements' alpha side and one and a half elements' 1-alpha side, each with its 26 units as one strip of their area and perimeter, its node wiring as one capacitor to vss, and its extracted steering, output, quadrant and empty switches. Behind the steering switch sits the bank side of code 0 (na alone, or nb with every bit) with its units, wiring and junctions, emptied at z and sampled to 0 V at s. Three copies of the summing wires join the branches to the buses. The gates still follow the element's phase lines through ideal sources, and nothing is drawn from vdd. The check now reads 12.14 dB at tt and 12.08 dB at ss_hot. Three idle elements would give 20 log 4 = 12.04 dB, so the idle load still weighs slightly more than they would, by 0.10 dB at tt and 0.04 dB at ss_hot, and that remainder was not traced. The quadrant step of the function bench at tt moved from 89.173 to 89.183 degrees, and its deck took 135.0 s of analysis time against 137.7 s. The idle load copies the extracted node, so with schematic slices (``--schematic``) it is heavier than the slices it stands for, and the check was not rerun that way.
 
-   The single element now moves less charge onto its buses: 0.921 mV against 0.997 mV at tt and 0.894 mV against 0.978 mV at ss_hot in the check's own window. The conversion-gain row adds 12.0 dB to that single element, so it will read about 0.7 dB lower at tt and 0.8 dB lower at ss_hot than in run A (README, Results), which would put both slow corners below the row's -9 dB. That is the coherent gain that four elements reach, which the old idle load hid, and it is not yet shown by a phase run.
+   The single element now moves less charge onto its buses: 0.921 mV against 0.997 mV at tt and 0.894 mV against 0.978 mV at ss_hot in the check's own window. The conversion-gain row adds 12.0 dB to that single element, so it will read about 0.7 dB lower at tt and 0.8 dB lower at ss_hot than in run A (README, Results), which would put both slow corners below the row's -9 dB. That is the coherent gain that four elements reach, which the old idle load hid. The phase bench with the generated idle load (``signoff sim signoff/beam.toml phase --corner tt,ss_cold,ss_hot,ff_hot --samples 0``, extracted slices) reads -6.90, -9.14, -9.26 and -6.60 dB at tt, ss_cold, ss_hot and ff_hot, so the row now misses at both slow corners.
+
+Coherent gain below the row at the slow corners, not fixed
+   At ss_cold and ss_hot the search keeps trim code 7 and the phase lines stay above 90% of vdd for only 37 and 30 ps of the quarter, so the mixer and every slice switch settle least where R_on is highest. The trim costs about 0.6 dB there (code 0 read 0.58 dB above code 7 at ss_hot with the earlier idle load), and the rest is the partial settling of the mixer, s and r. A wider mixer switch or a stronger final stage would load or drive the same phase lines whose power already misses its row, and lighter lines need the slice's trim and output switches resized and redrawn. The row stays on the pending list until the phase generator and the lines are rebuilt together.
 
 Looser time step for the CPU budget
    The transient print step of 5 ps also caps the internal step, and an element run takes about 2,150 time points in 10 ns, almost all at that cap. Lifting the cap to 20 ps with trtol=10 cut the function run at tt from 171 to 114 s of CPU with the quadrant step within 0.02 degrees, but the phase bench at ss_hot then read 3.19 degrees RMS against 2.96, and trtol=20 moved the phase of code 8 by 3.5 degrees. A cap of 10 or 20 ps with the default trtol saved only 9 to 13%. The time step stayed at 5 ps. The last clean-clone sign-off spent 7.6 s of CPU per nanosecond of element with every core busy, against 5.0 s for the function run at tt on a lightly loaded machine, so ``make check`` now runs at most four benches at a time.
