@@ -291,13 +291,13 @@ These runs are too long for sign-off and are started by make targets from `bench
 | Target | What it runs | Result |
 |---|---|---|
 | make idle-check | four live elements on shared buses against one element with the idle load, at tt and ss_hot, code 0, trim 4, f_LO/64, read in two windows from 9 and 11 ns | 12.14 dB at tt (3.729 mV against 0.921 mV) and 12.08 dB at ss_hot (3.593 mV against 0.894 mV), inside 12.0 +- 0.2 dB, transistors with the extracted slices and the idle load written from them, printed by `signoff sim benches/records.toml idle_check` at this landing, one corner at a time; the idle load before it read 11.46 and 11.30 dB (Design failures, "Idle load against extracted slices"); not rerun with schematic slices |
-| make mismatch-slow | the phase bench at ss_hot on three mismatch seeds | with the map chosen without the quarter-period turn: 2.78, 1.35 and 0.86 deg RMS (1.02 deg without mismatch), amplitude 0.330, 0.179 and 0.075 dB (`signoff sim signoff/beam.toml phase --corner ss_hot --samples 3`, extracted slices); with the idle load as it was before it was written from the extracted slice; the first seed keeps 0.22 deg to the 3.0 deg limit, and its amplitude falls by 1.0 dB from code 0 to code 6, so the two paths that meet on a bus differ in gain in that draw; with the earlier map the same seeds read 3.23, 2.13 and 1.61 deg |
+| make mismatch-slow | the phase bench at ss_hot on three mismatch seeds | 2.70, 1.35 and 0.85 deg RMS (1.02 deg without mismatch), amplitude 0.283, 0.178 and 0.072 dB, trim code 7 in each (`signoff sim signoff/beam.toml phase --corner ss_hot --samples 3 -j 4`, extracted slices, generated idle load, map chosen without the quarter-period turn); the first seed keeps 0.30 deg to the 3.0 deg limit, and its amplitude falls by about 1 dB from code 0 to code 6, so the two paths that meet on a bus differ in gain in that draw; with the earlier map the same seeds read 3.23, 2.13 and 1.61 deg; 49.5 CPU minutes with the nominal run, four at a time |
 | make codemap-char | the extracted slice at all four corners, all 32 bank codes, then the code map | end phases 5.64 and 83.97 deg at tt, 5.60 and 83.96 at ss_cold, 6.18 and 83.52 at ss_hot, 6.06 and 83.57 at ff_hot; map error 1.47 deg RMS at the worst corner and IF with the quarter-period turn that the generator then assumed, 1.28 deg from the same characterisations without it (`make codemap`); 4.4 CPU minutes |
 | make compress | the compress bench of the sign-off at every corner, two at a time | not rerun with the ratio-exact slice; with the first drawn slice: P1dB in band (model) 3.20, 7.55, 6.46 and 2.17 dBm at tt, ss_cold, ss_hot and ff_hot, fit residual 0.086 to 0.146 dB RMS, 3.8 to 5.1 CPU minutes per corner |
 | make mismatch-30 | the phase bench at tt on 30 mismatch seeds | not rerun with the ratio-exact slice; with the first drawn slice: 1.955 to 2.940 deg RMS (mean 2.261, standard deviation 0.220, worst at seed 12), amplitude 0.046 to 0.138 dB, trim code 0 in every sample, so every seed is within 3.0 deg; 62 minutes on 8 cores and 367 CPU minutes, with the 32-code run on the same machine |
 | make codes-32 | all 32 phase codes on transistors, one quadrant per transient, at every corner, and the model on the same parameters | not rerun with the ratio-exact slice; with the first drawn slice: RMS error about the mean 2.06, 2.27, 2.87 and 2.35 deg at tt, ss_cold, ss_hot and ff_hot, worst code 4.12, 4.98, 6.63 and 5.39 deg, amplitude 0.076, 0.122, 0.201 and 0.056 dB, quadrant steps 87.5 to 92.5 deg; model against transistors over the 32 codes 1.49, 2.33, 1.32 and 0.67 deg; 67 minutes and 140 CPU minutes |
 | make crossed | the divider, phases and function benches at the nine crossed corners below, from `benches/crossed.toml` | not rerun with the ratio-exact slice; with the first drawn slice: every block figure met, gap 3.8 ps or more; 29 CPU minutes on 3 cores; it ends in an error because `signoff sim` holds the power row at every corner |
-| make crossed-slice | the slice bench at the same corners, from `benches/crossed_slice.toml` | 1.13 to 1.69 deg RMS, the largest at ss_hot_bcs; fixed part 1.35 to 1.67 units of each corner's unit capacitor; 15 CPU minutes (run before the trim switches were widened, which no slice figure reads) |
+| make crossed-slice | the slice bench at the same corners, from `benches/crossed_slice.toml` | 0.62 to 1.57 deg RMS, the largest at ff_cold; fixed part 1.35 to 1.67 units of each corner's unit capacitor (`signoff sim benches/crossed_slice.toml slice` at the nine corners, extracted slice, map chosen without the quarter-period turn); 28.6 CPU minutes, two at a time |
 | make low-if | codes 0 and 7 on transistors at tt and ss_hot with the RF at f_LO in four phases (the limit of a low IF), against the model at 1 MHz | quadrant span 79.07 deg at tt and 78.39 deg at ss_hot, model 78.59 and 78.44 deg (78.75 deg ideal); 10 CPU minutes |
 
 In the 32-code run the bench stopped at its last step, the comparison with the model, because the 32 codes go round the whole circle and have no mean direction. The comparison was then made by the bench's corrected procedure (`measure::largest_difference_about_mean`) on the model parameter files and transistor codes that the run had written, and the bench now uses it. The runs of both targets began before element::run wrote its logs to files, so the quadrants at tt and ss_cold ran one after another; the decks and figures are the same either way.
