@@ -183,7 +183,7 @@ The table gives every row of the specification at each corner under its name in 
 
 .. results table: begin (written by doc/results_table.py from a sign-off run; do not edit)
 
-Figures of run A, the sign-off of this landing in the CI script on a clean clone.
+Figures of run C, the sign-off of this landing in the CI script on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -197,24 +197,24 @@ Figures of run A, the sign-off of this landing in the CI script on a clean clone
      - From
    * - function_tt
      - 80 to 100 deg
-     - 89.173 deg
+     - 89.183 deg
      -
      -
      -
      - transistors, extracted slices
    * - function
      - 80 to 100 deg
-     - 89.173 deg
-     - 90.879 deg
-     - 89.652 deg
-     - 90.2 deg
+     - 89.183 deg
+     - 90.816 deg
+     - 89.668 deg
+     - 90.178 deg
      - transistors, extracted slices
    * - startup
      - 20 ns or less
-     - 3.751 ns
-     - 4.342 ns
-     - 4.35 ns
-     - 3.657 ns
+     - 3.76 ns
+     - 4.352 ns
+     - 4.365 ns
+     - 3.664 ns
      - transistors, extracted slices
    * - s11
      - -8 dB or less
@@ -225,14 +225,14 @@ Figures of run A, the sign-off of this landing in the CI script on a clean clone
      - transistors, extracted slices
    * - phase_error
      - 3 deg or less
-     - 1.174 deg
-     - 1.821 deg
-     - 1.758 deg
-     - 0.977 deg
+     - 0.686 deg
+     - 1.088 deg
+     - 1.02 deg
+     - 1.069 deg
      - transistors, extracted slices
    * - phase_error_mismatch
      - 3 deg or less
-     - 1.091 to 1.495 deg
+     - 0.716 to 0.786 deg
      -
      -
      -
@@ -240,65 +240,65 @@ Figures of run A, the sign-off of this landing in the CI script on a clean clone
    * - amplitude_error
      - 0.5 dB or less
      - 0.055 dB
-     - 0.057 dB
-     - 0.059 dB
+     - 0.054 dB
+     - 0.055 dB
      - 0.057 dB
      - transistors, extracted slices
    * - conversion_gain
      - -9 dB or more
-     - -6.215 dB
-     - -8.432 dB
-     - -8.485 dB
-     - -5.826 dB
+     - -6.892 dB
+     - -9.134 dB
+     - -9.244 dB
+     - -6.609 dB
      - transistors, extracted slices
    * - model_phase_error
      - 3 deg or less
-     - 1.04 deg
-     - 1.298 deg
-     - 1.42 deg
-     - 1.109 deg
+     - 0.665 deg
+     - 0.943 deg
+     - 1.087 deg
+     - 0.964 deg
      - model
    * - model_amplitude_error
      - 0.5 dB or less
-     - 0.092 dB
-     - 0.077 dB
-     - 0.07 dB
-     - 0.099 dB
+     - 0.055 dB
+     - 0.05 dB
+     - 0.05 dB
+     - 0.058 dB
      - model
    * - model_agreement
      - 1.5 deg or less
-     - 1.772 deg
-     - 1.82 deg
-     - 1.702 deg
-     - 1.78 deg
+     - 0.346 deg
+     - 0.395 deg
+     - 0.43 deg
+     - 0.354 deg
      - model and transistors
    * - p1db
      - -3 dBm or more
-     - 4.01 dBm
-     - 6.86 dBm
-     - 5.63 dBm
-     - 3.44 dBm
+     - 3.95 dBm
+     - 7.09 dBm
+     - 5.77 dBm
+     - 3.43 dBm
      - model
    * - null_depth
      - 25 dB or more
-     - 52.26 to 62.39 dB
-     - 55.25 to 59.17 dB
-     - 51.9 to 55.49 dB
-     - 48.2 to 65.83 dB
+     - 52.19 to 62.09 dB
+     - 54.96 to 59.06 dB
+     - 51.62 to 55.19 dB
+     - 48.09 to 65.51 dB
      - model
    * - power
      - 40 mW or less
-     - 54.39763 mW
+     - 54.39973 mW
      -
      -
      -
      - transistors, extracted slices
    * - noise_figure (stretch)
      - 20 dB or less
-     - 6.182 dB
-     - 5.08 dB
-     - 6.647 dB
-     - 7.244 dB
+     - 6.487 dB
+     - 5.448 dB
+     - 7.145 dB
+     - 7.541 dB
      - estimate from .noise and a transistor gain run
    * - logic_bench
      - 0 or less
@@ -323,14 +323,14 @@ Figures of run A, the sign-off of this landing in the CI script on a clean clone
      - logic
    * - flow_slack_slow
      - 0 ns or more
-     - 0.5442 ns
+     - 0.6032 ns
      -
      -
      -
      - logic
    * - flow_slack_fast
      - 0 ns or more
-     - 0.0805 ns
+     - 0.0978 ns
      -
      -
      -
@@ -353,12 +353,12 @@ The runs are:
 Notes on the table:
 
 - The trim search keeps code 1 at tt, 7 at ss_cold and ss_hot and 0 at ff_hot. S11 meets its row at each of them, but the search reaches the end of its range at three corners, so no code is left there to correct the MIM spread (``trim_range`` in ``signoff/pending``). The pin's conductance at code 4 spans 18.7 to 26.3 mS over the corners, mostly because the neighbouring phase lines cross near half supply and shunt the pin at the fast corners.
-- The conversion gain adds 12.0 dB to the single element's gain for four coherent elements. Four live elements read 11.46 dB above one element with the idle load at tt and 11.30 dB at ss_hot (``make idle-check``), so the coherent gain is about 0.5 dB lower at tt and 0.7 dB lower at ss_hot than the table gives (``idle_equivalence`` in ``signoff/pending``).
-- The drawn slice alone (run B) reads 1.21, 1.67, 1.75 and 1.37 deg RMS at tt, ss_cold, ss_hot and ff_hot against its own row of 3.0 deg, and 1.13 to 1.69 deg at the nine crossed corners of the README (before the trim switches were widened).
+- The conversion gain adds 12.0 dB to the single element's gain for four coherent elements. The idle load is written from the extracted slice, and four live elements read 12.14 dB above one element with it at tt and 12.08 dB at ss_hot (``make idle-check``). The gain misses its row at ss_cold and ss_hot, where the search keeps trim code 7 and the phase lines stay above 90% of vdd for only 30 to 37 ps of the quarter (``signoff/pending``).
+- The drawn slice alone (``signoff run signoff/slice.toml`` of run C) reads 0.58, 1.38, 1.30 and 1.09 deg RMS at tt, ss_cold, ss_hot and ff_hot against its own row of 3.0 deg, and 0.62 to 1.57 deg at the nine crossed corners of the README. The fixed part of each side is 29.6 to 30.3 fF, 1.35 to 1.64 units of the corner's own unit capacitor.
 - Three mismatch seeds at ss_hot (``make mismatch-slow``) and the low-IF run (``make low-if``) are listed with their figures in the README. The 32-code and 30-seed runs there were made with the first drawn slice and have not been repeated.
 - The noise figure is an estimate at the differential I output. The mixer and the slices of each path are held still in each phase for a .noise run, and the kT/C noise that slices a and b sample from each baseband node, twice per LO period, is added, referred to the output through the gains of one transistor run. The estimate leaves out the harmonic folding of source and switch noise, the kT/C of the output and empty transfers, the charge sharing on the buses, flicker noise and clock jitter, so you should expect the clocked element to read higher. The 65 nm original measured 18 dB.
 
-The control logic has no corner of the element. Its testbench and reset test run in Icarus, and the flow times the routed block at the kit's slow and fast Liberty corners. These figures were printed by run A:
+The control logic has no corner of the element. Its testbench and reset test run in Icarus, and the flow times the routed block at the kit's slow and fast Liberty corners. These figures were printed by run C:
 
 .. list-table::
    :header-rows: 1
@@ -382,17 +382,17 @@ The control logic has no corner of the element. Its testbench and reset test run
      - yes
    * - Routed logic, worst setup or hold slack at the slow corner, 5% derate (``flow_slack_slow``)
      - 0 ns or more
-     - 0.550 ns (hold)
+     - 0.603 ns (hold)
      - yes
    * - Routed logic, worst setup or hold slack at the fast corner, 5% derate (``flow_slack_fast``)
      - 0 ns or more
-     - 0.081 ns (hold)
+     - 0.098 ns (hold)
      - yes
 
 Curves
 ~~~~~~
 
-The plots below are written by ``doc/plot_datasheet.py`` (``make datasheet RUN=FOLDER``) from the bench logs of one run folder, and the model curves from the model and parameter files that the phase bench leaves there. The present plots come from run A, so their figures are those of the table above.
+The plots below are written by ``doc/plot_datasheet.py`` (``make datasheet RUN=FOLDER``) from the bench logs of one run folder, and the model curves from the model and parameter files that the phase bench leaves there. The present plots come from run C, so their figures are those of the table above.
 
 .. figure:: datasheet_codes.png
 

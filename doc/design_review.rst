@@ -161,7 +161,7 @@ The plan of the element was reviewed before design work by reviewers who had no 
      - At ss_hot the mapped code 0 was +5.86 and code 7 -5.58 degrees off while the inner codes were within 0.83, and the quadrant spanned 68.0 degrees, because the side that carried the bank charged through one shared s switch and the bank switches in series while the side with the fixed part alone settled fully. All three mismatch seeds at ss_hot missed 3.0 degrees.
      - high
      - Ratio-exact slice: every bank bit and each shared node is sampled and emptied through its own switch scaled to its units (0.8 and 0.4 um per unit), so both sides of a code reach the same fraction of bb at every corner. Bank code 0 and code 31 of the extracted slice read 5.64 and 83.97 degrees at tt and 6.18 and 83.52 at ss_hot (Design failures, "Ratio-exact slice").
-     - ``phase`` bench at every corner (1.17, 1.82, 1.76 and 0.98 degrees at tt, ss_cold, ss_hot and ff_hot in the sign-off of this landing); ``make mismatch-slow``; ``make codemap-char``, which prints the end phases of the characterised slice.
+     - ``phase`` bench at every corner (1.17, 1.82, 1.76 and 0.98 degrees at tt, ss_cold, ss_hot and ff_hot in the sign-off of the landing that built it, and 0.69, 1.09, 1.02 and 1.07 degrees in run C with the map of row 43); ``make mismatch-slow``; ``make codemap-char``, which prints the end phases of the characterised slice.
    * - 31
      - A compare at Re(Z_in) > 50 ohm can never be 1, because Re(Z_in) = G/(G^2 + B^2) is at most 1/(2B), 48.7 to 53.3 ohm with the pin's susceptance, so the search kept code 0 at every corner.
      - high
@@ -185,8 +185,8 @@ The plan of the element was reviewed before design work by reviewers who had no 
    * - 35
      - 33 mW of drivers for 12.1 mW of line load, and the phase line at ss_hot stays above 90% of vdd for 43 ps of the quarter.
      - high
-     - Not fixed here; the ratio-exact slice and the wider trim switches add gate to every line. The power row stays on the pending list.
-     - ``function`` bench power at tt; ``phases`` bench.
+     - Not fixed. Each line now carries 1027 fF of switch gate and 60 fF of wire (15.0 mW of C V^2 f for the four lines), and five structures other than the NAND-and-inverter chain were tried in the element without beating it (Design failures, "Phase generator within the 40 mW row"). The power row stays on the pending list.
+     - ``function`` bench power at tt and the element's own line figures (width, gap, peak, crossing depth, time above 0.4 V and above 90% of vdd); ``phases`` bench power of each stage.
    * - 36
      - The null bench cannot see the clock path's mismatch, which alone can limit the null to 30 dB.
      - medium

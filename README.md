@@ -27,35 +27,35 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is written for a user of 
 
 <!-- results table: begin (written by doc/results_table.py from a sign-off run; do not edit) -->
 
-Figures of run A, the sign-off of this landing in the CI script on a clean clone.
+Figures of run C, the sign-off of this landing in the CI script on a clean clone.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
-| function_tt | 80 to 100 deg | 89.173 deg |  |  |  | transistors, extracted slices |
-| function | 80 to 100 deg | 89.173 deg | 90.879 deg | 89.652 deg | 90.2 deg | transistors, extracted slices |
-| startup | 20 ns or less | 3.751 ns | 4.342 ns | 4.35 ns | 3.657 ns | transistors, extracted slices |
+| function_tt | 80 to 100 deg | 89.183 deg |  |  |  | transistors, extracted slices |
+| function | 80 to 100 deg | 89.183 deg | 90.816 deg | 89.668 deg | 90.178 deg | transistors, extracted slices |
+| startup | 20 ns or less | 3.76 ns | 4.352 ns | 4.365 ns | 3.664 ns | transistors, extracted slices |
 | s11 | -8 dB or less | -12.43 dB | -12.23 dB | -12.52 dB | -12.55 dB | transistors, extracted slices |
-| phase_error | 3 deg or less | 1.174 deg | 1.821 deg | 1.758 deg | 0.977 deg | transistors, extracted slices |
-| phase_error_mismatch | 3 deg or less | 1.091 to 1.495 deg |  |  |  | transistors, extracted slices |
-| amplitude_error | 0.5 dB or less | 0.055 dB | 0.057 dB | 0.059 dB | 0.057 dB | transistors, extracted slices |
-| conversion_gain | -9 dB or more | -6.215 dB | -8.432 dB | -8.485 dB | -5.826 dB | transistors, extracted slices |
-| model_phase_error | 3 deg or less | 1.04 deg | 1.298 deg | 1.42 deg | 1.109 deg | model |
-| model_amplitude_error | 0.5 dB or less | 0.092 dB | 0.077 dB | 0.07 dB | 0.099 dB | model |
-| model_agreement | 1.5 deg or less | 1.772 deg | 1.82 deg | 1.702 deg | 1.78 deg | model and transistors |
-| p1db | -3 dBm or more | 4.01 dBm | 6.86 dBm | 5.63 dBm | 3.44 dBm | model |
-| null_depth | 25 dB or more | 52.26 to 62.39 dB | 55.25 to 59.17 dB | 51.9 to 55.49 dB | 48.2 to 65.83 dB | model |
-| power | 40 mW or less | 54.39763 mW |  |  |  | transistors, extracted slices |
-| noise_figure (stretch) | 20 dB or less | 6.182 dB | 5.08 dB | 6.647 dB | 7.244 dB | estimate from .noise and a transistor gain run |
+| phase_error | 3 deg or less | 0.686 deg | 1.088 deg | 1.02 deg | 1.069 deg | transistors, extracted slices |
+| phase_error_mismatch | 3 deg or less | 0.716 to 0.786 deg |  |  |  | transistors, extracted slices |
+| amplitude_error | 0.5 dB or less | 0.055 dB | 0.054 dB | 0.055 dB | 0.057 dB | transistors, extracted slices |
+| conversion_gain | -9 dB or more | -6.892 dB | -9.134 dB | -9.244 dB | -6.609 dB | transistors, extracted slices |
+| model_phase_error | 3 deg or less | 0.665 deg | 0.943 deg | 1.087 deg | 0.964 deg | model |
+| model_amplitude_error | 0.5 dB or less | 0.055 dB | 0.05 dB | 0.05 dB | 0.058 dB | model |
+| model_agreement | 1.5 deg or less | 0.346 deg | 0.395 deg | 0.43 deg | 0.354 deg | model and transistors |
+| p1db | -3 dBm or more | 3.95 dBm | 7.09 dBm | 5.77 dBm | 3.43 dBm | model |
+| null_depth | 25 dB or more | 52.19 to 62.09 dB | 54.96 to 59.06 dB | 51.62 to 55.19 dB | 48.09 to 65.51 dB | model |
+| power | 40 mW or less | 54.39973 mW |  |  |  | transistors, extracted slices |
+| noise_figure (stretch) | 20 dB or less | 6.487 dB | 5.448 dB | 7.145 dB | 7.541 dB | estimate from .noise and a transistor gain run |
 | logic_bench | 0 or less | 0.0 |  |  |  | logic |
 | logic_reset | 0 or less | 0.0 |  |  |  | logic |
 | flow_violations | 0 or less | 0.0 |  |  |  | logic |
-| flow_slack_slow | 0 ns or more | 0.5442 ns |  |  |  | logic |
-| flow_slack_fast | 0 ns or more | 0.0805 ns |  |  |  | logic |
+| flow_slack_slow | 0 ns or more | 0.6032 ns |  |  |  | logic |
+| flow_slack_fast | 0 ns or more | 0.0978 ns |  |  |  | logic |
 | trim code kept by the search | codes 1 to 6 wanted | 1 | 7 | 7 | 0 | transistors, extracted slices |
 
 <!-- results table: end -->
 
-The power and model-agreement rows are not met, the trim search ends at code 7 at the slow corners and at code 0 at ff_hot, and the planted thick-oxide mixer fault is no longer caught. These and the other open items are listed with their figures and reasons in `signoff/pending`, so the sign-off ends in SIGNOFF OPEN. The datasheet gives the same table with its notes.
+The power row is not met, and the conversion gain misses its row at ss_cold and ss_hot now that the idle load stands for three elements as the drawn slice does (`make idle-check` reads 12.14 and 12.08 dB at tt and ss_hot). The trim search ends at code 7 at the slow corners and at code 0 at ff_hot, and the planted thick-oxide mixer fault is not cleanly caught. These and the other open items are listed with their figures and reasons in `signoff/pending`, so the sign-off ends in SIGNOFF OPEN. The datasheet gives the same table with its notes. Run C took 34.7 minutes of wall time and 118.3 CPU minutes (117.9 user, 0.4 system) on 8 cores, four benches at a time.
 
 ## Getting started
 
@@ -116,7 +116,7 @@ The 111 unit capacitors sit in an array of 11 by 11 cells inside a ring of dummi
 
 `signoff run signoff/slice.toml` judges the drawn slice alone: DRC, LVS, the extracted netlist and the RMS phase error of its own weights. Its bench (`benches/slice.tcl`) runs the extracted slice beside a 0 V twin, fed through 50 ohm onto a held capacitance, and clocks it as the element does: the divider runs from the element's LO sources, the phase generator drives the four phase lines, and each line carries the gates of the mixer switch and of the slices that are not simulated, with 60 fF of wire. The buses carry the summing wires, the idle load and 300 fF each, as in the element benches. It reads the eight bank codes of one quadrant from `benches/beam_codemap.inc`, each in the last of its four LO periods, takes each code's phase from the two sides at 90 degrees as the map does, and prints the fixed part of each side, the capacitance of na and nb with every switch open, in fF and in units of the corner's own unit capacitor.
 
-Its eight code phases were compared once with the element's at ss_hot, each about its own mean (`signoff sim signoff/slice.toml slice --corner ss_hot` against the phase bench of run A, both on the extracted slice). The slice alone spans 74.1 degrees from code 0 to code 7 and the element 78.3 degrees, so the slice bench reads code 0 2.47 degrees and code 7 1.71 degrees inside the element's, with 1.30 degrees RMS over the eight codes. Both read 1.75 and 1.76 degrees RMS against the ideal steps. The slice bench therefore judges the slice's own weights, and the element's rows are judged by the element.
+Its eight code phases were compared once with the element's at ss_hot, each about its own mean (the slice and phase benches of run C, both on the extracted slice). The slice alone spans 76.9 degrees from code 0 to code 7 and the element 78.3 degrees, so the slice bench reads code 0 1.08 degrees inside the element's, with 0.52 degrees RMS over the eight codes, and they read 1.30 and 1.02 degrees RMS against the ideal steps. The slice bench therefore judges the slice's own weights, and the element's rows are judged by the element.
 
 ## Model
 
@@ -151,7 +151,7 @@ Without a phase_codes line the file must hold all 32 bank codes and all 32 phase
 
 The phase bench prints three model figures. `model_rms_phase_err_deg` is the RMS over the 32 codes of the phase error about its mean, against steps of 11.25 degrees, and `model_rms_amp_err_db` is the RMS of the magnitude in dB about its mean. `model_agreement_deg` is the largest difference between the model and the transistors over phase codes 0 to 7, with both sets relative to their own mean. The model rows are judged in the nominal run of each corner, and mismatch samples leave the model out, because no row reads it there.
 
-The model's rows at each corner are in the results table above. The phase bench's log (`command.log` of each corner's run folder) holds a table of the eight codes with the model's and the transistors' phase about their mean. In run A the model agrees within 1.70 to 1.82 degrees at every corner, with the largest difference at code 0 each time: the transistors' code 0 sits further from the middle of the quadrant than the model's, so the agreement row stays on the pending list. With the first drawn slice the row missed at ss_cold alone (2.27 degrees), and the three attempts of Design failures, Model, were made on that slice. The model's phase error at 1 MHz, the low end of the IF band, is printed beside the one at f_LO/32 (`model_rms_phase_err_1mhz_deg`).
+The model's rows at each corner are in the results table above. The phase bench's log (`command.log` of each corner's run folder) holds a table of the eight codes with the model's and the transistors' phase about their mean. In run C the model agrees within 0.35 to 0.43 degrees at every corner. Before, the model turned the alpha side back by the quarter-period delay between the paths and missed the row by 1.70 to 1.82 degrees at every corner, while the element keeps its two sides at 90 degrees at every IF (Design failures, "Quarter-period turn that the element does not have"). The model's phase error at 1 MHz, the low end of the IF band, is printed beside the one at f_LO/32 (`model_rms_phase_err_1mhz_deg`).
 
 The mixer run and the slice characterisation add about 50 s of CPU to each phase run (47 and 49 s at tt and ss_cold), or about 3.5 CPU minutes over the four nominal phase runs of a sign-off. You can run the model on its own:
 
@@ -253,10 +253,7 @@ The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the fi
 
 ### Cost
 
-Run A, `bash .ci/run` (CI=true, empty HOME) on a clean clone of this landing with nothing else running, took 52.9 minutes of wall time and 167.2 CPU minutes (166.7 user and 0.5 system, `time`) on 8 cores, with `make check` running at most four benches at a time. That is over the 150 CPU minutes that a 2-core CI machine allows, and it stands in `signoff/pending` as `cpu_budget`. The previous landing took 180.2 CPU minutes. Two changes pulled in opposite directions:
-
-- The idle load's gates now follow the element's own phase lines instead of a second divider and phase generator. At tt the function deck took 110.9 s of ngspice analysis time against 139.3 s, and one S11 deck 17.9 s against 22.9 s (schematic slice, the same decks run before and after).
-- The S11 pair now reads one LO period from 9 ns instead of four from 4.5 ns, and the sweep and gain run read from 8 ns instead of 5 ns, so the match and phase benches simulate about 13% more element time.
+Run C, `bash .ci/run` (CI=true, empty HOME) on a clean clone of this landing with nothing else running, took 34.7 minutes of wall time and 118.3 CPU minutes (117.9 user and 0.4 system, `time`) on 8 cores, with `make check` running at most four benches at a time, within the 150 CPU minutes that a 2-core CI machine allows. The previous landing (run A) took 52.9 minutes and 167.2 CPU minutes. The looser steps below were estimated to save 19.1 CPU minutes at run A's speed; the rest of the difference is the speed of the machine, which moves the CPU minutes of `make check` by more than any change of the benches (Design failures, "CPU time that moved with the machine"). In run C each nominal phase run took 547 to 692 s, each mismatch sample 578 to 603 s, a match run 132 to 217 s, a compress run 85 to 133 s and a noise run 39 to 59 s of wall time, one ngspice at a time in each run folder.
 
 The phase bench is the longest, with a trim search, the eight-code sweep, the gain run, a slice characterisation and the model in each nominal run, and a trim search and sweep in each of its three mismatch samples.
 
