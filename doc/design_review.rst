@@ -170,7 +170,7 @@ The plan of the element was reviewed before design work by reviewers who had no 
    * - 32
      - The gain row was read at the most favourable trim code, and the +12.0 dB of four coherent elements was checked at tt only.
      - medium
-     - The gain run uses the code that the search keeps (7 at the slow corners). ``make idle-check`` at tt and ss_hot read 11.46 and 11.30 dB, because the idle capacitors lacked the node wiring and junctions of the drawn slice and kept the residue that an idle element dilutes at r. The idle load is now written from the extracted slice (``tcl/gen_idle.tcl``) and the check reads 12.14 and 12.08 dB. The gain row then reads -9.14 and -9.26 dB at ss_cold and ss_hot, below its -9 dB, and stays on the pending list (Design failures, "Coherent gain below the row at the slow corners").
+     - The gain run uses the code that the search keeps (7 at the slow corners). ``make idle-check`` at tt and ss_hot read 11.46 and 11.30 dB, because the idle capacitors lacked the node wiring and junctions of the drawn slice and kept the residue that an idle element dilutes at r. The idle load is now written from the extracted slice (``tcl/gen_idle.tcl``) and the check reads 12.14 and 12.08 dB. The gain row then read -9.13 and -9.24 dB at ss_cold and ss_hot, below its -9 dB, and the mixer switches went from 100 to 150 um, which lowers R_on to about 5.7 ohm at ss_hot (Design failures, "Coherent gain below the row at the slow corners").
      - ``phase`` bench gain at every corner; ``make idle-check``.
    * - 33
      - The drawn-slice bench clocked the slice with ideal 30 ps pulses into one copy of the final stage, gave each bus a private 300 fF and read phase at 90 degrees while the map assumes 87.19, so it read 3.78 degrees against the element's 2.94.

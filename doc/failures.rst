@@ -215,8 +215,22 @@ Idle load against extracted slices
 
    The single element now moves less charge onto its buses: 0.921 mV against 0.997 mV at tt and 0.894 mV against 0.978 mV at ss_hot in the check's own window. The conversion-gain row adds 12.0 dB to that single element, so it will read about 0.7 dB lower at tt and 0.8 dB lower at ss_hot than in run A (README, Results), which would put both slow corners below the row's -9 dB. That is the coherent gain that four elements reach, which the old idle load hid. The phase bench with the generated idle load (``signoff sim signoff/beam.toml phase --corner tt,ss_cold,ss_hot,ff_hot --samples 0``, extracted slices) reads -6.90, -9.14, -9.26 and -6.60 dB at tt, ss_cold, ss_hot and ff_hot, so the row now misses at both slow corners.
 
-Coherent gain below the row at the slow corners, not fixed
-   At ss_cold and ss_hot the search keeps trim code 7 and the phase lines stay above 90% of vdd for only 37 and 30 ps of the quarter, so the mixer and every slice switch settle least where R_on is highest. The trim costs about 0.6 dB there (code 0 read 0.58 dB above code 7 at ss_hot with the earlier idle load), and the rest is the partial settling of the mixer, s and r. A wider mixer switch or a stronger final stage would load or drive the same phase lines whose power already misses its row, and lighter lines need the slice's trim and output switches resized and redrawn. The row stays on the pending list until the phase generator and the lines are rebuilt together.
+Coherent gain below the row at the slow corners
+   With the generated idle load, run C (the clean-clone sign-off) read -9.134 and -9.244 dB at ss_cold and ss_hot, below the row's -9 dB. At both corners the search keeps trim code 7 and the phase lines stay above 90% of vdd for only 30 to 37 ps of the quarter. Run C's gain deck at ss_hot was rerun on scratch copies with one change each (transistors, extracted slices, idle load changed alike where it copies the switch):
+
+   ================================================ ==========
+   Change                                           Gain
+   ================================================ ==========
+   none                                             -9.244 dB
+   trim code 4 in place of 7                        -8.881 dB
+   quadrant switches at twice their width           -9.217 dB
+   output switches at 1.5 times their width         -9.399 dB
+   final PMOS of the phase generator at 1.3 times   -8.833 dB
+   mixer switches at 150 um in place of 100 um      -8.248 dB
+   ================================================ ==========
+
+   The dump onto the buses is not what limits the gain, and a heavier output switch loses more on the lines than it gains. The mixer's R_on is the largest term: at 150 um it sets about 5.7 ohm at ss_hot, and the gain deck reads -8.248 dB at ss_hot and -8.277 dB at ss_cold at trim code 7. The wider switches add 50 um of gate to each phase line and raised the element's power at tt from 54.40 to 55.23 mW in run C's function deck, against 0.41 dB for a 1.3 times final stage at a larger cost in driver power. The mixer switches are now 150 um.
+
 
 Looser time step for the CPU budget
    The transient print step of 5 ps also caps the internal step, and an element run takes about 2,150 time points in 10 ns, almost all at that cap. Lifting the cap to 20 ps with trtol=10 cut the function run at tt from 171 to 114 s of CPU with the quadrant step within 0.02 degrees, but the phase bench at ss_hot then read 3.19 degrees RMS against 2.96, and trtol=20 moved the phase of code 8 by 3.5 degrees. A cap of 10 or 20 ps with the default trtol saved only 9 to 13%. The time step stayed at 5 ps. The last clean-clone sign-off spent 7.6 s of CPU per nanosecond of element with every core busy, against 5.0 s for the function run at tt on a lightly loaded machine, so ``make check`` now runs at most four benches at a time.

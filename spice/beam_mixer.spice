@@ -3,10 +3,10 @@
 .subckt beam_mixer rf bb0 bb1 bb2 bb3 ph0 ph1 ph2 ph3 vss
 
 * connect rf to each path
-xsw0 rf ph0 bb0 vss sg13_lv_nmos w=100u l=0.13u ng=10 $ 8.5 ohm at ss_hot with rf and bb at 0 V, under 10 ohm
-xsw1 rf ph1 bb1 vss sg13_lv_nmos w=100u l=0.13u ng=10 $ matches path 0
-xsw2 rf ph2 bb2 vss sg13_lv_nmos w=100u l=0.13u ng=10 $ matches path 0
-xsw3 rf ph3 bb3 vss sg13_lv_nmos w=100u l=0.13u ng=10 $ matches path 0
+xsw0 rf ph0 bb0 vss sg13_lv_nmos w=150u l=0.13u ng=15 $ about 5.7 ohm at ss_hot, for the coherent gain at the slow corners
+xsw1 rf ph1 bb1 vss sg13_lv_nmos w=150u l=0.13u ng=15 $ matches path 0
+xsw2 rf ph2 bb2 vss sg13_lv_nmos w=150u l=0.13u ng=15 $ matches path 0
+xsw3 rf ph3 bb3 vss sg13_lv_nmos w=150u l=0.13u ng=15 $ matches path 0
 
 * hold each path on C_BB
 * Build each 6.56 pF from four large units to keep element runs fast, since
