@@ -183,7 +183,7 @@ The table gives every row of the specification at each corner under its name in 
 
 .. results table: begin (written by doc/results_table.py from a sign-off run; do not edit)
 
-Figures of run C, the sign-off of this landing in the CI script on a clean clone.
+Figures of run D, the sign-off of this landing in the CI script on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -197,42 +197,42 @@ Figures of run C, the sign-off of this landing in the CI script on a clean clone
      - From
    * - function_tt
      - 80 to 100 deg
-     - 89.183 deg
+     - 89.162 deg
      -
      -
      -
      - transistors, extracted slices
    * - function
      - 80 to 100 deg
-     - 89.183 deg
-     - 90.816 deg
-     - 89.668 deg
-     - 90.178 deg
+     - 89.162 deg
+     - 90.945 deg
+     - 89.755 deg
+     - 90.318 deg
      - transistors, extracted slices
    * - startup
      - 20 ns or less
-     - 3.76 ns
-     - 4.352 ns
-     - 4.365 ns
+     - 3.761 ns
+     - 4.353 ns
+     - 4.366 ns
      - 3.664 ns
      - transistors, extracted slices
    * - s11
      - -8 dB or less
-     - -12.43 dB
-     - -12.23 dB
-     - -12.52 dB
-     - -12.55 dB
+     - -10.74 dB
+     - -10.32 dB
+     - -10.59 dB
+     - -10.35 dB
      - transistors, extracted slices
    * - phase_error
      - 3 deg or less
-     - 0.686 deg
-     - 1.088 deg
-     - 1.02 deg
-     - 1.069 deg
+     - 0.676 deg
+     - 1.126 deg
+     - 1.031 deg
+     - 1.065 deg
      - transistors, extracted slices
    * - phase_error_mismatch
      - 3 deg or less
-     - 0.716 to 0.786 deg
+     - 0.668 to 0.89 deg
      -
      -
      -
@@ -241,19 +241,19 @@ Figures of run C, the sign-off of this landing in the CI script on a clean clone
      - 0.5 dB or less
      - 0.055 dB
      - 0.054 dB
-     - 0.055 dB
      - 0.057 dB
+     - 0.056 dB
      - transistors, extracted slices
    * - conversion_gain
      - -9 dB or more
-     - -6.892 dB
-     - -9.134 dB
-     - -9.244 dB
-     - -6.609 dB
+     - -6.122 dB
+     - -8.277 dB
+     - -8.348 dB
+     - -6.143 dB
      - transistors, extracted slices
    * - model_phase_error
      - 3 deg or less
-     - 0.665 deg
+     - 0.634 deg
      - 0.943 deg
      - 1.087 deg
      - 0.964 deg
@@ -267,38 +267,38 @@ Figures of run C, the sign-off of this landing in the CI script on a clean clone
      - model
    * - model_agreement
      - 1.5 deg or less
-     - 0.346 deg
-     - 0.395 deg
-     - 0.43 deg
-     - 0.354 deg
+     - 0.323 deg
+     - 0.475 deg
+     - 0.471 deg
+     - 0.294 deg
      - model and transistors
    * - p1db
      - -3 dBm or more
-     - 3.95 dBm
-     - 7.09 dBm
-     - 5.77 dBm
-     - 3.43 dBm
+     - 3.97 dBm
+     - 6.24 dBm
+     - 5.17 dBm
+     - 3.3 dBm
      - model
    * - null_depth
      - 25 dB or more
-     - 52.19 to 62.09 dB
-     - 54.96 to 59.06 dB
-     - 51.62 to 55.19 dB
-     - 48.09 to 65.51 dB
+     - 51.93 to 62.17 dB
+     - 54.95 to 58.46 dB
+     - 51.33 to 56.11 dB
+     - 47.97 to 74.24 dB
      - model
    * - power
      - 40 mW or less
-     - 54.39973 mW
+     - 55.20401 mW
      -
      -
      -
      - transistors, extracted slices
    * - noise_figure (stretch)
      - 20 dB or less
-     - 6.487 dB
-     - 5.448 dB
-     - 7.145 dB
-     - 7.541 dB
+     - 6.53 dB
+     - 5.293 dB
+     - 6.94 dB
+     - 7.606 dB
      - estimate from .noise and a transistor gain run
    * - logic_bench
      - 0 or less
@@ -337,7 +337,7 @@ Figures of run C, the sign-off of this landing in the CI script on a clean clone
      - logic
    * - trim code kept by the search
      - codes 1 to 6 wanted
-     - 1
+     - 0
      - 7
      - 7
      - 0
@@ -352,13 +352,13 @@ The runs are:
 
 Notes on the table:
 
-- The trim search keeps code 1 at tt, 7 at ss_cold and ss_hot and 0 at ff_hot. S11 meets its row at each of them, but the search reaches the end of its range at three corners, so no code is left there to correct the MIM spread (``trim_range`` in ``signoff/pending``). The pin's conductance at code 4 spans 18.7 to 26.3 mS over the corners, mostly because the neighbouring phase lines cross near half supply and shunt the pin at the fast corners.
-- The conversion gain adds 12.0 dB to the single element's gain for four coherent elements. The idle load is written from the extracted slice, and four live elements read 12.14 dB above one element with it at tt and 12.08 dB at ss_hot (``make idle-check``). The gain misses its row at ss_cold and ss_hot, where the search keeps trim code 7 and the phase lines stay above 90% of vdd for only 30 to 37 ps of the quarter (``signoff/pending``).
-- The drawn slice alone (``signoff run signoff/slice.toml`` of run C) reads 0.58, 1.38, 1.30 and 1.09 deg RMS at tt, ss_cold, ss_hot and ff_hot against its own row of 3.0 deg, and 0.62 to 1.57 deg at the nine crossed corners of the README. The fixed part of each side is 29.6 to 30.3 fF, 1.35 to 1.64 units of the corner's own unit capacitor.
+- The trim search keeps code 0 at tt and ff_hot and 7 at ss_cold and ss_hot. S11 meets its row at each of them (-10.3 to -10.7 dB), but the search reaches the end of its range at every corner, so no code is left there to correct the MIM spread (``trim_range`` in ``signoff/pending``). The pin's conductance at code 4 spans 21.0 to 29.7 mS over the corners, mostly because the neighbouring phase lines cross near 40% of vdd and shunt the pin at the fast corners.
+- The conversion gain adds 12.0 dB to the single element's gain for four coherent elements. The idle load is written from the extracted slice, and four live elements read 12.14 dB above one element with it at tt and 12.08 dB at ss_hot (``make idle-check``, before the mixer was widened). The gain is read at the code that the search keeps, and with the 150 um mixer switches it is -8.28 and -8.35 dB at ss_cold and ss_hot.
+- The drawn slice alone (``signoff run signoff/slice.toml`` of run D) reads 0.56, 1.41, 1.31 and 1.08 deg RMS at tt, ss_cold, ss_hot and ff_hot against its own row of 3.0 deg, and 0.62 to 1.57 deg at the nine crossed corners of the README (before the mixer was widened). The fixed part of each side is 29.6 to 30.3 fF, 1.35 to 1.64 units of the corner's own unit capacitor.
 - Three mismatch seeds at ss_hot (``make mismatch-slow``) and the low-IF run (``make low-if``) are listed with their figures in the README. The 32-code and 30-seed runs there were made with the first drawn slice and have not been repeated.
 - The noise figure is an estimate at the differential I output. The mixer and the slices of each path are held still in each phase for a .noise run, and the kT/C noise that slices a and b sample from each baseband node, twice per LO period, is added, referred to the output through the gains of one transistor run. The estimate leaves out the harmonic folding of source and switch noise, the kT/C of the output and empty transfers, the charge sharing on the buses, flicker noise and clock jitter, so you should expect the clocked element to read higher. The 65 nm original measured 18 dB.
 
-The control logic has no corner of the element. Its testbench and reset test run in Icarus, and the flow times the routed block at the kit's slow and fast Liberty corners. These figures were printed by run C:
+The control logic has no corner of the element. Its testbench and reset test run in Icarus, and the flow times the routed block at the kit's slow and fast Liberty corners. These figures were printed by run D:
 
 .. list-table::
    :header-rows: 1
@@ -392,7 +392,7 @@ The control logic has no corner of the element. Its testbench and reset test run
 Curves
 ~~~~~~
 
-The plots below are written by ``doc/plot_datasheet.py`` (``make datasheet RUN=FOLDER``) from the bench logs of one run folder, and the model curves from the model and parameter files that the phase bench leaves there. The present plots come from run C, so their figures are those of the table above.
+The plots below are written by ``doc/plot_datasheet.py`` (``make datasheet RUN=FOLDER``) from the bench logs of one run folder, and the model curves from the model and parameter files that the phase bench leaves there. The present plots come from run D, so their figures are those of the table above.
 
 .. figure:: datasheet_codes.png
 

@@ -215,7 +215,7 @@ The plan of the element was reviewed before design work by reviewers who had no 
    * - 41
      - A conductance compare still lands at the ends while the trim step is smaller than the corner spread of the pin's conductance.
      - high
-     - Step widened to 4 units and the trim switches scaled to it. The search lands on codes 1, 7, 7 and 0, because G at code 4 spans 18.7 to 26.3 mS over the corners. The shunt of the crossing phase lines (about 2.4 mS at tt) is the part that moves the most, so the range waits for the crossing to move.
+     - Step widened to 4 units and the trim switches scaled to it. The search lands on codes 1, 7, 7 and 0, because G at code 4 spans 18.7 to 26.3 mS over the corners, and on 0, 7, 7 and 0 with the 150 um mixer of row 32 (21.0 to 29.7 mS, run D). The shunt of the crossing phase lines (about 2.4 mS at tt) is the part that moves the most, so the range waits for the crossing to move.
      - ``match`` bench at every corner; ``trim_range`` in the pending list.
    * - 42
      - A self-timed gap would add a sensing gate and the final stage to the gap and leave about 30 ps of pulse at ss_hot.

@@ -229,7 +229,7 @@ Coherent gain below the row at the slow corners
    mixer switches at 150 um in place of 100 um      -8.248 dB
    ================================================ ==========
 
-   The dump onto the buses is not what limits the gain, and a heavier output switch loses more on the lines than it gains. The mixer's R_on is the largest term: at 150 um it sets about 5.7 ohm at ss_hot, and the gain deck reads -8.248 dB at ss_hot and -8.277 dB at ss_cold at trim code 7. The wider switches add 50 um of gate to each phase line and raised the element's power at tt from 54.40 to 55.23 mW in run C's function deck, against 0.41 dB for a 1.3 times final stage at a larger cost in driver power. The mixer switches are now 150 um.
+   The dump onto the buses is not what limits the gain, and a heavier output switch loses more on the lines than it gains. The mixer's R_on is the largest term: at 150 um it sets about 5.7 ohm at ss_hot, and the gain deck reads -8.248 dB at ss_hot and -8.277 dB at ss_cold at trim code 7. The wider switches add 50 um of gate to each phase line and raised the element's power at tt from 54.40 to 55.23 mW in run C's function deck, against 0.41 dB for a 1.3 times final stage at a larger cost in driver power. The mixer switches are now 150 um. In run D, the clean-clone sign-off with them, the gain reads -6.12, -8.28, -8.35 and -6.14 dB at tt, ss_cold, ss_hot and ff_hot, S11 -10.7, -10.3, -10.6 and -10.4 dB, and the element 55.2 mW at tt. The search keeps codes 0, 7, 7 and 0, because the wider switches raise both the pin's conductance and its susceptance.
 
 
 Looser time step for the CPU budget

@@ -27,35 +27,35 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is written for a user of 
 
 <!-- results table: begin (written by doc/results_table.py from a sign-off run; do not edit) -->
 
-Figures of run C, the sign-off of this landing in the CI script on a clean clone.
+Figures of run D, the sign-off of this landing in the CI script on a clean clone.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
-| function_tt | 80 to 100 deg | 89.183 deg |  |  |  | transistors, extracted slices |
-| function | 80 to 100 deg | 89.183 deg | 90.816 deg | 89.668 deg | 90.178 deg | transistors, extracted slices |
-| startup | 20 ns or less | 3.76 ns | 4.352 ns | 4.365 ns | 3.664 ns | transistors, extracted slices |
-| s11 | -8 dB or less | -12.43 dB | -12.23 dB | -12.52 dB | -12.55 dB | transistors, extracted slices |
-| phase_error | 3 deg or less | 0.686 deg | 1.088 deg | 1.02 deg | 1.069 deg | transistors, extracted slices |
-| phase_error_mismatch | 3 deg or less | 0.716 to 0.786 deg |  |  |  | transistors, extracted slices |
-| amplitude_error | 0.5 dB or less | 0.055 dB | 0.054 dB | 0.055 dB | 0.057 dB | transistors, extracted slices |
-| conversion_gain | -9 dB or more | -6.892 dB | -9.134 dB | -9.244 dB | -6.609 dB | transistors, extracted slices |
-| model_phase_error | 3 deg or less | 0.665 deg | 0.943 deg | 1.087 deg | 0.964 deg | model |
+| function_tt | 80 to 100 deg | 89.162 deg |  |  |  | transistors, extracted slices |
+| function | 80 to 100 deg | 89.162 deg | 90.945 deg | 89.755 deg | 90.318 deg | transistors, extracted slices |
+| startup | 20 ns or less | 3.761 ns | 4.353 ns | 4.366 ns | 3.664 ns | transistors, extracted slices |
+| s11 | -8 dB or less | -10.74 dB | -10.32 dB | -10.59 dB | -10.35 dB | transistors, extracted slices |
+| phase_error | 3 deg or less | 0.676 deg | 1.126 deg | 1.031 deg | 1.065 deg | transistors, extracted slices |
+| phase_error_mismatch | 3 deg or less | 0.668 to 0.89 deg |  |  |  | transistors, extracted slices |
+| amplitude_error | 0.5 dB or less | 0.055 dB | 0.054 dB | 0.057 dB | 0.056 dB | transistors, extracted slices |
+| conversion_gain | -9 dB or more | -6.122 dB | -8.277 dB | -8.348 dB | -6.143 dB | transistors, extracted slices |
+| model_phase_error | 3 deg or less | 0.634 deg | 0.943 deg | 1.087 deg | 0.964 deg | model |
 | model_amplitude_error | 0.5 dB or less | 0.055 dB | 0.05 dB | 0.05 dB | 0.058 dB | model |
-| model_agreement | 1.5 deg or less | 0.346 deg | 0.395 deg | 0.43 deg | 0.354 deg | model and transistors |
-| p1db | -3 dBm or more | 3.95 dBm | 7.09 dBm | 5.77 dBm | 3.43 dBm | model |
-| null_depth | 25 dB or more | 52.19 to 62.09 dB | 54.96 to 59.06 dB | 51.62 to 55.19 dB | 48.09 to 65.51 dB | model |
-| power | 40 mW or less | 54.39973 mW |  |  |  | transistors, extracted slices |
-| noise_figure (stretch) | 20 dB or less | 6.487 dB | 5.448 dB | 7.145 dB | 7.541 dB | estimate from .noise and a transistor gain run |
+| model_agreement | 1.5 deg or less | 0.323 deg | 0.475 deg | 0.471 deg | 0.294 deg | model and transistors |
+| p1db | -3 dBm or more | 3.97 dBm | 6.24 dBm | 5.17 dBm | 3.3 dBm | model |
+| null_depth | 25 dB or more | 51.93 to 62.17 dB | 54.95 to 58.46 dB | 51.33 to 56.11 dB | 47.97 to 74.24 dB | model |
+| power | 40 mW or less | 55.20401 mW |  |  |  | transistors, extracted slices |
+| noise_figure (stretch) | 20 dB or less | 6.53 dB | 5.293 dB | 6.94 dB | 7.606 dB | estimate from .noise and a transistor gain run |
 | logic_bench | 0 or less | 0.0 |  |  |  | logic |
 | logic_reset | 0 or less | 0.0 |  |  |  | logic |
 | flow_violations | 0 or less | 0.0 |  |  |  | logic |
 | flow_slack_slow | 0 ns or more | 0.6032 ns |  |  |  | logic |
 | flow_slack_fast | 0 ns or more | 0.0978 ns |  |  |  | logic |
-| trim code kept by the search | codes 1 to 6 wanted | 1 | 7 | 7 | 0 | transistors, extracted slices |
+| trim code kept by the search | codes 1 to 6 wanted | 0 | 7 | 7 | 0 | transistors, extracted slices |
 
 <!-- results table: end -->
 
-The power row is not met, and the conversion gain misses its row at ss_cold and ss_hot now that the idle load stands for three elements as the drawn slice does (`make idle-check` reads 12.14 and 12.08 dB at tt and ss_hot). The trim search ends at code 7 at the slow corners and at code 0 at ff_hot, and the planted thick-oxide mixer fault is not cleanly caught. These and the other open items are listed with their figures and reasons in `signoff/pending`, so the sign-off ends in SIGNOFF OPEN. The datasheet gives the same table with its notes. Run C took 34.7 minutes of wall time and 118.3 CPU minutes (117.9 user, 0.4 system) on 8 cores, four benches at a time.
+The power row is not met (55.2 mW at tt against 40 mW). The trim search ends at code 7 at the slow corners and at code 0 at tt and ff_hot, and the planted thick-oxide mixer fault is not cleanly caught. These and the other open items are listed with their figures and reasons in `signoff/pending`, so the sign-off ends in SIGNOFF OPEN. The datasheet gives the same table with its notes. Run D took 28.7 minutes of wall time and 97.1 CPU minutes (96.8 user, 0.3 system) on 8 cores, four benches at a time.
 
 ## Getting started
 
@@ -116,7 +116,7 @@ The 111 unit capacitors sit in an array of 11 by 11 cells inside a ring of dummi
 
 `signoff run signoff/slice.toml` judges the drawn slice alone: DRC, LVS, the extracted netlist and the RMS phase error of its own weights. Its bench (`benches/slice.tcl`) runs the extracted slice beside a 0 V twin, fed through 50 ohm onto a held capacitance, and clocks it as the element does: the divider runs from the element's LO sources, the phase generator drives the four phase lines, and each line carries the gates of the mixer switch and of the slices that are not simulated, with 60 fF of wire. The buses carry the summing wires, the idle load and 300 fF each, as in the element benches. It reads the eight bank codes of one quadrant from `benches/beam_codemap.inc`, each in the last of its four LO periods, takes each code's phase from the two sides at 90 degrees as the map does, and prints the fixed part of each side, the capacitance of na and nb with every switch open, in fF and in units of the corner's own unit capacitor.
 
-Its eight code phases were compared once with the element's at ss_hot, each about its own mean (the slice and phase benches of run C, both on the extracted slice). The slice alone spans 76.9 degrees from code 0 to code 7 and the element 78.3 degrees, so the slice bench reads code 0 1.08 degrees inside the element's, with 0.52 degrees RMS over the eight codes, and they read 1.30 and 1.02 degrees RMS against the ideal steps. The slice bench therefore judges the slice's own weights, and the element's rows are judged by the element.
+Its eight code phases were compared once with the element's at ss_hot, each about its own mean (the slice and phase benches of run D, both on the extracted slice). The slice alone spans 76.8 degrees from code 0 to code 7 and the element 78.3 degrees, so the slice bench reads code 0 1.10 degrees inside the element's, with 0.53 degrees RMS over the eight codes, and they read 1.31 and 1.03 degrees RMS against the ideal steps. The slice bench therefore judges the slice's own weights, and the element's rows are judged by the element.
 
 ## Model
 
@@ -151,7 +151,7 @@ Without a phase_codes line the file must hold all 32 bank codes and all 32 phase
 
 The phase bench prints three model figures. `model_rms_phase_err_deg` is the RMS over the 32 codes of the phase error about its mean, against steps of 11.25 degrees, and `model_rms_amp_err_db` is the RMS of the magnitude in dB about its mean. `model_agreement_deg` is the largest difference between the model and the transistors over phase codes 0 to 7, with both sets relative to their own mean. The model rows are judged in the nominal run of each corner, and mismatch samples leave the model out, because no row reads it there.
 
-The model's rows at each corner are in the results table above. The phase bench's log (`command.log` of each corner's run folder) holds a table of the eight codes with the model's and the transistors' phase about their mean. In run C the model agrees within 0.35 to 0.43 degrees at every corner. Before, the model turned the alpha side back by the quarter-period delay between the paths and missed the row by 1.70 to 1.82 degrees at every corner, while the element keeps its two sides at 90 degrees at every IF (Design failures, "Quarter-period turn that the element does not have"). The model's phase error at 1 MHz, the low end of the IF band, is printed beside the one at f_LO/32 (`model_rms_phase_err_1mhz_deg`).
+The model's rows at each corner are in the results table above. The phase bench's log (`command.log` of each corner's run folder) holds a table of the eight codes with the model's and the transistors' phase about their mean. In run D the model agrees within 0.29 to 0.48 degrees at every corner. Before, the model turned the alpha side back by the quarter-period delay between the paths and missed the row by 1.70 to 1.82 degrees at every corner, while the element keeps its two sides at 90 degrees at every IF (Design failures, "Quarter-period turn that the element does not have"). The model's phase error at 1 MHz, the low end of the IF band, is printed beside the one at f_LO/32 (`model_rms_phase_err_1mhz_deg`).
 
 The mixer run and the slice characterisation add about 50 s of CPU to each phase run (47 and 49 s at tt and ss_cold), or about 3.5 CPU minutes over the four nominal phase runs of a sign-off. You can run the model on its own:
 
@@ -253,7 +253,7 @@ The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the fi
 
 ### Cost
 
-Run C, `bash .ci/run` (CI=true, empty HOME) on a clean clone of this landing with nothing else running, took 34.7 minutes of wall time and 118.3 CPU minutes (117.9 user and 0.4 system, `time`) on 8 cores, with `make check` running at most four benches at a time, within the 150 CPU minutes that a 2-core CI machine allows. The previous landing (run A) took 52.9 minutes and 167.2 CPU minutes. The looser steps below were estimated to save 19.1 CPU minutes at run A's speed; the rest of the difference is the speed of the machine, which moves the CPU minutes of `make check` by more than any change of the benches (Design failures, "CPU time that moved with the machine"). In run C each nominal phase run took 547 to 692 s, each mismatch sample 578 to 603 s, a match run 132 to 217 s, a compress run 85 to 133 s and a noise run 39 to 59 s of wall time, one ngspice at a time in each run folder.
+Run D, `bash .ci/run` (CI=true, empty HOME) on a clean clone of this landing with nothing else running, took 28.7 minutes of wall time and 97.1 CPU minutes (96.8 user and 0.3 system, `time`) on 8 cores, with `make check` running at most four benches at a time, within the 150 CPU minutes that a 2-core CI machine allows. Run C, the same on the commit before the mixer was widened, took 34.7 minutes and 118.3 CPU minutes, and the previous landing (run A) 52.9 minutes and 167.2 CPU minutes. The looser steps below were estimated to save 19.1 CPU minutes at run A's speed; the rest of the difference is the speed of the machine, which moves the CPU minutes of `make check` by more than any change of the benches (Design failures, "CPU time that moved with the machine"). In run D each nominal phase run took 481 to 619 s, each mismatch sample 423 to 454 s, a match run 108 to 177 s and a compress run up to 90 s of wall time, one ngspice at a time in each run folder.
 
 The phase bench is the longest, with a trim search, the eight-code sweep, the gain run, a slice characterisation and the model in each nominal run, and a trim search and sweep in each of its three mismatch samples.
 
