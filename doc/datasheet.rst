@@ -353,7 +353,7 @@ The runs are:
 Notes on the table:
 
 - The trim search keeps code 0 at tt and ff_hot and 7 at ss_cold and ss_hot. S11 meets its row at each of them (-10.3 to -10.7 dB), but the search reaches the end of its range at every corner, so no code is left there to correct the MIM spread (``trim_range`` in ``signoff/pending``). The pin's conductance at code 4 spans 21.0 to 29.7 mS over the corners, mostly because the neighbouring phase lines cross near 40% of vdd and shunt the pin at the fast corners.
-- The conversion gain adds 12.0 dB to the single element's gain for four coherent elements. The idle load is written from the extracted slice, and four live elements read 12.14 dB above one element with it at tt and 12.08 dB at ss_hot (``make idle-check``, before the mixer was widened). The gain is read at the code that the search keeps, and with the 150 um mixer switches it is -8.28 and -8.35 dB at ss_cold and ss_hot.
+- The conversion gain adds 12.0 dB to the single element's gain for four coherent elements. The idle load is written from the extracted slice, and four live elements read 12.13 dB above one element with it at tt and 12.08 dB at ss_hot (``make idle-check``). The gain is read at the code that the search keeps, and with the 150 um mixer switches it is -8.28 and -8.35 dB at ss_cold and ss_hot.
 - The drawn slice alone (``signoff run signoff/slice.toml`` of run D) reads 0.56, 1.41, 1.31 and 1.08 deg RMS at tt, ss_cold, ss_hot and ff_hot against its own row of 3.0 deg, and 0.62 to 1.57 deg at the nine crossed corners of the README (before the mixer was widened). The fixed part of each side is 29.6 to 30.3 fF, 1.35 to 1.64 units of the corner's own unit capacitor.
 - Three mismatch seeds at ss_hot (``make mismatch-slow``) and the low-IF run (``make low-if``) are listed with their figures in the README. The 32-code and 30-seed runs there were made with the first drawn slice and have not been repeated.
 - The noise figure is an estimate at the differential I output. The mixer and the slices of each path are held still in each phase for a .noise run, and the kT/C noise that slices a and b sample from each baseband node, twice per LO period, is added, referred to the output through the gains of one transistor run. The estimate leaves out the harmonic folding of source and switch noise, the kT/C of the output and empty transfers, the charge sharing on the buses, flicker noise and clock jitter, so you should expect the clocked element to read higher. The 65 nm original measured 18 dB.

@@ -83,7 +83,7 @@ The divider's converters are DC coupled to the CML ring, so while lorst is high 
 | settled after the release | 0.90 ns | 1.40 ns | 1.41 ns | 0.44 ns |
 | divider power | 6.22 mW | 4.06 mW | 4.23 mW | 9.00 mW |
 
-The phases bench drives the generator's three stages (clock buffers, NAND and final stages) from their own supplies through `beam_phases_stages`, which `beam_phases` ties to vdd, and prints the power of each. It also prints the crossing depth of neighbouring phases, the time above 0.4 V (where the mixer switch conducts with rf and bb near 0 V) and the time above 90% of vdd. The function bench prints the same figures for the element's own ph0 to ph3 over two LO periods from 6 ns. The figures below come from the schematic phase generator with the extracted slices, the block from `signoff sim signoff/beam.toml phases --corner tt,ss_cold,ss_hot,ff_hot` and the element from `signoff sim signoff/beam.toml function --corner tt,ss_hot,ff_hot,ss_cold`:
+The phases bench drives the generator's three stages (clock buffers, NAND and final stages) from their own supplies through `beam_phases_stages`, which `beam_phases` ties to vdd, and prints the power of each. It also prints the crossing depth of neighbouring phases, the time above 0.4 V (where the mixer switch conducts with rf and bb near 0 V) and the time above 90% of vdd. The function bench prints the same figures for the element's own ph0 to ph3 over two LO periods from 6 ns. The figures below come from the schematic phase generator with the extracted slices and the 100 um mixer switches that preceded the present 150 um ones, the block from `signoff sim signoff/beam.toml phases --corner tt,ss_cold,ss_hot,ff_hot` and the element from `signoff sim signoff/beam.toml function --corner tt,ss_hot,ff_hot,ss_cold`:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -287,8 +287,8 @@ These runs are too long for sign-off and are started by make targets from `bench
 
 | Target | What it runs | Result |
 |---|---|---|
-| make idle-check | four live elements on shared buses against one element with the idle load, at tt and ss_hot, code 0, trim 4, f_LO/64, read in two windows from 9 and 11 ns | 12.14 dB at tt (3.729 mV against 0.921 mV) and 12.08 dB at ss_hot (3.593 mV against 0.894 mV), inside 12.0 +- 0.2 dB, transistors with the extracted slices and the idle load written from them, printed by `signoff sim benches/records.toml idle_check` at this landing, one corner at a time; the idle load before it read 11.46 and 11.30 dB (Design failures, "Idle load against extracted slices"); not rerun with schematic slices |
-| make mismatch-slow | the phase bench at ss_hot on three mismatch seeds | 2.70, 1.35 and 0.85 deg RMS (1.02 deg without mismatch), amplitude 0.283, 0.178 and 0.072 dB, trim code 7 in each (`signoff sim signoff/beam.toml phase --corner ss_hot --samples 3 -j 4`, extracted slices, generated idle load, map chosen without the quarter-period turn); the first seed keeps 0.30 deg to the 3.0 deg limit, and its amplitude falls by about 1 dB from code 0 to code 6, so the two paths that meet on a bus differ in gain in that draw; with the earlier map the same seeds read 3.23, 2.13 and 1.61 deg; 49.5 CPU minutes with the nominal run, four at a time |
+| make idle-check | four live elements on shared buses against one element with the idle load, at tt and ss_hot, code 0, trim 4, f_LO/64, read in two windows from 9 and 11 ns | with the 150 um mixer: 12.13 dB at tt (3.702 mV against 0.916 mV) and 12.08 dB at ss_hot (3.651 mV against 0.909 mV), inside 12.0 +- 0.2 dB, windows from 9 and 11 ns within 0.01 dB (`signoff sim benches/records.toml idle_check --corner tt,ss_hot -j 2`, transistors with the extracted slices and the idle load written from them, 16.4 CPU minutes); with the 100 um mixer 12.14 and 12.08 dB; the idle load before it was written from the extracted slice read 11.46 and 11.30 dB (Design failures, "Idle load against extracted slices"); not rerun with schematic slices |
+| make mismatch-slow | the phase bench at ss_hot on three mismatch seeds | 2.83, 1.40 and 0.88 deg RMS (1.03 deg without mismatch), amplitude 0.345, 0.216 and 0.084 dB, trim code 7 in each (`signoff sim signoff/beam.toml phase --corner ss_hot --samples 3 -j 4`, extracted slices, generated idle load, 150 um mixer, map chosen without the quarter-period turn); the first seed keeps only 0.17 deg to the 3.0 deg limit, less than a tenth of it, and its amplitude falls by about 1 dB from code 0 to code 6, so the two paths that meet on a bus differ in gain in that draw; with the 100 um mixer the same seeds read 2.70, 1.35 and 0.85 deg, and with the earlier map 3.23, 2.13 and 1.61 deg |
 | make codemap-char | the extracted slice at all four corners, all 32 bank codes, then the code map | end phases 5.64 and 83.97 deg at tt, 5.60 and 83.96 at ss_cold, 6.18 and 83.52 at ss_hot, 6.06 and 83.57 at ff_hot; map error 1.47 deg RMS at the worst corner and IF with the quarter-period turn that the generator then assumed, 1.28 deg from the same characterisations without it (`make codemap`); 4.4 CPU minutes |
 | make compress | the compress bench of the sign-off at every corner, two at a time | not rerun with the ratio-exact slice; with the first drawn slice: P1dB in band (model) 3.20, 7.55, 6.46 and 2.17 dBm at tt, ss_cold, ss_hot and ff_hot, fit residual 0.086 to 0.146 dB RMS, 3.8 to 5.1 CPU minutes per corner |
 | make mismatch-30 | the phase bench at tt on 30 mismatch seeds | not rerun with the ratio-exact slice; with the first drawn slice: 1.955 to 2.940 deg RMS (mean 2.261, standard deviation 0.220, worst at seed 12), amplitude 0.046 to 0.138 dB, trim code 0 in every sample, so every seed is within 3.0 deg; 62 minutes on 8 cores and 367 CPU minutes, with the 32-code run on the same machine |
