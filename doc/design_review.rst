@@ -161,7 +161,7 @@ The plan of the element was reviewed before design work by reviewers who had no 
      - At ss_hot the mapped code 0 was +5.86 and code 7 -5.58 degrees off while the inner codes were within 0.83, and the quadrant spanned 68.0 degrees, because the side that carried the bank charged through one shared s switch and the bank switches in series while the side with the fixed part alone settled fully. All three mismatch seeds at ss_hot missed 3.0 degrees.
      - high
      - Ratio-exact slice: every bank bit and each shared node is sampled and emptied through its own switch scaled to its units (0.8 and 0.4 um per unit), so both sides of a code reach the same fraction of bb at every corner. Bank code 0 and code 31 of the extracted slice read 5.64 and 83.97 degrees at tt and 6.18 and 83.52 at ss_hot (Design failures, "Ratio-exact slice").
-     - ``phase`` bench at every corner (1.17, 1.82, 1.76 and 0.98 degrees at tt, ss_cold, ss_hot and ff_hot in the sign-off of the landing that built it, and 0.69, 1.09, 1.02 and 1.07 degrees in run C with the map of row 43); ``make mismatch-slow``; ``make codemap-char``, which prints the end phases of the characterised slice.
+     - ``phase`` bench at every corner (1.17, 1.82, 1.76 and 0.98 degrees at tt, ss_cold, ss_hot and ff_hot in the sign-off of the landing that built it, and 0.68, 1.13, 1.03 and 1.07 degrees in run D, the clean-clone sign-off with the map of row 43); ``make mismatch-slow``; ``make codemap-char``, which prints the end phases of the characterised slice.
    * - 31
      - A compare at Re(Z_in) > 50 ohm can never be 1, because Re(Z_in) = G/(G^2 + B^2) is at most 1/(2B), 48.7 to 53.3 ohm with the pin's susceptance, so the search kept code 0 at every corner.
      - high

@@ -216,7 +216,7 @@ Idle load against extracted slices
    The single element now moves less charge onto its buses: 0.921 mV against 0.997 mV at tt and 0.894 mV against 0.978 mV at ss_hot in the check's own window. The conversion-gain row adds 12.0 dB to that single element, so it will read about 0.7 dB lower at tt and 0.8 dB lower at ss_hot than in run A (README, Results), which would put both slow corners below the row's -9 dB. That is the coherent gain that four elements reach, which the old idle load hid. The phase bench with the generated idle load (``signoff sim signoff/beam.toml phase --corner tt,ss_cold,ss_hot,ff_hot --samples 0``, extracted slices) reads -6.90, -9.14, -9.26 and -6.60 dB at tt, ss_cold, ss_hot and ff_hot, so the row now misses at both slow corners.
 
 Coherent gain below the row at the slow corners
-   With the generated idle load, run C (the clean-clone sign-off) read -9.134 and -9.244 dB at ss_cold and ss_hot, below the row's -9 dB. At both corners the search keeps trim code 7 and the phase lines stay above 90% of vdd for only 30 to 37 ps of the quarter. Run C's gain deck at ss_hot was rerun on scratch copies with one change each (transistors, extracted slices, idle load changed alike where it copies the switch):
+   With the generated idle load, run C (a clean-clone sign-off of this landing before the mixer was widened) read -9.134 and -9.244 dB at ss_cold and ss_hot, below the row's -9 dB. At both corners the search keeps trim code 7 and the phase lines stay above 90% of vdd for only 30 to 37 ps of the quarter. Run C's gain deck at ss_hot was rerun on scratch copies with one change each (transistors, extracted slices, idle load changed alike where it copies the switch):
 
    ================================================ ==========
    Change                                           Gain
@@ -268,7 +268,7 @@ Looser time step for the CPU budget
 
    Each compress level is read after it settled. A scratch sweep held each level for the settling time and two IF periods and read both periods. With 3 ns of settling the two windows of a level agreed within 0.034 dB at ss_hot with the coarse step, the slowest corner. With 2 ns they agreed within 0.011 dB at ff_hot (5 ps step) but only within 0.074 dB at ss_hot, so 2 ns was not kept. The coarse step itself moved the gain at -6 dBm, which is read from 7 ns as before, by -0.08 dB at ss_hot. A 20 ps cap with trtol=20 on the compress sweep read 0.39 dB less gain at -6 dBm at ss_hot and moved P1dB from 5.63 to 6.75 dBm there, so only the startup deck, which reads edges alone, uses it.
 
-   With these ratios applied to the CPU that each bench took in run A (from its decks' own run times), ``make check`` should take about 148.1 CPU minutes, 19.1 minutes less than run A. The phase gain runs save about 164 s, the compress runs 265 s and the thick-oxide fault's copy of them 260 s, the noise runs 269 s and the startup runs 185 s. That is still above 140 CPU minutes. The rest of the element time is in the trim searches of the match and phase benches (about 2,280 s in run A) and the eight-code sweeps (about 3,360 s), which keep the 5 ps step for the reasons above. Coarse nominal sweeps would save about 440 s more, and only at the cost of the model agreement row. The clean-clone sign-off of the landing with these cuts (run C) measured 118.3 CPU minutes and 34.7 minutes of wall time, so most of the difference from run A is the speed of the machine (see below).
+   With these ratios applied to the CPU that each bench took in run A (from its decks' own run times), ``make check`` should take about 148.1 CPU minutes, 19.1 minutes less than run A. The phase gain runs save about 164 s, the compress runs 265 s and the thick-oxide fault's copy of them 260 s, the noise runs 269 s and the startup runs 185 s. That is still above 140 CPU minutes. The rest of the element time is in the trim searches of the match and phase benches (about 2,280 s in run A) and the eight-code sweeps (about 3,360 s), which keep the 5 ps step for the reasons above. Coarse nominal sweeps would save about 440 s more, and only at the cost of the model agreement row. The clean-clone sign-offs with these cuts measured 118.3 CPU minutes and 34.7 minutes of wall time (run C) and 97.1 CPU minutes and 28.7 minutes (run D, with the wider mixer), so most of the difference from run A is the speed of the machine (see below).
 
 Trim search at code 0
    With the new phase generator and the drawn slice, Re(Z_in) at f_LO reads 37 to 42 ohm at trim code 4 and 40 to 44 ohm at code 1, so every compare is 0 and the search keeps code 0 at every corner. The wider phases settle more of the sampled charge, and the extracted bit nets carry 14 to 42 fF of wiring each, so the sampled capacitance is larger than the trim range was centred for. Not fixed: S11 meets its row at code 0, and the trim range is on the pending list.
@@ -312,7 +312,7 @@ Decks side by side that ran one at a time
    element::run started the two decks of an S11 pair (and the four quadrants of the 32-code bench) at once but read their output through pipes, one after another. An element log is about 74 kB, more than a pipe holds, so every run after the first stopped writing until the runs ahead of it had ended and been read. In the 32-code bench at ss_cold the second quadrant ended 9.6 minutes after the first. Each ngspice now writes its log to a file, and the quadrants of the 32-code bench overlap. A clean-clone sign-off with the S11 pairs side by side took 182.9 CPU minutes and 53.4 minutes of wall time, and one with the decks of each pair one after the other 180.2 and 56.1 minutes, so the choice moves neither by much. The pairs run one after the other, as in the last of those sign-offs.
 
 CPU time that moved with the machine
-   The same S11 deck (the first search step at tt) took 17.7 s of CPU alone on the idle machine at the start of the session and 31.5 s alone on the idle machine right after the last sign-off, and 26 to 30 s inside both of the last two sign-offs. The CPU minutes of ``make check`` therefore move by more than any change of the benches in between: 155.6 minutes at the start of the session (before the noise bench's gain run and the short characterisations) and 180.2 minutes at the end. At the speed measured first, the last sign-off would have taken about 100 CPU minutes. The budget is judged on the measured figure: 118.3 CPU minutes in run C.
+   The same S11 deck (the first search step at tt) took 17.7 s of CPU alone on the idle machine at the start of the session and 31.5 s alone on the idle machine right after the last sign-off, and 26 to 30 s inside both of the last two sign-offs. The CPU minutes of ``make check`` therefore move by more than any change of the benches in between: 155.6 minutes at the start of the session (before the noise bench's gain run and the short characterisations) and 180.2 minutes at the end. At the speed measured first, the last sign-off would have taken about 100 CPU minutes. The budget is judged on the measured figure: 118.3 CPU minutes in run C and 97.1 in run D, the clean-clone sign-offs of this landing before and after the mixer was widened.
 
 Code map from the slice alone
    A map chosen from the slice's own weights left 3.10 degrees RMS at ss_hot in the element, with the alpha end of the quadrant 2.6 degrees shorter than the slice alone predicted. The alpha side of a bus comes from the path that the mixer samples a quarter of an LO period later, which was taken to turn it back by 2.8 degrees at f_LO/32, and the generator included that delay, after which the element read 2.96 degrees at ss_hot. The short alpha end came from the shared switch of the first drawn slice, and the delay does not exist in the element (Model, "Quarter-period turn that the element does not have"), so the generator now chooses the map from the slice's own weights again.
