@@ -413,7 +413,7 @@ Slice layout
 
    The drawn slice, rendered by ``doc/render_slice.py`` from the GDS that ``make layout`` writes (``make picture``, drawn layout at this landing).
 
-The slice covers 16,796 um2 in sign-off (run B). Its 111 unit capacitors of about 20 fF (cap_cmim) sit in a common-centroid array of 11 by 11 cells inside a ring of dummies, and the switches form one row under the array. Every bank bit has its own sampling and emptying switch, so both sides of a code settle to the same fraction at every corner.
+The slice covers 16,796 um2 in sign-off (run D). Its 111 unit capacitors of about 20 fF (cap_cmim) sit in a common-centroid array of 11 by 11 cells inside a ring of dummies, and the switches form one row under the array. Every bank bit has its own sampling and emptying switch, so both sides of a code settle to the same fraction at every corner.
 
 Changes from the 65 nm original
 -------------------------------
@@ -455,7 +455,7 @@ The element follows the resistor-to-slice transformation of the 65 nm receiver o
    * - Offset capacitors
      - 1/16 offset capacitors
      - the fixed part of each side held at 1.5 units or less, node capacitance included
-     - The switch junctions and wiring of the alpha nodes already make up the fixed part (29.6 fF, 1.48 units, per side at tt in the drawn slice, run B), so no offset capacitor is drawn.
+     - The switch junctions and wiring of the alpha nodes already make up the fixed part (29.6 fF, 1.48 units, per side at tt in the drawn slice, run D), so no offset capacitor is drawn.
    * - Divider reset
      - none described
      - lorst retimed on the LO input

@@ -104,7 +104,7 @@ The phases bench drives the generator's three stages (clock buffers, NAND and fi
 | element: time above 90% of vdd | 53.4 ps | 36.8 ps | 29.5 ps | 61.5 ps |
 | element supply power | 54.4 mW | 39.7 mW | 39.2 mW | 71.7 mW |
 
-The block bench drives the generator from 93 ps linear ramps at every corner. It reads a wider gap than the element at every corner and a lower peak at 1.08 V, so the element's own lines are the ones that count. The phases of neighbouring lines cross near 41% of vdd in the element, so two mixer switches conduct together for a few picoseconds at each handover, which adds about 2.4 mS of shunt conductance at the pin at tt (Design failures). The generator takes about 48 mW of the element's 54.4 mW at tt, and the power row is not met. The budget of the line load and the structures tried against it are recorded in Design failures. The startup bench releases a second divider and phase generator on its own supply with the same lorst, as the other elements of an array would be, and checks that both start on the same LO edge (`array_skew_ps`).
+The block bench drives the generator from 93 ps linear ramps at every corner. It reads a wider gap than the element at every corner and a lower peak at 1.08 V, so the element's own lines are the ones that count. The phases of neighbouring lines cross near 41% of vdd in the element, so two mixer switches conduct together for a few picoseconds at each handover, which adds about 2.4 mS of shunt conductance at the pin at tt (Design failures). The generator took about 48 mW of the element's 54.4 mW at tt with the 100 um mixer, the element takes 55.2 mW in run D, and the power row is not met. The budget of the line load and the structures tried against it are recorded in Design failures. The startup bench releases a second divider and phase generator on its own supply with the same lorst, as the other elements of an array would be, and checks that both start on the same LO edge (`array_skew_ps`).
 
 ## Slice layout
 
@@ -166,7 +166,7 @@ The null bench (`benches/null.tcl`) sums the outputs of two model elements as ph
 
 The draw reaches the figure through the mixer switch and one slice, whose weights the model applies to all eight slices of the element. The clock path and the other seven slices carry no draw of their own in this bench. The quadrants of the model are exact copies, so the null comes from the difference between the two elements at code 0 alone. In the nominal run of a corner both elements are nominal and cancel to within the resolution of the model's output (about one part in a million), so the bench prints its ceiling of 120 dB and says so. The row reads only its samples, so sign-off never runs that case, but `signoff sim signoff/beam.toml null --samples 0` does.
 
-The figures below are model figures from the extracted first drawn slice and the mixer schematic, printed by the clean-clone sign-off of the previous landing; the null depths of the ratio-exact slice in run A, 48.2 to 65.8 dB, are in the results table. The difference of the sample's output from the nominal one at code 0 is given beside each depth.
+The figures below are model figures from the extracted first drawn slice and the mixer schematic, printed by the clean-clone sign-off of the previous landing; the null depths of run D, 47.97 to 74.24 dB, are in the results table. The difference of the sample's output from the nominal one at code 0 is given beside each depth.
 
 | Corner | Sample 1 | Sample 2 | Sample 3 | Met (25 dB or more) |
 |---|---|---|---|---|
@@ -189,7 +189,7 @@ The element compresses as the RF node swings, and the model holds this as one Ra
 
 The P1dB finder takes the gain at the lowest level as the small-signal gain and interpolates linearly to the first level at which the gain is 1 dB lower. The run leaves three parameter files in its folder: `beam_model_CORNER.txt` in band with the fit, `beam_model_CORNER_sweep.txt` at 300 MHz with the fit, and `beam_model_CORNER_linear.txt` without compression.
 
-The figures below were printed by the clean-clone sign-off of the previous landing, with the first drawn slice, and have not been rewritten for the ratio-exact slice; the P1dB of every corner in run A, 3.44 to 6.86 dBm in band, is in the results table. At ss_cold and ss_hot the gain rises by up to 0.10 dB between -6 and 10 dBm before it compresses, so the sweep there is monotonic only above 10 dBm. The gain is referred to the source amplitude:
+The figures below were printed by the clean-clone sign-off of the previous landing, with the first drawn slice, and have not been rewritten for the ratio-exact slice; the P1dB of every corner in run D, 3.30 to 6.24 dBm in band, is in the results table. At ss_cold and ss_hot the gain rises by up to 0.10 dB between -6 and 10 dBm before it compresses, so the sweep there is monotonic only above 10 dBm. The gain is referred to the source amplitude:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -203,7 +203,7 @@ The figures below were printed by the clean-clone sign-off of the previous landi
 
 The in-band P1dB lies about 5 dB below the figure at 300 MHz, because the baseband capacitors no longer shunt the paths in band, so the input impedance and with it the RF node are higher. This step rests on the fit holding the compression as a function of the RF node alone. In band the baseband nodes also swing more than at 300 MHz, which the fit cannot see, and no transistor run in band has checked the in-band figure. The gain falls with level at every corner except ss_cold, where it reads 0.013 dB higher at 7 dBm than at 4 dBm. Both levels lie far below 1 dB of compression there.
 
-The planted fault for this row draws the mixer switches as the thick-oxide device at the thin-oxide length, which takes about 70 dB off the gain. In the faults check of the CI sign-off of this landing, its copy read -15.14 dBm at tt and -7.17 dBm at best over the four corners, so the row caught it. Three milder slips were run at tt first (`signoff sim` on a patched scratch copy, with an earlier slice whose 3/4 capacitors had 36 um switches), and each left the row met, because the row has 5 dB of margin at its worst corner:
+The planted fault for this row draws the mixer switches as the thick-oxide device at the thin-oxide length, which takes 60 dB or more off the gain. In the faults check of run D its copy gives no P1dB at tt and ff_hot, where the gain never drops by 1 dB and the bench reports an error, and -10.94 and -20.77 dBm at ss_cold and ss_hot, so the sign-off gets no clean pass-to-fail and the fault is a listed miss in `signoff/pending`. Three milder slips were run at tt first (`signoff sim` on a patched scratch copy, with an earlier slice whose 3/4 capacitors had 36 um switches), and each left the row met, because the row has 5 dB of margin at its worst corner:
 
 | Slip in all four mixer switches | Transistor P1dB at 300 MHz | Model P1dB in band |
 |---|---|---|
