@@ -1,25 +1,13 @@
 # Idle load from the extracted slice
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] merge_fingers.tcl]
 
 namespace eval idle {
     variable elements 3
     variable buses {out0 out1 out2 out3}
     variable begin_mark "* branches: begin"
     variable end_mark "* branches: end"
-}
-
-# value of a SPICE number with its scale suffix
-proc idle::value {text} {
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)$} $text -> number suffix]} {
-        error "gen_idle: '$text' is not a number"
-    }
-    set scale 1.0
-    if {$suffix ne ""} {
-        set scale [dict get $scales [string tolower $suffix]]
-    }
-    return [expr {$number * $scale}]
 }
 
 # add to a sum kept per net
@@ -68,7 +56,7 @@ proc idle::parse {text} {
                 error "gen_idle: line $number is not a two-terminal capacitor: $line"
             }
             lassign $fields name first second text
-            lappend capacitors [list $first $second [value $text]]
+            lappend capacitors [list $first $second [fingers::value $text]]
             continue
         }
         if {![string match x* $head]} {
@@ -93,8 +81,8 @@ proc idle::parse {text} {
             if {[llength $nets] != 2 || ![dict exists $params w] || ![dict exists $params l]} {
                 error "gen_idle: line $number is not a capacitor unit: $line"
             }
-            set width [value [dict get $params w]]
-            set length [value [dict get $params l]]
+            set width [fingers::value [dict get $params w]]
+            set length [fingers::value [dict get $params l]]
             set units [add $units "[lindex $nets 0] area" [expr {$width * $length}]]
             set units [add $units "[lindex $nets 0] edge" [expr {2.0 * ($width + $length)}]]
             continue
@@ -106,7 +94,7 @@ proc idle::parse {text} {
             if {![dict exists $params $key]} {
                 error "gen_idle: line $number has no $key: $line"
             }
-            dict set params $key [value [dict get $params $key]]
+            dict set params $key [fingers::value [dict get $params $key]]
         }
         lassign $nets drain gate source bulk
         lappend devices [dict merge $params [dict create name [lindex $fields 0] model $model \

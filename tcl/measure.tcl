@@ -502,8 +502,9 @@ proc measure::null_depth_db {first_zero first_half second_zero second_half {ceil
 # Widths and times above a level are read between the crossings of that pulse,
 # the gap from the fall of ph_k to the nearest rise of ph_(k+1), and the
 # crossing depth is the highest point at which two neighbours are both up in
-# the period from start. The lines must cover half a period before start. A line that never reaches 90% of the supply reads
-# 0 ps there; a line with no whole pulse fails.
+# the period from start. The lines must cover half a period before start. A
+# line that never reaches 90% of the supply reads 0 ps there; a line with no
+# whole pulse fails.
 proc measure::phase_figures {times lines supply threshold start period} {
     if {[llength $lines] != 4} {
         error "measure: phase figures need four lines, not [llength $lines]"

@@ -7,7 +7,7 @@ namespace eval fingers {}
 # value of a SPICE number with its scale suffix
 proc fingers::value {text} {
     set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$} $text -> number suffix]} {
+    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)$} $text -> number suffix]} {
         error "merge_fingers: '$text' is not a number"
     }
     set scale 1.0

@@ -66,8 +66,8 @@ expect_equal "lines of the sixteen branches" [llength [split $text \n]] 336
 expect_equal "wiring of one and a half elements on ca" [lindex [line_of $text Cwire21a] 3] 22.50f
 expect_equal "wiring of one and a half elements on cb" [lindex [line_of $text Cwire21b] 3] 45.00f
 expect_equal "bank side wiring on cb" [lindex [line_of $text Cwiren21b] 3] 6.00f
-set width [idle::value [parameter [line_of $text xc21a] w]]
-set length [idle::value [parameter [line_of $text xc21a] l]]
+set width [fingers::value [parameter [line_of $text xc21a] w]]
+set length [fingers::value [parameter [line_of $text xc21a] l]]
 expect_near "strip area of one and a half elements' units" [expr {$width * $length}] 38.88e-12 1e-16
 expect_near "strip perimeter of one and a half elements' units" [expr {2.0 * ($width + $length)}] 43.2e-6 1e-10
 expect_equal "output switch on phase 2" [lrange [line_of $text xmo21a] 1 3] {c21a gate2 x21a}

@@ -261,15 +261,22 @@ proc phase_lines {period rises falls edge peak supply} {
 
 set lo_period [expr {1.0 / 2.4e9}]
 set quarter [expr {$lo_period / 4.0}]
-set rises {}
-set falls {}
-# gaps after ph0 to ph3 of 8, 5, 12 and 9 ps, widths set by the gaps
-set start_at 0.0
-foreach gap {8e-12 5e-12 12e-12 9e-12} {
-    lappend rises $start_at
-    lappend falls [expr {$start_at + $quarter - $gap}]
-    set start_at [expr {$start_at + $quarter}]
+
+# rises and falls of four phases, each ending its gap before the next
+proc gapped_edges {quarter gaps} {
+    set rises {}
+    set falls {}
+    set start_at 0.0
+    foreach gap $gaps {
+        lappend rises $start_at
+        lappend falls [expr {$start_at + $quarter - $gap}]
+        set start_at [expr {$start_at + $quarter}]
+    }
+    return [list $rises $falls]
 }
+
+# gaps after ph0 to ph3 of 8, 5, 12 and 9 ps, widths set by the gaps
+lassign [gapped_edges $quarter {8e-12 5e-12 12e-12 9e-12}] rises falls
 lassign [phase_lines $lo_period $rises $falls 40e-12 1.2 1.2] times lines
 set figures [measure::phase_figures $times $lines 1.2 0.4 $lo_period $lo_period]
 expect_near "narrowest phase, the one before the 12 ps gap" [dict get $figures width_min_ps] [expr {1e12 * $quarter - 12.0}] 0.3
@@ -280,28 +287,14 @@ expect_near "time above 0.4 V, width + edge/3" [dict get $figures above_threshol
 expect_near "time above 90%, width - 0.8 edge" [dict get $figures above_90_min_ps] [expr {1e12 * $quarter - 12.0 - 32.0}] 0.3
 
 # the same gaps in the other order
-set rises {}
-set falls {}
-set start_at 0.0
-foreach gap {9e-12 12e-12 5e-12 8e-12} {
-    lappend rises $start_at
-    lappend falls [expr {$start_at + $quarter - $gap}]
-    set start_at [expr {$start_at + $quarter}]
-}
+lassign [gapped_edges $quarter {9e-12 12e-12 5e-12 8e-12}] rises falls
 lassign [phase_lines $lo_period $rises $falls 40e-12 1.2 1.2] times lines
 set figures [measure::phase_figures $times $lines 1.2 0.4 $lo_period $lo_period]
 expect_near "smallest gap, order reversed" [dict get $figures gap_min_ps] 5.0 0.3
 expect_near "narrowest phase, order reversed" [dict get $figures width_min_ps] [expr {1e12 * $quarter - 12.0}] 0.3
 
 # overlapping lines that stop short of 90%
-set rises {}
-set falls {}
-set start_at 0.0
-foreach gap {-10e-12 -10e-12 -10e-12 -10e-12} {
-    lappend rises $start_at
-    lappend falls [expr {$start_at + $quarter - $gap}]
-    set start_at [expr {$start_at + $quarter}]
-}
+lassign [gapped_edges $quarter {-10e-12 -10e-12 -10e-12 -10e-12}] rises falls
 lassign [phase_lines $lo_period $rises $falls 40e-12 1.0 1.2] times lines
 set figures [measure::phase_figures $times $lines 1.2 0.4 $lo_period $lo_period]
 expect_near "overlap reads as a negative gap" [dict get $figures gap_min_ps] -10.0 0.3
