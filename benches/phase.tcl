@@ -49,9 +49,8 @@ model::bench $folder [element::setting HEADER] [element::setting NETLIST] \
 # The window opens with the sweep's first code, once the baseband has settled.
 # Only this run takes the coarse time step. With it the trim search turned one
 # compare of a mismatch sample over, and the sweep moved the phase row of a
-# sample by more than a tenth of its margin and the model agreement row, which
-# is not met, further from its limit (Design failures, Looser time step for the
-# CPU budget).
+# sample by more than a tenth of its margin and the model agreement row
+# further from its limit (Design failures, Looser time step for the CPU budget).
 set element::step coarse
 lassign [measure::lowest $amplitudes] weakest
 lassign [dict get $map $weakest] bank quad

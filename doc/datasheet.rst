@@ -26,10 +26,10 @@ Pins
      - Function
    * - rf
      - in
-     - RF input, S11 -8 dB or less at 2.4 GHz after the trim search
+     - RF input, S11 -8 dB or less with the RF at f_LO after the trim search. The match narrows as the IF grows, and S11 fails -8 dB at the top of the IF band (f_LO/32)
    * - lop, lon
      - in
-     - differential LO at twice the carrier (4.8 GHz), AC coupled inside the divider, 3.0 to 6.0 GHz
+     - differential LO at 4.8 GHz, twice the carrier, AC coupled inside the divider. The divider divides by two from 3.0 to 6.0 GHz, but at 6.0 GHz its duty misses 50 +- 1% at the slow corners
    * - lorst
      - in
      - divider reset, active high, retimed on lop inside the divider (see `Divider reset`_)
@@ -353,10 +353,13 @@ The runs are:
 Notes on the table:
 
 - The trim search keeps code 0 at tt and ff_hot and 7 at ss_cold and ss_hot. S11 meets its row at each of them (-10.3 to -10.7 dB), but the search reaches the end of its range at every corner, so no code is left there to correct the MIM spread (``trim_range`` in ``signoff/pending``). The pin's conductance at code 4 spans 21.0 to 29.7 mS over the corners, mostly because the neighbouring phase lines cross near 40% of vdd and shunt the pin at the fast corners.
-- The conversion gain adds 12.0 dB to the single element's gain for four coherent elements. The idle load is written from the extracted slice, and four live elements read 12.13 dB above one element with it at tt and 12.08 dB at ss_hot (``make idle-check``). The gain is read at the code that the search keeps, and with the 150 um mixer switches it is -8.28 and -8.35 dB at ss_cold and ss_hot.
+- S11 is read with the RF at exactly f_LO, where the trim search centres the conductance. Away from f_LO the C_BB of each path shunts the slices' resistance and the input turns capacitive, so the match narrows as the IF grows, and at f_LO/32, the top of the IF band, S11 fails -8 dB.
+- The conversion gain is the differential I output over the voltage at the rf pin, behind the 150 fF of pad and ESD capacitance, plus 12.0 dB for four coherent elements. It is read at f_LO/64 on the weakest of the eight codes, at the trim code that the search keeps. Referred to the available power of the 50 ohm source (the incident wave, which a signal generator sets) the gain is lower, because the input reflects, and it fails -9 dB at ss_cold and ss_hot. The idle load is written from the extracted slice, and four live elements read 12.13 dB above one element with it at tt and 12.08 dB at ss_hot (``make idle-check``).
+- The P1dB is the model's, with its compression fitted to a transistor sweep at a 300 MHz IF (README, Compression). In band the transistors compress at a lower input power than the model gives, so the model's P1dB is optimistic.
+- The null depths are the model's, and the mismatch of each sample is drawn in the mixer and one slice only. With the mismatch of the whole element drawn on transistors (divider, phase generator, mixer and the eight slices), the null of two elements fails 25 dB at ss_hot in some draws, so the element does not meet the null row (``null_clock_draw`` in ``signoff/pending``).
 - The drawn slice alone (``signoff run signoff/slice.toml`` of run D) reads 0.56, 1.41, 1.31 and 1.08 deg RMS at tt, ss_cold, ss_hot and ff_hot against its own row of 3.0 deg, and 0.62 to 1.57 deg at the nine crossed corners of the README (before the mixer was widened). The fixed part of each side is 29.6 to 30.3 fF, 1.35 to 1.64 units of the corner's own unit capacitor.
 - Three mismatch seeds at ss_hot (``make mismatch-slow``) and the low-IF run (``make low-if``) are listed with their figures in the README. The 32-code and 30-seed runs there were made with the first drawn slice and have not been repeated.
-- The noise figure is an estimate at the differential I output. The mixer and the slices of each path are held still in each phase for a .noise run, and the kT/C noise that slices a and b sample from each baseband node, twice per LO period, is added, referred to the output through the gains of one transistor run. The estimate leaves out the harmonic folding of source and switch noise, the kT/C of the output and empty transfers, the charge sharing on the buses, flicker noise and clock jitter, so you should expect the clocked element to read higher. The 65 nm original measured 18 dB.
+- The noise figure is an estimate at the differential I output. The mixer and the slices of each path are held still in each phase for a .noise run, and the kT/C noise that slices a and b sample from each baseband node, twice per LO period, is added, referred to the output through the gains of one transistor run. The estimate leaves out the kT/C of the transfers onto the buses (the output and empty transfers and the charge sharing on the buses), which dominates, so the figure is a lower bound and does not show the stretch row met. It also leaves out the harmonic folding of source and switch noise, flicker noise and clock jitter. The 65 nm original names kT/C as its dominant noise and measured 18 dB.
 
 The control logic has no corner of the element. Its testbench and reset test run in Icarus, and the flow times the routed block at the kit's slow and fast Liberty corners. These figures were printed by run D:
 
@@ -434,7 +437,7 @@ The element follows the resistor-to-slice transformation of the 65 nm receiver o
      - It is the process of the target chip. R_on times W is about 655 ohm um at tt and 950 ohm um at ss_hot, so every switch and driver is larger.
    * - Band
      - 1.5 to 5.0 GHz
-     - 2.4 GHz, divider working from 3.0 to 6.0 GHz input
+     - 2.4 GHz, with the LO at 4.8 GHz
      - One industrial band lets the mixer and slice be sized for one f_LO.
    * - Capacitors
      - 5-metal fringe capacitors

@@ -111,7 +111,7 @@ The plan of the element was reviewed before design work by reviewers who had no 
      - The noise estimate was read at bb0, ahead of the weights and the averaging, and gave 1.7 dB against 18 dB on the 65 nm original.
      - medium
      - The front end is held in each phase for .noise, the sampled kT/C of the slices is added, and both are referred to the I output through the gains of one transistor run.
-     - ``noise`` bench, a stretch row: 5.43, 4.23, 5.78 and 6.48 dB at tt, ss_cold, ss_hot and ff_hot in the clean-clone sign-off.
+     - ``noise`` bench, a stretch row, as a lower bound without the kT/C of the bus transfers (``noise_bus_ktc``).
    * - 21
      - A fixed part made of junctions alone does not follow the MIM corner, so code 0 read 7.73 degrees at ff_hot against 6.84 at tt.
      - medium
@@ -188,9 +188,9 @@ The plan of the element was reviewed before design work by reviewers who had no 
      - Not fixed. Each line now carries 1027 fF of switch gate and 60 fF of wire (15.0 mW of C V^2 f for the four lines), and five structures other than the NAND-and-inverter chain were tried in the element without beating it (Design failures, "Phase generator within the 40 mW row"). The power row stays on the pending list.
      - ``function`` bench power at tt and the element's own line figures (width, gap, peak, crossing depth, time above 0.4 V and above 90% of vdd); ``phases`` bench power of each stage.
    * - 36
-     - The null bench cannot see the clock path's mismatch, which alone can limit the null to 30 dB.
-     - medium
-     - Not fixed here. The null row is met with the mixer's and the slice's draws, and the clock path's draw stands in the pending list (``null_clock_draw``).
+     - The null bench draws mismatch in the mixer and one slice. With the whole element's draw the null fails 25 dB at ss_hot in some draws.
+     - high
+     - Not fixed. The element misses the null row (``null_clock_draw``).
      - ``null`` bench.
    * - 37
      - The code map held at one IF, with the 2.8 degree turn of f_LO/32 built in.

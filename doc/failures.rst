@@ -91,6 +91,9 @@ Clock-input bias on the tail reference
 Comparator offset with mismatch, not fixed
    Three mismatch seeds at tt read 86.5 to 90.7 degrees between i and q and 49.2 to 50.9% duty. The tailless comparator has no common source, so the threshold mismatch of its 2 um input devices moves its crossing directly. Doubling the comparator and latch devices brought the quadrature to 89.2 to 90.2 degrees but raised the divider to 7.2 mW at tt.
 
+LO range given without the duty at 6.0 GHz
+   The pin table gave the LO as 3.0 to 6.0 GHz, the divider's range in the plan, while the element is sized and specified for a 4.8 GHz LO and the divider bench runs at 4.8 GHz alone. Transistor runs outside the project's benches, made for a review of the documents, found the divider dividing by two over the whole range at every corner, but with the phase generator's load its duty at 6.0 GHz missed 50 +- 1% at the slow corners. The pin table now gives the LO as 4.8 GHz and says where the divider's duty fails. The divider is unchanged.
+
 Phases
 ------
 
@@ -317,6 +320,15 @@ CPU time that moved with the machine
 Code map from the slice alone
    A map chosen from the slice's own weights left 3.10 degrees RMS at ss_hot in the element, with the alpha end of the quadrant 2.6 degrees shorter than the slice alone predicted. The alpha side of a bus comes from the path that the mixer samples a quarter of an LO period later, which was taken to turn it back by 2.8 degrees at f_LO/32, and the generator included that delay, after which the element read 2.96 degrees at ss_hot. The short alpha end came from the shared switch of the first drawn slice, and the delay does not exist in the element (Model, "Quarter-period turn that the element does not have"), so the generator now chooses the map from the slice's own weights again.
 
+Conversion gain given without its reference
+   The phase bench divides the differential I output by the voltage at the rf pin, behind the 150 fF pad estimate, which is an accepted definition of the row, and the datasheet gave the gain without saying so. A user who refers the gain to the available power of a 50 ohm source reads less, because the input reflects. Transistor runs outside the project's benches, made for a review of the documents, read the gain referred that way below -9 dB at ss_cold and ss_hot. The datasheet now gives the reference and that result. The circuit and the bench are unchanged.
+
+S11 given for 2.4 GHz at every IF
+   S11 is read with the RF at exactly f_LO, and the pin table gave it for 2.4 GHz while the element is specified for an IF up to f_LO/32. Away from f_LO the C_BB of each path shunts the slices' switched-capacitor resistance, the input turns capacitive, and the trim centres the conductance at f_LO alone. Transistor runs outside the project's benches, made for a review of the documents, read S11 above -8 dB with the RF at f_LO + f_LO/32 at every corner. The pin table and the notes of the datasheet now say that the match narrows as the IF grows and fails at the top of the band.
+
+Noise estimate without the kT/C of the bus transfers, not fixed
+   The noise bench holds the front end still and adds only the kT/C that slices a and b sample from the baseband nodes. It leaves out the kT/C of the transfers onto the buses (the output and empty transfers and the charge sharing on the buses). An estimate from the I+ bus's capacitance and the transistor signal gain, made for a review of the documents outside the project's benches, put that term well above everything that the bench counts, and the 65 nm original names kT/C as its dominant noise. The stretch row's figure is therefore a lower bound, and the README and the datasheet say so (``noise_bus_ktc`` in the pending list).
+
 Compression
 -----------
 
@@ -328,6 +340,9 @@ Fit against the pin amplitude
 
 Gain that rises before it compresses at ss_cold and ss_hot, not a settling error
    The stepped sweep of the clean-clone sign-off reads -34.907 dB at -6 dBm and -34.802 dB at 7 dBm at ss_cold, and 0.031 dB of rise at ss_hot, before the gain falls from 10 dBm on. Both levels were run again at ss_cold from the sign-off's own deck, each held from the start for 21 ns and read in four windows from 7 to 17 ns: -34.907, -34.889, -34.888 and -34.888 dB at -6 dBm, and -34.797, -34.792, -34.792 and -34.792 dB at 7 dBm. The rise of 0.096 dB is the settled gain, so it is a slight expansion of the element and not a window read too early, and the sweep's readings lie within 0.02 dB of the settled ones. The fit takes these levels as they are.
+
+Model P1dB taken for the element's in band
+   The P1dB row reads the model, whose compression is fitted to a transistor sweep at a 300 MHz IF and then swept in band, and the README said that no transistor run in band had checked it. Transistor runs in band outside the project's benches, made for a review of the documents, compressed at a lower input power than the model gives at every corner, although they still met -3 dBm. The README and the datasheet now say that the model's P1dB is optimistic. The fit is unchanged.
 
 Model
 -----
@@ -386,3 +401,5 @@ Quarter-period turn that the element does not have
 
    The model and the code map generator now put the sides at 90 degrees, and the map was chosen again from the committed characterisations (codes 0 3 7 12 19 24 28 31, 1.28 degrees RMS at the worst corner, against 1.47 with the turn). The phase bench at ss_hot with the new map (``signoff sim signoff/beam.toml phase --corner ss_hot --samples 0``, extracted slices) reads 1.02 degrees RMS against 1.76, the model agrees within 0.44 degrees, and the gain stays at -8.485 dB.
 
+Null from the mixer's and one slice's draw, not fixed
+   The null bench draws mismatch in the mixer and one slice, whose weights the model applies to all eight slices, and leaves out the draw of the divider, the phase generator and the other seven slices. The pending list said that the clock path's quadrature alone could limit the null to about 30 dB and that the row was met without it. Transistor runs outside the project's benches, made for a review of the documents, drew the mismatch of the whole element at ss_hot and trimmed each sample by its own search, and the null of two elements then failed 25 dB in some draws. In those draws the sample's phase and gain at the same code were offset from a nominal element's by more than the 11.2% of vector error that 25 dB allows, and the model's draw has no term that makes such a common offset. Both statements are withdrawn, and the element does not meet the null row (``null_clock_draw`` in the pending list).

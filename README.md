@@ -166,16 +166,7 @@ The null bench (`benches/null.tcl`) sums the outputs of two model elements as ph
 
 The draw reaches the figure through the mixer switch and one slice, whose weights the model applies to all eight slices of the element. The clock path and the other seven slices carry no draw of their own in this bench. The quadrants of the model are exact copies, so the null comes from the difference between the two elements at code 0 alone. In the nominal run of a corner both elements are nominal and cancel to within the resolution of the model's output (about one part in a million), so the bench prints its ceiling of 120 dB and says so. The row reads only its samples, so sign-off never runs that case, but `signoff sim signoff/beam.toml null --samples 0` does.
 
-The figures below are model figures from the extracted first drawn slice and the mixer schematic, printed by the clean-clone sign-off of the previous landing; the null depths of run D, 47.97 to 74.24 dB, are in the results table. The difference of the sample's output from the nominal one at code 0 is given beside each depth.
-
-| Corner | Sample 1 | Sample 2 | Sample 3 | Met (25 dB or more) |
-|---|---|---|---|---|
-| tt | 48.98 dB (+0.71%, -0.04 deg) | 52.62 dB (+0.32%, +0.19 deg) | 47.99 dB (+0.64%, +0.27 deg) | yes |
-| ss_cold | 53.63 dB (+0.39%, -0.08 deg) | 50.80 dB (+0.27%, +0.29 deg) | 49.10 dB (+0.34%, +0.35 deg) | yes |
-| ss_hot | 49.19 dB (+0.69%, -0.04 deg) | 47.30 dB (+0.70%, +0.30 deg) | 46.24 dB (+0.64%, +0.43 deg) | yes |
-| ff_hot | 45.44 dB (+1.07%, +0.03 deg) | 58.36 dB (+0.24%, +0.02 deg) | 44.69 dB (+1.10%, +0.24 deg) | yes |
-
-The null is set mostly by the magnitude, which the draw moves by 0.2 to 1.1%, against 11.2% of vector error that 25 dB allows. A nominal run (`signoff sim ... --samples 0`) prints 120.00 dB, its ceiling.
+The model's null depths of run D, 47.97 to 74.24 dB, are in the results table, and they describe that draw, not the element. With the mismatch of the whole element drawn on transistors (divider, phase generator, mixer and the eight slices, the sample trimmed by its own search), the null of two elements fails 25 dB at ss_hot in some draws, so the element does not meet the null row (`null_clock_draw` in `signoff/pending`). In the draws that fail, the sample's phase and gain at the same code are offset from a nominal element's by more than the 11.2% of vector error that 25 dB allows, and the model's draw has no term that makes such a common offset. No bench of the project draws the whole element's mismatch for the null.
 
 ### Compression
 
@@ -201,7 +192,7 @@ The figures below were printed by the clean-clone sign-off of the previous landi
 | P1dB at 300 MHz IF (model) | 8.04 dBm | 13.75 dBm | 12.86 dBm | 6.43 dBm |
 | P1dB in band, f_LO/64 (model, the row) | 3.15 dBm | 8.31 dBm | 7.42 dBm | 1.99 dBm |
 
-The in-band P1dB lies about 5 dB below the figure at 300 MHz, because the baseband capacitors no longer shunt the paths in band, so the input impedance and with it the RF node are higher. This step rests on the fit holding the compression as a function of the RF node alone. In band the baseband nodes also swing more than at 300 MHz, which the fit cannot see, and no transistor run in band has checked the in-band figure. The gain falls with level at every corner except ss_cold, where it reads 0.013 dB higher at 7 dBm than at 4 dBm. Both levels lie far below 1 dB of compression there.
+The in-band P1dB lies about 5 dB below the figure at 300 MHz, because the baseband capacitors no longer shunt the paths in band, so the input impedance and with it the RF node are higher. This step rests on the fit holding the compression as a function of the RF node alone. In band the baseband nodes also swing more than at 300 MHz, which the fit cannot see, and the transistors compress in band at a lower input power than the model gives, so the model's P1dB is optimistic. The gain falls with level at every corner except ss_cold, where it reads 0.013 dB higher at 7 dBm than at 4 dBm. Both levels lie far below 1 dB of compression there.
 
 The planted fault for this row draws the mixer switches as the thick-oxide device at the thin-oxide length, which takes 60 dB or more off the gain. In the faults check of run D its copy gives no P1dB at tt and ff_hot, where the gain never drops by 1 dB and the bench reports an error, and -10.94 and -20.77 dBm at ss_cold and ss_hot, so the sign-off gets no clean pass-to-fail and the fault is a listed miss in `signoff/pending`. Three milder slips were run at tt first (`signoff sim` on a patched scratch copy, with an earlier slice whose 3/4 capacitors had 36 um switches), and each left the row met, because the row has 5 dB of margin at its worst corner:
 
@@ -243,7 +234,7 @@ The noise figure is an estimate, referred to the differential I output. For each
 
 Slices a and b each sample a path's baseband node once per LO period, half a period apart, so the kT/C noise of the capacitance C_s that a slice samples spreads over the first Nyquist band of 2 f_LO, with the density S_ktc = k T / (C_s f_LO) at the sampled node at the corner's temperature T. C_s is Im(Y)/(2 pi f) of one held slice from an .ac at f_LO/32. Both sidebands of the source reach a baseband node, so the source density there is S_src = 2 x 4 k T0 R_s G_bb^2, where G_bb is the mean gain from the source EMF to bb0 and bb2 in the gain run. The differential I output takes two paths, whose source noise adds like the signal and whose kT/C adds in power, so F_ktc = S_ktc / (2 S_src), and nf_db = 10 log10(F_front + F_ktc). The output noise density is sqrt((F_front + F_ktc) x 2 x 4 k T0 R_s) G_c, where G_c is the gain from the source EMF to the differential I output in the same run. The .noise decks include the cells without the rig, because the rig's KLU breaks .noise.
 
-The estimate leaves out the harmonic folding of source and switch noise, the kT/C of the output and empty transfers, the charge sharing on the buses, flicker noise and clock jitter, so the clocked element reads higher. The datasheet gives nf_db at every corner from the sign-off, and each run folder's command.log holds the parts.
+The estimate leaves out the kT/C of the transfers onto the buses (the output and empty transfers and the charge sharing on the buses), which dominates, so nf_db is a lower bound and does not show the stretch row met. It also leaves out the harmonic folding of source and switch noise, flicker noise and clock jitter. The datasheet gives nf_db at every corner from the sign-off, and each run folder's command.log holds the parts.
 
 The logic testbench writes every phase code and checks the bank code and quadrant lines against those that its target phase of 5.625 + 11.25 n degrees asks for through the generated map, and checks that alpha and quad change on the same clock. The landing phase of each map entry is judged by the model in the phase bench (`model_rms_phase_err_deg` over the 32 codes), so this bench stops at the map. It runs the trim search from every start code that trim_load can write, against a compare that is 1 while the trim code lies below a threshold, for every threshold from 0 to 8. The answers come 16 to 55 clocks after the code moves, trim_cmp holds the opposite level between them, and trim_valid stays high for 4 to 15 clocks. The bench checks the end code, trim_done, and that only the bit under test moves while trim_valid is high. It also writes every trim code through trim_load, and repeats a search with a new phase code in every step, which must leave the trim lines exactly as they were. The reset test powers up with every input unknown and looks at every output in reset, before and after five clock edges, and ten edges after the release.
 
