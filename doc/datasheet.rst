@@ -179,11 +179,11 @@ At the ss corners a release from 157 to 178 ps before an edge starts one output 
 Performance
 -----------
 
-The table gives every row of the specification at each corner under its name in the sign-off, as printed by the sign-off of this landing, and the trim code that the search kept. It is written by ``doc/results_table.py`` (``make results``) from the run's own table of values and match logs. Most rows come from transistors: the schematic of the divider, phase generator, mixer, buses and idle load, with estimated wire loads, and the eight slices as extracted from their layout. The model rows come from the real-number model (``model/beam_model.sv``) with its parameters from block runs at the same corner. The drawn slice alone is judged by its own configuration (run B). The conditions of each bench are given under Verification in the README. Rows that are not met are listed with their cause in ``signoff/pending``.
+The table gives every row of the specification at each corner under its name in the sign-off, as printed by the sign-off of this landing, and the trim code that the search kept. It is written by ``doc/results_table.py`` (``make results``) from the run's own table of values and match logs. Most rows come from transistors: the schematic of the divider, phase generator, mixer, buses and idle load, with estimated wire loads, and the eight slices as extracted from their layout. The model rows come from the real-number model (``model/beam_model.sv``) with its parameters from block runs at the same corner. The drawn slice alone is judged by its own configuration. The conditions of each bench are given under Verification in the README. Rows that are not met are listed with their cause in ``signoff/pending``.
 
 .. results table: begin (written by doc/results_table.py from a sign-off run; do not edit)
 
-Figures of run D, the sign-off of this landing in the CI script on a clean clone.
+Figures of run E, the sign-off of this landing in the CI script on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -345,10 +345,7 @@ Figures of run D, the sign-off of this landing in the CI script on a clean clone
 
 .. results table: end
 
-The runs are:
-
-- A: ``signoff run signoff/beam.toml`` in ``bash .ci/run`` on a clean clone of this landing (CI=true, empty HOME).
-- B: ``signoff run signoff/slice.toml`` in the same CI run.
+Run E is ``bash .ci/run`` (CI=true, empty HOME) on a clean clone of this landing, which runs ``signoff run signoff/beam.toml`` and ``signoff run signoff/slice.toml``. Run D is the same on the previous landing, whose circuits and benches are those of this one, and it printed the same figures. Figures that name run D below are therefore the same in run E.
 
 Notes on the table:
 
@@ -361,7 +358,7 @@ Notes on the table:
 - Three mismatch seeds at ss_hot (``make mismatch-slow``) and the low-IF run (``make low-if``) are listed with their figures in the README. The 32-code and 30-seed runs there were made with the first drawn slice and have not been repeated.
 - The noise figure is an estimate at the differential I output. The mixer and the slices of each path are held still in each phase for a .noise run, and the kT/C noise that slices a and b sample from each baseband node, twice per LO period, is added, referred to the output through the gains of one transistor run. The estimate leaves out the kT/C of the transfers onto the buses (the output and empty transfers and the charge sharing on the buses), which dominates, so the figure is a lower bound and does not show the stretch row met. It also leaves out the harmonic folding of source and switch noise, flicker noise and clock jitter. The 65 nm original names kT/C as its dominant noise and measured 18 dB.
 
-The control logic has no corner of the element. Its testbench and reset test run in Icarus, and the flow times the routed block at the kit's slow and fast Liberty corners. These figures were printed by run D:
+The control logic has no corner of the element. Its testbench and reset test run in Icarus, and the flow times the routed block at the kit's slow and fast Liberty corners. These figures were printed by run E:
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +392,7 @@ The control logic has no corner of the element. Its testbench and reset test run
 Curves
 ~~~~~~
 
-The plots below are written by ``doc/plot_datasheet.py`` (``make datasheet RUN=FOLDER``) from the bench logs of one run folder, and the model curves from the model and parameter files that the phase bench leaves there. The present plots come from run D, so their figures are those of the table above.
+The plots below are written by ``doc/plot_datasheet.py`` (``make datasheet RUN=FOLDER``) from the bench logs of one run folder, and the model curves from the model and parameter files that the phase bench leaves there. The present plots come from run E, so their figures are those of the table above.
 
 .. figure:: datasheet_codes.png
 

@@ -315,7 +315,7 @@ Decks side by side that ran one at a time
    element::run started the two decks of an S11 pair (and the four quadrants of the 32-code bench) at once but read their output through pipes, one after another. An element log is about 74 kB, more than a pipe holds, so every run after the first stopped writing until the runs ahead of it had ended and been read. In the 32-code bench at ss_cold the second quadrant ended 9.6 minutes after the first. Each ngspice now writes its log to a file, and the quadrants of the 32-code bench overlap. A clean-clone sign-off with the S11 pairs side by side took 182.9 CPU minutes and 53.4 minutes of wall time, and one with the decks of each pair one after the other 180.2 and 56.1 minutes, so the choice moves neither by much. The pairs run one after the other, as in the last of those sign-offs.
 
 CPU time that moved with the machine
-   The same S11 deck (the first search step at tt) took 17.7 s of CPU alone on the idle machine at the start of the session and 31.5 s alone on the idle machine right after the last sign-off, and 26 to 30 s inside both of the last two sign-offs. The CPU minutes of ``make check`` therefore move by more than any change of the benches in between: 155.6 minutes at the start of the session (before the noise bench's gain run and the short characterisations) and 180.2 minutes at the end. At the speed measured first, the last sign-off would have taken about 100 CPU minutes. The budget is judged on the measured figure: 118.3 CPU minutes in run C and 97.1 in run D, the clean-clone sign-offs of this landing before and after the mixer was widened.
+   The same S11 deck (the first search step at tt) took 17.7 s of CPU alone on the idle machine at the start of the session and 31.5 s alone on the idle machine right after the last sign-off, and 26 to 30 s inside both of the last two sign-offs. The CPU minutes of ``make check`` therefore move by more than any change of the benches in between: 155.6 minutes at the start of the session (before the noise bench's gain run and the short characterisations) and 180.2 minutes at the end. At the speed measured first, the last sign-off would have taken about 100 CPU minutes. The budget is judged on the measured figure: 118.3 CPU minutes in run C and 97.1 in run D, the clean-clone sign-offs before and after the mixer was widened. Run E, the clean-clone sign-off of the next landing, which changed documents only, printed the same figures as run D in 387.5 CPU minutes and 115.8 minutes of wall time. Each deck of its match run at tt took 94 to 106 s, while in run D a whole match run of six to eight decks took 108 to 177 s, so the machine ran about four times slower. The benches were not cut for this, and the budget stays open (``cpu_budget`` in the pending list).
 
 Code map from the slice alone
    A map chosen from the slice's own weights left 3.10 degrees RMS at ss_hot in the element, with the alpha end of the quadrant 2.6 degrees shorter than the slice alone predicted. The alpha side of a bus comes from the path that the mixer samples a quarter of an LO period later, which was taken to turn it back by 2.8 degrees at f_LO/32, and the generator included that delay, after which the element read 2.96 degrees at ss_hot. The short alpha end came from the shared switch of the first drawn slice, and the delay does not exist in the element (Model, "Quarter-period turn that the element does not have"), so the generator now chooses the map from the slice's own weights again.

@@ -27,7 +27,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is written for a user of 
 
 <!-- results table: begin (written by doc/results_table.py from a sign-off run; do not edit) -->
 
-Figures of run D, the sign-off of this landing in the CI script on a clean clone.
+Figures of run E, the sign-off of this landing in the CI script on a clean clone.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Figures of run D, the sign-off of this landing in the CI script on a clean clone
 
 <!-- results table: end -->
 
-The power row is not met (55.2 mW at tt against 40 mW). The trim search ends at code 7 at the slow corners and at code 0 at tt and ff_hot, and the planted thick-oxide mixer fault is not cleanly caught. These and the other open items are listed with their figures and reasons in `signoff/pending`, so the sign-off ends in SIGNOFF OPEN. The datasheet gives the same table with its notes. Run D took 28.7 minutes of wall time and 97.1 CPU minutes (96.8 user, 0.3 system) on 8 cores, four benches at a time.
+The power row is not met (55.2 mW at tt against 40 mW). The trim search ends at code 7 at the slow corners and at code 0 at tt and ff_hot, and the planted thick-oxide mixer fault is not cleanly caught. These and the other open items are listed with their figures and reasons in `signoff/pending`, so the sign-off ends in SIGNOFF OPEN. The datasheet gives the same table with its notes. Run E took 115.8 minutes of wall time and 387.5 CPU minutes on 8 cores, four benches at a time, on a machine about four times slower than that of run D, which printed the same figures in 28.7 minutes and 97.1 CPU minutes (Cost).
 
 ## Getting started
 
@@ -244,7 +244,7 @@ The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the fi
 
 ### Cost
 
-Run D, `bash .ci/run` (CI=true, empty HOME) on a clean clone of this landing with nothing else running, took 28.7 minutes of wall time and 97.1 CPU minutes (96.8 user and 0.3 system, `time`) on 8 cores, with `make check` running at most four benches at a time, within the 150 CPU minutes that a 2-core CI machine allows. Run C, the same on the commit before the mixer was widened, took 34.7 minutes and 118.3 CPU minutes, and the previous landing (run A) 52.9 minutes and 167.2 CPU minutes. The looser steps below were estimated to save 19.1 CPU minutes at run A's speed; the rest of the difference is the speed of the machine, which moves the CPU minutes of `make check` by more than any change of the benches (Design failures, "CPU time that moved with the machine"). In run D each nominal phase run took 481 to 619 s, each mismatch sample 423 to 454 s, a match run 108 to 177 s and a compress run up to 90 s of wall time, one ngspice at a time in each run folder.
+Run E, `bash .ci/run` (CI=true, empty HOME) on a clean clone of this landing with nothing else running, took 115.8 minutes of wall time and 387.5 CPU minutes (386.1 user and 1.4 system, `time`) on 8 cores, with `make check` running at most four benches at a time, far over the 150 CPU minutes that a 2-core CI machine allows (`cpu_budget` in `signoff/pending`). Run D, the same on the previous landing, whose circuits and benches are those of this one, took 28.7 minutes and 97.1 CPU minutes (96.8 user and 0.3 system) on the machine of that session, and both printed the same figures. In run E each of the eight decks of the match run at tt took 94 to 106 s of wall time, one after another in its folder, while a whole match run of six to eight such decks took 108 to 177 s in run D, so ngspice ran about four times slower. Run C, the same on the commit before the mixer was widened, took 34.7 minutes and 118.3 CPU minutes, and an earlier landing (run A) 52.9 minutes and 167.2 CPU minutes. The looser steps below were estimated to save 19.1 CPU minutes at run A's speed; the rest of the difference is the speed of the machine, which moves the CPU minutes of `make check` by more than any change of the benches (Design failures, "CPU time that moved with the machine"). In run D each nominal phase run took 481 to 619 s, each mismatch sample 423 to 454 s, a match run 108 to 177 s and a compress run up to 90 s of wall time, one ngspice at a time in each run folder, and in run E 1882 to 2315 s, 1740 to 1793 s, 524 to 824 s and up to 373 s.
 
 The phase bench is the longest, with a trim search, the eight-code sweep, the gain run, a slice characterisation and the model in each nominal run, and a trim search and sweep in each of its three mismatch samples.
 
