@@ -345,7 +345,7 @@ Figures of run E, the sign-off of this landing in the CI script on a clean clone
 
 .. results table: end
 
-Run E is ``bash .ci/run`` (CI=true, empty HOME) on a clean clone of this landing, which runs ``signoff run signoff/beam.toml`` and ``signoff run signoff/slice.toml``. Run D is the same on the previous landing, whose circuits and benches are those of this one, and it printed the same figures. Figures that name run D below are therefore the same in run E.
+Run E is ``bash .ci/run`` (CI=true, empty HOME) on a clean clone of this landing, which runs ``signoff run signoff/beam.toml`` and ``signoff run signoff/slice.toml``. Run D is the same on commit ea41026 of the previous landing, whose circuits and benches are those of this one, and it printed the same figures. Figures that name run D below are therefore the same in run E.
 
 Notes on the table:
 

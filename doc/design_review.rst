@@ -51,7 +51,7 @@ The plan of the element was reviewed before design work by reviewers who had no 
      - A fixed capacitor or one slow switch as the idle load leaves idle charge behind, so the single-element gain reads 0.3 to 0.8 dB high.
      - high
      - pre0 to pre3 leave the element; the idle load has three 3/4 capacitors per bus and phase, each with its own slice-sized switches, whose gates follow the element's own phase lines through ideal sources, so they load neither the lines nor vdd.
-     - ``spice/beam_idle.spice`` in every element bench; ``make idle-check`` compares four live elements with one element and the idle load at tt and ss_hot and reads 12.14 and 12.08 dB, inside 12.0 +- 0.2 dB, since the idle load is written from the extracted slice (row 32).
+     - ``spice/beam_idle.spice`` in every element bench; ``make idle-check`` compares four live elements with one element and the idle load at tt and ss_hot and reads 12.13 and 12.08 dB with the 150 um mixer, inside 12.0 +- 0.2 dB, since the idle load is written from the extracted slice (row 32).
    * - 9
      - R_on of about 17 ohm at ss_hot and the baseband pole at 75 MHz were not booked, which leaves -9.7 dB coherent gain at ss_hot.
      - high
@@ -185,7 +185,7 @@ The plan of the element was reviewed before design work by reviewers who had no 
    * - 35
      - 33 mW of drivers for 12.1 mW of line load, and the phase line at ss_hot stays above 90% of vdd for 43 ps of the quarter.
      - high
-     - Not fixed. Each line now carries 1027 fF of switch gate and 60 fF of wire (15.0 mW of C V^2 f for the four lines), and five structures other than the NAND-and-inverter chain were tried in the element without beating it (Design failures, "Phase generator within the 40 mW row"). The power row stays on the pending list.
+     - Not fixed. With the 100 um mixer each line carried 1027 fF of switch gate and 60 fF of wire (15.0 mW of C V^2 f for the four lines), and five structures other than the NAND-and-inverter chain were tried in the element without beating it (Design failures, "Phase generator within the 40 mW row"). The power row stays on the pending list.
      - ``function`` bench power at tt and the element's own line figures (width, gap, peak, crossing depth, time above 0.4 V and above 90% of vdd); ``phases`` bench power of each stage.
    * - 36
      - The null bench draws mismatch in the mixer and one slice. With the whole element's draw the null fails 25 dB at ss_hot in some draws.

@@ -55,7 +55,7 @@ Figures of run E, the sign-off of this landing in the CI script on a clean clone
 
 <!-- results table: end -->
 
-The power row is not met (55.2 mW at tt against 40 mW). The trim search ends at code 7 at the slow corners and at code 0 at tt and ff_hot, and the planted thick-oxide mixer fault is not cleanly caught. These and the other open items are listed with their figures and reasons in `signoff/pending`, so the sign-off ends in SIGNOFF OPEN. The datasheet gives the same table with its notes. Run E took 115.8 minutes of wall time and 387.5 CPU minutes on 8 cores, four benches at a time, on a machine about four times slower than that of run D, which printed the same figures in 28.7 minutes and 97.1 CPU minutes (Cost).
+The power row is not met (55.2 mW at tt against 40 mW). The trim search ends at code 7 at the slow corners and at code 0 at tt and ff_hot, and the planted thick-oxide mixer fault is not cleanly caught. These and the other open items are listed with their figures and reasons in `signoff/pending`, so the sign-off ends in SIGNOFF OPEN. The datasheet gives the same table with its notes. Run E took 115.8 minutes of wall time and 387.5 CPU minutes, over the budget of 150 (Cost).
 
 ## Getting started
 
@@ -78,7 +78,7 @@ The divider's converters are DC coupled to the CML ring, so while lorst is high 
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| i, q duty (50 +- 1%) | 50.1% | 50.5% | 49.9% | 49.7% |
+| i duty (50 +- 1%) | 50.1% | 50.5% | 49.9% | 49.7% |
 | i to q (90 +- 1 deg) | 89.98 deg | 89.95 deg | 89.95 deg | 89.99 deg |
 | settled after the release | 0.90 ns | 1.40 ns | 1.41 ns | 0.44 ns |
 | divider power | 6.22 mW | 4.06 mW | 4.23 mW | 9.00 mW |
@@ -180,7 +180,7 @@ The element compresses as the RF node swings, and the model holds this as one Ra
 
 The P1dB finder takes the gain at the lowest level as the small-signal gain and interpolates linearly to the first level at which the gain is 1 dB lower. The run leaves three parameter files in its folder: `beam_model_CORNER.txt` in band with the fit, `beam_model_CORNER_sweep.txt` at 300 MHz with the fit, and `beam_model_CORNER_linear.txt` without compression.
 
-The figures below were printed by the clean-clone sign-off of the previous landing, with the first drawn slice, and have not been rewritten for the ratio-exact slice; the P1dB of every corner in run D, 3.30 to 6.24 dBm in band, is in the results table. At ss_cold and ss_hot the gain rises by up to 0.10 dB between -6 and 10 dBm before it compresses, so the sweep there is monotonic only above 10 dBm. The gain is referred to the source amplitude:
+The figures below were printed by an earlier clean-clone sign-off, with the first drawn slice, and have not been rewritten for the ratio-exact slice; the P1dB of every corner in run D, 3.30 to 6.24 dBm in band, is in the results table. At ss_cold and ss_hot the gain rises by up to 0.10 dB between -6 and 10 dBm before it compresses, so the sweep there is monotonic only above 10 dBm. The gain is referred to the source amplitude:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -194,7 +194,7 @@ The figures below were printed by the clean-clone sign-off of the previous landi
 
 The in-band P1dB lies about 5 dB below the figure at 300 MHz, because the baseband capacitors no longer shunt the paths in band, so the input impedance and with it the RF node are higher. This step rests on the fit holding the compression as a function of the RF node alone. In band the baseband nodes also swing more than at 300 MHz, which the fit cannot see, and the transistors compress in band at a lower input power than the model gives, so the model's P1dB is optimistic. The gain falls with level at every corner except ss_cold, where it reads 0.013 dB higher at 7 dBm than at 4 dBm. Both levels lie far below 1 dB of compression there.
 
-The planted fault for this row draws the mixer switches as the thick-oxide device at the thin-oxide length, which takes 60 dB or more off the gain. In the faults check of run D its copy gives no P1dB at tt and ff_hot, where the gain never drops by 1 dB and the bench reports an error, and -10.94 and -20.77 dBm at ss_cold and ss_hot, so the sign-off gets no clean pass-to-fail and the fault is a listed miss in `signoff/pending`. Three milder slips were run at tt first (`signoff sim` on a patched scratch copy, with an earlier slice whose 3/4 capacitors had 36 um switches), and each left the row met, because the row has 5 dB of margin at its worst corner:
+The planted fault for this row draws the mixer switches as the thick-oxide device at the thin-oxide length, which takes 51 to 87 dB off the gain at the six levels of the sweep in run E. In the faults check of run D its copy gives no P1dB at tt and ff_hot, where the gain never drops by 1 dB and the bench reports an error, and -10.94 and -20.77 dBm at ss_cold and ss_hot, so the sign-off gets no clean pass-to-fail and the fault is a listed miss in `signoff/pending`. Three milder slips were run at tt first (`signoff sim` on a patched scratch copy, with an earlier slice whose 3/4 capacitors had 36 um switches), and each left the row met, because the row has 5 dB of margin at its worst corner:
 
 | Slip in all four mixer switches | Transistor P1dB at 300 MHz | Model P1dB in band |
 |---|---|---|
@@ -244,7 +244,7 @@ The measurements in `tcl/measure.tcl`, the code map in `tcl/codemap.tcl`, the fi
 
 ### Cost
 
-Run E, `bash .ci/run` (CI=true, empty HOME) on a clean clone of this landing with nothing else running, took 115.8 minutes of wall time and 387.5 CPU minutes (386.1 user and 1.4 system, `time`) on 8 cores, with `make check` running at most four benches at a time, far over the 150 CPU minutes that a 2-core CI machine allows (`cpu_budget` in `signoff/pending`). Run D, the same on the previous landing, whose circuits and benches are those of this one, took 28.7 minutes and 97.1 CPU minutes (96.8 user and 0.3 system) on the machine of that session, and both printed the same figures. In run E each of the eight decks of the match run at tt took 94 to 106 s of wall time, one after another in its folder, while a whole match run of six to eight such decks took 108 to 177 s in run D, so ngspice ran about four times slower. Run C, the same on the commit before the mixer was widened, took 34.7 minutes and 118.3 CPU minutes, and an earlier landing (run A) 52.9 minutes and 167.2 CPU minutes. The looser steps below were estimated to save 19.1 CPU minutes at run A's speed; the rest of the difference is the speed of the machine, which moves the CPU minutes of `make check` by more than any change of the benches (Design failures, "CPU time that moved with the machine"). In run D each nominal phase run took 481 to 619 s, each mismatch sample 423 to 454 s, a match run 108 to 177 s and a compress run up to 90 s of wall time, one ngspice at a time in each run folder, and in run E 1882 to 2315 s, 1740 to 1793 s, 524 to 824 s and up to 373 s.
+Run E, `bash .ci/run` (CI=true, empty HOME) on a clean clone of this landing with nothing else running, took 115.8 minutes of wall time and 387.5 CPU minutes (386.1 user and 1.4 system, `time`) on 8 cores, with `make check` running at most four benches at a time, far over the 150 CPU minutes that a 2-core CI machine allows (`cpu_budget` in `signoff/pending`). Run D, the same on commit ea41026 of the previous landing, whose circuits and benches are those of this one, took 28.7 minutes and 97.1 CPU minutes (96.8 user and 0.3 system) on the machine of that session, and both printed the same figures. In run E each of the eight decks of the match run at tt took 94 to 106 s of wall time, one after another in its folder, while a whole match run of six to eight such decks took 108 to 177 s in run D, so ngspice ran about four times slower. Run C, the same on the commit before the mixer was widened, took 34.7 minutes and 118.3 CPU minutes, and an earlier landing (run A) 52.9 minutes and 167.2 CPU minutes. The looser steps below were estimated to save 19.1 CPU minutes at run A's speed; the rest of the difference is the speed of the machine, which moves the CPU minutes of `make check` by more than any change of the benches (Design failures, "CPU time that moved with the machine"). In run D each nominal phase run took 481 to 619 s, each mismatch sample 423 to 454 s, a match run 108 to 177 s and a compress run up to 90 s of wall time, one ngspice at a time in each run folder, and in run E 1882 to 2315 s, 1740 to 1793 s, 524 to 824 s and up to 373 s.
 
 The phase bench is the longest, with a trim search, the eight-code sweep, the gain run, a slice characterisation and the model in each nominal run, and a trim search and sweep in each of its three mismatch samples.
 
@@ -257,7 +257,7 @@ The null and compress benches characterise only bank code 0, the bank of the pha
 
 Over a sign-off, with twelve null runs and eight compress runs (four corners and the thick-oxide fault), this saves about 20 CPU minutes at the speed of these runs.
 
-Since run A, the runs whose rows have the margin take a looser time step, the compress levels settle for 3 ns instead of 4 ns, the noise estimate is made at f_LO/32 and the startup deck stops its early and late releases at 7 ns. The table gives the CPU (user plus system) of whole benches run before and after the change on the same loaded machine, side by side or minutes apart (`signoff sim signoff/beam.toml BENCH --corner C -j 1`, extracted slices), and for the gain run at ss_hot the run time of its deck, with the row that each one moves most. Design failures (Looser time step for the CPU budget) gives every run. From these ratios, `make check` should take about 148.1 CPU minutes, which is still above the budget of 140. The trim searches and the eight-code sweeps keep the 5 ps step and hold most of the rest.
+Since run A, the runs whose rows have the margin take a looser time step, the compress levels settle for 3 ns instead of 4 ns, the noise estimate is made at f_LO/32 and the startup deck stops its early and late releases at 7 ns. The table gives the CPU (user plus system) of whole benches run before and after the change on the same loaded machine, side by side or minutes apart (`signoff sim signoff/beam.toml BENCH --corner C -j 1`, extracted slices), and for the gain run at ss_hot the run time of its deck, with the row that each one moves most. Design failures (Looser time step for the CPU budget) gives every run. From these ratios, `make check` should take about 148.1 CPU minutes at run A's speed, inside the budget of 150 by less than a tenth of it. The trim searches and the eight-code sweeps keep the 5 ps step and hold most of the rest.
 
 | Bench and corner | CPU before | CPU after | Row, before and after |
 |---|---|---|---|
